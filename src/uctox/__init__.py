@@ -1,0 +1,1 @@
+"""Generator for the uctox_hv thick-oxide standard-cell library."""

@@ -1,0 +1,2 @@
+rules:
+  marker_width: {value: 0.60, rule: hvi.1}

@@ -1,0 +1,3 @@
+function: inv
+drive: 0
+supply: 3.3

@@ -1,0 +1,2 @@
+function: inv
+drive: 1

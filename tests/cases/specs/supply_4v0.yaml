@@ -1,0 +1,3 @@
+function: inv
+drive: 1
+supply: 4.0

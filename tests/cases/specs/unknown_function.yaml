@@ -1,0 +1,3 @@
+function: xor9
+drive: 1
+supply: 3.3
