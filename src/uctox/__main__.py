@@ -35,12 +35,17 @@ STEPS = {"cdl": step_cdl, "gds": step_gds, "mag": step_mag, "lef": step_lef}
 
 
 def main(argv):
+    if argv and argv[0] == "paths":
+        models = [model.load(cell) for cell in argv[1:]]
+        path = built(BUILD / "views" / "paths.md", layout.paths_table(models))
+        print(f"uctox paths: wrote {path}")
+        return 0
     if argv == ["site"]:
         path = built(BUILD / "views" / "lef" / "uctox_hv_site.lef", lef.site(template.load()))
         print(f"uctox site: wrote {path}")
         return 0
     if len(argv) != 2 or argv[0] not in STEPS:
-        print(f"usage: python -m uctox {{{'|'.join(STEPS)}}} CELL, or python -m uctox site", file=sys.stderr)
+        print(f"usage: python -m uctox {{{'|'.join(STEPS)}}} CELL, python -m uctox site, or python -m uctox paths CELL...", file=sys.stderr)
         return 2
     step, cell = argv
     try:

@@ -1,0 +1,60 @@
+# uctox_hv
+
+uctox_hv is a thick-oxide standard-cell library for SKY130 (sky130A), meant for
+the I/O-side logic of a chip at 3.3 V and 5 V. Every cell is drawn with
+`sky130_fd_pr__nfet_g5v0d10v5` and `sky130_fd_pr__pfet_g5v0d10v5` at L = 0.5 um
+on a 4.07 um row (11 met1 pitches) with a 0.48 um site, `uctox_hv_site`.
+
+Each cell starts from one YAML spec in `specs/` that names its function, its
+drive and its target supply. The Python package `uctox` in `src/` joins the
+spec with the template (`template/uctox_hv.yaml`) and the rule tables
+(`rules/`) into one cell model, and writes every view from it: the CDL
+schematic, the layout (GDS through gdstk, then a Magic .mag that keeps the
+drawn thick-oxide marker and implant bands as mask hints), and the LEF
+abstract. Everything is built into `build/`, and `make views` copies the views
+into `views/`, which is committed. `views/paths.md` says how each cell was
+drawn, and `doc/design_review.rst` keeps the design review.
+
+Cells built so far:
+
+| cell | function | sites |
+|---|---|---|
+| `uctox_hv__inv_1` | Y = !A | 3 |
+| `uctox_hv__tapvpwrvgnd_1` | ties nwell to VPWR and the substrate to VGND; one every 56 sites | 2 |
+
+Everything else that the library still lacks is listed in `signoff/pending`.
+
+## Commands
+
+| command | what it does |
+|---|---|
+| `make` | builds the library views into `build/` |
+| `make check` | runs the unit tests and then `signoff run signoff/uctox_hv.toml` |
+| `make views` | copies `build/views/` over the committed `views/` |
+
+Both `make` and `make check` set up their own Python environment in `.venv`
+from `pyproject.toml`. They need `PDK_ROOT` pointing at the folder that holds
+sky130A, and Magic and KLayout on the path.
+
+## Sign-off
+
+The project needs the `signoff` tool, which judges what the build has made
+(DRC, abutment, LVS, extraction, LEF, originality, and later the models, the
+routed block and the spec rows). `signoff/uctox_hv.toml` names the cells and
+views and includes the locked limits. Only SIGNOFF PASS is signed off. Until
+then, every open item stands in `signoff/pending` with its reason, and a run
+ends in SIGNOFF OPEN.
+
+## CI budget
+
+`.ci/run` installs what it uses, rebuilds every view, runs `make check` and
+prints `signoff/pending`. CI must end within 60 minutes on a two-core machine,
+and we plan for 45. The figures below come from `.ci/run` on a clean clone
+under `taskset -c 0,1` with an empty HOME on 2026-12-20.
+
+| stage | time |
+|---|---|
+| install (apt, Python environment) | 26 s |
+| build | 2 s |
+| check (unit tests and `signoff run`) | 41 s |
+| total | 69 s |

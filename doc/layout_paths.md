@@ -1,0 +1,83 @@
+# Layout paths
+
+The plan draws each cell with PDKMaster and c4m-flexcell first and falls back
+to our own gdstk drawing when flexcell cannot give our ratio, pins, rails or a
+clean layout. `views/paths.md` records the path that each cell took.
+
+## Flexcell on the inverter
+
+`make flexcell-trial` builds an environment of its own with PDKMaster 0.12.1,
+c4m-pdk-sky130 0.2.7, c4m-flexcell 0.4.7 and pdkmaster-io-klayout 0.1.8, runs
+`doc/flexcell_trial.py`, and checks the result with the kit's
+`sky130A_mr.drc` (FEOL, BEOL and off-grid rules on). The script sets a
+`StdCellCanvas` to our template: height 4.07 um, placement grid 0.48 um,
+0.48 um rails, the g5v0d10v5 devices at L = 0.5 um, our widths (nfet 0.60 um,
+pfet 1.56 um) as the canvas minimum, and hvi as the canvas's inside layer with
+zero enclosure.
+
+The run of 2026-12-20 gave these results for `inv_x0`, the drive that takes
+the canvas minimum widths.
+
+| item | result |
+|---|---|
+| device widths | nfet 0.60 um and pfet 1.56 um for drive 0; drive 1 takes the canvas maximum (1.18 um and 1.75 um), so our ratio is reachable only at drive 0 |
+| rails | li1 strips inside the cell (y 0 to 0.48 and 3.59 to 4.07), no met1 at all |
+| pins | li1 columns centred on x = 0.295 and 1.075, off our 0.24 + 0.48 k grid |
+| marker | hvi from x = 0 to 1.44 as asked, but 0.01 um past the bottom and top edges |
+| nwell | x from -0.33 to 1.77 and up to y = 4.40, outside the marker |
+| DRC | 14 errors: nwell.9 (1), nsdm_psdm_overlap (2), licon.1 (2), licon.3 (4), licon.5 (4), li.3 (1) |
+
+Flexcell warned that gate oxide should not be added to the inside layer, and
+we found no canvas setting for met1 rails centred on the cell edges. The rails
+and pins can't be carried, and the layout is not clean at our row height, so
+the inverter and the tap that abuts it are drawn with gdstk.
+
+## gdstk path
+
+`src/uctox/layout.py` draws each cell in integer nanometres from the template
+and the rule tables, writes GDS into `build/gds/`, and Magic reads that GDS
+with `gds maskhints yes` and saves the .mag, which is the committed layout.
+The marker, the implant bands and the tip-implant band are drawn across the
+full cell width and survive in the .mag as mask hints, so abutted cells form
+one shape on each of these layers.
+
+The bands stop short of the rail edges by half of their spacing rule (0.19 um
+for nsdm and psdm, 0.35 um for hvntm). A tap sits on the other polarity near
+each rail, so without that gap a tap in the next row would meet a logic cell's
+band at a corner. The first `signoff run` of the full-height bands showed
+exactly that (nsdm.1, psdm.1, hvntm.1 and hvntm.2 in the abutment check).
+
+| band | logic cell (um) | tap (um) |
+|---|---|---|
+| nsdm | 0.19 to 1.565 | 1.945 to 3.88 |
+| psdm | 1.565 to 3.88 | 0.19 to 1.185 |
+| hvntm | 0.35 to 1.565 | none |
+| n diffusion | 0.535 to 1.135 | p-tap 0.315 to 1.06 |
+| p diffusion | 1.895 to 3.755 | n-tap 2.07 to 3.755 |
+
+Diffusion stays 0.185 um from the side edges (half the 0.37 um hv n+diff to
+p+tap spacing) and li1 0.085 um, so any cell can sit beside any other in
+either orientation. A signal pin is the whole li1 shape of its net and holds an
+mcon-sized square centred on its column. The inverter's output bar can't be
+centred on its column itself, because it must cover the drain contacts and
+stay clear of a mirrored neighbour.
+
+## LEF abstract
+
+`src/uctox/lef.py` reads the GDS back and writes the abstract. VPB is the
+nwell clipped to the prBoundary, VNB the pwell band below the nwell, and every
+nwell shape that crosses the prBoundary is written whole as an nwell OBS.
+`tests/test_nwell_obs.py` compares that OBS with Magic 8.3.629's
+`lef write -hide` on two cases drawn by the generator.
+
+| case | Magic's nwell OBS | ours |
+|---|---|---|
+| tap, nwell 0.19 um out on the left, right and top | -0.19 1.565 1.15 4.26 | the same |
+| inverter, nwell 5 nm inside the left, right and top edges | none | none |
+
+Magic writes no nwell OBS where VPB is a port on the nwell (it puts the whole
+nwell into the pin), and for a cell with unlabelled wells it writes every tile
+of the well plane under `LAYER nwell`, the pwell that it grows around a p-tap
+included. The test therefore takes as Magic's nwell OBS only the rectangles
+that overlap drawn nwell. It also means that Magic writes an nwell OBS for an
+unlabelled nwell wholly inside the prBoundary, where our writer writes none.
