@@ -2,8 +2,9 @@ Design review
 =============
 
 The library was planned in one review round before any design work, and the
-rows below keep what it found. Rows 1 to 11 come from that round. Later rows
-come from reviews of plan changes made while the cells were built. The last
+rows below keep what it found. Rows 1 to 11 come from that round. Rows 12 to
+15 come from the first sign-off runs of inv_1 and the tap, and rows 16 to 20
+from the review of the plan as those two cells changed it. The last
 column says which test or run covers each row today and which coverage is
 still pending (see ``signoff/pending``).
 
@@ -107,3 +108,86 @@ still pending (see ``signoff/pending``).
        measured under ``taskset -c 0,1``, and only a release run covers every
        abutment pair.
      - Now: stage times in the CI log and the README's budget table.
+   * - 12
+     - Implant and tip-implant bands drawn from rail edge to rail edge met a
+       tap in the next row at a corner, because the tap carries the other
+       implant near each rail (first ``signoff`` abutment run: 42 nsdm.1 and
+       psdm.1 hits, hvntm.1 and hvntm.2).
+     - high
+     - The bands stop half their spacing short of the rail edges (0.19 um for
+       nsdm and psdm, 0.35 um for hvntm), and the tap's bands stop 0.38 um
+       short of the logic cells' split at the nwell bottom.
+     - Now: ``signoff`` drc and abutment.
+   * - 13
+     - The inverter's output bar, centred on its column, ended 0.065 um from
+       the side, so a mirrored neighbour broke li.3 (0.13 um).
+     - high
+     - Every li1 shape but the rails stays 0.085 um from the sides (the
+       generator refuses a cell that doesn't), and a pin holds an mcon square
+       centred on its column instead of being centred itself.
+     - Now: ``signoff`` abutment and ``tests/test_model.py``.
+   * - 14
+     - The hv diffusion, tip-implant and gate-length rules that the generator
+       draws to are absent from ``sky130A_mr.drc``, so a table citing only
+       that deck could not name them.
+     - medium
+     - Each rule names its kit file: ``sky130A_mr.drc``, the full KLayout
+       deck ``sky130A.lydrc``, or Magic's tech file.
+     - Now: ``tests/test_rules.py``.
+   * - 15
+     - Magic 8.3.629's ``lef write -hide`` writes no nwell OBS where VPB is a
+       port, and for unlabelled wells it writes every well-plane tile under
+       ``LAYER nwell``, the pwell grown around a p-tap included. The plan's
+       statement that our nwell OBS is what Magic writes holds only for
+       unlabelled nwell that crosses the prBoundary.
+     - medium
+     - The nwell test compares a tap with its nwell out on three sides and a
+       labelled inverter with its nwell inside, and counts as Magic's nwell
+       OBS only the rectangles on drawn nwell.
+     - Now: ``tests/test_nwell_obs.py`` and the ``dropped_nwell_obs`` fault.
+   * - 16
+     - fill_1 can't be clean. Alone it is narrower than hvi.1 (0.48 um
+       against 0.6 um). Without an hvntm band it leaves a 0.48 um hvntm gap
+       between two logic cells (hvntm.2), and with one it is a 0.48 um island
+       between two taps (hvntm.1). A tap can't carry the band, which must stay
+       clear of its p-tap.
+     - high
+     - None yet. The fill cells come with the platform, which must either
+       leave fill_1 out and forbid one-site gaps in placement or find another
+       form.
+     - Pending: ``library:cell:uctox_hv__fill_1``.
+   * - 17
+     - At a row end a logic cell's pdiff, 0.185 um from the side, has only
+       0.185 um of nwell around it, under hvdifftap.17's 0.33 um (Magic full
+       DRC and the full KLayout deck with FEOL on, in the review's five-row
+       array).
+     - high
+     - The tap closes both ends of every row (``taps.endcap`` in the
+       template), which is clean in the same array.
+     - Pending: the platform and ``signoff`` routed.
+   * - 18
+     - With w_n = 0.60 um one finger pair held ratios up to 3.1, but in the
+       review's ngspice probe (schematic inverter, tt, 3.3 V, 0.387 ns ramp) it
+       balanced at 3.27 into 2.2 fF and 3.13 into 5 fF, so sizing could leave
+       the band.
+     - medium
+     - w_n = 0.55 um and the nwell bottom at 1.515 um give a 1.91 um pfet
+       band, ratios up to 3.47.
+     - Now: ``tests/test_model.py`` draws ratio 3.48 and refuses 3.49.
+   * - 19
+     - The template's 56 sites was read as a tap pitch, but OpenROAD's
+       ``tapcell -distance`` places a tap every two distances in a row, so a
+       row start could be 26.88 um from a tap.
+     - low
+     - The template gives 28 sites (13.44 um), the value passed to
+       ``tapcell -distance``, with the tap as endcap.
+     - Pending: the platform and ``signoff`` routed drc.
+   * - 20
+     - Input A's pad held no mcon centred on a met1 track once the track
+       offset was chosen (0.185 um puts tracks at 1.295 um and 1.665 um, and
+       the pad ran from 1.245 um to 1.58 um).
+     - low
+     - The template fixes the met1 offset at 0.185 um, which keeps tracks at
+       the same cell y in a flipped row, and the input pad grows over the
+       mcon square of the nearest track.
+     - Now: ``tests/test_model.py``.

@@ -12,8 +12,8 @@ warnings.simplefilter("always")
 primitives = tech.primitives
 canvas = factory.StdCellCanvas(
     tech=tech,
-    nmos=primitives["nfet_g5v0d10v5"], nmos_min_w=0.60,
-    pmos=primitives["pfet_g5v0d10v5"], pmos_min_w=1.56,
+    nmos=primitives["nfet_g5v0d10v5"], nmos_min_w=0.55,
+    pmos=primitives["pfet_g5v0d10v5"], pmos_min_w=1.43,
     l=0.5,
     cell_height=4.07, cell_horplacement_grid=0.48,
     m1_vssrail_width=0.48, m1_vddrail_width=0.48,

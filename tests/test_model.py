@@ -1,3 +1,5 @@
+import pytest
+
 from uctox import cdl, layout, model
 from uctox.functions import Device, Parallel, Series, stack_depths
 
@@ -6,8 +8,8 @@ def test_inverter_schematic_ports_and_widths():
     inverter = model.load("uctox_hv__inv_1")
     text = cdl.write(inverter)
     assert text.splitlines()[1] == ".SUBCKT uctox_hv__inv_1 A VGND VNB VPB VPWR Y"
-    assert "MN0 Y A VGND VNB sky130_fd_pr__nfet_g5v0d10v5 m=1 w=0.6 l=0.5" in text
-    assert "MP0 Y A VPWR VPB sky130_fd_pr__pfet_g5v0d10v5 m=1 w=1.56 l=0.5" in text
+    assert "MN0 Y A VGND VNB sky130_fd_pr__nfet_g5v0d10v5 m=1 w=0.55 l=0.5" in text
+    assert "MP0 Y A VPWR VPB sky130_fd_pr__pfet_g5v0d10v5 m=1 w=1.43 l=0.5" in text
 
 
 def test_tap_has_only_its_rails():
@@ -18,11 +20,8 @@ def test_tap_has_only_its_rails():
 
 
 def test_widths_snap_to_the_grid():
-    inverter = model.load("uctox_hv__inv_1")
-    inverter.ratio = 2.614
-    assert inverter.w_p == 1570
-    inverter.ratio = 2.608
-    assert inverter.w_p == 1560
+    assert model.load("uctox_hv__inv_1", ratio=2.62).w_p == 1440
+    assert model.load("uctox_hv__inv_1", ratio=2.6).w_p == 1430
 
 
 def test_stack_depth_of_series_and_parallel_groups():
@@ -34,12 +33,30 @@ def test_stack_depth_of_series_and_parallel_groups():
 
 def test_signal_pins_hold_an_access_square_on_the_grid():
     inverter = model.load("uctox_hv__inv_1")
+    template = inverter.template
     drawn = layout.draw(inverter)
     half = inverter.rules.mcon_size // 2
-    columns = {}
+    tracks = [template.met1_offset + k * template.met1_pitch for k in range(11)]
+    access = {}
     for pin in drawn.pins:
         if pin.layer == "li1":
-            columns[pin.name] = [k for k in range(drawn.width // 480)
-                                 if pin.rect[0] <= inverter.template.pin_x(k) - half
-                                 and inverter.template.pin_x(k) + half <= pin.rect[2]]
-    assert columns == {"A": [1], "Y": [2]}
+            x0, y0, x1, y1 = pin.rect
+            access[pin.name] = (
+                [k for k in range(drawn.width // template.site_width)
+                 if x0 <= template.pin_x(k) - half and template.pin_x(k) + half <= x1],
+                [y for y in tracks if y0 <= y - half and y + half <= y1],
+            )
+    assert access["A"] == ([1], [1295])
+    assert access["Y"][0] == [2] and len(access["Y"][1]) >= 1
+
+
+def test_met1_tracks_sit_alike_in_a_flipped_row():
+    template = model.load("uctox_hv__inv_1").template
+    tracks = {template.met1_offset + k * template.met1_pitch for k in range(11)}
+    assert {template.height - y for y in tracks} == tracks
+
+
+def test_one_finger_pair_holds_ratios_up_to_the_pdiff_band():
+    assert layout.draw(model.load("uctox_hv__inv_1", ratio=3.48)).width == 1440
+    with pytest.raises(layout.LayoutError, match="MP0 does not fit the pdiff band"):
+        layout.draw(model.load("uctox_hv__inv_1", ratio=3.49))

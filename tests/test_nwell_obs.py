@@ -55,7 +55,7 @@ def test_three_sides_case_sticks_out():
 
 def test_three_sides_writes_the_whole_nwell(tmp_path):
     ours, theirs, drawn_nwell = both_abstracts("three_sides.yaml", tmp_path)
-    assert obstructions(ours, "nwell") == [(-190, 1565, 1150, 4260)]
+    assert obstructions(ours, "nwell") == [(-190, 1515, 1150, 4260)]
 
 
 def test_just_inside_writes_no_nwell_obstruction(tmp_path):

@@ -206,11 +206,13 @@ def draw_inverter(model):
             "gate too narrow for its contact")
     half = r.licon_size // 2
     layout.add("licon", gate_x - half, contact_bottom, gate_x + half, contact_top)
-    pad_height = contact_top - contact_bottom + 2 * end
-    while r.licon_size * pad_height <= r.li_area:
-        pad_height += t.grid
-    pad_bottom = contact_bottom - end
-    pad = layout.add("li1", gate_x - half, pad_bottom, gate_x + half, pad_bottom + pad_height)
+    # pad over the contact and over the mcon square of the nearest met1 track
+    track = t.nearest_track((contact_bottom + contact_top) // 2)
+    pad_bottom = min(contact_bottom - end, track - r.mcon_size // 2)
+    pad_top = max(contact_top + end, track + r.mcon_size // 2)
+    while r.licon_size * (pad_top - pad_bottom) <= r.li_area:
+        pad_top += t.grid
+    pad = layout.add("li1", gate_x - half, pad_bottom, gate_x + half, pad_top)
     require(pad[0] - (source_left + r.licon_size) >= r.li_space, model.name, "input pad too close to the source")
     require(drain_left - pad[2] >= r.li_space, model.name, "input pad too close to the output")
     layout.pin("A", "li1", pad)

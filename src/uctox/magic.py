@@ -60,8 +60,8 @@ def gds_to_mag(model, gds, magdir):
     }, cwd=magdir)
     if not target.is_file():
         raise MagicError(f"magic wrote no {target}\n{log[-2000:]}")
-    text = target.read_text()
-    for name in model.ports:
-        if f" {name}\n" not in text and not text.count(f" {name}\n"):
-            raise MagicError(f"{target}: port {name} has no label")
+    labelled = {line.split()[-1] for line in target.read_text().splitlines() if line.startswith("flabel ")}
+    missing = [name for name in model.ports if name not in labelled]
+    if missing:
+        raise MagicError(f"{target}: no label for port {' '.join(missing)}")
     return target

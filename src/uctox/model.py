@@ -73,6 +73,6 @@ class CellModel:
         return self.template.nfet if kind == "n" else self.template.pfet
 
 
-def load(cell, template_override=None):
+def load(cell, template_override=None, ratio=None):
     spec = spec_loader.load(spec_loader.spec_path(cell))
-    return CellModel(spec, template_loader.load(override=template_override), rule_tables.load())
+    return CellModel(spec, template_loader.load(override=template_override), rule_tables.load(), ratio)

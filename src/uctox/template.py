@@ -27,6 +27,7 @@ class Template:
         self.grid = nm(data["grid"])
         self.height = nm(data["row"]["height"])
         self.met1_pitch = nm(data["row"]["met1_pitch"])
+        self.met1_offset = nm(data["row"]["met1_offset"])
         self.site_name = data["site"]["name"]
         self.site_width = nm(data["site"]["width"])
         self.site_class = data["site"]["class"]
@@ -51,11 +52,17 @@ class Template:
         self.tap_cell = data["taps"]["cell"]
         self.tap_sites = int(data["taps"]["sites"])
         self.tap_every_sites = int(data["taps"]["every_sites"])
+        self.endcap = data["taps"]["endcap"]
         if self.height != 11 * self.met1_pitch:
             raise ValueError("row height must be 11 met1 pitches")
+        if 2 * self.met1_offset not in (0, self.met1_pitch):
+            raise ValueError("met1 tracks must sit alike in both row orientations")
 
     def pin_x(self, column):
         return self.pin_x_first + column * self.pin_x_pitch
+
+    def nearest_track(self, y):
+        return self.met1_offset + round((y - self.met1_offset) / self.met1_pitch) * self.met1_pitch
 
 
 def load(path=TEMPLATE, override=None):

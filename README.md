@@ -20,7 +20,7 @@ Cells built so far:
 | cell | function | sites |
 |---|---|---|
 | `uctox_hv__inv_1` | Y = !A | 3 |
-| `uctox_hv__tapvpwrvgnd_1` | ties nwell to VPWR and the substrate to VGND; one every 56 sites | 2 |
+| `uctox_hv__tapvpwrvgnd_1` | ties nwell to VPWR and the substrate to VGND, placed with `tapcell -distance` 28 sites and at both row ends | 2 |
 
 Everything else that the library still lacks is listed in `signoff/pending`.
 

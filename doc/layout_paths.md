@@ -11,8 +11,8 @@ c4m-pdk-sky130 0.2.7, c4m-flexcell 0.4.7 and pdkmaster-io-klayout 0.1.8, runs
 `doc/flexcell_trial.py`, and checks the result with the kit's
 `sky130A_mr.drc` (FEOL, BEOL and off-grid rules on). The script sets a
 `StdCellCanvas` to our template: height 4.07 um, placement grid 0.48 um,
-0.48 um rails, the g5v0d10v5 devices at L = 0.5 um, our widths (nfet 0.60 um,
-pfet 1.56 um) as the canvas minimum, and hvi as the canvas's inside layer with
+0.48 um rails, the g5v0d10v5 devices at L = 0.5 um, our widths (nfet 0.55 um,
+pfet 1.43 um) as the canvas minimum, and hvi as the canvas's inside layer with
 zero enclosure.
 
 The run of 2026-12-20 gave these results for `inv_x0`, the drive that takes
@@ -20,7 +20,7 @@ the canvas minimum widths.
 
 | item | result |
 |---|---|
-| device widths | nfet 0.60 um and pfet 1.56 um for drive 0; drive 1 takes the canvas maximum (1.18 um and 1.75 um), so our ratio is reachable only at drive 0 |
+| device widths | nfet 0.55 um and pfet 1.43 um for drive 0; drive 1 takes the canvas maximum (1.18 um and 1.75 um), so our ratio is reachable only at drive 0 |
 | rails | li1 strips inside the cell (y 0 to 0.48 and 3.59 to 4.07), no met1 at all |
 | pins | li1 columns centred on x = 0.295 and 1.075, off our 0.24 + 0.48 k grid |
 | marker | hvi from x = 0 to 1.44 as asked, but 0.01 um past the bottom and top edges |
@@ -49,18 +49,22 @@ exactly that (nsdm.1, psdm.1, hvntm.1 and hvntm.2 in the abutment check).
 
 | band | logic cell (um) | tap (um) |
 |---|---|---|
-| nsdm | 0.19 to 1.565 | 1.945 to 3.88 |
-| psdm | 1.565 to 3.88 | 0.19 to 1.185 |
-| hvntm | 0.35 to 1.565 | none |
-| n diffusion | 0.535 to 1.135 | p-tap 0.315 to 1.06 |
-| p diffusion | 1.895 to 3.755 | n-tap 2.07 to 3.755 |
+| nsdm | 0.19 to 1.515 | 1.895 to 3.88 |
+| psdm | 1.515 to 3.88 | 0.19 to 1.135 |
+| hvntm | 0.35 to 1.515 | none |
+| n diffusion | 0.535 to 1.085 | p-tap 0.315 to 1.01 |
+| p diffusion | 1.845 to 3.755 | n-tap 2.02 to 3.755 |
+
+One finger pair therefore holds w_n = 0.55 um and a pfet of up to 1.91 um, a
+ratio of up to 3.47. Wider devices will be split into fingers.
 
 Diffusion stays 0.185 um from the side edges (half the 0.37 um hv n+diff to
 p+tap spacing) and li1 0.085 um, so any cell can sit beside any other in
 either orientation. A signal pin is the whole li1 shape of its net and holds an
-mcon-sized square centred on its column. The inverter's output bar can't be
-centred on its column itself, because it must cover the drain contacts and
-stay clear of a mirrored neighbour.
+mcon-sized square centred on its column (x = 0.24 + 0.48 k) and on a met1
+track (y = 0.185 + 0.37 k, the same cell y in either row orientation). The
+inverter's output bar can't be centred on its column itself, because it must
+cover the drain contacts and stay clear of a mirrored neighbour.
 
 ## LEF abstract
 
@@ -72,7 +76,7 @@ nwell shape that crosses the prBoundary is written whole as an nwell OBS.
 
 | case | Magic's nwell OBS | ours |
 |---|---|---|
-| tap, nwell 0.19 um out on the left, right and top | -0.19 1.565 1.15 4.26 | the same |
+| tap, nwell 0.19 um out on the left, right and top | -0.19 1.515 1.15 4.26 | the same |
 | inverter, nwell 5 nm inside the left, right and top edges | none | none |
 
 Magic writes no nwell OBS where VPB is a port on the nwell (it puts the whole
