@@ -78,6 +78,22 @@ def contact_rows(low, high, size, space, grid):
     return [start + index * (size + space) for index in range(count)]
 
 
+def contacts(layout, model, left, rows):
+    size = model.rules.licon_size
+    for bottom in rows:
+        layout.add("licon", left, bottom, left + size, bottom + size)
+
+
+def rail_strap(layout, model, left, rows, top):
+    """li1 from a column of contacts to the VPWR (top) or VGND rail strap."""
+    t, r = model.template, model.rules
+    rail_li = t.rail_li_width // 2
+    end = r.li_encloses_licon_end
+    if top:
+        return layout.add("li1", left, rows[0] - end, left + r.licon_size, t.height + rail_li)
+    return layout.add("li1", left, -rail_li, left + r.licon_size, rows[-1] + r.licon_size + end)
+
+
 def frame(layout, model):
     """Rails, wells, marker and implant bands shared by every cell."""
     t, r = model.template, model.rules
@@ -185,16 +201,13 @@ def draw_inverter(model):
                           r.licon_size, r.licon_space, t.grid)
     require(rows_n and rows_p, model.name, "no room for a diffusion contact")
     for left in (source_left, drain_left):
-        for bottom in rows_n + rows_p:
-            layout.add("licon", left, bottom, left + r.licon_size, bottom + r.licon_size)
-
-    # source straps to the rails
-    end = r.li_encloses_licon_end
-    layout.add("li1", source_left, -rail_li_top, source_left + r.licon_size, rows_n[-1] + r.licon_size + end)
-    layout.add("li1", source_left, rows_p[0] - end, source_left + r.licon_size, t.height + rail_li_top)
+        contacts(layout, model, left, rows_n + rows_p)
+    rail_strap(layout, model, source_left, rows_n, top=False)
+    rail_strap(layout, model, source_left, rows_p, top=True)
 
     # output bar, widened over the access square of pin column 2
     output_right = max(drain_left + r.licon_size, t.pin_x(2) + r.mcon_size // 2)
+    end = r.li_encloses_licon_end
     output = layout.add("li1", drain_left, rows_n[0] - end, output_right, rows_p[-1] + r.licon_size + end)
     layout.pin("Y", "li1", output)
 
@@ -205,7 +218,8 @@ def draw_inverter(model):
     require(gate_right - gate_left >= r.licon_size + 2 * r.poly_encloses_licon, model.name,
             "gate too narrow for its contact")
     half = r.licon_size // 2
-    layout.add("licon", gate_x - half, contact_bottom, gate_x + half, contact_top)
+    contacts(layout, model, gate_x - half, [contact_bottom])
+
     # pad over the contact and over the mcon square of the nearest met1 track
     track = t.nearest_track((contact_bottom + contact_top) // 2)
     pad_bottom = min(contact_bottom - end, track - r.mcon_size // 2)
@@ -235,7 +249,7 @@ def check_sides(layout, model):
 
 def draw_tap(model):
     t, r = model.template, model.rules
-    (n_low, n_high), (p_low, p_high) = bands(model)
+    bands(model)
     width = t.tap_sites * t.site_width
     layout = Layout(model.name, width, t.height)
     frame(layout, model)
@@ -256,22 +270,16 @@ def draw_tap(model):
     require(t.height + t.nwell_top_overhang - ntap[3] >= r.nwell_encloses_ntap, model.name,
             "nwell does not enclose the n-tap at the top")
 
-    rail_li_top = t.rail_li_width // 2
     contact_left = (width - r.licon_size) // 2
-    for tap_rect, rail_y in ((ptap, 0), (ntap, t.height)):
+    for tap_rect, top in ((ptap, False), (ntap, True)):
         layout.add("tap", *tap_rect)
         require((tap_rect[2] - tap_rect[0]) * (tap_rect[3] - tap_rect[1]) > r.tap_area, model.name,
                 "tap under psd.10b area")
         rows = contact_rows(tap_rect[1] + r.tap_encloses_licon_end, tap_rect[3] - r.tap_encloses_licon_end,
                             r.licon_size, r.licon_space, t.grid)
         require(rows, model.name, "no room for a tap contact")
-        for bottom in rows:
-            layout.add("licon", contact_left, bottom, contact_left + r.licon_size, bottom + r.licon_size)
-        end = r.li_encloses_licon_end
-        if rail_y == 0:
-            layout.add("li1", contact_left, -rail_li_top, contact_left + r.licon_size, rows[-1] + r.licon_size + end)
-        else:
-            layout.add("li1", contact_left, rows[0] - end, contact_left + r.licon_size, t.height + rail_li_top)
+        contacts(layout, model, contact_left, rows)
+        rail_strap(layout, model, contact_left, rows, top)
     check_sides(layout, model)
     return layout
 
