@@ -54,7 +54,7 @@ under `taskset -c 0,1` with an empty HOME on 2026-12-20.
 
 | stage | time |
 |---|---|
-| install (apt, Python environment) | 26 s |
-| build | 2 s |
-| check (unit tests and `signoff run`) | 41 s |
-| total | 69 s |
+| install (apt, Python environment) | 28 s |
+| build | 3 s |
+| check (unit tests and `signoff run`) | 40 s |
+| total | 71 s |
