@@ -6,20 +6,32 @@ SIGNOFF ?= signoff
 export PYTHONPATH := $(CURDIR)/src
 
 CELLS := $(patsubst specs/%.yaml,uctox_hv__%,$(wildcard specs/*.yaml))
-SOURCES := $(wildcard src/uctox/*.py src/uctox/tcl/*.tcl) template/uctox_hv.yaml $(wildcard rules/*.yaml)
+# cells with no timing arc carry no Liberty tables, sizing or skew row
+NO_ARCS := uctox_hv__tapvpwrvgnd_%
+TIMED := $(filter-out $(NO_ARCS),$(CELLS))
+CORNERS := $(shell sed -n 's/^name = "\(.*\)"/\1/p' signoff/uctox_hv.limits.toml)
+SOURCES := $(wildcard src/uctox/*.py src/uctox/tcl/*.tcl) template/uctox_hv.yaml $(wildcard rules/*.yaml) \
+	$(wildcard views/sizing.yaml)
 
 CDL := $(CELLS:%=build/views/cdl/%.cdl)
 GDS := $(CELLS:%=build/gds/%.gds)
 MAG := $(CELLS:%=build/views/mag/%.mag)
 LEF := $(CELLS:%=build/views/lef/%.lef) build/views/lef/uctox_hv_site.lef
+EXTRACTED := $(TIMED:%=build/extracted/%.spice)
+LIB := $(foreach corner,$(CORNERS),$(TIMED:%=build/views/lib/$(corner)/%.lib))
+VERILOG := $(TIMED:%=build/views/verilog/%.v)
+BENCHES := build/benches/skew_3v3.sp
 
-.PHONY: all library views check test test-nwell signoff flexcell-trial clean
+.PHONY: all library drawn views check test test-nwell test-signoff-figures signoff size sizing-check \
+	flexcell-trial clean
 .DELETE_ON_ERROR:
 .SECONDEXPANSION:
 
 all: library
 
-library: $(CDL) $(GDS) $(MAG) $(LEF) build/views/paths.md
+drawn: $(CDL) $(GDS) $(MAG) $(LEF) build/views/paths.md
+
+library: drawn $(LIB) $(VERILOG) $(BENCHES)
 
 $(VENV)/.installed: pyproject.toml
 	$(PYTHON) -m venv $(VENV)
@@ -45,6 +57,30 @@ build/views/lef/%.lef: build/gds/%.gds
 build/views/paths.md: $(wildcard specs/*.yaml) $(SOURCES) $(VENV)/.installed
 	$(PY) -m uctox paths $(CELLS)
 
+build/extracted/%.spice: build/views/mag/%.mag build/views/cdl/%.cdl
+	$(SIGNOFF) extract signoff/uctox_hv.toml $*
+
+# One characterisation worker for each cell and corner; make -j N shares the cores.
+define characterise
+build/views/lib/$(1)/%.lib: build/extracted/%.spice $(SOURCES)
+	$(PY) -m uctox char $$* $(1)
+endef
+$(foreach corner,$(CORNERS),$(eval $(call characterise,$(corner))))
+
+build/views/verilog/%.v: $$(foreach corner,$(CORNERS),build/views/lib/$$(corner)/%.lib)
+	$(PY) -m uctox verilog $*
+
+$(BENCHES): $(wildcard specs/*.yaml) $(SOURCES) $(VENV)/.installed
+	$(PY) -m uctox skew $(CELLS)
+
+# Design step: solves each logic cell's P/N ratio and rewrites views/sizing.yaml
+size: $(VENV)/.installed
+	$(PY) -m uctox size $(TIMED)
+
+# Sweeps each logic cell once around its recorded ratio; writes build/views/sizing.yaml
+sizing-check: $(EXTRACTED)
+	$(PY) -m uctox sizing-check $(TIMED)
+
 # Retry the flexcell path on the inverter, in an environment of its own
 flexcell-trial:
 	$(PYTHON) -m venv build/flexcell/venv
@@ -54,20 +90,26 @@ flexcell-trial:
 		-rd top_cell=inv_x0 -rd report=$(CURDIR)/build/flexcell/drc.xml -rd feol=1 -rd beol=1 -rd offgrid=1
 
 # Committed views are copies of the last build; signoff's rebuilt check holds them equal.
-views: library
-	mkdir -p views
+views: library sizing-check
+	mkdir -p views benches
 	cp -r build/views/. views/
+	cp build/benches/*.sp benches/
 
-test: $(VENV)/.installed
-	$(PY) -m pytest -q
+test: library
+	$(PY) -m pytest -q --ignore=tests/after_signoff
 
 test-nwell: $(VENV)/.installed
 	$(PY) -m pytest -q tests/test_nwell_obs.py
 
-signoff: library
+signoff: library sizing-check
 	$(SIGNOFF) run signoff/uctox_hv.toml
 
+# Tests that read the figures of the last signoff run
+test-signoff-figures: $(VENV)/.installed
+	$(PY) -m pytest -q tests/after_signoff
+
 check: test signoff
+	$(MAKE) test-signoff-figures
 
 clean:
 	rm -rf build

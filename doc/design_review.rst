@@ -25,8 +25,10 @@ still pending (see ``signoff/pending``).
      - One yield per supply, over the cells aimed at that supply, held only at
        that supply's typical corner. A cell aimed at 5 V is its own cell
        (suffix ``_5v``).
-     - Pending: the skew bench and the ``skew_yield_3v3`` and
-       ``rise_yield_3v3`` rows come with characterisation.
+     - Now: ``signoff`` spec rows ``skew_yield_3v3`` and ``rise_yield_3v3``
+       at tt_025C_3v30 and a stretch row for each cell. inv_1, balanced at
+       3.3 V, misses its stretch row at both 5 V corners (-13% and -17% in the
+       run of 2026-12-20). Pending: the 5 V cells and their bench.
    * - 2
      - a21oi_1 with unit devices cannot be balanced by one ratio (A1 arc near
        P/N 2.5, B1 arc near 4.5, best worst-arc skew 23% to 28%).
@@ -60,22 +62,27 @@ still pending (see ``signoff/pending``).
      - high
      - The cell model is the one source of every view, and reads the
        committed sizing record.
-     - Now: ``signoff`` lvs (CDL and layout come from one model). Pending: the
-       sizing record itself.
+     - Now: ``signoff`` lvs on inv_1 drawn from ``views/sizing.yaml`` (pfet
+       1.52 um at ratio 2.764), and ``tests/test_model.py``, which checks that
+       the CDL carries the recorded width.
    * - 6
      - Builds wrote into the committed ``views/``, so the rebuilt check could
        never fail.
      - high
      - Every step writes into ``build/``; ``make views`` copies
        ``build/views/`` over ``views/``; ``[[rebuilt]]`` compares the two.
-     - Now: ``signoff`` rebuilt on the CDL, .mag, LEF and ``paths.md``.
+     - Now: ``signoff`` rebuilt on the CDL, .mag, LEF, ``paths.md``,
+       Liberty, Verilog, the sizing record and the skew bench.
    * - 7
      - CI re-ran the sizing loop, which alternates near a snap midpoint, so a
        recorded round count made rebuilt fail.
      - high
      - ``make size`` is a design step whose record holds only ratio and skew;
        CI runs ``make sizing-check``.
-     - Pending: the sizing loop and its check.
+     - Now: ``make sizing-check`` in CI, which also rebuilds the record for
+       ``signoff`` rebuilt, and ``tests/test_sizing.py`` (one step off and just
+       past in both directions, the cycle rule, the round limit, missing and
+       garbled records).
    * - 8
      - The reversed-ratio fault drew inv_1's pfet at 0.26 um, below the
        thick-oxide diffusion width and the smallest pfet model bin, so ngspice
@@ -84,7 +91,10 @@ still pending (see ``signoff/pending``).
      - high
      - The patch swaps the committed widths without the loop; the bench
        prints a signed skew and ``rise_yield_pct``.
-     - Pending: the ``reversed_ratio`` fault comes with the skew bench.
+     - Now: the ``reversed_ratio`` fault fails ``spec:rise_yield_3v3`` (0% at
+       tt_025C_3v30). Its nfet of 1.52 um can't fit the 0.55 um n band in one
+       finger before fingered drawing comes with the central cells, so the
+       patch also raises the nwell bottom to 2.485 um.
    * - 9
      - Magic regrows the thick-oxide marker 0.05 um to 0.2 um inside the cell,
        so abutted cells leave gaps under the 0.7 um marker spacing.

@@ -1,15 +1,18 @@
 import pytest
 
-from uctox import cdl, layout, model
+from uctox import cdl, layout, model, sizing
 from uctox.functions import Device, Parallel, Series, stack_depths
 
 
-def test_inverter_schematic_ports_and_widths():
+def test_inverter_schematic_carries_the_recorded_ratio():
     inverter = model.load("uctox_hv__inv_1")
+    ratio = sizing.load_record()["uctox_hv__inv_1"]["ratio"]
+    width = inverter.snap_width(inverter.w_n * ratio)
     text = cdl.write(inverter)
     assert text.splitlines()[1] == ".SUBCKT uctox_hv__inv_1 A VGND VNB VPB VPWR Y"
     assert "MN0 Y A VGND VNB sky130_fd_pr__nfet_g5v0d10v5 m=1 w=0.55 l=0.5" in text
-    assert "MP0 Y A VPWR VPB sky130_fd_pr__pfet_g5v0d10v5 m=1 w=1.43 l=0.5" in text
+    assert f"MP0 Y A VPWR VPB sky130_fd_pr__pfet_g5v0d10v5 m=1 w={width / 1000:g} l=0.5" in text
+    assert width != model.start("uctox_hv__inv_1").w_p
 
 
 def test_tap_has_only_its_rails():

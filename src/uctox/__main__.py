@@ -1,7 +1,7 @@
 """python -m uctox STEP CELL: one build step for one cell, writing into build/."""
 import sys
 
-from . import cdl, layout, lef, magic, model, spec, template
+from . import cdl, char, corners, layout, lef, liberty, magic, model, sizing, skew, spec, template, verilog
 from .paths import BUILD
 
 
@@ -31,27 +31,63 @@ def step_lef(cell_model):
     return built(BUILD / "views" / "lef" / f"{cell_model.name}.lef", text)
 
 
-STEPS = {"cdl": step_cdl, "gds": step_gds, "mag": step_mag, "lef": step_lef}
+def step_verilog(cell_model):
+    typical = corners.typical(cell_model.spec.supply)
+    lib = BUILD / "views" / "lib" / typical.name / f"{cell_model.name}.lib"
+    return built(BUILD / "views" / "verilog" / f"{cell_model.name}.v", verilog.write(cell_model, lib))
+
+
+def step_char(cell_model, corner_name):
+    corner = corners.by_name(corner_name)
+    results = char.characterise(cell_model, corner)
+    text = liberty.write(cell_model, results, cell_model.template)
+    return built(BUILD / "views" / "lib" / corner.name / f"{cell_model.name}.lib", text)
+
+
+STEPS = {"cdl": step_cdl, "gds": step_gds, "mag": step_mag, "lef": step_lef, "verilog": step_verilog}
+ERRORS = (spec.SpecError, layout.LayoutError, magic.MagicError, lef.LefError, sizing.SizingError,
+          char.CharError, liberty.LibertyError, verilog.VerilogError, corners.CornerError,
+          skew.SkewError)
+USAGE = ("usage: python -m uctox {" + "|".join(STEPS) + "} CELL, python -m uctox char CELL CORNER, "
+         "python -m uctox {paths|size|sizing-check|skew} CELL..., or python -m uctox site")
+
+
+def many(step, cells):
+    """Steps over a list of cells, each refusing a bad spec in one line."""
+    try:
+        if step == "paths":
+            path = built(BUILD / "views" / "paths.md", layout.paths_table([model.load(cell) for cell in cells]))
+        elif step == "size":
+            path = sizing.size(cells)
+        elif step == "sizing-check":
+            path = sizing.check_cells(cells)
+        else:
+            path = built(BUILD / "benches" / "skew_3v3.sp", skew.bench([model.load(cell) for cell in cells], 3.3))
+    except ERRORS as error:
+        print(f"uctox {step}: {error}", file=sys.stderr)
+        return 1
+    print(f"uctox {step}: wrote {path}")
+    return 0
 
 
 def main(argv):
-    if argv and argv[0] == "paths":
-        models = [model.load(cell) for cell in argv[1:]]
-        path = built(BUILD / "views" / "paths.md", layout.paths_table(models))
-        print(f"uctox paths: wrote {path}")
-        return 0
+    if argv and argv[0] in ("paths", "size", "sizing-check", "skew"):
+        return many(argv[0], argv[1:])
     if argv == ["site"]:
         path = built(BUILD / "views" / "lef" / "uctox_hv_site.lef", lef.site(template.load()))
         print(f"uctox site: wrote {path}")
         return 0
-    if len(argv) != 2 or argv[0] not in STEPS:
-        print(f"usage: python -m uctox {{{'|'.join(STEPS)}}} CELL, python -m uctox site, or python -m uctox paths CELL...", file=sys.stderr)
+    if len(argv) == 3 and argv[0] == "char":
+        step, cell, corner_name = argv
+    elif len(argv) == 2 and argv[0] in STEPS:
+        step, cell = argv
+    else:
+        print(USAGE, file=sys.stderr)
         return 2
-    step, cell = argv
     try:
         cell_model = model.load(cell)
-        path = STEPS[step](cell_model)
-    except (spec.SpecError, layout.LayoutError, magic.MagicError, lef.LefError) as error:
+        path = step_char(cell_model, corner_name) if step == "char" else STEPS[step](cell_model)
+    except ERRORS as error:
         print(f"uctox {step} {cell}: {error}", file=sys.stderr)
         return 1
     print(f"uctox {step} {cell}: wrote {path}")

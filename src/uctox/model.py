@@ -3,9 +3,11 @@ every view is written from."""
 from dataclasses import dataclass
 
 from . import rules as rule_tables
+from . import sizing
 from . import spec as spec_loader
 from . import template as template_loader
 from .functions import FUNCTIONS, stack_depths
+from .logic import arcs
 
 
 @dataclass(frozen=True)
@@ -69,10 +71,24 @@ class CellModel:
                 ))
         return devices
 
+    @property
+    def is_logic(self):
+        """A cell with transistors and at least one timing arc, which is sized and skew-benched."""
+        return bool(self.transistors) and bool(arcs(self.function))
+
     def model_name(self, kind):
         return self.template.nfet if kind == "n" else self.template.pfet
 
 
 def load(cell, template_override=None, ratio=None):
+    """The cell model at the given ratio, else at the sizing record's, else at the
+    spec's or template's starting ratio."""
     spec = spec_loader.load(spec_loader.spec_path(cell))
+    if ratio is None:
+        ratio = sizing.recorded_ratio(cell)
     return CellModel(spec, template_loader.load(override=template_override), rule_tables.load(), ratio)
+
+
+def start(cell):
+    """The cell model at its spec's starting ratio, where make size begins."""
+    return CellModel(spec_loader.load(spec_loader.spec_path(cell)), template_loader.load(), rule_tables.load())

@@ -53,10 +53,35 @@ class Template:
         self.tap_sites = int(data["taps"]["sites"])
         self.tap_every_sites = int(data["taps"]["every_sites"])
         self.endcap = data["taps"]["endcap"]
+        table = data["characterisation"]
+        self.slews_ns = [float(value) for value in table["slews_ns"]]
+        self.load_min_pf = float(table["load_min_pf"])
+        self.load_max_per_drive_pf = float(table["load_max_per_drive_pf"])
+        self.load_points = int(table["load_points"])
+        self.delay_threshold = float(table["delay_threshold"])
+        self.slew_low = float(table["slew_low"])
+        self.slew_high = float(table["slew_high"])
+        skew = data["skew"]
+        self.skew_limit_pct = float(skew["limit_pct"])
+        self.rise_ratio = float(skew["rise_ratio"])
+        self.sweep_steps = int(skew["sweep_steps"])
+        self.check_steps = int(skew["check_steps"])
+        self.sizing_rounds = int(skew["rounds"])
+        self.agreement_pp = float(skew["agreement_pp"])
         if self.height != 11 * self.met1_pitch:
             raise ValueError("row height must be 11 met1 pitches")
         if 2 * self.met1_offset not in (0, self.met1_pitch):
             raise ValueError("met1 tracks must sit alike in both row orientations")
+
+    def loads_pf(self, drive):
+        """Load index for a drive, geometric and rounded to two significant digits."""
+        low, high = self.load_min_pf, self.load_max_per_drive_pf * drive
+        steps = self.load_points - 1
+        return [float(f"{low * (high / low) ** (index / steps):.2g}") for index in range(self.load_points)]
+
+    def middle(self, drive):
+        """The table's middle slew (ns) and load (pF), where skew and specify delays are read."""
+        return self.slews_ns[len(self.slews_ns) // 2], self.loads_pf(drive)[self.load_points // 2]
 
     def pin_x(self, column):
         return self.pin_x_first + column * self.pin_x_pitch

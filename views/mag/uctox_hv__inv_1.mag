@@ -11,7 +11,7 @@ rect 0 0 288 303
 << mvnmos >>
 rect 94 107 194 217
 << mvpmos >>
-rect 94 465 194 751
+rect 94 447 194 751
 << mvndiff >>
 rect 37 179 94 217
 rect 37 145 49 179
@@ -22,47 +22,47 @@ rect 194 145 205 179
 rect 239 145 251 179
 rect 194 107 251 145
 << mvpdiff >>
-rect 37 727 94 751
-rect 37 693 49 727
-rect 83 693 94 727
-rect 37 659 94 693
-rect 37 625 49 659
-rect 83 625 94 659
-rect 37 591 94 625
-rect 37 557 49 591
-rect 83 557 94 591
-rect 37 523 94 557
-rect 37 489 49 523
-rect 83 489 94 523
-rect 37 465 94 489
-rect 194 727 251 751
-rect 194 693 205 727
-rect 239 693 251 727
-rect 194 659 251 693
-rect 194 625 205 659
-rect 239 625 251 659
-rect 194 591 251 625
-rect 194 557 205 591
-rect 239 557 251 591
-rect 194 523 251 557
-rect 194 489 205 523
-rect 239 489 251 523
-rect 194 465 251 489
+rect 37 718 94 751
+rect 37 684 49 718
+rect 83 684 94 718
+rect 37 650 94 684
+rect 37 616 49 650
+rect 83 616 94 650
+rect 37 582 94 616
+rect 37 548 49 582
+rect 83 548 94 582
+rect 37 514 94 548
+rect 37 480 49 514
+rect 83 480 94 514
+rect 37 447 94 480
+rect 194 718 251 751
+rect 194 684 205 718
+rect 239 684 251 718
+rect 194 650 251 684
+rect 194 616 205 650
+rect 239 616 251 650
+rect 194 582 251 616
+rect 194 548 205 582
+rect 239 548 251 582
+rect 194 514 251 548
+rect 194 480 205 514
+rect 239 480 251 514
+rect 194 447 251 480
 << mvndiffc >>
 rect 49 145 83 179
 rect 205 145 239 179
 << mvpdiffc >>
-rect 49 693 83 727
-rect 49 625 83 659
-rect 49 557 83 591
-rect 49 489 83 523
-rect 205 693 239 727
-rect 205 625 239 659
-rect 205 557 239 591
-rect 205 489 239 523
+rect 49 684 83 718
+rect 49 616 83 650
+rect 49 548 83 582
+rect 49 480 83 514
+rect 205 684 239 718
+rect 205 616 239 650
+rect 205 548 239 582
+rect 205 480 239 514
 << poly >>
 rect 94 751 194 777
-rect 94 289 194 465
+rect 94 289 194 447
 rect 94 255 127 289
 rect 161 255 194 289
 rect 94 217 194 255
@@ -74,24 +74,24 @@ rect 0 797 31 831
 rect 65 797 127 831
 rect 161 797 223 831
 rect 257 797 288 831
-rect 49 727 83 797
-rect 49 659 83 693
-rect 49 591 83 625
-rect 49 523 83 557
-rect 49 473 83 489
-rect 205 727 257 743
-rect 239 693 257 727
-rect 205 659 257 693
-rect 239 625 257 659
-rect 205 591 257 625
-rect 239 557 257 591
-rect 205 523 257 557
-rect 239 489 257 523
+rect 49 718 83 797
+rect 49 650 83 684
+rect 49 582 83 616
+rect 49 514 83 548
+rect 49 464 83 480
+rect 205 718 257 734
+rect 239 684 257 718
+rect 205 650 257 684
+rect 239 616 257 650
+rect 205 582 257 616
+rect 239 548 257 582
+rect 205 514 257 548
+rect 239 480 257 514
 rect 127 289 161 306
 rect 127 239 161 255
 rect 49 179 83 195
 rect 49 17 83 145
-rect 205 179 257 489
+rect 205 179 257 480
 rect 239 145 257 179
 rect 205 129 257 145
 rect 0 -17 31 17
@@ -127,7 +127,7 @@ flabel nwell s 0 303 288 814 0 FreeSans 1344 0 0 0 VPB
 port 4 nsew power bidirectional
 flabel pwell s 0 0 288 303 0 FreeSans 1600 0 0 0 VNB
 port 3 nsew ground bidirectional
-flabel locali s 205 129 257 743 0 FreeSans 54 0 0 0 Y
+flabel locali s 205 129 257 734 0 FreeSans 54 0 0 0 Y
 port 6 nsew signal output
 flabel locali s 127 239 161 306 0 FreeSans 54 0 0 0 A
 port 1 nsew signal input
@@ -139,5 +139,5 @@ string LEFsymmetry X Y
 string MASKHINTS_HVI 0 0 288 70
 string MASKHINTS_HVNTM 0 254 288 303
 string MASKHINTS_NSDM 0 242 288 303 0 82 12 242 276 82 288 242 0 38 288 82
-string MASKHINTS_PSDM 0 440 12 776 276 440 288 776 0 303 288 440
+string MASKHINTS_PSDM 0 422 12 776 276 422 288 776 0 303 288 422
 << end >>

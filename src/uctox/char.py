@@ -1,0 +1,208 @@
+"""Characterisation of one cell at one corner, in one ngspice session."""
+import json
+
+from . import logic, spice, stimulus
+from .paths import BUILD
+
+
+LEAKAGE_GMIN = 1e-15
+DEFAULT_GMIN = 1e-12
+
+
+class CharError(Exception):
+    pass
+
+
+def extracted(cell):
+    path = BUILD / "extracted" / f"{cell}.spice"
+    if not path.is_file():
+        raise CharError(f"{cell}: no extracted netlist at {path}; run signoff extract first")
+    text = path.read_text()
+    if f".subckt {cell} " not in text.lower():
+        raise CharError(f"{cell}: {path} holds no subcircuit {cell}")
+    return path
+
+
+def leakage_copies(model):
+    """One copy for each input vector, held at DC, with its own supplies.
+
+    These copies are powered from leakvdd, which is set to 0 once their
+    operating point is printed. Left powered, they stopped some transients
+    with 'timestep too small' on their pA branch currents."""
+    lines, names = [], []
+    function = model.function
+    for index, vector in enumerate(logic.input_vectors(function)):
+        tag = f"leak{index}"
+        nets, supplies = stimulus.wiring(model, tag, "leakvdd")
+        lines += supplies
+        names += [(vector, f"{supply.split()[0]}#branch") for supply in supplies]
+        for pin, level in vector:
+            lines.append(f"v{tag}_{pin.lower()} {nets[pin]} 0 {'{leakvdd}' if level else '0'}")
+        lines.append(f"x{tag} {' '.join(nets[port] for port in model.ports)} {model.name}")
+    return lines, names
+
+
+def deck(model, corner, netlist):
+    template = model.template
+    made = stimulus.copies(model, own_supplies=True)
+    leak_lines, leak_names = leakage_copies(model)
+    slews, loads = template.slews_ns, template.loads_pf(model.drive)
+    first, _ = stimulus.parameters(template, slews[0], loads[0], model.drive, vdd=corner.vdd)
+
+    lines = [f"* characterisation of {model.name} at {corner.name}"]
+    lines += spice.models(corner)
+    lines.append(f'.include "{netlist}"')
+    lines.append(first)
+    lines.append(f".param leakvdd={corner.vdd:g}")
+    for copy in made:
+        lines += copy.lines
+    lines += leak_lines
+    for copy in made:
+        lines += copy.measures
+        lines += stimulus.transition_measures(copy, template)
+        lines += stimulus.charge_measures(copy, model)
+
+    # ngspice's default gmin of 1 pS across each junction passes more current
+    # than the thick-oxide devices leak, so the leakage point is solved at 1 fS.
+    lines += [".control", f"option gmin={LEAKAGE_GMIN:g}", "op", "echo uctox point leakage"]
+    lines += [f"print {name}" for _, name in leak_names]
+    lines += [f"option gmin={DEFAULT_GMIN:g}", "alterparam leakvdd=0"]
+    for i, slew in enumerate(slews):
+        for j, load in enumerate(loads):
+            values = stimulus.timing(template, slew, load, model.drive)
+            lines += [
+                f"echo uctox point {i}_{j}",
+                f"alterparam ramp={values['ramp'] * 1e-9:.6g}",
+                f"alterparam hold={values['hold'] * 1e-9:.6g}",
+                f"alterparam load={load * 1e-12:.6g}",
+                "reset",
+                f"tran {values['step'] * 1e-9:.4g} {values['stop'] * 1e-9:.6g}",
+            ]
+    lines += ["quit", ".endc", ".end"]
+    return "\n".join(lines) + "\n", made, leak_names
+
+
+def leakage(points, leak_names, vdd):
+    """Leakage power (nW) of each input vector, from every supply."""
+    values = points.get("leakage")
+    if values is None:
+        raise CharError("ngspice printed no leakage currents")
+    power = {}
+    for vector, name in leak_names:
+        current = spice.require(values, [name], "leakage")[0]
+        power[vector] = power.get(vector, 0.0) - current * vdd * 1e9
+    return power
+
+
+def table_point(values, made, model, corner, slew, load, leak_power):
+    """One table point of every arc: the slowest side state of each output edge,
+    with that state's transition and energy."""
+    template = model.template
+    timing = stimulus.timing(template, slew, load, model.drive)
+    window = (timing["ramp"] + timing["hold"]) * 1e-9
+    vdd = corner.vdd
+    supplies = [port for port in model.ports
+                if port not in model.function.inputs + model.function.outputs + ("VGND", "VNB")]
+    found = {}
+    for arc in logic.arcs(model.function):
+        candidates = {"rise": [], "fall": []}
+        for copy in made:
+            if copy.arc != arc:
+                continue
+            first = stimulus.edges(arc, copy.state, model.function)
+            for edge in ("rise", "fall"):
+                window_name = "in_rise" if edge == first else "in_fall"
+                names = [f"d_{edge}_{copy.tag}", f"t_{edge}_{copy.tag}"]
+                names += [f"q_{window_name}_v{copy.tag}_{port.lower()}" for port in supplies]
+                delay, transition, *charges = spice.require(values, [name.lower() for name in names], copy.tag)
+                after = dict(copy.state, **{arc.pin: 1 if window_name == "in_rise" else 0})
+                vector = tuple((name, after[name]) for name in model.function.inputs)
+                energy = -vdd * sum(charges) - leak_power[vector] * 1e-9 * window
+                if edge == "rise":
+                    energy -= load * 1e-12 * vdd * vdd
+                candidates[edge].append((delay, transition, energy * 1e12))
+        for edge in ("rise", "fall"):
+            _, index = logic.slowest([candidate[0] for candidate in candidates[edge]])
+            found[(arc, edge)] = candidates[edge][index]
+    return found
+
+
+def pin_capacitance(values, made, model, vdd):
+    """Input capacitance (pF) as the charge over the swing at one table point."""
+    capacitance = {}
+    for pin in model.function.inputs:
+        copy = next(copy for copy in made if copy.arc.pin == pin)
+        source = f"v{copy.tag}_{pin.lower()}"
+        rise, fall = spice.require(values, [f"q_in_rise_{source}", f"q_in_fall_{source}"], copy.tag)
+        capacitance[pin] = {"rise": -rise / vdd * 1e12, "fall": fall / vdd * 1e12}
+    return capacitance
+
+
+def max_capacitance(loads, rise, fall, limit):
+    """The load (pF) at which the slower output transition reaches limit (ns),
+    interpolated linearly between table loads; the largest load if it never does."""
+    if not (len(loads) == len(rise) == len(fall)) or not loads:
+        raise CharError("transition rows and load index differ in length")
+    slower = [max(pair) for pair in zip(rise, fall)]
+    if slower[0] >= limit:
+        return loads[0]
+    for index in range(1, len(loads)):
+        if slower[index] >= limit:
+            low, high = slower[index - 1], slower[index]
+            share = (limit - low) / (high - low)
+            return loads[index - 1] + share * (loads[index] - loads[index - 1])
+    return loads[-1]
+
+
+def results(model, corner, printout, made, leak_names):
+    template = model.template
+    slews, loads = template.slews_ns, template.loads_pf(model.drive)
+    points = spice.figures(printout)
+    leak_power = leakage(points, leak_names, corner.vdd)
+
+    tables = {}
+    for i, slew in enumerate(slews):
+        for j, load in enumerate(loads):
+            values = points.get(f"{i}_{j}")
+            if values is None:
+                raise CharError(f"{model.name} at {corner.name}: ngspice printed nothing for point {i}_{j}")
+            for (arc, edge), (delay, transition, energy) in table_point(
+                    values, made, model, corner, slew, load, leak_power).items():
+                entry = tables.setdefault(arc, {})
+                for key, value in ((f"cell_{edge}", delay * 1e9), (f"{edge}_transition", transition * 1e9),
+                                   (f"{edge}_power", energy)):
+                    entry.setdefault(key, [[None] * len(loads) for _ in slews])[i][j] = value
+
+    middle_slew, middle_load = template.middle(model.drive)
+    middle = points[f"{slews.index(middle_slew)}_{loads.index(middle_load)}"]
+    arcs = []
+    limits = {}
+    for arc, entry in tables.items():
+        arcs.append({"pin": arc.pin, "output": arc.output, "sense": arc.sense, **entry})
+        row = slews.index(middle_slew)
+        limit = max_capacitance(loads, entry["rise_transition"][row], entry["fall_transition"][row], slews[-1])
+        limits[arc.output] = min(limit, limits.get(arc.output, limit))
+    return {
+        "cell": model.name,
+        "corner": {"name": corner.name, "process": corner.process, "vdd": corner.vdd, "temp": corner.temp},
+        "slews_ns": slews,
+        "loads_pf": loads,
+        "arcs": arcs,
+        "capacitance_pf": pin_capacitance(middle, made, model, corner.vdd),
+        "leakage_nw": [{"when": logic.when(vector), "value": value} for vector, value in leak_power.items()],
+        "max_capacitance_pf": limits,
+    }
+
+
+def characterise(model, corner):
+    """Run the worker in build/char/CORNER/CELL and return its results."""
+    netlist = extracted(model.name)
+    folder = BUILD / "char" / corner.name / model.name
+    text, made, leak_names = deck(model, corner, netlist)
+    try:
+        printout = spice.run(text, folder)
+        found = results(model, corner, printout, made, leak_names)
+    except spice.SpiceError as error:
+        raise CharError(f"{model.name} at {corner.name}: {error}") from None
+    (folder / "results.json").write_text(json.dumps(found, indent=1) + "\n")
+    return found

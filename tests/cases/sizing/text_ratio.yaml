@@ -1,0 +1,3 @@
+uctox_hv__inv_1:
+  ratio: two
+  skew_pct: 0.03

@@ -11,15 +11,24 @@ spec with the template (`template/uctox_hv.yaml`) and the rule tables
 (`rules/`) into one cell model, and writes every view from it: the CDL
 schematic, the layout (GDS through gdstk, then a Magic .mag that keeps the
 drawn thick-oxide marker and implant bands as mask hints), and the LEF
-abstract. Everything is built into `build/`, and `make views` copies the views
-into `views/`, which is committed. `views/paths.md` says how each cell was
-drawn, and `doc/design_review.rst` keeps the design review.
+abstract. The P/N ratio of each logic cell is a design decision that
+`make size` solves on the extracted layout and records in `views/sizing.yaml`,
+which the cell model reads. Each logic cell is then characterised with our own
+ngspice runs on the netlist that `signoff extract` writes, into one Liberty
+file per corner, and its Verilog model takes its specify delays from the
+Liberty of its typical corner. `doc/characterisation.md` describes the tables,
+the sizing loop and the skew bench.
+
+Everything is built into `build/`, and `make views` copies the views into
+`views/` (and the skew bench into `benches/`), which is committed.
+`views/paths.md` says how each cell was drawn, and `doc/design_review.rst`
+keeps the design review.
 
 Cells built so far:
 
 | cell | function | sites |
 |---|---|---|
-| `uctox_hv__inv_1` | Y = !A | 3 |
+| `uctox_hv__inv_1` | Y = !A, P/N ratio 2.764 | 3 |
 | `uctox_hv__tapvpwrvgnd_1` | ties nwell to VPWR and the substrate to VGND, placed with `tapcell -distance` 28 sites and at both row ends | 2 |
 
 Everything else that the library still lacks is listed in `signoff/pending`.
@@ -28,20 +37,25 @@ Everything else that the library still lacks is listed in `signoff/pending`.
 
 | command | what it does |
 |---|---|
-| `make` | builds the library views into `build/` |
-| `make check` | runs the unit tests and then `signoff run signoff/uctox_hv.toml` |
-| `make views` | copies `build/views/` over the committed `views/` |
+| `make` | builds the library views into `build/`, characterisation included |
+| `make check` | builds, runs the tests and `make sizing-check`, then `signoff run signoff/uctox_hv.toml`, then the tests that read its figures |
+| `make size` | solves each logic cell's P/N ratio and rewrites `views/sizing.yaml` (a design step, never run in CI) |
+| `make sizing-check` | sweeps each logic cell around its recorded ratio and fails when the best lies more than one grid step away |
+| `make views` | copies `build/views/` over the committed `views/`, and the skew bench into `benches/` |
 
 Both `make` and `make check` set up their own Python environment in `.venv`
-from `pyproject.toml`. They need `PDK_ROOT` pointing at the folder that holds
-sky130A, and Magic and KLayout on the path.
+from `pyproject.toml` (gdstk, PyYAML and liberty-parser from PyPI). They need
+`PDK_ROOT` pointing at the folder that holds sky130A, and Magic, KLayout,
+ngspice and `signoff` on the path. `make -j N` runs N characterisation
+workers at once, each one ngspice process with one thread.
 
 ## Sign-off
 
 The project needs the `signoff` tool, which judges what the build has made
-(DRC, abutment, LVS, extraction, LEF, originality, and later the models, the
-routed block and the spec rows). `signoff/uctox_hv.toml` names the cells and
-views and includes the locked limits. Only SIGNOFF PASS is signed off. Until
+(DRC, abutment, LVS, extraction, LEF, originality, the Verilog and Liberty
+against the transistors, the skew bench's rows, and later the routed block).
+`signoff/uctox_hv.toml` names the cells, views, corners' Liberty and the skew
+bench, and includes the locked limits. Only SIGNOFF PASS is signed off. Until
 then, every open item stands in `signoff/pending` with its reason, and a run
 ends in SIGNOFF OPEN.
 

@@ -1,0 +1,128 @@
+# Characterisation, sizing and skew
+
+Every timing view of a logic cell comes from our own ngspice runs on the netlist
+that `signoff extract` writes to `build/extracted/CELL.spice`, with the kit's
+models from `libs.tech/combined`. The same stimulus code (`src/uctox/stimulus.py`)
+drives the cell in the characterisation workers, in the sizing sweep and in the
+skew bench, so the three see the cell the same way.
+
+## Stimulus
+
+A cell is simulated as a set of copies, one for each timing arc and each side
+state that lets the arc through. An inverter has one copy. An a21oi will have five
+(A1, A2, and B1 under three states of A1 and A2). All copies sit in one deck and
+run in one transient. Each copy's input ramps up at 0.2 ns, holds, and ramps back
+down, so one transient gives both output edges. The ramp is straight, and its
+20% to 80% time is the table's input transition.
+
+The hold after each edge allows the ramp, 1 ns, and 100 ps for each fF of load
+per unit of drive, which is more than eight time constants of a drive-1 cell at
+ss_100C_3v00. The time step resolves the faster of the input ramp and the
+quickest expected output edge by 40 points. We set it this way because ngspice's
+truncation-error control alone put a 0.5 fF output edge off by 10 ps with a
+50 ps step.
+
+## Tables
+
+The template (`template/uctox_hv.yaml`, section `characterisation`) holds the
+table axes.
+
+| axis | values |
+|---|---|
+| input transition (ns) | 0.05, 0.1, 0.2, 0.4, 0.8, 1.5, 3.0 |
+| output load (pF) | 0.0005 to 0.5 times the drive, geometric, two significant digits (drive 1: 0.0005, 0.0016, 0.005, 0.016, 0.05, 0.16, 0.5) |
+| middle point | 0.4 ns and the fourth load (16 fF for drive 1) |
+
+The middle point sets the skew, the sizing sweep and the Verilog specify delays.
+
+## Worker
+
+`python -m uctox char CELL CORNER` is one worker. It runs one ngspice process with
+one thread in `build/char/CORNER/CELL/`, loads the models once, and goes through
+the 49 table points with `alterparam` and `reset`. make starts one worker for
+each cell and corner, so `make -j N` spreads them over N cores. The worker writes
+`results.json` there, and `uctox.liberty` turns it into
+`build/views/lib/CORNER/CELL.lib`.
+
+| figure | definition |
+|---|---|
+| cell_rise, cell_fall | 50% of the input to 50% of the output, for the slowest side state at that table point |
+| rise_transition, fall_transition | 20% to 80% of the output, taken from the same side state as the delay |
+| rise_power, fall_power | energy from VPWR and VPB over the edge's window, less the leakage over that window, and less the load's C V^2 on the rising output (pJ) |
+| capacitance | charge drawn from the input's source over its edge, divided by the swing, at the middle point |
+| leakage_power | VPWR and VPB current times the supply, at the operating point of each input vector, solved with gmin at 1 fS |
+| max_capacitance | the load at which the slower output transition, at the middle input transition, reaches the table's largest input transition (3.0 ns), interpolated between loads, or the largest load if it never gets there |
+
+ngspice's default gmin of 1 pS across each junction passes more current than the
+thick-oxide devices leak. At 1 pS inv_1 showed 10.9 pW with A high at
+tt_025C_3v30, and at 1 fS it showed 0.03 pW. `signoff`'s arcs check prints both,
+and ours matches the second. The leakage copies are powered only while their
+operating point is solved. Left powered, they stopped some transients with
+"timestep too small".
+
+The Verilog model (`uctox.verilog`) reads cell_rise and cell_fall at the middle
+point from the Liberty at the typical corner of the cell's supply, and prints
+them with the same digits.
+
+## Sizing
+
+`make size` is a design step and is never run in CI. For each logic cell it draws
+the cell at its spec's starting ratio, extracts it with `signoff extract`, and
+sweeps the unit pfet width over 25 grid steps (10 nm each) on either side, in one
+ngspice session at the typical corner of the cell's supply. The sweep scales
+every pfet of the extracted netlist by a parameter. Areas scale with the width,
+perimeters grow by twice the added width, and wiring capacitance stays as
+extracted. The width of least worst-arc skew (a tie goes to the lower width) is
+drawn and extracted again. The loop ends when the best width has already been
+drawn. A cycle is settled by the lower skew, then the lower ratio, and after
+three rounds the drawn width of least skew is kept.
+
+`views/sizing.yaml` records the ratio (three decimals, which give the width back
+on its grid) and the signed worst-arc skew at that width on its own extraction.
+The cell model reads this record, so the CDL and the layout carry the same
+widths.
+
+`make sizing-check` runs in CI. It sweeps each logic cell three grid steps either
+side of its recorded width on the fresh extraction, and fails when the best width
+lies more than one step away. It also writes `build/views/sizing.yaml`, which
+`signoff`'s rebuilt check holds equal to the committed record.
+
+## Skew bench
+
+`benches/skew_3v3.sp` is generated by `python -m uctox skew` from the specs. It
+holds every copy of every logic cell aimed at 3.3 V, at the middle point. For each
+arc it takes the slowest side state of each edge, and it prints
+`skew_CELL_pct` (the signed (tplh - tphl) over their mean, for the arc of the
+largest magnitude), `yield_pct` (the share of cells whose worst arc is under 10%)
+and `rise_yield_pct` (the share whose tplh is at most 1.1 tphl on every arc).
+`signoff` runs it on its own extraction at every corner. The yield rows bind at
+tt_025C_3v30 only, and each cell's skew is a stretch row.
+
+## Checks of our own
+
+| check | test |
+|---|---|
+| sizing loop, cycle rule, round limit | `tests/test_sizing.py`, with stand-in sweeps |
+| sizing check at one step and just past it, both directions | `tests/test_sizing.py` |
+| missing and garbled sizing records | `tests/test_sizing.py`, cases in `tests/cases/sizing/` |
+| slowest side state and energy by hand | `tests/test_char.py` |
+| max_capacitance against a second simulation | `tests/test_built_views.py`, with a deck of its own |
+| specify delays against the Liberty | `tests/test_built_views.py` and `tests/test_verilog.py` |
+| sizing skew against the bench on `signoff`'s extraction, within 2 points | `tests/after_signoff/test_skew_agreement.py`, after `signoff run` |
+
+## Figures of the run of 2026-12-20
+
+`make size` drew inv_1 at the spec's 2.6 (pfet 1.43 um), found its best at
+1.52 um, drew that, and found 1.52 um again. The record holds ratio 2.764 and a
+skew of 0.03%. `signoff run` gave the bench skew below on its own extraction.
+
+| corner | inv_1 skew (%) | max_capacitance (pF) | pin capacitance (fF) |
+|---|---|---|---|
+| tt_025C_3v30 | 0.03 | 0.263 | 4.03 |
+| ss_100C_3v00 | -7.28 | 0.183 | 3.95 |
+| tt_025C_5v00 | -13.27 | 0.330 | 4.18 |
+| ss_100C_4v50 | -17.22 | 0.244 | 4.10 |
+
+The cell is balanced for 3.3 V, so it misses its stretch row at both 5 V
+corners, as review row 1 expects. The second simulation at tt_025C_3v30 gave a
+fall transition of 3.000 ns and a rise transition of 2.79 ns at 0.263 pF.
