@@ -1,3 +1,4 @@
+from pathlib import Path
 from types import SimpleNamespace
 
 import pytest
@@ -108,3 +109,19 @@ def test_printout_is_read_point_by_point():
     printout = ("noise = 1\nuctox point 0_0\nd_rise_inv_1_0 = 2.1e-10 targ= 1e-9 trig= 8e-10\n"
                 "uctox point leakage\nvleak0_vpwr#branch = -6.7e-12\n")
     assert spice.figures(printout) == {"0_0": {"d_rise_inv_1_0": 2.1e-10}, "leakage": {"vleak0_vpwr#branch": -6.7e-12}}
+
+
+NAND2 = Function(name="nand2", inputs=("A", "B"), outputs=("Y",), expression={"Y": "!(A&B)"},
+                 pull_up=None, pull_down=None, lef_class="CORE")
+
+
+def test_cell_with_a_side_input_runs_every_table_point(tmp_path):
+    # Point 1.5 ns by 50 fF once stopped on "timestep too small" at the stop time.
+    netlist = Path(__file__).parent / "cases" / "char" / "nand2_1.spice"
+    model = SimpleNamespace(name="uctox_hv__nand2_1", function=NAND2, ports=NAND2.ports, template=template.load(),
+                            drive=1)
+    text, made, leak_names = char.deck(model, CORNER, netlist)
+    found = char.results(model, CORNER, spice.run(text, tmp_path), made, leak_names)
+    assert [(arc["pin"], arc["sense"]) for arc in found["arcs"]] == [("A", "negative_unate"), ("B", "negative_unate")]
+    assert all(arc["cell_fall"][3][3] > 0 and arc["cell_rise"][3][3] > 0 for arc in found["arcs"])
+    assert len(found["leakage_nw"]) == 4

@@ -107,8 +107,9 @@ def test_cell_model_draws_from_the_record(monkeypatch, tmp_path):
     assert model.load("uctox_hv__inv_1", ratio=2.6).w_p == 1430
 
 
-def test_record_entry_for_an_unknown_cell_fails_the_check(monkeypatch):
+def test_record_entry_for_an_unknown_cell_fails_the_check(monkeypatch, tmp_path):
     monkeypatch.setenv("UCTOX_SIZING", str(CASES / "other_cell.yaml"))
+    monkeypatch.setattr(sizing, "BUILD", tmp_path)
     with pytest.raises(sizing.SizingError, match="uctox_hv__nokit_1: in the record but not a cell"):
         sizing.check_cells([])
 

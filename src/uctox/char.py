@@ -24,20 +24,16 @@ def extracted(cell):
 
 
 def leakage_copies(model):
-    """One copy for each input vector, held at DC, with its own supplies.
-
-    These copies are powered from leakvdd, which is set to 0 once their
-    operating point is printed. Left powered, they stopped some transients
-    with 'timestep too small' on their pA branch currents."""
+    """One copy for each input vector, held at DC, with its own supplies."""
     lines, names = [], []
     function = model.function
     for index, vector in enumerate(logic.input_vectors(function)):
         tag = f"leak{index}"
-        nets, supplies = stimulus.wiring(model, tag, "leakvdd")
+        nets, supplies = stimulus.wiring(model, tag, "vdd")
         lines += supplies
         names += [(vector, f"{supply.split()[0]}#branch") for supply in supplies]
         for pin, level in vector:
-            lines.append(f"v{tag}_{pin.lower()} {nets[pin]} 0 {'{leakvdd}' if level else '0'}")
+            lines.append(f"v{tag}_{pin.lower()} {nets[pin]} 0 {'{vdd}' if level else '0'}")
         lines.append(f"x{tag} {' '.join(nets[port] for port in model.ports)} {model.name}")
     return lines, names
 
@@ -53,7 +49,6 @@ def deck(model, corner, netlist):
     lines += spice.models(corner)
     lines.append(f'.include "{netlist}"')
     lines.append(first)
-    lines.append(f".param leakvdd={corner.vdd:g}")
     for copy in made:
         lines += copy.lines
     lines += leak_lines
@@ -66,7 +61,7 @@ def deck(model, corner, netlist):
     # than the thick-oxide devices leak, so the leakage point is solved at 1 fS.
     lines += [".control", f"option gmin={LEAKAGE_GMIN:g}", "op", "echo uctox point leakage"]
     lines += [f"print {name}" for _, name in leak_names]
-    lines += [f"option gmin={DEFAULT_GMIN:g}", "alterparam leakvdd=0"]
+    lines.append(f"option gmin={DEFAULT_GMIN:g}")
     for i, slew in enumerate(slews):
         for j, load in enumerate(loads):
             values = stimulus.timing(template, slew, load, model.drive)

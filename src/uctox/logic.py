@@ -3,6 +3,8 @@ import itertools
 import re
 from dataclasses import dataclass
 
+# binary operators, loosest first; ! binds tightest
+BINARY = ("|", "^", "&")
 TOKEN = re.compile(r"\s*(?:([A-Za-z_][A-Za-z0-9_]*)|([01])|(.))")
 
 
@@ -26,7 +28,7 @@ class Expression:
         self.text = text
         self.tokens = tokens(text)
         self.position = 0
-        self.tree = self.parse_or()
+        self.tree = self.parse_binary()
         if self.position != len(self.tokens):
             raise LogicError(f"{text!r}: unexpected {self.tokens[self.position]!r}")
         self.inputs = sorted({token for token in self.tokens if token[0].isalpha() or token[0] == "_"})
@@ -41,26 +43,13 @@ class Expression:
         self.position += 1
         return token
 
-    # precedence, loosest first: | then ^ then & then !
-    def parse_or(self):
-        node = self.parse_xor()
-        while self.peek() == "|":
+    def parse_binary(self, level=0):
+        if level == len(BINARY):
+            return self.parse_not()
+        node = self.parse_binary(level + 1)
+        while self.peek() == BINARY[level]:
             self.take()
-            node = ("|", node, self.parse_xor())
-        return node
-
-    def parse_xor(self):
-        node = self.parse_and()
-        while self.peek() == "^":
-            self.take()
-            node = ("^", node, self.parse_and())
-        return node
-
-    def parse_and(self):
-        node = self.parse_not()
-        while self.peek() == "&":
-            self.take()
-            node = ("&", node, self.parse_not())
+            node = (BINARY[level], node, self.parse_binary(level + 1))
         return node
 
     def parse_not(self):
@@ -68,7 +57,7 @@ class Expression:
         if token == "!":
             return ("!", self.parse_not())
         if token == "(":
-            node = self.parse_or()
+            node = self.parse_binary()
             if self.take() != ")":
                 raise LogicError(f"{self.text!r}: unbalanced parentheses")
             return node

@@ -36,7 +36,9 @@ def timing(template, slew_ns, load_pf, drive):
     hold = ramp + 1.0 + 0.1 * load_ff
     quickest = max(0.02 + 0.006 * load_ff, ramp / 20)
     step = max(0.0005, min(ramp, quickest) / 40)
-    stop = START_NS + 2 * (ramp + hold)
+    # Half a step past the last window: at a stop time that is an exact multiple
+    # of the step, ngspice stopped some decks with "timestep too small".
+    stop = START_NS + 2 * (ramp + hold) + step / 2
     return {"ramp": ramp, "hold": hold, "step": step, "stop": stop}
 
 

@@ -61,14 +61,26 @@ ends in SIGNOFF OPEN.
 
 ## CI budget
 
-`.ci/run` installs what it uses, rebuilds every view, runs `make check` and
-prints `signoff/pending`. CI must end within 60 minutes on a two-core machine,
+`.ci/run` installs what it uses, draws every cell, characterises the logic
+cells, runs `make sizing-check` and `make check`, and prints each stage's time
+and `signoff/pending`. CI must end within 60 minutes on a two-core machine,
 and we plan for 45. The figures below come from `.ci/run` on a clean clone
-under `taskset -c 0,1` with an empty HOME on 2026-12-20.
+under `taskset -c 0,1` with an empty HOME on 2026-12-20, with inv_1 the only
+logic cell.
 
 | stage | time |
 |---|---|
-| install (apt, Python environment) | 28 s |
-| build | 3 s |
-| check (unit tests and `signoff run`) | 40 s |
-| total | 71 s |
+| install (apt, Python environment) | 23 s |
+| draw (CDL, GDS, .mag, LEF) | 4 s |
+| characterise (extraction, four corners, Verilog, skew bench) | 32 s |
+| sizing-check | 5 s |
+| check (tests, `signoff run`, agreement test) | 44 s |
+| total | 108 s |
+
+Characterisation of inv_1 ran 196 transients (49 table points at each of four
+corners, both edges in each) in four workers. Each worker spent about 4.7 s
+loading the models and 0.21 s a transient, 59 s of CPU in all. The nine
+first-release logic cells hold 15 arc and side-state copies (one for each
+inverter and buffer, two for nand2 and nor2, five for a21oi), so at this rate
+they need about 2,940 copy transients and 36 model loads, near 790 s of CPU or
+7 minutes on two cores.

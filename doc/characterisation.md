@@ -20,7 +20,9 @@ per unit of drive, which is more than eight time constants of a drive-1 cell at
 ss_100C_3v00. The time step resolves the faster of the input ramp and the
 quickest expected output edge by 40 points. We set it this way because ngspice's
 truncation-error control alone put a 0.5 fF output edge off by 10 ps with a
-50 ps step.
+50 ps step. Each transient stops half a step past its last window,
+because at a stop time that was an exact multiple of the step ngspice stopped
+a nand2 deck with "timestep too small".
 
 ## Tables
 
@@ -56,9 +58,7 @@ each cell and corner, so `make -j N` spreads them over N cores. The worker write
 ngspice's default gmin of 1 pS across each junction passes more current than the
 thick-oxide devices leak. At 1 pS inv_1 showed 10.9 pW with A high at
 tt_025C_3v30, and at 1 fS it showed 0.03 pW. `signoff`'s arcs check prints both,
-and ours matches the second. The leakage copies are powered only while their
-operating point is solved. Left powered, they stopped some transients with
-"timestep too small".
+and ours matches the second.
 
 The Verilog model (`uctox.verilog`) reads cell_rise and cell_fall at the middle
 point from the Liberty at the typical corner of the cell's supply, and prints
@@ -106,6 +106,8 @@ tt_025C_3v30 only, and each cell's skew is a stretch row.
 | sizing check at one step and just past it, both directions | `tests/test_sizing.py` |
 | missing and garbled sizing records | `tests/test_sizing.py`, cases in `tests/cases/sizing/` |
 | slowest side state and energy by hand | `tests/test_char.py` |
+| every table point of a cell with a side input (a nand2 netlist of our own) | `tests/test_char.py` |
+| bench limits just past 10% and 1.1, and the worst arc in either order | `tests/test_skew.py`, through ngspice |
 | max_capacitance against a second simulation | `tests/test_built_views.py`, with a deck of its own |
 | specify delays against the Liberty | `tests/test_built_views.py` and `tests/test_verilog.py` |
 | sizing skew against the bench on `signoff`'s extraction, within 2 points | `tests/after_signoff/test_skew_agreement.py`, after `signoff run` |
