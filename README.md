@@ -70,17 +70,22 @@ logic cell.
 
 | stage | time |
 |---|---|
-| install (apt, Python environment) | 23 s |
-| draw (CDL, GDS, .mag, LEF) | 4 s |
-| characterise (extraction, four corners, Verilog, skew bench) | 32 s |
-| sizing-check | 5 s |
-| check (tests, `signoff run`, agreement test) | 44 s |
-| total | 108 s |
+| install (apt, Python environment) | 28 s |
+| draw (CDL, GDS, .mag, LEF) | 5 s |
+| characterise (extraction, four corners, Verilog, skew bench) | 45 s |
+| sizing-check | 6 s |
+| check (tests, `signoff run`, agreement test) | 99 s |
+| total | 183 s |
+| characterise, nine first-release logic cells (projection below) | about 8 min |
 
-Characterisation of inv_1 ran 196 transients (49 table points at each of four
-corners, both edges in each) in four workers. Each worker spent about 4.7 s
-loading the models and 0.21 s a transient, 59 s of CPU in all. The nine
+The tests take about 70 s of the check stage, most of it in the full
+characterisation of a nand2 netlist in `tests/test_char.py`.
+
+Characterisation of inv_1 runs 196 transients (49 table points at each of four
+corners, both edges in each) in four workers. A run of those four workers
+alone under `taskset -c 0,1` on 2026-12-20 took 38 s, or 69 s of CPU, which is
+about 4.7 s a worker to load the models and 0.26 s a transient. The nine
 first-release logic cells hold 15 arc and side-state copies (one for each
 inverter and buffer, two for nand2 and nor2, five for a21oi), so at this rate
-they need about 2,940 copy transients and 36 model loads, near 790 s of CPU or
-7 minutes on two cores.
+they need about 2,940 copy transients and 36 model loads, near 930 s of CPU or
+8 minutes on two cores.
