@@ -96,8 +96,7 @@ def table_point(values, made, model, corner, slew, load, leak_power):
     timing = stimulus.timing(template, slew, load, model.drive)
     window = (timing["ramp"] + timing["hold"]) * 1e-9
     vdd = corner.vdd
-    supplies = [port for port in model.ports
-                if port not in model.function.inputs + model.function.outputs + ("VGND", "VNB")]
+    supplies = stimulus.supplied(model)
     found = {}
     for arc in logic.arcs(model.function):
         candidates = {"rise": [], "fall": []}
@@ -169,12 +168,12 @@ def results(model, corner, printout, made, leak_names):
                     entry.setdefault(key, [[None] * len(loads) for _ in slews])[i][j] = value
 
     middle_slew, middle_load = template.middle(model.drive)
-    middle = points[f"{slews.index(middle_slew)}_{loads.index(middle_load)}"]
+    row = slews.index(middle_slew)
+    middle = points[f"{row}_{loads.index(middle_load)}"]
     arcs = []
     limits = {}
     for arc, entry in tables.items():
         arcs.append({"pin": arc.pin, "output": arc.output, "sense": arc.sense, **entry})
-        row = slews.index(middle_slew)
         limit = max_capacitance(loads, entry["rise_transition"][row], entry["fall_transition"][row], slews[-1])
         limits[arc.output] = min(limit, limits.get(arc.output, limit))
     return {

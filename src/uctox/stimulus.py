@@ -66,6 +66,11 @@ def copies(model, own_supplies=False, suffix=""):
     return made
 
 
+def supplied(model):
+    """The ports fed from vdd (VPWR and VPB); the other supplies are ground."""
+    return [port for port in model.function.supplies if port not in ("VGND", "VNB")]
+
+
 def wiring(model, tag, supply=None):
     """Net of each port of one copy, and the lines of its own supply sources.
 
@@ -77,7 +82,7 @@ def wiring(model, tag, supply=None):
     for port in model.ports:
         if port in function.inputs or port in function.outputs:
             nets[port] = f"{tag}_{port.lower()}"
-        elif port in ("VGND", "VNB"):
+        elif port not in supplied(model):
             nets[port] = "0"
         elif supply:
             nets[port] = f"{tag}_{port.lower()}"
@@ -132,8 +137,7 @@ def charge_measures(copy, model):
     The first window holds the input's rising edge and the output's settling,
     the second the falling edge."""
     windows = (("in_rise", "{t0}", "{t0+ramp+hold}"), ("in_fall", "{t0+ramp+hold}", "{t0+2*ramp+2*hold}"))
-    sources = [f"v{copy.tag}_{port.lower()}" for port in model.ports
-               if port not in model.function.inputs + model.function.outputs + ("VGND", "VNB")]
+    sources = [f"v{copy.tag}_{port.lower()}" for port in supplied(model)]
     sources.append(f"v{copy.tag}_{copy.arc.pin.lower()}")
     measures = []
     for window, start, end in windows:
