@@ -22,7 +22,7 @@ LIB := $(foreach corner,$(CORNERS),$(TIMED:%=build/views/lib/$(corner)/%.lib))
 VERILOG := $(TIMED:%=build/views/verilog/%.v)
 BENCHES := build/benches/skew_3v3.sp
 
-.PHONY: all library drawn views check test test-nwell test-signoff-figures signoff size sizing-check \
+.PHONY: all library drawn views check test test-nwell test-contacts test-signoff-figures signoff size sizing-check \
 	flexcell-trial clean
 .DELETE_ON_ERROR:
 .SECONDEXPANSION:
@@ -100,6 +100,9 @@ test: library
 
 test-nwell: $(VENV)/.installed
 	$(PY) -m pytest -q tests/test_nwell_obs.py
+
+test-contacts: $(VENV)/.installed
+	$(PY) -m pytest -q tests/test_contact_fill.py
 
 signoff: library sizing-check
 	$(SIGNOFF) run signoff/uctox_hv.toml

@@ -3,8 +3,10 @@ Design review
 
 The library was planned in one review round before any design work, and the
 rows below keep what it found. Rows 1 to 11 come from that round. Rows 12 to
-15 come from the first sign-off runs of inv_1 and the tap, and rows 16 to 20
-from the review of the plan as those two cells changed it. The last
+15 come from the first sign-off runs of inv_1 and the tap, rows 16 to 20
+from the review of the plan as those two cells changed it, and rows 21 to 24
+from the second round, which worked the first-release functions through the
+plan's one drawing engine for every function. The last
 column says which test or run covers each row today and which coverage is
 still pending (see ``signoff/pending``).
 
@@ -201,3 +203,58 @@ still pending (see ``signoff/pending``).
        the same cell y in a flipped row, and the input pad grows over the
        mcon square of the nearest track.
      - Now: ``tests/test_model.py``.
+   * - 21
+     - Every shared diffusion between series devices was left without a
+       contact. In a21oi_1 the pull-up node touches three pfets, so any
+       common path puts it twice in the p row, and with A1 = 1, A2 = 0,
+       B1 = 0 the conducting pull-up ends in an isolated diffusion and Y
+       floats. nand2_1's nfets (2 x 0.55 um in a 0.55 um band) are drawn as
+       two finger groups with two inner nodes where the CDL had one, and
+       netgen merges only parallel devices, so LVS fails.
+     - high
+     - A shared diffusion stays without a contact only when its net touches
+       exactly those two device terminals, and every other one gets a
+       contact column. The CDL writes each finger group of a series stack as
+       its own stack.
+     - Pending: ``signoff`` lvs on a21oi_1 comes with "Central cells III",
+       and on nand2_1 and nor2_1 with the rest of the core, together with a
+       unit test of the contact rule on the a21oi pull-up. The contact-fill
+       check already lets a diffusion between two gates go uncontacted and
+       fails any other region without a licon.
+   * - 22
+     - Full-height gate columns can't pair unequal finger counts. nor2_1's
+       nfets are one 0.55 um finger each and its series pfets two 1.43 um
+       fingers each, so four full columns give the nfets either 0.275 um
+       fingers (under hvdifftap.14 and the 0.42 um model bin) or twice their
+       CDL width.
+     - high
+     - A poly stripe crosses one band only, and the longer row sets the cell
+       width.
+     - Pending: ``signoff`` drc and lvs on a21oi_1 come with "Central cells
+       III", and on nor2_1 with the rest of the core.
+   * - 23
+     - Stack-depth sizing at w_n = 0.55 um makes the stacked cells larger
+       than the anchors (nand2_1 and nor2_1 about 8 sites against 5, a21oi_1
+       11 to 12 against 7). Dividing by the deepest stack instead puts
+       a21oi_1's B1 nfet and nor2_1's nfets at 0.275 um, and no g5v0d10v5
+       model bin lies under 0.42 um at L 0.5 um.
+     - medium
+     - The sizing rule stays, so drive 1 keeps the pull of a unit inverter on
+       every arc, and area is compared with the anchors at equal drive. The
+       nwell edge, which sets the band heights, is chosen once every
+       first-release function is drawn, from the total sites at three edges.
+     - Pending: the datasheets' area rows come with "Central cells III", and
+       the band-split comparison with the rest of the core.
+   * - 24
+     - Tying extra fingers on li1 crosses the output bar from inv_2 up. The A
+       pad (x 0.635 to 0.805 um) can't reach the mirrored copy's gate at
+       x 1.25 um without crossing Y's bar (x 1.025 to 1.285 um), and the left
+       side leaves 0.22 um where a wire with its spacings needs 0.51 um.
+     - medium
+     - Fingers of one input stand side by side where the diffusion allows and
+       are tied in the gap between the bands, by a poly bar contacted once on
+       the pin column where no other input's poly stands between them,
+       otherwise by an li1 hop, and by met1 only where li1 would cross the
+       output bar.
+     - Pending: ``signoff`` drc and lvs on inv_4 and the pin-x test across
+       inv_1 and inv_4 come with "Central cells III".

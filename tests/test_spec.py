@@ -73,3 +73,20 @@ def test_file_name_must_match_function_and_drive(tmp_path):
 def test_missing_file_is_refused(tmp_path):
     with pytest.raises(spec.SpecError, match="cannot be read"):
         spec.load(tmp_path / "inv_1.yaml")
+
+
+@pytest.mark.parametrize("case,key,reason", [REFUSALS[2], REFUSALS[5]])
+def test_paths_step_refuses_in_one_line(case, key, reason, tmp_path):
+    specs = tmp_path / "specs"
+    specs.mkdir()
+    shutil.copy(ROOT / "specs" / "tapvpwrvgnd_1.yaml", specs)
+    shutil.copy(CASES / case, specs / "inv_1.yaml")
+    build = tmp_path / "build"
+    result = subprocess.run(
+        [sys.executable, "-m", "uctox", "paths", "uctox_hv__tapvpwrvgnd_1", "uctox_hv__inv_1"],
+        env=dict(os.environ, PYTHONPATH=str(ROOT / "src"), UCTOX_SPECS=str(specs), UCTOX_BUILD=str(build)),
+        capture_output=True, text=True,
+    )
+    assert result.returncode == 1
+    assert result.stderr.splitlines() == [f"uctox paths: {specs / 'inv_1.yaml'}: {key}: {reason}"]
+    assert not build.exists() or not any(path.is_file() for path in build.rglob("*"))

@@ -5,6 +5,8 @@ from dataclasses import dataclass, field
 
 import gdstk
 
+from . import contact_fill
+
 LAYERS = {
     "nwell": (64, 20),
     "diff": (65, 20),
@@ -297,7 +299,15 @@ PATHS = {
 
 
 def draw(model):
-    return DRAWERS[model.function.name](model)
+    drawer = DRAWERS.get(model.function.name)
+    if drawer is None:
+        raise LayoutError(f"{model.name}: the function {model.function.name} has no drawing yet")
+    drawn = drawer(model)
+    try:
+        contact_fill.check(drawn, model)
+    except contact_fill.ContactFillError as error:
+        raise LayoutError(str(error)) from None
+    return drawn
 
 
 def paths_table(models):

@@ -66,6 +66,43 @@ track (y = 0.185 + 0.37 k, the same cell y in either row orientation). The
 inverter's output bar can't be centred on its column itself, because it must
 cover the drain contacts and stay clear of a mirrored neighbour.
 
+## Contact fill
+
+A diffusion that holds fewer contacts than fit is legal, so DRC, LVS and the
+LEF check all pass it, but the cell is slower and each contact carries more
+current. `src/uctox/contact_fill.py` therefore checks every drawn cell before
+its GDS is written, and the build stops when a region is short.
+
+The check reads the layout only. It cuts each diffusion at the poly stripes
+that cross it and takes each piece as one region, with the licon enclosure at
+the diffusion's ends (0.06 um, licon.5c), the licon to gate spacing beside a
+gate (0.055 um, licon.11) and 0.04 um above and below (licon.5). A column
+whose li1 does not run into a rail strap also keeps 0.17 um of li1 spacing and
+the 0.08 um li1 end enclosure from that strap (li.3, li.5). A tap region keeps
+0.12 um at its ends (licon.7). A gate contact stands where its li1 pad lands on
+poly, inside the 0.05 um poly enclosure (licon.8) and clear of the diffusions
+by 0.19 um (licon.14) or 0.235 um to a p diffusion. Each region must hold as
+many 0.17 um licons at 0.17 um spacing as fit in it, counting overlapping
+licons as one. A piece of diffusion between two gates may hold none, because
+a series node that touches only those two devices needs no contact. Any other
+region without a licon, a licon outside its region and a licon in no region
+all fail.
+
+| cell | region | licons |
+|---|---|---|
+| inv_1 | source and drain in the n band | 1 each |
+| inv_1 | source and drain in the p band | 4 each |
+| inv_1 | gate pad | 1 |
+| tapvpwrvgnd_1 | p-tap | 1 |
+| tapvpwrvgnd_1 | n-tap | 4 |
+
+`tests/test_contact_fill.py` covers the drawn cells, a diffusion one licon
+short, licons stacked on one spot, a missing layer, empty regions, a tap just
+past room for a second licon, gate pads in both orientations and an open
+diffusion end. The `short_contact_step` fault steps each contact row by the
+licon size less its spacing, which leaves every column with one licon, and
+must fail that test.
+
 ## LEF abstract
 
 `src/uctox/lef.py` reads the GDS back and writes the abstract. VPB is the
