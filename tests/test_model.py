@@ -60,6 +60,61 @@ def test_met1_tracks_sit_alike_in_a_flipped_row():
 
 
 def test_one_finger_pair_holds_ratios_up_to_the_pdiff_band():
-    assert layout.draw(model.load("uctox_hv__inv_1", ratio=3.48)).width == 1440
-    with pytest.raises(layout.LayoutError, match="MP0 does not fit the pdiff band"):
-        layout.draw(model.load("uctox_hv__inv_1", ratio=3.49))
+    one = model.load("uctox_hv__inv_1", ratio=3.48)
+    assert [device.width for device in one.transistors] == [550, 1910]
+    assert layout.draw(one).width == 1440
+    two = model.load("uctox_hv__inv_1", ratio=3.49)
+    assert [(device.kind, device.width) for device in two.transistors] == [("n", 550), ("p", 960), ("p", 960)]
+    assert layout.draw(two).width > 1440
+
+
+def test_a21oi_devices_from_the_function_table():
+    cell = model.load("uctox_hv__a21oi_1", ratio=2.5)
+    w_n, w_p = cell.w_n, cell.snap_width(cell.w_n * 2.5)
+    totals = {(kind, gate): total for kind, gate, total, _, _ in cell.logical_devices()}
+    assert totals == {("n", "A1"): 2 * w_n, ("n", "A2"): 2 * w_n, ("n", "B1"): w_n,
+                      ("p", "A1"): 2 * w_p, ("p", "A2"): 2 * w_p, ("p", "B1"): 2 * w_p}
+    # each finger group of the series stacks is a whole stack with its own inner node
+    stacks = [device for device in cell.transistors if device.kind == "n" and device.gate in ("A1", "A2")]
+    inner = {device.source for device in stacks if device.gate == "A1"}
+    assert len(inner) == 2 and inner == {device.drain for device in stacks if device.gate == "A2"}
+    assert all(device.width == w_n for device in stacks)
+
+
+def pin_columns(cell):
+    """Pin columns whose access square lies on each signal pin's li1."""
+    drawn = layout.draw(cell)
+    template = cell.template
+    half = cell.rules.mcon_size // 2
+    tracks = [template.met1_offset + k * template.met1_pitch for k in range(11)]
+    found = {}
+    for pin in drawn.pins:
+        if pin.layer != "li1":
+            continue
+        x0, y0, x1, y1 = pin.rect
+        found[pin.name] = sorted(
+            template.pin_x(k) for k in range(drawn.width // template.site_width)
+            if x0 <= template.pin_x(k) - half and template.pin_x(k) + half <= x1
+            and any(y0 <= y - half and y + half <= y1 for y in tracks))
+    return found
+
+
+def test_every_inverter_drive_keeps_the_pin_positions():
+    assert pin_columns(model.load("uctox_hv__inv_1")) == pin_columns(model.load("uctox_hv__inv_4")) == \
+        {"A": [720], "Y": [1200]}
+
+
+def test_pin_one_grid_step_off_is_caught(monkeypatch):
+    reference = pin_columns(model.load("uctox_hv__inv_1"))
+    original = layout.draw
+
+    def shifted(cell):
+        drawn = original(cell)
+        grid = cell.template.grid
+        drawn.pins = [layout.Pin(pin.name, pin.layer, (pin.rect[0] - grid, pin.rect[1], pin.rect[2] - grid,
+                                                       pin.rect[3]))
+                      if pin.name == "Y" else pin for pin in drawn.pins]
+        return drawn
+
+    monkeypatch.setattr(layout, "draw", shifted)
+    assert pin_columns(model.load("uctox_hv__inv_4")) != reference

@@ -39,6 +39,16 @@ def stack_depths(network, above=0):
 
 
 @dataclass(frozen=True)
+class Stage:
+    """One static CMOS stage: its output node, its networks and its drive as a
+    fraction of the cell's."""
+    output: str
+    pull_up: object
+    pull_down: object
+    fraction: float = 1.0
+
+
+@dataclass(frozen=True)
 class Function:
     name: str
     inputs: tuple
@@ -48,10 +58,24 @@ class Function:
     pull_down: object
     lef_class: str
     supplies: tuple = ("VGND", "VNB", "VPB", "VPWR")
+    stages: tuple = ()
 
     @property
     def ports(self):
         return self.inputs + self.supplies + self.outputs
+
+    @property
+    def all_stages(self):
+        if self.stages:
+            return self.stages
+        if self.pull_up is None and self.pull_down is None:
+            return ()
+        return (Stage(self.outputs[0], self.pull_up, self.pull_down),)
+
+
+# The first stage of a buffer is sized at this fraction of the second, a
+# fanout of two inside the cell.
+BUF_FRACTION = 0.5
 
 
 FUNCTIONS = {
@@ -63,6 +87,43 @@ FUNCTIONS = {
         pull_up=Device("A"),
         pull_down=Device("A"),
         lef_class="CORE",
+    ),
+    "buf": Function(
+        name="buf",
+        inputs=("A",),
+        outputs=("X",),
+        expression={"X": "A"},
+        pull_up=None,
+        pull_down=None,
+        lef_class="CORE",
+        stages=(
+            Stage("A_N", Device("A"), Device("A"), BUF_FRACTION),
+            Stage("X", Device("A_N"), Device("A_N")),
+        ),
+    ),
+    "a21oi": Function(
+        name="a21oi",
+        inputs=("A1", "A2", "B1"),
+        outputs=("Y",),
+        expression={"Y": "!((A1&A2)|B1)"},
+        pull_up=Series((Parallel((Device("A1"), Device("A2"))), Device("B1"))),
+        pull_down=Parallel((Series((Device("A1"), Device("A2"))), Device("B1"))),
+        lef_class="CORE",
+    ),
+    # HI is pulled up by a pfet whose gate is LO, and LO pulled down by an nfet
+    # whose gate is HI, so each output holds the other's device on.
+    "conb": Function(
+        name="conb",
+        inputs=(),
+        outputs=("HI", "LO"),
+        expression={"HI": "1", "LO": "0"},
+        pull_up=None,
+        pull_down=None,
+        lef_class="CORE",
+        stages=(
+            Stage("HI", Device("LO"), None),
+            Stage("LO", None, Device("HI")),
+        ),
     ),
     # Ties nwell to VPWR and the substrate to VGND. Its wells carry no label,
     # as in the kit's tap, because each joins a rail inside the cell.

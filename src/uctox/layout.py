@@ -5,7 +5,7 @@ from dataclasses import dataclass, field
 
 import gdstk
 
-from . import contact_fill
+from . import contact_fill, placement, wiring
 
 LAYERS = {
     "nwell": (64, 20),
@@ -50,6 +50,7 @@ class Layout:
     height: int
     shapes: dict = field(default_factory=dict)
     pins: list = field(default_factory=list)
+    plan: object = None
 
     def add(self, layer, x0, y0, x1, y1):
         if x1 <= x0 or y1 <= y0:
@@ -164,74 +165,228 @@ def side_clearance(model):
     return -(-clearance // 2 // model.template.grid) * model.template.grid
 
 
-def draw_inverter(model):
+RAILS = {"n": "VGND", "p": "VPWR"}
+ARRANGEMENTS = 200     # gate orders tried, fewest slots first
+WIRINGS = 20000        # partial wirings tried for each gate order
+
+
+@dataclass
+class Plan:
+    """Where the engine put things, for views/paths.md."""
+    slots: list
+    contacted: dict = field(default_factory=dict)    # (row, column) -> node
+
+
+def gate_of(slot):
+    placed = slot[0] or slot[1]
+    return placed.device.gate
+
+
+def preference(model, slots):
+    """Fewest contacted columns off the rails (the least drain capacitance),
+    then a rail at the left end, then the search's own order."""
+    usage = placement.usage(model.transistors)
+    gates = {device.gate for device in model.transistors}
+    loaded = set()
+    for index, kind in enumerate(("n", "p")):
+        for column, node in enumerate(placement.columns(slots, kind)):
+            if node is None or node in RAILS.values():
+                continue
+            inner = 0 < column < len(slots) and slots[column - 1][index] is not None and \
+                slots[column][index] is not None
+            if not (inner and node not in model.ports and node not in gates and usage[node] == 2):
+                loaded.add(column)
+    rails_left = sum(placement.columns(slots, kind)[0] in RAILS.values() for kind in ("n", "p"))
+    return (len(loaded), -rails_left)
+
+
+def draw_cell(model):
+    """The one drawing engine: a row of slots over the n and p bands, diffusion
+    shared between neighbours, gates tied by poly bars, and li1 wiring in lanes
+    on the met1 tracks."""
     t, r = model.template, model.rules
-    if model.drive != 1:
-        raise LayoutError(f"{model.name}: only drive 1 is drawn so far")
     (n_low, n_high), (p_low, p_high) = bands(model)
-    nfet = next(device for device in model.transistors if device.kind == "n")
-    pfet = next(device for device in model.transistors if device.kind == "p")
-    for device in (nfet, pfet):
+    for device in model.transistors:
         require(device.width >= r.diff_width, model.name, f"{device.name} narrower than hvdifftap.14")
         require(device.length >= r.gate_length, model.name, f"{device.name} shorter than hvpoly.13")
-    require(nfet.width <= n_high - n_low, model.name, f"{nfet.name} does not fit the ndiff band")
-    require(pfet.width <= p_high - p_low, model.name, f"{pfet.name} does not fit the pdiff band")
+        band = n_high - n_low if device.kind == "n" else p_high - p_low
+        require(device.width <= band, model.name, f"{device.name} does not fit the {device.kind}diff band")
+    try:
+        candidates = placement.arrangements(model.transistors, ARRANGEMENTS)
+    except placement.PlacementError as error:
+        raise LayoutError(f"{model.name}: {error}") from None
+    candidates.sort(key=lambda slots: preference(model, slots))
+    failures = []
+    for slots in candidates:
+        try:
+            return draw_arrangement(model, slots, (n_low, n_high), (p_low, p_high))
+        except LayoutError as error:
+            failures.append(str(error))
+    raise LayoutError(f"{model.name}: none of {len(candidates)} gate orders could be wired; the first said: "
+                      f"{failures[0]}")
 
-    # columns: source contact, gate on pin column 1, drain contact
+
+def draw_arrangement(model, slots, n_band, p_band):
+    t, r = model.template, model.rules
+    n_low, n_high = n_band
+    p_low, p_high = p_band
+    length = r.gate_length
+    pitch = length + 2 * r.licon_to_gate + r.licon_size
     side = side_clearance(model)
-    gate_x = t.pin_x(1)
-    gate_left, gate_right = gate_x - nfet.length // 2, gate_x + nfet.length // 2
-    source_left = gate_left - r.licon_to_gate - r.licon_size
-    drain_left = gate_right + r.licon_to_gate
-    diff_left = source_left - r.diff_encloses_licon_end
-    diff_right = drain_left + r.licon_size + r.diff_encloses_licon_end
-    require(diff_left >= side, model.name, "diffusion too close to the left edge")
+    first_gate = side + r.diff_encloses_licon_end + r.licon_size + r.licon_to_gate + length // 2
+
+    def gate_x(slot):
+        return first_gate + slot * pitch
+
+    def column_left(column):
+        return gate_x(column) - length // 2 - r.licon_to_gate - r.licon_size
+
+    count = len(slots)
+    diff_right = column_left(count) + r.licon_size + r.diff_encloses_licon_end
     width = -(-(diff_right + side) // t.site_width) * t.site_width
     layout = Layout(model.name, width, t.height)
     frame(layout, model)
+    plan = Plan(slots)
+    layout.plan = plan
 
-    ndiff = layout.add("diff", diff_left, n_low, diff_right, n_low + nfet.width)
-    pdiff = layout.add("diff", diff_left, p_high - pfet.width, diff_right, p_high)
-    layout.add("poly", gate_left, ndiff[1] - r.poly_endcap, gate_right, pdiff[3] + r.poly_endcap)
+    usage = placement.usage(model.transistors)
+    gates = {device.gate for device in model.transistors}
+    ports = set(model.ports)
+    rail_li = t.rail_li_width // 2
+    clear = rail_li + r.li_space + r.li_encloses_licon_end
+    shapes = [wiring.Shape("VGND", (0, -rail_li, width, rail_li)),
+              wiring.Shape("VPWR", (0, t.height - rail_li, width, t.height + rail_li))]
+    terminals = []
+    diffusion_y = {}
 
-    # diffusion contacts, kept clear of the rail straps
-    rail_li_top = t.rail_li_width // 2
-    clear = rail_li_top + r.li_space + r.li_encloses_licon_end
-    rows_n = contact_rows(max(ndiff[1] + r.diff_encloses_licon, clear), ndiff[3] - r.diff_encloses_licon,
-                          r.licon_size, r.licon_space, t.grid)
-    rows_p = contact_rows(pdiff[1] + r.diff_encloses_licon, min(pdiff[3] - r.diff_encloses_licon, t.height - clear),
-                          r.licon_size, r.licon_space, t.grid)
-    require(rows_n and rows_p, model.name, "no room for a diffusion contact")
-    for left in (source_left, drain_left):
-        contacts(layout, model, left, rows_n + rows_p)
-    rail_strap(layout, model, source_left, rows_n, top=False)
-    rail_strap(layout, model, source_left, rows_p, top=True)
+    # diffusion strips and their contact columns
+    for index, kind in enumerate(("n", "p")):
+        nodes = placement.columns(slots, kind)
+        strip = []
+        for slot in range(count + 1):
+            placed = slots[slot][index] if slot < count else None
+            if placed is not None:
+                strip.append(slot)
+                continue
+            if strip:
+                devices = [slots[s][index].device for s in strip]
+                height = devices[0].width
+                y = (n_low, n_low + height) if kind == "n" else (p_high - height, p_high)
+                left = column_left(strip[0]) - r.diff_encloses_licon_end
+                right = column_left(strip[-1] + 1) + r.licon_size + r.diff_encloses_licon_end
+                layout.add("diff", left, y[0], right, y[1])
+                for column in range(strip[0], strip[-1] + 2):
+                    diffusion_y[(kind, column)] = y
+                strip = []
+        for column, node in enumerate(nodes):
+            if node is None:
+                continue
+            y = diffusion_y[(kind, column)]
+            inner = 0 < column < count and slots[column - 1][index] is not None and slots[column][index] is not None
+            if inner and node not in ports and node not in gates and node not in RAILS.values() and \
+                    usage[node] == 2:
+                continue
+            rail = node in RAILS.values()
+            if rail and node != RAILS[kind]:
+                raise LayoutError(f"{model.name}: {node} in the {kind} row has no rail to reach")
+            low = y[0] + r.diff_encloses_licon
+            high = y[1] - r.diff_encloses_licon
+            if kind == "n" and not rail:
+                low = max(low, clear)
+            if kind == "p" and not rail:
+                high = min(high, t.height - clear)
+            if kind == "n" and rail:
+                low = max(low, clear)
+            if kind == "p" and rail:
+                high = min(high, t.height - clear)
+            rows = contact_rows(low, high, r.licon_size, r.licon_space, t.grid)
+            require(rows, model.name, f"no room for a contact in {kind} column {column}")
+            left = column_left(column)
+            contacts(layout, model, left, rows)
+            plan.contacted[(kind, column)] = node
+            end = r.li_encloses_licon_end
+            if rail:
+                shapes.append(wiring.Shape(node, rail_strap(layout, model, left, rows, top=(kind == "p"))))
+                continue
+            rect = (left, rows[0] - end, left + r.licon_size, rows[-1] + r.licon_size + end)
+            shapes.append(wiring.Shape(node, rect))
+            terminals.append(wiring.Terminal(node, (rect,)))
 
-    # output bar, widened over the access square of pin column 2
-    output_right = max(drain_left + r.licon_size, t.pin_x(2) + r.mcon_size // 2)
-    end = r.li_encloses_licon_end
-    output = layout.add("li1", drain_left, rows_n[0] - end, output_right, rows_p[-1] + r.licon_size + end)
-    layout.pin("Y", "li1", output)
-
-    # gate contact and input pad on pin column 1
+    # gate stripes, poly bars between neighbours of one input, pads on offer
     contact_bottom = n_high + r.poly_licon_to_diff
     contact_top = contact_bottom + r.licon_size
-    require(contact_top + r.poly_licon_to_pdiff <= pdiff[1], model.name, "no room for the gate contact")
-    require(gate_right - gate_left >= r.licon_size + 2 * r.poly_encloses_licon, model.name,
-            "gate too narrow for its contact")
-    half = r.licon_size // 2
-    contacts(layout, model, gate_x - half, [contact_bottom])
-
-    # pad over the contact and over the mcon square of the nearest met1 track
+    p_bottoms = [rect[1] for rect in layout.shapes["diff"] if rect[1] >= t.nwell_bottom]
+    require(all(contact_top + r.poly_licon_to_pdiff <= bottom for bottom in p_bottoms), model.name,
+            "no room for the gate contacts")
+    require(length >= r.licon_size + 2 * r.poly_encloses_licon, model.name, "gate too narrow for its contact")
+    bar = (contact_bottom - r.poly_encloses_licon, contact_top + r.poly_encloses_licon)
     track = t.nearest_track((contact_bottom + contact_top) // 2)
+    end = r.li_encloses_licon_end
+    half = r.licon_size // 2
     pad_bottom = min(contact_bottom - end, track - r.mcon_size // 2)
     pad_top = max(contact_top + end, track + r.mcon_size // 2)
     while r.licon_size * (pad_top - pad_bottom) <= r.li_area:
         pad_top += t.grid
-    pad = layout.add("li1", gate_x - half, pad_bottom, gate_x + half, pad_top)
-    require(pad[0] - (source_left + r.licon_size) >= r.li_space, model.name, "input pad too close to the source")
-    require(drain_left - pad[2] >= r.li_space, model.name, "input pad too close to the output")
-    layout.pin("A", "li1", pad)
+
+    group = []
+    for slot in range(count + 1):
+        if slot < count:
+            n, p = slots[slot]
+            x = gate_x(slot)
+            bottom = n_low - r.poly_endcap if n is not None else bar[0]
+            top = p_high + r.poly_endcap if p is not None else bar[1]
+            if n is not None:
+                bottom = diffusion_y[("n", slot)][0] - r.poly_endcap
+            if p is not None:
+                top = diffusion_y[("p", slot)][1] + r.poly_endcap
+            layout.add("poly", x - length // 2, bottom, x + length // 2, top)
+            if group and gate_of(slots[group[-1]]) == gate_of(slots[slot]):
+                layout.add("poly", gate_x(group[-1]), bar[0], x, bar[1])
+                group.append(slot)
+                continue
+        if group:
+            pads = tuple((s, (gate_x(s) - half, pad_bottom, gate_x(s) + half, pad_top),
+                          (gate_x(s) - half, contact_bottom, gate_x(s) + half, contact_top)) for s in group)
+            terminals.append(wiring.Terminal(gate_of(slots[group[0]]), (), pads))
+        group = [slot] if slot < count else []
+
+    # wiring and pin access
+    tracks = [t.met1_offset + k * t.met1_pitch for k in range(1, t.height // t.met1_pitch)]
+    middle = (n_high + p_low) // 2
+    tracks.sort(key=lambda y: (abs(y - middle), y))
+    pin_columns = [t.pin_x(k) for k in range(width // t.site_width)]
+    port_order = list(model.function.inputs + model.function.outputs)
+
+    def nearest(placed):
+        def order(columns, port):
+            own = [shape.rect for shape in placed if shape.net == port]
+            return sorted(columns, key=lambda x: (min(max(0, rect[0] - x, x - rect[2]) for rect in own), x))
+        return order
+
+    spaces = {"li1": r.li_space, "met1": r.m1_space, "mcon": r.mcon_space}
+    metal = (r.m1_encloses_mcon_end, r.m1_encloses_mcon)
+    landing = (r.mcon_size // 2 + r.m1_encloses_mcon_end, r.mcon_size // 2 + r.m1_encloses_mcon)
+
+    def pin_request(placed):
+        return wiring.access(placed, port_order, pin_columns, tracks, r.mcon_size // 2, spaces, landing,
+                             nearest(placed))
+
+    found = wiring.route(terminals, shapes, tracks, r.licon_size // 2, spaces, metal, pin_request, WIRINGS)
+    if found is None:
+        raise LayoutError(f"{model.name}: no li1 wiring found")
+    for shape in found.shapes:
+        if shape.rect[2] - shape.rect[0] < width and shape.rect not in layout.shapes.get(shape.layer, []):
+            layout.add(shape.layer, *shape.rect)
+    for contact in found.contacts:
+        layout.add("licon", *contact)
+    for port in port_order:
+        joined, square = found.pins[port]
+        if joined not in layout.shapes["li1"]:
+            layout.add("li1", *joined)
+        layout.pin(port, "li1", joined)
+    errors = wiring.spacing_errors(found.shapes + [wiring.Shape(port, found.pins[port][0]) for port in port_order],
+                                   spaces)
+    require(not errors, model.name, f"wiring too close: {errors[:1]}")
     check_sides(layout, model)
     return layout
 
@@ -286,22 +441,26 @@ def draw_tap(model):
     return layout
 
 
-DRAWERS = {"inv": draw_inverter, "tapvpwrvgnd": draw_tap}
+DRAWERS = {"tapvpwrvgnd": draw_tap}
 
 # Drawing path of each function and the reason, for views/paths.md
+ENGINE_REASON = ("c4m-flexcell 0.4.7 reached our widths only at its canvas minimum, drew the rails on li1 inside "
+                 "the cell with no met1, put the pins off the 0.48 um grid and failed the kit's DRC at a 4.07 um "
+                 "row (doc/layout_paths.md), so every logic function is drawn by our gdstk engine from its networks")
 PATHS = {
-    "inv": ("gdstk", "c4m-flexcell 0.4.7 reached our widths only at its canvas minimum, drew the rails on "
-                     "li1 inside the cell with no met1, put the pins off the 0.48 um grid and failed the "
-                     "kit's DRC at a 4.07 um row (doc/layout_paths.md)"),
-    "tapvpwrvgnd": ("gdstk", "flexcell's canvas could not hold our rails and pins for the inverter, and the tap "
-                             "must abut it with the same rails, implant bands and marker"),
+    "tapvpwrvgnd": ("gdstk", "the tap must abut the logic cells with the same rails, implant bands and marker, "
+                             "which flexcell's canvas could not hold"),
 }
 
 
+def path_of(function_name):
+    return PATHS.get(function_name, ("gdstk", ENGINE_REASON))
+
+
 def draw(model):
-    drawer = DRAWERS.get(model.function.name)
-    if drawer is None:
-        raise LayoutError(f"{model.name}: the function {model.function.name} has no drawing yet")
+    drawer = DRAWERS.get(model.function.name, draw_cell)
+    if drawer is draw_cell and not model.transistors:
+        raise LayoutError(f"{model.name}: the function {model.function.name} has no devices to draw")
     drawn = drawer(model)
     try:
         contact_fill.check(drawn, model)
@@ -310,19 +469,40 @@ def draw(model):
     return drawn
 
 
+def describe(model, drawn):
+    """Gate order, contact columns and fingers of one drawn cell, in words."""
+    plan = drawn.plan
+    if plan is None:
+        return "", "", ""
+    orders = []
+    for index, kind in enumerate(("n", "p")):
+        gates = [slot[index].device.gate if slot[index] is not None else "-" for slot in plan.slots]
+        orders.append(f"{kind}: {' '.join(gates)}")
+    contacted = []
+    for kind in ("n", "p"):
+        nodes = [f"{column}:{node}" for (row, column), node in sorted(plan.contacted.items()) if row == kind]
+        contacted.append(f"{kind}: {' '.join(nodes)}")
+    fingers = ", ".join(f"{kind}fet {gate} {count} x {finger / 1000:g} um"
+                        for kind, gate, _, count, finger in model.logical_devices())
+    return "<br>".join(orders), "<br>".join(contacted), fingers
+
+
 def paths_table(models):
     lines = [
         "<!-- generated by uctox.layout (python -m uctox paths); do not edit -->",
         "# Drawing paths",
         "",
-        "Each cell is drawn by one of two paths, PDKMaster with c4m-flexcell or gdstk.",
+        "Each cell is drawn by one of two paths, PDKMaster with c4m-flexcell or gdstk. Slots run from left to "
+        "right, a dash is a slot without a gate in that row, and contact columns are numbered from the left "
+        "edge of the slots.",
         "",
-        "| cell | path | reason |",
-        "|---|---|---|",
+        "| cell | path | gate order | contacted columns | fingers | reason |",
+        "|---|---|---|---|---|---|",
     ]
     for model in models:
-        path, reason = PATHS[model.function.name]
-        lines.append(f"| {model.name} | {path} | {reason} |")
+        path, reason = path_of(model.function.name)
+        order, contacted, fingers = describe(model, draw(model))
+        lines.append(f"| {model.name} | {path} | {order} | {contacted} | {fingers} | {reason} |")
     return "\n".join(lines) + "\n"
 
 

@@ -6,7 +6,7 @@ from . import rules as rule_tables
 from . import sizing
 from . import spec as spec_loader
 from . import template as template_loader
-from .functions import FUNCTIONS, stack_depths
+from .functions import FUNCTIONS, Device, Parallel, longest_path
 from .logic import arcs
 
 
@@ -14,12 +14,26 @@ from .logic import arcs
 class Transistor:
     name: str
     kind: str          # "n" or "p"
-    drain: str
+    drain: str         # the node on the output side
     gate: str
-    source: str
+    source: str        # the node on the rail side
     bulk: str
-    width: int         # nm, the whole device
+    width: int         # nm, one finger
     length: int
+    device: str = ""   # the logical device this finger belongs to
+
+
+class ModelError(Exception):
+    pass
+
+
+def fingers_needed(network, above, unit, band):
+    if isinstance(network, Device):
+        return -(-unit * (above + 1) // band)
+    if isinstance(network, Parallel):
+        return max(fingers_needed(item, above, unit, band) for item in network.items)
+    total = longest_path(network)
+    return max(fingers_needed(item, above + total - longest_path(item), unit, band) for item in network.items)
 
 
 class CellModel:
@@ -46,30 +60,79 @@ class CellModel:
     def w_p(self):
         return self.snap_width(self.template.w_n * self.ratio)
 
+    def band_heights(self):
+        from .layout import bands
+        (n_low, n_high), (p_low, p_high) = bands(self)
+        return {"n": n_high - n_low, "p": p_high - p_low}
+
     def _transistors(self):
-        function = self.function
-        if function.pull_down is None:
+        """Every finger, named and wired as the CDL writes it and the layout
+        draws it. A device wider than its band is split into equal fingers in
+        parallel. A series stack with a fingered device is repeated as whole
+        stacks, each with its own inner nodes, so every finger of it is one
+        unit of the stack (netgen merges parallel devices but not stacks)."""
+        stages = self.function.all_stages
+        if not stages:
             return []
-        if len(function.outputs) != 1 or len(function.inputs) != 1:
-            raise NotImplementedError(f"{function.name}: only single-stage inverting cells are drawn so far")
-        output = function.outputs[0]
+        band = self.band_heights()
         devices = []
-        for kind, network, rail, well, unit in (
-            ("n", function.pull_down, "VGND", "VNB", self.w_n),
-            ("p", function.pull_up, "VPWR", "VPB", self.w_p),
-        ):
-            for index, (gate, depth) in enumerate(stack_depths(network)):
-                devices.append(Transistor(
-                    name=f"M{kind.upper()}{index}",
-                    kind=kind,
-                    drain=output,
-                    gate=gate,
-                    source=rail,
-                    bulk=well,
-                    width=unit * self.drive * depth,
-                    length=self.rules.gate_length,
-                ))
+        counters = {"n": 0, "p": 0, "node": 0}
+
+        def add(kind, gate, top, bottom, width, logical):
+            bulk = "VNB" if kind == "n" else "VPB"
+            devices.append(Transistor(f"M{kind.upper()}{counters[kind]}", kind, top, gate, bottom, bulk,
+                                      width, self.rules.gate_length, logical))
+            counters[kind] += 1
+
+        def expand(kind, network, top, bottom, above, unit, share, path):
+            if isinstance(network, Device):
+                width = unit * (above + 1) // share
+                count = -(-width // band[kind])
+                finger = self.snap_width(width / count)
+                if finger < self.rules.diff_width:
+                    raise ModelError(f"{self.name}: a {kind}fet finger of {finger} nm on {network.gate} is "
+                                     "narrower than hvdifftap.14")
+                for _ in range(count):
+                    add(kind, network.gate, top, bottom, finger, f"{kind}:{network.gate}:{path}")
+                return
+            if isinstance(network, Parallel):
+                for index, item in enumerate(network.items):
+                    expand(kind, item, top, bottom, above, unit, share, f"{path}{index}")
+                return
+            total = longest_path(network)
+            copies = max(fingers_needed(item, above + total - longest_path(item), unit // share, band[kind])
+                         for item in network.items)
+            for _ in range(copies):
+                node = top
+                for index, item in enumerate(network.items):
+                    if index == len(network.items) - 1:
+                        after = bottom
+                    else:
+                        after = f"n{counters['node']}"
+                        counters["node"] += 1
+                    expand(kind, item, node, after, above + total - longest_path(item), unit, share * copies,
+                           f"{path}{index}")
+                    node = after
+
+        for stage in stages:
+            scale = self.drive * stage.fraction
+            if scale != int(scale):
+                raise ModelError(f"{self.name}: a stage at {stage.fraction} of drive {self.drive} is not a whole "
+                                 "multiple of the unit devices")
+            for kind, network, rail, unit in (("n", stage.pull_down, "VGND", self.w_n),
+                                              ("p", stage.pull_up, "VPWR", self.w_p)):
+                if network is not None:
+                    expand(kind, network, stage.output, rail, 0, unit * int(scale), 1, f"{stage.output}:")
         return devices
+
+    def logical_devices(self):
+        """(kind, gate, total width, fingers, finger width) for every device of the networks."""
+        grouped = {}
+        for device in self.transistors:
+            entry = grouped.setdefault(device.device, [device.kind, device.gate, 0, 0, device.width])
+            entry[2] += device.width
+            entry[3] += 1
+        return [tuple(entry) for entry in grouped.values()]
 
     @property
     def is_logic(self):
