@@ -6,7 +6,9 @@ SIGNOFF ?= signoff
 export PYTHONPATH := $(CURDIR)/src
 
 CELLS := $(patsubst specs/%.yaml,uctox_hv__%,$(wildcard specs/*.yaml))
-# cells with no timing arc carry no Liberty tables, sizing or skew row
+# The tap has no signal pin, so it gets no extraction, Liberty or Verilog here.
+# The tie cell is extracted and modelled, but size, sizing-check and skew pass
+# over every cell that is not logic (no timing arc), so it is never swept or benched.
 NO_ARCS := uctox_hv__tapvpwrvgnd_%
 TIMED := $(filter-out $(NO_ARCS),$(CELLS))
 CORNERS := $(shell sed -n 's/^name = "\(.*\)"/\1/p' signoff/uctox_hv.limits.toml)
@@ -21,6 +23,8 @@ EXTRACTED := $(TIMED:%=build/extracted/%.spice)
 LIB := $(foreach corner,$(CORNERS),$(TIMED:%=build/views/lib/$(corner)/%.lib))
 VERILOG := $(TIMED:%=build/views/verilog/%.v)
 BENCHES := build/benches/skew_3v3.sp
+DATASHEETS := $(CELLS:%=build/views/datasheet/%.md)
+HD_LIBERTY := $(PDK_ROOT)/$(or $(PDK),sky130A)/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__tt_025C_1v80.lib
 
 .PHONY: all library drawn views check test test-nwell test-contacts test-signoff-figures signoff size sizing-check \
 	flexcell-trial clean
@@ -31,7 +35,7 @@ all: library
 
 drawn: $(CDL) $(GDS) $(MAG) $(LEF) build/views/paths.md
 
-library: drawn $(LIB) $(VERILOG) $(BENCHES)
+library: drawn $(LIB) $(VERILOG) $(BENCHES) $(DATASHEETS)
 
 $(VENV)/.installed: pyproject.toml
 	$(PYTHON) -m venv $(VENV)
@@ -72,6 +76,17 @@ build/views/verilog/%.v: $$(foreach corner,$(CORNERS),build/views/lib/$$(corner)
 
 $(BENCHES): $(wildcard specs/*.yaml) $(SOURCES) $(VENV)/.installed
 	$(PY) -m uctox skew $(CELLS)
+
+# The kit's hd Liberty takes seconds to parse, so the figures of our cells' nearest
+# hd cells are read from it once a build into a small file that every datasheet reads.
+build/datasheet/hd_context.yaml: $(wildcard specs/*.yaml) src/uctox/datasheet.py $(HD_LIBERTY) $(VENV)/.installed
+	$(PY) -m uctox hd-context $(CELLS)
+
+liberty_of = $(if $(filter $(NO_ARCS),$(1)),,$(foreach corner,$(CORNERS),build/views/lib/$(corner)/$(1).lib))
+
+build/views/datasheet/%.md: build/views/lef/%.lef build/views/lef/uctox_hv_site.lef build/gds/%.gds \
+		build/datasheet/hd_context.yaml $(SOURCES) $$(call liberty_of,$$*)
+	$(PY) -m uctox datasheet $*
 
 # Design step: solves each logic cell's P/N ratio and rewrites views/sizing.yaml
 size: $(VENV)/.installed

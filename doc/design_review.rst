@@ -6,7 +6,8 @@ rows below keep what it found. Rows 1 to 11 come from that round. Rows 12 to
 15 come from the first sign-off runs of inv_1 and the tap, rows 16 to 20
 from the review of the plan as those two cells changed it, and rows 21 to 24
 from the second round, which worked the first-release functions through the
-plan's one drawing engine for every function. The last
+plan's one drawing engine for every function. Rows 25 and 26 come from the
+first sizing runs of the central cells. The last
 column says which test or run covers each row today and which coverage is
 still pending (see ``signoff/pending``).
 
@@ -93,10 +94,9 @@ still pending (see ``signoff/pending``).
      - high
      - The patch swaps the committed widths without the loop; the bench
        prints a signed skew and ``rise_yield_pct``.
-     - Now: the ``reversed_ratio`` fault fails ``spec:rise_yield_3v3`` (0% at
-       tt_025C_3v30). Its nfet of 1.52 um can't fit the 0.55 um n band in one
-       finger before fingered drawing comes with the central cells, so the
-       patch also raises the nwell bottom to 2.485 um.
+     - Now: the ``reversed_ratio`` fault fails ``spec:rise_yield_3v3`` at
+       tt_025C_3v30. Its wide nfets are split into fingers to fit the 0.55 um
+       n band, as every wide device is.
    * - 9
      - Magic regrows the thick-oxide marker 0.05 um to 0.2 um inside the cell,
        so abutted cells leave gaps under the 0.7 um marker spacing.
@@ -216,11 +216,13 @@ still pending (see ``signoff/pending``).
        exactly those two device terminals, and every other one gets a
        contact column. The CDL writes each finger group of a series stack as
        its own stack.
-     - Pending: ``signoff`` lvs on a21oi_1 comes with "Central cells III",
-       and on nand2_1 and nor2_1 with the rest of the core, together with a
-       unit test of the contact rule on the a21oi pull-up. The contact-fill
-       check already lets a diffusion between two gates go uncontacted and
-       fails any other region without a licon.
+     - Now: ``signoff`` lvs on a21oi_1, whose n stacks are two whole stacks
+       with uncontacted inner nodes and whose pull-up inner nodes touch three
+       devices each and carry contacts (``views/paths.md``), and
+       ``tests/test_model.py`` on the stacks of the a21oi model. The
+       contact-fill check lets a diffusion between two gates go uncontacted
+       and fails any other region without a licon. Pending: nand2_1 and
+       nor2_1 with the rest of the core.
    * - 22
      - Full-height gate columns can't pair unequal finger counts. nor2_1's
        nfets are one 0.55 um finger each and its series pfets two 1.43 um
@@ -230,8 +232,9 @@ still pending (see ``signoff/pending``).
      - high
      - A poly stripe crosses one band only, and the longer row sets the cell
        width.
-     - Pending: ``signoff`` drc and lvs on a21oi_1 come with "Central cells
-       III", and on nor2_1 with the rest of the core.
+     - Now: ``signoff`` drc and lvs on a21oi_1 (five n gates and six p
+       gates in six slots) and conb_1 (one n-only and one p-only slot).
+       Pending: nor2_1 with the rest of the core.
    * - 23
      - Stack-depth sizing at w_n = 0.55 um makes the stacked cells larger
        than the anchors (nand2_1 and nor2_1 about 8 sites against 5, a21oi_1
@@ -243,8 +246,8 @@ still pending (see ``signoff/pending``).
        every arc, and area is compared with the anchors at equal drive. The
        nwell edge, which sets the band heights, is chosen once every
        first-release function is drawn, from the total sites at three edges.
-     - Pending: the datasheets' area rows come with "Central cells III", and
-       the band-split comparison with the rest of the core.
+     - Now: the datasheets' area rows (a21oi_1 is 12 sites). Pending: the
+       band-split comparison with the rest of the core.
    * - 24
      - Tying extra fingers on li1 crosses the output bar from inv_2 up. The A
        pad (x 0.635 to 0.805 um) can't reach the mirrored copy's gate at
@@ -256,5 +259,30 @@ still pending (see ``signoff/pending``).
        the pin column where no other input's poly stands between them,
        otherwise by an li1 hop, and by met1 only where li1 would cross the
        output bar.
-     - Pending: ``signoff`` drc and lvs on inv_4 and the pin-x test across
-       inv_1 and inv_4 come with "Central cells III".
+     - Now: ``signoff`` drc and lvs on inv_4, whose four A stripes are tied
+       by one poly bar, and ``tests/test_model.py``, which compares the pin
+       columns of inv_1 and inv_4 and fails a pin one grid step off.
+   * - 25
+     - With the pull-up drawn as (A1 || A2) at the output and B1 at the rail,
+       ``make size`` left a21oi_1 at 29% worst-arc skew (ratio 2.564, A2 arc
+       +29%, B1 arc -29%). The pull-up inner nodes, two contacted pfet
+       columns each with a met1 strap, hang on Y through the A pfets whenever
+       B1 switches, so the B1 fall was 0.38 ns to 0.42 ns against 0.24 ns to
+       0.27 ns for the A falls.
+     - high
+     - The function table lists a21oi's pull-up from the output as B1, then
+       A1 || A2, so B1's own pfet cuts the inner node off Y while B1 is high.
+       The next ``make size`` settled at ratio 2.636 with -8.08%.
+     - Now: ``views/sizing.yaml`` and the ``skew_3v3`` rows. The sizing rule
+       of row 2 is unchanged.
+   * - 26
+     - buf_2 at the inverter's ratio skews -9.4% (output rise faster), and
+       the skew falls only 1% for each 0.1 um of unit pfet, so three sizing
+       rounds of 25 steps ended at the edge of their sweep and
+       ``make sizing-check`` would have failed.
+     - medium
+     - The loop runs up to five rounds, and buf_2's spec starts at ratio 4.4.
+       One ratio serves both stages, as the plan says, so buf_2's pfets are
+       wide (three fingers in its second stage).
+     - Now: ``make sizing-check`` on buf_2 in CI.
+

@@ -1,10 +1,14 @@
+import json
 from pathlib import Path
 from types import SimpleNamespace
 
 import pytest
+from liberty.parser import parse_liberty
+from liberty.types import select_cell, select_pin
 
-from uctox import char, corners, logic, spice, stimulus, template
-from uctox.functions import Function
+from netlists import from_model
+from uctox import char, corners, liberty, logic, model, spice, stimulus, template
+from uctox.functions import FUNCTIONS, Function
 
 LOADS = [0.001, 0.002, 0.004]
 
@@ -125,3 +129,129 @@ def test_cell_with_a_side_input_runs_every_table_point(tmp_path):
     assert [(arc["pin"], arc["sense"]) for arc in found["arcs"]] == [("A", "negative_unate"), ("B", "negative_unate")]
     assert all(arc["cell_fall"][3][3] > 0 and arc["cell_rise"][3][3] > 0 for arc in found["arcs"])
     assert len(found["leakage_nw"]) == 4
+
+
+def leakage_of(current, vdd=1.0):
+    return char.leakage({"leakage": {"v#branch": current}}, [((), "v#branch")], vdd)[()]
+
+
+@pytest.mark.parametrize("power_nw,written", [(0.99e-6, 0.0), (-0.99e-6, 0.0), (1.01e-6, 1.01e-6), (0.0113, 0.0113)])
+def test_leakage_within_the_resolution_is_written_as_zero(power_nw, written):
+    assert leakage_of(-power_nw * 1e-9) == pytest.approx(written, abs=1e-12)
+
+
+def test_supplies_taking_in_power_fail():
+    with pytest.raises(char.CharError, match="leakage at the one state: the supplies take in 1.01e-06 nW"):
+        leakage_of(1.01e-15)
+
+
+def test_leakage_without_its_point_or_a_supply_fails():
+    with pytest.raises(char.CharError, match="printed no leakage currents"):
+        char.leakage({"0_0": {}}, [((), "v#branch")], 3.3)
+    with pytest.raises(spice.SpiceError, match="printed no v#branch"):
+        char.leakage({"leakage": {"w#branch": 0.0}}, [((), "v#branch")], 3.3)
+
+
+def test_constant_outputs_are_those_that_read_no_input():
+    assert char.constant_outputs(FUNCTIONS["conb"]) == ["HI", "LO"]
+    assert char.constant_outputs(FUNCTIONS["inv"]) == []
+
+
+def test_output_that_is_neither_constant_nor_reached_by_an_arc_fails():
+    stuck = Function(name="stuck", inputs=("A",), outputs=("Y",), expression={"Y": "A&!A"}, pull_up=None,
+                     pull_down=None, lef_class="CORE")
+    cell_model = SimpleNamespace(name="uctox_hv__stuck_1", function=stuck, ports=stuck.ports,
+                                 template=template.load(), drive=1)
+    leak_names = [(vector, f"v{index}#branch") for index, vector in enumerate(logic.input_vectors(stuck))]
+    printout = "uctox point leakage\nv0#branch = -1e-15\nv1#branch = -1e-15\n"
+    with pytest.raises(char.CharError, match="output Y is neither constant nor reached by an arc"):
+        char.results(cell_model, CORNER, printout, [], leak_names)
+
+
+def test_tie_cell_deck_solves_only_the_leakage_point():
+    tie = model.load("uctox_hv__conb_1")
+    text, made, leak_names = char.deck(tie, CORNER, Path("conb_1.spice"))
+    assert made == [] and [name for _, name in leak_names] == ["vleak0_vpb#branch", "vleak0_vpwr#branch"]
+    assert "\ntran " not in text and ".meas" not in text
+    printout = "uctox point leakage\nvleak0_vpb#branch = 0\nvleak0_vpwr#branch = -6.9e-18\n"
+    found = char.results(tie, CORNER, printout, made, leak_names)
+    assert found["arcs"] == [] and found["capacitance_pf"] == {}
+    assert found["leakage_nw"] == [{"when": "", "value": 0.0}]
+    assert found["max_capacitance_pf"] == {"HI": 0.5, "LO": 0.5}
+
+
+# Leak paths of known resistance, from VPWR to VGND and from VPB to VNB
+LEAK_PATHS = {("VPWR", "VGND"): 1.089e9, ("VPB", "VNB"): 2.178e9}
+
+
+def test_tie_cell_leakage_against_a_hand_calculation(tmp_path, monkeypatch):
+    # The tie cell's devices hold no voltage across them, so its own leakage is
+    # zero and the known paths give 10 nW and 5 nW. An off unit nfet at this
+    # corner leaks 0.011 nW, so the tolerance also catches an op in the wrong state.
+    tie = model.load("uctox_hv__conb_1")
+    monkeypatch.setattr(char, "BUILD", tmp_path)
+    paths = [f"Rleak{index} {high} {low} {ohms:g}" for index, ((high, low), ohms) in enumerate(LEAK_PATHS.items())]
+    netlist = from_model(tie).replace(".ENDS", "\n".join(paths) + "\n.ENDS")
+    (tmp_path / "extracted").mkdir()
+    (tmp_path / "extracted" / "uctox_hv__conb_1.spice").write_text(netlist)
+    found = char.characterise(tie, CORNER)
+    by_hand = sum(CORNER.vdd ** 2 / ohms * 1e9 for ohms in LEAK_PATHS.values())
+    (state,) = found["leakage_nw"]
+    assert state["when"] == "" and state["value"] == pytest.approx(by_hand, abs=1e-3)
+    written = tmp_path / "char" / CORNER.name / "uctox_hv__conb_1" / "results.json"
+    assert json.loads(written.read_text()) == found
+
+
+# One slew and two loads keep each of these ngspice runs near 10 s
+SMALL_TABLE = {"characterisation": {"slews_ns": [0.4], "load_points": 2, "load_min_pf": 0.05,
+                                    "load_max_per_drive_pf": 0.16}}
+
+
+def characterised(cell, tmp_path, monkeypatch):
+    """Results, per-copy figures and Liberty of a cell on a netlist made from its CDL."""
+    cell_model = model.load(cell, template_override=SMALL_TABLE)
+    netlist = tmp_path / f"{cell}.spice"
+    netlist.write_text(from_model(cell_model))
+    text, made, leak_names = char.deck(cell_model, CORNER, netlist)
+    printout = spice.run(text, tmp_path)
+    found = char.results(cell_model, CORNER, printout, made, leak_names)
+    # a stand-in width keeps this test apart from the drawing, which is still changing
+    monkeypatch.setattr(liberty.layout, "draw", lambda drawn: SimpleNamespace(width=4800))
+    library = liberty.write(cell_model, found, cell_model.template)
+    return cell_model, made, spice.figures(printout), found, library
+
+
+def test_buffer_keeps_its_inner_node_out_of_the_liberty(tmp_path, monkeypatch):
+    buffer, _, _, found, library = characterised("uctox_hv__buf_2", tmp_path, monkeypatch)
+    assert [(arc["pin"], arc["output"], arc["sense"]) for arc in found["arcs"]] == [("A", "X", "positive_unate")]
+    assert list(found["capacitance_pf"]) == ["A"] and list(found["max_capacitance_pf"]) == ["X"]
+    assert all(value > 0 for arc in found["arcs"] for name in ("cell_rise", "cell_fall") for row in arc[name]
+               for value in row)
+    cell = select_cell(parse_liberty(library), buffer.name)
+    assert sorted(group.args[0].value for group in cell.get_groups("pin")) == ["A", "X"]
+    assert "A_N" not in library
+
+
+def test_a21oi_arcs_take_the_slowest_side_state_of_each_edge(tmp_path, monkeypatch):
+    gate, made, points, found, library = characterised("uctox_hv__a21oi_1", tmp_path, monkeypatch)
+    assert [(copy.arc.pin, logic.when(copy.state)) for copy in made] == [
+        ("A1", "A2&!B1"), ("A2", "A1&!B1"), ("B1", "!A1&!A2"), ("B1", "!A1&A2"), ("B1", "A1&!A2")]
+    loads = gate.template.loads_pf(gate.drive)
+    pin = select_pin(select_cell(parse_liberty(library), gate.name), "Y")
+    for arc in found["arcs"]:
+        timing = next(group for group in pin.get_groups("timing") if group["related_pin"].value == arc["pin"])
+        assert "when" not in timing
+        tags = [copy.tag for copy in made if copy.arc.pin == arc["pin"]]
+        for edge in ("rise", "fall"):
+            for column in range(len(loads)):
+                figures = points[f"0_{column}"]
+                delays = [figures[f"d_{edge}_{tag}"] for tag in tags]
+                slowest = tags[delays.index(max(delays))]
+                assert arc[f"cell_{edge}"][0][column] == pytest.approx(max(delays) * 1e9)
+                assert arc[f"{edge}_transition"][0][column] == pytest.approx(figures[f"t_{edge}_{slowest}"] * 1e9)
+                printed = timing.get_group(f"cell_{edge}").get_array("values")[0][column]
+                assert printed == float(liberty.TIME.format(max(delays) * 1e9))
+    # the side states of B1 must differ, or any of them would pass as the slowest
+    b1_falls = [points["0_0"][f"d_fall_{copy.tag}"] for copy in made if copy.arc.pin == "B1"]
+    assert max(b1_falls) > 1.001 * min(b1_falls)
+    assert len(found["leakage_nw"]) == 8

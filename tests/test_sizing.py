@@ -169,3 +169,54 @@ def test_skews_agree_up_to_two_points(recorded, bench):
 def test_skews_just_past_two_points_fail(recorded, bench):
     with pytest.raises(sizing.SizingError, match="over 2"):
         sizing.agree(recorded, bench, 2)
+
+
+def stand_in_sweep(swept):
+    """A sweep whose best is the width drawn, recording which cells it ran on."""
+    def sweep(drawn, widths, folder):
+        swept.append(drawn.name)
+        return {width: abs(width - drawn.w_p) / 10 + 0.1 for width in widths}
+    return sweep
+
+
+def test_size_passes_over_cells_that_are_not_logic(monkeypatch, tmp_path):
+    record = tmp_path / "sizing.yaml"
+    monkeypatch.setenv("UCTOX_SIZING", str(record))
+    monkeypatch.setattr(sizing, "BUILD", tmp_path)
+    drawn, swept = [], []
+    monkeypatch.setattr(sizing, "draw_and_extract", lambda cell_model: drawn.append(cell_model.name))
+    monkeypatch.setattr(sizing, "sweep", stand_in_sweep(swept))
+    sizing.size(["uctox_hv__conb_1", "uctox_hv__inv_1", "uctox_hv__tapvpwrvgnd_1"], log=lambda line: None)
+    assert set(drawn) == set(swept) == {"uctox_hv__inv_1"}
+    assert list(sizing.load_record(record)) == ["uctox_hv__inv_1"]
+
+
+def test_size_without_a_logic_cell_fails_and_keeps_the_record(monkeypatch, tmp_path):
+    record = tmp_path / "sizing.yaml"
+    record.write_text("kept\n")
+    monkeypatch.setenv("UCTOX_SIZING", str(record))
+    with pytest.raises(sizing.SizingError, match="no logic cell among uctox_hv__conb_1"):
+        sizing.size(["uctox_hv__conb_1", "uctox_hv__tapvpwrvgnd_1"])
+    assert record.read_text() == "kept\n"
+
+
+def test_check_passes_over_cells_that_are_not_logic(monkeypatch, tmp_path):
+    record = tmp_path / "sizing.yaml"
+    record.write_text(sizing.record_text({"uctox_hv__inv_1": (2.764, 0.03)}))
+    monkeypatch.setenv("UCTOX_SIZING", str(record))
+    monkeypatch.setattr(sizing, "BUILD", tmp_path)
+    swept = []
+    monkeypatch.setattr(sizing, "sweep", stand_in_sweep(swept))
+    sizing.check_cells(["uctox_hv__conb_1", "uctox_hv__inv_1", "uctox_hv__tapvpwrvgnd_1"], log=lambda line: None)
+    assert swept == ["uctox_hv__inv_1"]
+    assert list(sizing.load_record(tmp_path / "views" / "sizing.yaml")) == ["uctox_hv__inv_1"]
+
+
+def test_record_entry_for_a_tie_cell_fails_the_check(monkeypatch, tmp_path):
+    record = tmp_path / "sizing.yaml"
+    record.write_text(sizing.record_text({"uctox_hv__inv_1": (2.764, 0.03), "uctox_hv__conb_1": (2.6, 0.0)}))
+    monkeypatch.setenv("UCTOX_SIZING", str(record))
+    monkeypatch.setattr(sizing, "BUILD", tmp_path)
+    monkeypatch.setattr(sizing, "sweep", stand_in_sweep([]))
+    with pytest.raises(sizing.SizingError, match="uctox_hv__conb_1: in the record but not a logic cell"):
+        sizing.check_cells(["uctox_hv__conb_1", "uctox_hv__inv_1"], log=lambda line: None)

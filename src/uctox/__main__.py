@@ -2,6 +2,7 @@
 import sys
 
 from . import cdl, char, corners, layout, lef, liberty, magic, model, sizing, skew, spec, template, verilog
+from . import datasheet
 from .paths import BUILD
 
 
@@ -44,12 +45,17 @@ def step_char(cell_model, corner_name):
     return built(BUILD / "views" / "lib" / corner.name / f"{cell_model.name}.lib", text)
 
 
-STEPS = {"cdl": step_cdl, "gds": step_gds, "mag": step_mag, "lef": step_lef, "verilog": step_verilog}
+def step_datasheet(cell_model):
+    return datasheet.write(cell_model, BUILD)
+
+
+STEPS = {"cdl": step_cdl, "gds": step_gds, "mag": step_mag, "lef": step_lef, "verilog": step_verilog,
+         "datasheet": step_datasheet}
 ERRORS = (spec.SpecError, layout.LayoutError, magic.MagicError, lef.LefError, sizing.SizingError,
           char.CharError, liberty.LibertyError, verilog.VerilogError, corners.CornerError,
-          skew.SkewError)
+          skew.SkewError, datasheet.DatasheetError, model.ModelError)
 USAGE = ("usage: python -m uctox {" + "|".join(STEPS) + "} CELL, python -m uctox char CELL CORNER, "
-         "python -m uctox {paths|size|sizing-check|skew} CELL..., or python -m uctox site")
+         "python -m uctox {paths|size|sizing-check|skew|hd-context} CELL..., or python -m uctox site")
 
 
 def many(step, cells):
@@ -61,6 +67,8 @@ def many(step, cells):
             path = sizing.size(cells)
         elif step == "sizing-check":
             path = sizing.check_cells(cells)
+        elif step == "hd-context":
+            path = built(BUILD / datasheet.CONTEXT, datasheet.context_text([model.load(cell) for cell in cells]))
         else:
             path = built(BUILD / "benches" / "skew_3v3.sp", skew.bench([model.load(cell) for cell in cells], 3.3))
     except ERRORS as error:
@@ -71,7 +79,7 @@ def many(step, cells):
 
 
 def main(argv):
-    if argv and argv[0] in ("paths", "size", "sizing-check", "skew"):
+    if argv and argv[0] in ("paths", "size", "sizing-check", "skew", "hd-context"):
         return many(argv[0], argv[1:])
     if argv == ["site"]:
         path = built(BUILD / "views" / "lef" / "uctox_hv_site.lef", lef.site(template.load()))

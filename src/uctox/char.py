@@ -7,6 +7,10 @@ from .paths import BUILD
 
 LEAKAGE_GMIN = 1e-15
 DEFAULT_GMIN = 1e-12
+# Leakage (nW) within this of zero is roundoff in the operating point's supply
+# currents. The tie cell, whose devices have no voltage across them, gave
+# -1.1e-7 to 2.8e-7 nW, so such figures are written as 0.
+LEAKAGE_RESOLUTION_NW = 1e-6
 
 
 class CharError(Exception):
@@ -62,7 +66,9 @@ def deck(model, corner, netlist):
     lines += [".control", f"option gmin={LEAKAGE_GMIN:g}", "op", "echo uctox point leakage"]
     lines += [f"print {name}" for _, name in leak_names]
     lines.append(f"option gmin={DEFAULT_GMIN:g}")
-    for i, slew in enumerate(slews):
+
+    # a cell with no arc (the tie cell) needs the leakage point only
+    for i, slew in enumerate(slews if made else []):
         for j, load in enumerate(loads):
             values = stimulus.timing(template, slew, load, model.drive)
             lines += [
@@ -86,6 +92,12 @@ def leakage(points, leak_names, vdd):
     for vector, name in leak_names:
         current = spice.require(values, [name], "leakage")[0]
         power[vector] = power.get(vector, 0.0) - current * vdd * 1e9
+    for vector, value in power.items():
+        if value < -LEAKAGE_RESOLUTION_NW:
+            state = logic.when(vector) or "the one state"
+            raise CharError(f"leakage at {state}: the supplies take in {-value:.3g} nW")
+        if value < LEAKAGE_RESOLUTION_NW:
+            power[vector] = 0.0
     return power
 
 
@@ -148,6 +160,11 @@ def max_capacitance(loads, rise, fall, limit):
     return loads[-1]
 
 
+def constant_outputs(function):
+    """Outputs whose function reads no input, such as the tie cell's HI and LO."""
+    return [output for output in function.outputs if not logic.Expression(function.expression[output]).inputs]
+
+
 def results(model, corner, printout, made, leak_names):
     template = model.template
     slews, loads = template.slews_ns, template.loads_pf(model.drive)
@@ -155,7 +172,7 @@ def results(model, corner, printout, made, leak_names):
     leak_power = leakage(points, leak_names, corner.vdd)
 
     tables = {}
-    for i, slew in enumerate(slews):
+    for i, slew in enumerate(slews if made else []):
         for j, load in enumerate(loads):
             values = points.get(f"{i}_{j}")
             if values is None:
@@ -169,20 +186,32 @@ def results(model, corner, printout, made, leak_names):
 
     middle_slew, middle_load = template.middle(model.drive)
     row = slews.index(middle_slew)
-    middle = points[f"{row}_{loads.index(middle_load)}"]
     arcs = []
     limits = {}
     for arc, entry in tables.items():
         arcs.append({"pin": arc.pin, "output": arc.output, "sense": arc.sense, **entry})
         limit = max_capacitance(loads, entry["rise_transition"][row], entry["fall_transition"][row], slews[-1])
         limits[arc.output] = min(limit, limits.get(arc.output, limit))
+
+    # A constant output never switches once the supply is up, so it has no
+    # transition to limit. It gets the largest load of its drive's tables to
+    # give a block's capacitance check a bound that the tables cover.
+    for output in constant_outputs(model.function):
+        limits[output] = loads[-1]
+    unbounded = [output for output in model.function.outputs if output not in limits]
+    if unbounded:
+        raise CharError(f"{model.name}: output {unbounded[0]} is neither constant nor reached by an arc")
+
+    capacitance = {}
+    if model.function.inputs:
+        capacitance = pin_capacitance(points[f"{row}_{loads.index(middle_load)}"], made, model, corner.vdd)
     return {
         "cell": model.name,
         "corner": {"name": corner.name, "process": corner.process, "vdd": corner.vdd, "temp": corner.temp},
         "slews_ns": slews,
         "loads_pf": loads,
         "arcs": arcs,
-        "capacitance_pf": pin_capacitance(middle, made, model, corner.vdd),
+        "capacitance_pf": capacitance,
         "leakage_nw": [{"when": logic.when(vector), "value": value} for vector, value in leak_power.items()],
         "max_capacitance_pf": limits,
     }

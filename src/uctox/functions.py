@@ -101,12 +101,15 @@ FUNCTIONS = {
             Stage("X", Device("A_N"), Device("A_N")),
         ),
     ),
+    # Networks list their series items from the output towards the rail. B1's
+    # pfet sits at the output, so the pull-up inner node is cut off from Y
+    # whenever B1 is high.
     "a21oi": Function(
         name="a21oi",
         inputs=("A1", "A2", "B1"),
         outputs=("Y",),
         expression={"Y": "!((A1&A2)|B1)"},
-        pull_up=Series((Parallel((Device("A1"), Device("A2"))), Device("B1"))),
+        pull_up=Series((Device("B1"), Parallel((Device("A1"), Device("A2"))))),
         pull_down=Parallel((Series((Device("A1"), Device("A2"))), Device("B1"))),
         lef_class="CORE",
     ),

@@ -1,6 +1,6 @@
 """Liberty library of one cell at one corner, from its characterisation results."""
 from . import layout
-from .logic import arcs
+from .logic import Expression, arcs, input_vectors, when
 
 TIME = "{:.5f}"          # ns
 CAPACITANCE = "{:.6f}"   # pF
@@ -75,6 +75,29 @@ def check_index(results, key, length, cell, what):
     if not all(is_number(value) for value in values):
         raise LibertyError(f"{cell}: {key} holds a value that is no number")
     return values
+
+
+def checked_leakage(function, results, cell):
+    """(when, value) of every input vector in the function's vector order. A
+    cell with no input has one state, whose when is empty."""
+    leakage = need(results, "leakage_nw", cell, "results")
+    if not isinstance(leakage, list) or not leakage:
+        raise LibertyError(f"{cell}: leakage_nw holds no state")
+    given = {}
+    for state in leakage:
+        condition = need(state, "when", cell, "a leakage state")
+        if condition in given:
+            raise LibertyError(f"{cell}: leakage state {condition!r} is given twice")
+        given[condition] = need_number(state, "value", cell, f"leakage state {condition!r}")
+    states = []
+    for vector in input_vectors(function):
+        condition = when(vector)
+        if condition not in given:
+            raise LibertyError(f"{cell}: leakage_nw lacks the state {condition!r}")
+        states.append((condition, given.pop(condition)))
+    if given:
+        raise LibertyError(f"{cell}: leakage state {next(iter(given))!r} is not a state of {function.name}")
+    return states
 
 
 def joined(values, form):
@@ -157,9 +180,11 @@ def input_pin(port, rise, fall, max_transition):
 
 
 def output_pin(port, expression, max_capacitance, port_arcs, slews, loads, names):
+    # a constant is written bare, as "1" or "0"
+    function = f"({expression})" if Expression(expression).inputs else expression
     lines = [f'        pin ("{port}") {{',
              '            direction : "output";',
-             f'            function : "({expression})";',
+             f'            function : "{function}";',
              f"            max_capacitance : {CAPACITANCE.format(max_capacitance)};",
              '            power_down_function : "(!VPWR + VGND)";',
              '            related_power_pin : "VPWR";',
@@ -197,11 +222,7 @@ def write(model, results, template):
                       for edge in ("rise", "fall")] for pin in function.inputs}
     max_capacitance = need(results, "max_capacitance_pf", cell, "results")
     max_caps = {pin: need_number(max_capacitance, pin, cell, "max_capacitance_pf") for pin in function.outputs}
-    leakage = need(results, "leakage_nw", cell, "results")
-    if not isinstance(leakage, list) or not leakage:
-        raise LibertyError(f"{cell}: leakage_nw holds no state")
-    states = [(need(state, "when", cell, "a leakage state"), need_number(state, "value", cell, "a leakage state"))
-              for state in leakage]
+    states = checked_leakage(function, results, cell)
 
     names = {"lu_table_template": f"delay_{shape[0]}x{shape[1]}",
              "power_lut_template": f"energy_{shape[0]}x{shape[1]}"}
@@ -212,10 +233,11 @@ def write(model, results, template):
     lines += [f'    cell ("{cell}") {{',
               f"        area : {area:.6f};",
               f"        cell_leakage_power : {LEAKAGE.format(sum(value for _, value in states) / len(states))};"]
-    for when, value in states:
-        lines += ["        leakage_power () {",
-                  f'            when : "{when}";',
-                  f"            value : {LEAKAGE.format(value)};",
+    for condition, value in states:
+        lines.append("        leakage_power () {")
+        if condition:
+            lines.append(f'            when : "{condition}";')
+        lines += [f"            value : {LEAKAGE.format(value)};",
                   "        }"]
     for port in model.ports:
         if port in function.supplies:

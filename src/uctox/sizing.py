@@ -221,6 +221,8 @@ def size(cells, log=print):
         width, skew = solve(first.w_p, sweep_round, first.template.sizing_rounds)
         entries[cell] = (ratio_of(first, width), skew)
         log(f"uctox size {cell}: ratio {entries[cell][0]:.3f}, worst-arc skew {skew:.2f}%")
+    if not entries:
+        raise SizingError(f"no logic cell among {', '.join(cells) or 'the cells given'}; the record is left as it was")
     path = record_path()
     with open(path, "w") as handle:
         handle.write(record_text(entries))
@@ -251,6 +253,8 @@ def check_cells(cells, log=print):
     for cell in record:
         if cell not in cells:
             failures.append(f"{cell}: in the record but not a cell of the library")
+        elif cell not in entries:
+            failures.append(f"{cell}: in the record but not a logic cell")
     path = BUILD / "views" / "sizing.yaml"
     path.parent.mkdir(parents=True, exist_ok=True)
     path.write_text(record_text(entries))

@@ -79,21 +79,18 @@ rect 49 650 83 684
 rect 49 582 83 616
 rect 49 514 83 548
 rect 49 464 83 480
-rect 205 718 257 734
-rect 239 684 257 718
-rect 205 650 257 684
-rect 239 616 257 650
-rect 205 582 257 616
-rect 239 548 257 582
-rect 205 514 257 548
-rect 239 480 257 514
+rect 205 718 239 734
+rect 205 650 239 684
+rect 205 582 239 616
+rect 205 514 239 548
 rect 127 289 161 306
 rect 127 239 161 255
+rect 205 276 239 480
+rect 205 242 257 276
 rect 49 179 83 195
 rect 49 17 83 145
-rect 205 179 257 480
-rect 239 145 257 179
-rect 205 129 257 145
+rect 205 179 239 242
+rect 205 129 239 145
 rect 0 -17 31 17
 rect 65 -17 127 17
 rect 161 -17 223 17
@@ -127,10 +124,10 @@ flabel nwell s 0 303 288 814 0 FreeSans 1344 0 0 0 VPB
 port 4 nsew power bidirectional
 flabel pwell s 0 0 288 303 0 FreeSans 1600 0 0 0 VNB
 port 3 nsew ground bidirectional
-flabel locali s 205 129 257 734 0 FreeSans 54 0 0 0 Y
-port 6 nsew signal output
-flabel locali s 127 239 161 306 0 FreeSans 54 0 0 0 A
+flabel locali s 127 242 161 276 0 FreeSans 54 0 0 0 A
 port 1 nsew signal input
+flabel locali s 205 242 257 276 0 FreeSans 54 0 0 0 Y
+port 6 nsew signal output
 << properties >>
 string FIXED_BBOX 0 0 288 814
 string LEFclass CORE

@@ -52,8 +52,8 @@ each cell and corner, so `make -j N` spreads them over N cores. The worker write
 | rise_transition, fall_transition | 20% to 80% of the output, taken from the same side state as the delay |
 | rise_power, fall_power | energy from VPWR and VPB over the edge's window, less the leakage over that window, and less the load's C V^2 on the rising output (pJ) |
 | capacitance | charge drawn from the input's source over its edge, divided by the swing, at the middle point |
-| leakage_power | VPWR and VPB current times the supply, at the operating point of each input vector, solved with gmin at 1 fS |
-| max_capacitance | the load at which the slower output transition, at the middle input transition, reaches the table's largest input transition (3.0 ns), interpolated between loads, or the largest load if it never gets there |
+| leakage_power | VPWR and VPB current times the supply, at the operating point of each input vector, solved with gmin at 1 fS, and written as 0 when within 1e-6 nW of zero |
+| max_capacitance | the load at which the slower output transition, at the middle input transition, reaches the table's largest input transition (3.0 ns), interpolated between loads, or the largest load if it never gets there; the largest load for a constant output |
 
 ngspice's default gmin of 1 pS across each junction passes more current than the
 thick-oxide devices leak. At 1 pS inv_1 showed 10.9 pW with A high at
@@ -63,6 +63,39 @@ and ours matches the second.
 The Verilog model (`uctox.verilog`) reads cell_rise and cell_fall at the middle
 point from the Liberty at the typical corner of the cell's supply, and prints
 them with the same digits.
+
+## Tie cell
+
+conb_1 has no input, so it has no timing arc, no input capacitance and a single
+leakage state. Its worker solves the leakage point and runs no transient. The
+Liberty gives HI the function 1 and LO the function 0, as the kit's hd conb_1
+does, and writes its pg_pins and area as for every other cell. Its one leakage
+state is a leakage_power group without a `when`, next to a cell_leakage_power of
+the same value. The Verilog model drives the two constants through the same
+power check as the logic cells and has no specify block. `size`, `sizing-check`
+and `skew` pass over every cell without a timing arc, so conb_1 is never swept
+and has no row in the skew bench.
+
+A constant output never switches once the supply is up, so the transition rule
+for max_capacitance has nothing to measure. The kit still bounds its tie outputs
+(its hd Liberty at tt_025C_1v80 gives conb_1 a max_capacitance of 1.90 pF on HI
+and 2.05 pF on LO, and a max_transition of 1 ns). We give HI and LO the largest
+load of the tables for the cell's drive, 0.5 pF for conb_1. A block's capacitance
+check then has a bound on every tie net, and the bound stays inside what our
+tables cover. The only edge that a tie output makes is at power-up, through one
+unit device. For comparison, inv_1 pulls up through the same unit pfet and
+reaches half the supply in 3.7 ns into 0.5 pF at tt_025C_3v30, which is
+negligible next to a supply ramp. The outputs carry no max_transition, like our
+logic outputs, and the library's default_max_transition of 3.0 ns applies.
+
+Each device of conb_1 has its gate at the opposite rail and both ends at its own
+rail, so nothing is across its channel or its junctions, and the g5v0d10v5
+models give no gate current. What ngspice reports for the cell is roundoff in
+the supply currents, between -1.1e-7 and 2.8e-7 nW at the four corners on a
+netlist made from its CDL. The worker therefore writes any leakage within 1e-6 nW
+of zero as 0, and fails on a state whose supplies take in more than that. The
+smallest real state of inv_1 (A high at tt_025C_3v30, 3.1e-5 nW) lies 30 times
+above this resolution.
 
 ## Sizing
 
@@ -107,6 +140,11 @@ tt_025C_3v30 only, and each cell's skew is a stretch row.
 | missing and garbled sizing records | `tests/test_sizing.py`, cases in `tests/cases/sizing/` |
 | slowest side state and energy by hand | `tests/test_char.py` |
 | every table point of a cell with a side input (a nand2 netlist of our own) | `tests/test_char.py` |
+| tie cell leakage against a hand calculation (known leak paths added to its netlist) | `tests/test_char.py` |
+| leakage just inside and just past the 1e-6 nW resolution, in both signs | `tests/test_char.py` |
+| buf_2 and a21oi_1 at one slew and two loads, on netlists made from their CDL | `tests/test_char.py`, netlists from `tests/netlists.py` |
+| tie cell Liberty and Verilog from a results case, and garbled results | `tests/test_liberty.py`, `tests/test_verilog.py`, case in `tests/cases/char/` |
+| size, sizing-check and skew pass over cells that are not logic | `tests/test_sizing.py`, `tests/test_skew.py` |
 | bench limits just past 10% and 1.1, and the worst arc in either order | `tests/test_skew.py`, through ngspice |
 | max_capacitance against a second simulation | `tests/test_built_views.py`, with a deck of its own |
 | specify delays against the Liberty | `tests/test_built_views.py` and `tests/test_verilog.py` |

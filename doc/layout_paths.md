@@ -62,9 +62,52 @@ Diffusion stays 0.185 um from the side edges (half the 0.37 um hv n+diff to
 p+tap spacing) and li1 0.085 um, so any cell can sit beside any other in
 either orientation. A signal pin is the whole li1 shape of its net and holds an
 mcon-sized square centred on its column (x = 0.24 + 0.48 k) and on a met1
-track (y = 0.185 + 0.37 k, the same cell y in either row orientation). The
-inverter's output bar can't be centred on its column itself, because it must
-cover the drain contacts and stay clear of a mirrored neighbour.
+track (y = 0.185 + 0.37 k, the same cell y in either row orientation).
+
+## Drawing engine
+
+Every logic function is drawn by one engine in `src/uctox/layout.py`, from the
+devices that the cell model lists. The model multiplies each device of the
+function table's networks by the drive and by the depth of its series stack,
+splits a device wider than its band into equal fingers in parallel, and
+repeats a series stack that holds a fingered device as whole stacks, each with
+its own inner nodes. The CDL writes exactly that list, so netgen only has to
+merge parallel fingers.
+
+The cell is a row of slots on a 0.78 um pitch (a 0.5 um gate, a 0.17 um
+contact and two 0.055 um licon.11 spacings), starting at x = 0.72 um. Each
+slot holds an n gate, a p gate or both for one input, and neighbouring devices
+in a row share their diffusion. A slot left empty in one row breaks that row's
+diffusion, with 0.49 um between the two ends (hvdifftap.15a asks 0.3 um).
+`src/uctox/placement.py` searches every gate order with the fewest slots and
+keeps at most 200 of them. They are tried in order of the fewest contacted
+columns off the rails, which is the least drain capacitance, and then with the
+rails at the left end. A shared diffusion goes without a contact only when its
+node is not a port or a gate and touches exactly the two devices beside it.
+
+A poly stripe crosses only the band of its own device and reaches into the gap
+between the bands, where neighbouring stripes of one input are tied by a poly
+bar at the gate-contact height (y 1.225 to 1.495 um). Each group of tied
+stripes offers a licon and an li1 pad on any of its slots. `src/uctox/wiring.py`
+then joins the terminals of each net, first with li1 risers to one lane
+centred on a met1 track and, where no li1 lane fits, with an mcon on each
+terminal and a met1 strap on one track. Every candidate is held to li.3, m1.2
+and ct.2 against all that is already placed, including pieces of its own net
+that would leave a notch, and the first that also gives every port an access
+square on a free pin column wins. Pins take the free column nearest to their
+own li1, so inv_1 and inv_4 both have A at x = 0.72 um and Y at x = 1.2 um.
+
+| cell | slots | sites | met1 inside |
+|---|---|---|---|
+| inv_1 | 1 | 3 | none |
+| inv_4 | 4 | 8 | none |
+| buf_2 | 3 | 7 | none |
+| a21oi_1 | 6 | 12 | four straps, for A1, A2 and the two pull-up inner nodes |
+| conb_1 | 2 | 5 | none |
+
+`views/paths.md` records the gate order, the contacted columns and the fingers
+of every cell. The first `signoff run --only drc,lvs,lef,abutment,original,pex`
+on a configuration of these six cells passed every item.
 
 ## Contact fill
 
