@@ -24,12 +24,22 @@ Everything is built into `build/`, and `make views` copies the views into
 `views/paths.md` says how each cell was drawn, and `doc/design_review.rst`
 keeps the design review.
 
-Cells built so far:
+Cells built so far (ratios from `views/sizing.yaml`, skews from the skew
+bench of the `signoff run` of 2026-12-20 at tt_025C_3v30):
 
-| cell | function | sites |
-|---|---|---|
-| `uctox_hv__inv_1` | Y = !A, P/N ratio 2.764 | 3 |
-| `uctox_hv__tapvpwrvgnd_1` | ties nwell to VPWR and the substrate to VGND, placed with `tapcell -distance` 28 sites and at both row ends | 2 |
+| cell | function | P/N ratio | skew | sites |
+|---|---|---|---|---|
+| `uctox_hv__inv_1` | Y = !A | 2.764 | 0.04% | 3 |
+| `uctox_hv__inv_4` | Y = !A | 3.000 | 0.08% | 8 |
+| `uctox_hv__buf_2` | X = A, two stages, the first at half the drive of the second | 4.400 | 0.03% | 12 |
+| `uctox_hv__a21oi_1` | Y = !((A1 & A2) \| B1) | 2.636 | -8.08% | 12 |
+| `uctox_hv__conb_1` | HI = 1, LO = 0 | 2.6 (not sized) | none | 5 |
+| `uctox_hv__tapvpwrvgnd_1` | ties nwell to VPWR and the substrate to VGND, placed with `tapcell -distance` 28 sites and at both row ends | none | none | 2 |
+
+Each cell has a one-page datasheet in `views/datasheet/` with its pins,
+devices, middle-point timing at the four corners, a picture of its layout and,
+for context, the nearest sky130_fd_sc_hd cell's figures at 1.8 V.
+`doc/layout_paths.md` explains the drawing engine.
 
 Everything else that the library still lacks is listed in `signoff/pending`.
 
@@ -41,7 +51,7 @@ Everything else that the library still lacks is listed in `signoff/pending`.
 | `make check` | builds, runs the tests and `make sizing-check`, then `signoff run signoff/uctox_hv.toml`, then the tests that read its figures |
 | `make size` | solves each logic cell's P/N ratio and rewrites `views/sizing.yaml` (a design step, never run in CI) |
 | `make sizing-check` | sweeps each logic cell around its recorded ratio and fails when the best lies more than one grid step away |
-| `make views` | copies `build/views/` over the committed `views/`, and the skew bench into `benches/` |
+| `make views` | copies `build/views/` (datasheets included) over the committed `views/`, and the skew bench into `benches/` |
 
 Both `make` and `make check` set up their own Python environment in `.venv`
 from `pyproject.toml` (gdstk, PyYAML and liberty-parser from PyPI). They need
@@ -62,30 +72,28 @@ ends in SIGNOFF OPEN.
 ## CI budget
 
 `.ci/run` installs what it uses, draws every cell, characterises the logic
-cells, runs `make sizing-check` and `make check`, and prints each stage's time
-and `signoff/pending`. CI must end within 60 minutes on a two-core machine,
-and we plan for 45. The figures below come from `.ci/run` on a clean clone
-under `taskset -c 0,1` with an empty HOME on 2026-12-20, with inv_1 the only
-logic cell.
+cells and the tie cell, runs `make sizing-check` and `make check`, and prints
+each stage's time and `signoff/pending`. CI must end within 60 minutes on a
+two-core machine, and we plan for 45. The figures below come from `.ci/run` on
+a clean clone under `taskset -c 0,1` with an empty HOME on 2026-12-20, with
+the six central cells.
 
 | stage | time |
 |---|---|
-| install (apt, Python environment) | 28 s |
-| draw (CDL, GDS, .mag, LEF) | 5 s |
-| characterise (extraction, four corners, Verilog, skew bench) | 45 s |
-| sizing-check | 6 s |
-| check (tests, `signoff run`, agreement test) | 99 s |
-| total | 183 s |
-| characterise, nine first-release logic cells (projection below) | about 8 min |
+| install (apt, Python environment) | 21 s |
+| draw (CDL, GDS, .mag, LEF, paths) | 10 s |
+| characterise (extraction, four corners, Verilog, skew bench, datasheets) | 683 s |
+| sizing-check | 26 s |
+| check (tests, `signoff run`, agreement test) | 184 s |
+| total | 924 s |
 
-The tests take about 70 s of the check stage, most of it in the full
-characterisation of a nand2 netlist in `tests/test_char.py`.
+The tests take about 77 s of the check stage, and `signoff run` about 100 s,
+58 s of it in the five planted faults.
 
-Characterisation of inv_1 runs 196 transients (49 table points at each of four
-corners, both edges in each) in four workers. A run of those four workers
-alone under `taskset -c 0,1` on 2026-12-20 took 38 s, or 69 s of CPU, which is
-about 4.7 s a worker to load the models and 0.26 s a transient. The nine
-first-release logic cells hold 15 arc and side-state copies (one for each
-inverter and buffer, two for nand2 and nor2, five for a21oi), so at this rate
-they need about 2,940 copy transients and 36 model loads, near 930 s of CPU or
-8 minutes on two cores.
+Characterisation is dominated by a21oi_1, whose five arc and side-state copies
+and eight leakage states make one table transient take about 1.8 s, or about
+260 s a corner on one core. Every copy, the static leakage copies included,
+sits in each transient, and without the leakage copies an a21oi transient takes 0.6 s instead of 1.8 s. The
+rest of the core (inv_2, inv_8, buf_4, nand2_1 and nor2_1) adds seven arc
+copies of smaller cells, which at the same rates should keep characterisation
+near 20 minutes and CI near 25 minutes on two cores.
