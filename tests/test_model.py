@@ -118,3 +118,14 @@ def test_pin_one_grid_step_off_is_caught(monkeypatch):
 
     monkeypatch.setattr(layout, "draw", shifted)
     assert pin_columns(model.load("uctox_hv__inv_4")) != reference
+
+
+def test_fill_holds_rails_well_and_marker_only():
+    fill = model.load("uctox_hv__fill_2")
+    assert fill.transistors == [] and fill.ports == ("VGND", "VNB", "VPB", "VPWR")
+    drawn = layout.draw(fill)
+    assert drawn.width == 2 * fill.template.site_width
+    assert not drawn.shapes.get("diff") and not drawn.shapes.get("poly") and not drawn.shapes.get("licon")
+    assert {"nwell", "hvi", "met1", "li1"} <= set(drawn.shapes)
+    assert cdl.write(fill).splitlines()[1:] == [".SUBCKT uctox_hv__fill_2 VGND VNB VPB VPWR",
+                                                ".ENDS uctox_hv__fill_2"]

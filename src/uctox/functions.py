@@ -128,6 +128,17 @@ FUNCTIONS = {
             Stage("LO", None, Device("HI")),
         ),
     ),
+    # Rails, well, marker and implant bands only, to keep them continuous in a
+    # row. Its wells are labelled as in the logic cells, which tie them.
+    "fill": Function(
+        name="fill",
+        inputs=(),
+        outputs=(),
+        expression={},
+        pull_up=None,
+        pull_down=None,
+        lef_class="CORE SPACER",
+    ),
     # Ties nwell to VPWR and the substrate to VGND. Its wells carry no label,
     # as in the kit's tap, because each joins a rail inside the cell.
     "tapvpwrvgnd": Function(

@@ -441,13 +441,24 @@ def draw_tap(model):
     return layout
 
 
-DRAWERS = {"tapvpwrvgnd": draw_tap}
+def draw_fill(model):
+    t = model.template
+    bands(model)
+    layout = Layout(model.name, model.drive * t.site_width, t.height)
+    frame(layout, model)
+    check_sides(layout, model)
+    return layout
+
+
+DRAWERS = {"tapvpwrvgnd": draw_tap, "fill": draw_fill}
 
 # Drawing path of each function and the reason, for views/paths.md
 ENGINE_REASON = ("c4m-flexcell 0.4.7 reached our widths only at its canvas minimum, drew the rails on li1 inside "
                  "the cell with no met1, put the pins off the 0.48 um grid and failed the kit's DRC at a 4.07 um "
                  "row (doc/layout_paths.md), so every logic function is drawn by our gdstk engine from its networks")
 PATHS = {
+    "fill": ("gdstk", "a fill cell holds only the rails, well, marker and implant bands of the template, which "
+                      "the gdstk path draws for every cell"),
     "tapvpwrvgnd": ("gdstk", "the tap must abut the logic cells with the same rails, implant bands and marker, "
                              "which flexcell's canvas could not hold"),
 }
@@ -462,6 +473,8 @@ def draw(model):
     if drawer is draw_cell and not model.transistors:
         raise LayoutError(f"{model.name}: the function {model.function.name} has no devices to draw")
     drawn = drawer(model)
+    if not drawn.shapes.get("diff") and not drawn.shapes.get("tap"):
+        return drawn
     try:
         contact_fill.check(drawn, model)
     except contact_fill.ContactFillError as error:
