@@ -18,7 +18,7 @@ SOURCES := $(wildcard src/uctox/*.py src/uctox/tcl/*.tcl) template/uctox_hv.yaml
 CDL := $(CELLS:%=build/views/cdl/%.cdl)
 GDS := $(CELLS:%=build/gds/%.gds)
 MAG := $(CELLS:%=build/views/mag/%.mag)
-LEF := $(CELLS:%=build/views/lef/%.lef) build/views/lef/uctox_hv_site.lef
+LEF := $(CELLS:%=build/views/lef/%.lef) build/views/lef/uctox_hv_site.lef build/views/lef/uctox_hv.tlef
 EXTRACTED := $(TIMED:%=build/extracted/%.spice)
 LIB := $(foreach corner,$(CORNERS),$(TIMED:%=build/views/lib/$(corner)/%.lib))
 VERILOG := $(TIMED:%=build/views/verilog/%.v)
@@ -54,6 +54,9 @@ build/views/mag/%.mag: build/gds/%.gds
 
 build/views/lef/uctox_hv_site.lef: template/uctox_hv.yaml $(SOURCES) $(VENV)/.installed
 	$(PY) -m uctox site
+
+build/views/lef/uctox_hv.tlef: template/stack.yaml $(SOURCES) $(VENV)/.installed
+	$(PY) -m uctox techlef
 
 build/views/lef/%.lef: build/gds/%.gds
 	$(PY) -m uctox lef $*

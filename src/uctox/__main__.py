@@ -1,6 +1,7 @@
 """python -m uctox STEP CELL: one build step for one cell, writing into build/."""
 import sys
 
+from . import techlef
 from . import cdl, char, corners, layout, lef, liberty, magic, model, sizing, skew, spec, template, verilog
 from . import datasheet
 from .paths import BUILD
@@ -81,6 +82,14 @@ def many(step, cells):
 def main(argv):
     if argv and argv[0] in ("paths", "size", "sizing-check", "skew", "hd-context"):
         return many(argv[0], argv[1:])
+    if argv == ["techlef"]:
+        try:
+            path = built(BUILD / "views" / "lef" / "uctox_hv.tlef", techlef.write(template.load()))
+        except techlef.TechLefError as error:
+            print(f"uctox techlef: {error}", file=sys.stderr)
+            return 1
+        print(f"uctox techlef: wrote {path}")
+        return 0
     if argv == ["site"]:
         path = built(BUILD / "views" / "lef" / "uctox_hv_site.lef", lef.site(template.load()))
         print(f"uctox site: wrote {path}")
