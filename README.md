@@ -34,12 +34,16 @@ bench of the `signoff run` of 2026-12-20 at tt_025C_3v30):
 | `uctox_hv__buf_2` | X = A, two stages, the first at half the drive of the second | 4.400 | 0.03% | 12 |
 | `uctox_hv__a21oi_1` | Y = !((A1 & A2) \| B1) | 2.636 | -8.08% | 12 |
 | `uctox_hv__conb_1` | HI = 1, LO = 0 | 2.6 (not sized) | none | 5 |
+| `uctox_hv__fill_2`, `_4`, `_8` | rails, well, marker and implant bands only (CORE SPACER) | none | none | 2, 4, 8 |
 | `uctox_hv__tapvpwrvgnd_1` | ties nwell to VPWR and the substrate to VGND, placed with `tapcell -distance` 28 sites and at both row ends | none | none | 2 |
 
 Each cell has a one-page datasheet in `views/datasheet/` with its pins,
 devices, middle-point timing at the four corners, a picture of its layout and,
 for context, the nearest sky130_fd_sc_hd cell's figures at 1.8 V.
-`doc/layout_paths.md` explains the drawing engine.
+`doc/layout_paths.md` explains the drawing engine. The technology LEF of the
+coming OpenROAD platform (`views/lef/uctox_hv.tlef`) is written from
+`template/stack.yaml`, which names the kit's rule behind every width, spacing
+and enclosure.
 
 Everything else that the library still lacks is listed in `signoff/pending`.
 
