@@ -80,19 +80,20 @@ cells and the tie cell, runs `make sizing-check` and `make check`, and prints
 each stage's time and `signoff/pending`. CI must end within 60 minutes on a
 two-core machine, and we plan for 45. The figures below come from `.ci/run` on
 a clean clone under `taskset -c 0,1` with an empty HOME on 2026-12-20, with
-the six central cells.
+the six central cells and the fill cells.
 
 | stage | time |
 |---|---|
-| install (apt, Python environment) | 21 s |
-| draw (CDL, GDS, .mag, LEF, paths) | 10 s |
-| characterise (extraction, four corners, Verilog, skew bench, datasheets) | 683 s |
-| sizing-check | 26 s |
-| check (tests, `signoff run`, agreement test) | 184 s |
-| total | 924 s |
+| install (apt, Python environment) | 18 s |
+| draw (CDL, GDS, .mag, LEF, technology LEF, paths) | 13 s |
+| characterise (extraction, four corners, Verilog, skew bench, datasheets) | 625 s |
+| sizing-check | 25 s |
+| check (tests, `signoff run`, agreement test) | 188 s |
+| total | 869 s |
 
-The tests take about 77 s of the check stage, and `signoff run` about 100 s,
-58 s of it in the five planted faults.
+The tests take about 74 s of the check stage, and `signoff run` about 110 s,
+68 s of it in the five planted faults. The fill cells and the technology LEF
+were in this run, and an earlier run of the same day without them took 924 s.
 
 Characterisation is dominated by a21oi_1, whose five arc and side-state copies
 and eight leakage states make one table transient take about 1.8 s, or about
