@@ -182,6 +182,14 @@ def gate_of(slot):
     return placed.device.gate
 
 
+def shared_node(model, slots, index, column, node, usage, gates):
+    """A diffusion between two devices of one row whose node touches only those
+    two, which goes without a contact."""
+    inner = 0 < column < len(slots) and slots[column - 1][index] is not None and slots[column][index] is not None
+    return inner and node not in model.ports and node not in gates and node not in RAILS.values() and \
+        usage[node] == 2
+
+
 def preference(model, slots):
     """Fewest contacted columns off the rails (the least drain capacitance),
     then a rail at the left end, then the search's own order."""
@@ -192,9 +200,7 @@ def preference(model, slots):
         for column, node in enumerate(placement.columns(slots, kind)):
             if node is None or node in RAILS.values():
                 continue
-            inner = 0 < column < len(slots) and slots[column - 1][index] is not None and \
-                slots[column][index] is not None
-            if not (inner and node not in model.ports and node not in gates and usage[node] == 2):
+            if not shared_node(model, slots, index, column, node, usage, gates):
                 loaded.add(column)
     rails_left = sum(placement.columns(slots, kind)[0] in RAILS.values() for kind in ("n", "p"))
     return (len(loaded), -rails_left)
@@ -251,7 +257,6 @@ def draw_arrangement(model, slots, n_band, p_band):
 
     usage = placement.usage(model.transistors)
     gates = {device.gate for device in model.transistors}
-    ports = set(model.ports)
     rail_li = t.rail_li_width // 2
     clear = rail_li + r.li_space + r.li_encloses_licon_end
     shapes = [wiring.Shape("VGND", (0, -rail_li, width, rail_li)),
@@ -269,8 +274,7 @@ def draw_arrangement(model, slots, n_band, p_band):
                 strip.append(slot)
                 continue
             if strip:
-                devices = [slots[s][index].device for s in strip]
-                height = devices[0].width
+                height = slots[strip[0]][index].device.width
                 y = (n_low, n_low + height) if kind == "n" else (p_high - height, p_high)
                 left = column_left(strip[0]) - r.diff_encloses_licon_end
                 right = column_left(strip[-1] + 1) + r.licon_size + r.diff_encloses_licon_end
@@ -282,23 +286,13 @@ def draw_arrangement(model, slots, n_band, p_band):
             if node is None:
                 continue
             y = diffusion_y[(kind, column)]
-            inner = 0 < column < count and slots[column - 1][index] is not None and slots[column][index] is not None
-            if inner and node not in ports and node not in gates and node not in RAILS.values() and \
-                    usage[node] == 2:
+            if shared_node(model, slots, index, column, node, usage, gates):
                 continue
             rail = node in RAILS.values()
             if rail and node != RAILS[kind]:
                 raise LayoutError(f"{model.name}: {node} in the {kind} row has no rail to reach")
-            low = y[0] + r.diff_encloses_licon
-            high = y[1] - r.diff_encloses_licon
-            if kind == "n" and not rail:
-                low = max(low, clear)
-            if kind == "p" and not rail:
-                high = min(high, t.height - clear)
-            if kind == "n" and rail:
-                low = max(low, clear)
-            if kind == "p" and rail:
-                high = min(high, t.height - clear)
+            low = max(y[0] + r.diff_encloses_licon, clear)
+            high = min(y[1] - r.diff_encloses_licon, t.height - clear)
             rows = contact_rows(low, high, r.licon_size, r.licon_space, t.grid)
             require(rows, model.name, f"no room for a contact in {kind} column {column}")
             left = column_left(column)
@@ -333,12 +327,8 @@ def draw_arrangement(model, slots, n_band, p_band):
         if slot < count:
             n, p = slots[slot]
             x = gate_x(slot)
-            bottom = n_low - r.poly_endcap if n is not None else bar[0]
-            top = p_high + r.poly_endcap if p is not None else bar[1]
-            if n is not None:
-                bottom = diffusion_y[("n", slot)][0] - r.poly_endcap
-            if p is not None:
-                top = diffusion_y[("p", slot)][1] + r.poly_endcap
+            bottom = diffusion_y[("n", slot)][0] - r.poly_endcap if n is not None else bar[0]
+            top = diffusion_y[("p", slot)][1] + r.poly_endcap if p is not None else bar[1]
             layout.add("poly", x - length // 2, bottom, x + length // 2, top)
             if group and gate_of(slots[group[-1]]) == gate_of(slots[slot]):
                 layout.add("poly", gate_x(group[-1]), bar[0], x, bar[1])
@@ -380,7 +370,7 @@ def draw_arrangement(model, slots, n_band, p_band):
     for contact in found.contacts:
         layout.add("licon", *contact)
     for port in port_order:
-        joined, square = found.pins[port]
+        joined, _ = found.pins[port]
         if joined not in layout.shapes["li1"]:
             layout.add("li1", *joined)
         layout.pin(port, "li1", joined)

@@ -4,6 +4,7 @@ SYMMETRY, SITE, PIN, OBS)."""
 import gdstk
 
 from .layout import LAYERS, PIN_LAYERS
+from .wiring import touching
 
 ROUTING = ("li1", "met1")
 
@@ -32,11 +33,6 @@ def read_gds(path, cell_name):
         by_layer.setdefault((polygon.layer, polygon.datatype), []).append(polygon)
     labels = [(label.text, label.origin, (label.layer, label.texttype)) for label in cell.labels]
     return by_layer, labels
-
-
-def touching(a, b):
-    return a[0] <= b[2] and b[0] <= a[2] and a[1] <= b[3] and b[1] <= a[3] and \
-        (min(a[2], b[2]) > max(a[0], b[0]) or min(a[3], b[3]) > max(a[1], b[1]))
 
 
 def components(rects):

@@ -123,7 +123,7 @@ def options(terminal_set, tracks, half, metal):
 
 
 def route(terminals, fixed, tracks, half, spaces, metal, pin_request, limit):
-    """First wiring, in a fixed order, that keeps every li1 shape apart and
+    """First wiring, in a fixed order, that keeps every shape apart and
     gives each port an access square; None when limit candidates fail."""
     nets = {}
     for terminal in terminals:
@@ -145,7 +145,7 @@ def route(terminals, fixed, tracks, half, spaces, metal, pin_request, limit):
             shapes = [Shape(net, rect, layer) for layer, rect in rects]
             if any(clash(shape, placed, spaces) for shape in shapes):
                 continue
-            if spacing_errors([shape for shape in shapes], spaces):
+            if spacing_errors(shapes, spaces):
                 continue
             found = search(index + 1, placed + shapes, contacts + pad_contacts)
             if found is not None:
