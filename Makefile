@@ -26,8 +26,14 @@ BENCHES := build/benches/skew_3v3.sp
 DATASHEETS := $(CELLS:%=build/views/datasheet/%.md)
 HD_LIBERTY := $(PDK_ROOT)/$(or $(PDK),sky130A)/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__tt_025C_1v80.lib
 
+KIT_KLAYOUT := $(PDK_ROOT)/$(or $(PDK),sky130A)/libs.tech/klayout/tech/$(or $(PDK),sky130A)
+PLATFORM_VIEWS := build/platform/uctox_hv_cells.lef build/platform/setRC.tcl build/platform/make_tracks.tcl \
+	build/platform/uctox_hv.lyt build/platform/uctox_hv.map $(CELLS:%=build/platform/gds/%.gds)
+FLOW_HOME ?= /opt/orfs/flow
+BLOCK_RESULTS := build/block/work/results/uctox_hv/uctox_hv_ctl/base
+
 .PHONY: all library drawn views check test test-nwell test-contacts test-signoff-figures signoff size sizing-check \
-	flexcell-trial clean
+	flexcell-trial clean platform block block-run
 .DELETE_ON_ERROR:
 .SECONDEXPANSION:
 
@@ -107,13 +113,54 @@ flexcell-trial:
 	klayout -b -r $(PDK_ROOT)/sky130A/libs.tech/klayout/drc/sky130A_mr.drc -rd input=$(CURDIR)/build/flexcell/inv.gds \
 		-rd top_cell=inv_x0 -rd report=$(CURDIR)/build/flexcell/drc.xml -rd feol=1 -rd beol=1 -rd offgrid=1
 
+# OpenROAD-flow-scripts platform: cell LEF, RC, tracks, the kit's layer map and
+# the GDS that Magic writes from each .mag, which is the layout signoff judges
+platform: $(PLATFORM_VIEWS)
+
+build/platform/uctox_hv_cells.lef build/platform/setRC.tcl build/platform/make_tracks.tcl &: template/stack.yaml \
+		$(LEF) $(SOURCES) $(VENV)/.installed
+	$(PY) -m uctox platform
+
+build/platform/uctox_hv.lyt: $(KIT_KLAYOUT).lyt
+	mkdir -p $(@D)
+	cp $< $@
+
+build/platform/uctox_hv.map: $(KIT_KLAYOUT).map
+	mkdir -p $(@D)
+	cp $< $@
+
+build/platform/gds/%.gds: build/views/mag/%.mag
+	$(PY) -m uctox mag-gds $*
+
+# The control block, placed and routed by the flow with a fixed seed, then
+# checked for every row cell and timed at every corner. block-run takes the
+# built views as they are.
+block: build/block/block_timing.md
+
+build/block/block_timing.md: $(LIB) $(PLATFORM_VIEWS) $(wildcard block/*) $(wildcard platform/uctox_hv/*)
+	$(MAKE) block-run
+
+block-run:
+	rm -rf build/block
+	mkdir -p build/block
+	$(MAKE) -j1 -f $(FLOW_HOME)/Makefile DESIGN_CONFIG=$(CURDIR)/block/config.mk UCTOX_ROOT=$(CURDIR) \
+		WORK_HOME=$(CURDIR)/build/block/work FLOW_HOME=$(FLOW_HOME) NUM_CORES=2 > build/block/orfs.log 2>&1 \
+		|| { tail -40 build/block/orfs.log; exit 1; }
+	for kind in odb def gds v sdc; do cp $(BLOCK_RESULTS)/6_final.$$kind build/block/; done
+	$(PY) -m uctox block-masters build/block/6_final.def build/platform/uctox_hv_cells.lef
+	UCTOX_ROOT=$(CURDIR) CORNERS="$(CORNERS)" openroad -no_splash -exit block/sta.tcl > build/block/sta.log 2>&1 \
+		|| { tail -40 build/block/sta.log; exit 1; }
+	$(PY) -m uctox block-timing build/block/sta.log $(CORNERS)
+
 # Committed views are copies of the last build; signoff's rebuilt check holds them equal.
-views: library sizing-check
-	mkdir -p views benches
+views: library sizing-check block
+	mkdir -p views benches reports
 	cp -r build/views/. views/
 	cp build/benches/*.sp benches/
+	cp build/platform/setRC.tcl build/platform/make_tracks.tcl platform/uctox_hv/
+	cp build/block/block_timing.md reports/
 
-test: library
+test: library block
 	$(PY) -m pytest -q --ignore=tests/after_signoff
 
 test-nwell: $(VENV)/.installed
@@ -122,7 +169,7 @@ test-nwell: $(VENV)/.installed
 test-contacts: $(VENV)/.installed
 	$(PY) -m pytest -q tests/test_contact_fill.py
 
-signoff: library sizing-check
+signoff: library sizing-check block
 	$(SIGNOFF) run signoff/uctox_hv.toml
 
 # Tests that read the figures of the last signoff run

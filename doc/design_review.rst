@@ -7,7 +7,9 @@ rows below keep what it found. Rows 1 to 11 come from that round. Rows 12 to
 from the review of the plan as those two cells changed it, and rows 21 to 24
 from the second round, which worked the first-release functions through the
 plan's one drawing engine for every function. Rows 25 and 26 come from the
-first sizing runs of the central cells. The last
+first sizing runs of the central cells. Rows 27 and 28 come from the first
+flow runs of the control block, and rows 29 to 32 from the review of the
+platform and block plan. The last
 column says which test or run covers each row today and which coverage is
 still pending (see ``signoff/pending``).
 
@@ -285,4 +287,64 @@ still pending (see ``signoff/pending``).
        One ratio serves both stages, as the plan says, so buf_2's pfets are
        wide (three fingers in its second stage).
      - Now: ``make sizing-check`` on buf_2 in CI.
-
+   * - 27
+     - The router left two met1 spacing faults in the control block, one at
+       each a21oi_1's B1 pin, after 64 iterations. B1's access track lay
+       between two of the cell's own met1 straps, 0.51 um apart, so the
+       router's met2 via (met1 pad 0.26 um tall) could not land on the pin,
+       and its met1 jog out of the channel passed 0.085 um from a strap end.
+     - high
+     - Each pin's access square must hold room for the router's met2 via
+       pad (via.1a_a with via.4a and via.5a), not only the mcon pad, at
+       m1.2 from the cell's met1. The engine keeps searching wirings until
+       every pin has it. a21oi_1 now has five straps, none beside a pin
+       track, and the other cells are unchanged.
+     - Now: the routed check of ``signoff`` on the control block, which the
+       router closes with no violation.
+   * - 28
+     - The flow's supply pins of every logic instance were left open, so
+       the routed check's LVS found 24 nets in the layout against 52 in
+       the schematic. ``set_dont_touch`` before floorplan also stops
+       ``global_connect`` from joining a dont_touch instance.
+     - high
+     - ``block/dont_touch.tcl`` runs the platform's global connections
+       before it marks the instances.
+     - Now: the routed check (50 devices match).
+   * - 29
+     - ``extract_parasitics -lef_rc`` can't extract with the technology
+       LEF's RC values. Alone it stops with RCX-0468 and openroad exits 139,
+       and with a model file it ignores the LEF (a 100 um met2 wire gave the
+       same 123.9 ohm and 17.5 fF with the LEF values scaled ten times).
+     - high
+     - ``block/sta.tcl`` extracts with the kit's OpenRCX rules, nominal at
+       the typical corners and maximum at the slow ones. The LEF and
+       ``setRC.tcl`` values serve the flow's estimates only.
+     - Now: ``make block`` and ``reports/block_timing.md``.
+   * - 30
+     - With the kit's KLayout technology as the flow's and no layer map, the
+       GDS merge wrote a met2 route to GDS layer 2/0 and the outline to
+       1/0, because ORFS only looks for a map file in its own platform
+       folders.
+     - high
+     - ``GDS_LAYER_MAP`` names the kit's layer map, copied into
+       ``build/platform/`` at run time with the technology.
+     - Now: the routed check's drc and lvs on the merged GDS.
+   * - 31
+     - A rule that every instance needs a Liberty cell fails every block,
+       because taps and fill have no Liberty (11 taps and 22 fillers in a
+       scratch block).
+     - medium
+     - ``block/sta.tcl`` asks a Liberty cell only of masters that are not
+       WELLTAP, SPACER or ENDCAP.
+     - Now: ``make block`` (no instance without Liberty at any corner).
+   * - 32
+     - ``detailed_placement -disallow_one_site_gaps`` is ignored by this
+       OpenROAD (DPL-0003). With a one-site master read it left 97 one-site
+       gaps, and filler_placement stopped with DPL-0002. Without one no gap
+       was one site wide at 72% to 84% use.
+     - low
+     - The platform does not set the option. ``make block`` fails when the
+       cell LEF holds a master one site wide, and fill_3 joins fill_2,
+       fill_4 and fill_8, which fill every gap of 2 to 40 sites.
+     - Now: ``tests/test_block.py`` (a 0.48 um master fails, 0.485 um
+       passes) and ``tests/test_platform.py`` (the fill list).

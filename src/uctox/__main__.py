@@ -1,9 +1,11 @@
 """python -m uctox STEP CELL: one build step for one cell, writing into build/."""
+import datetime
 import sys
+from pathlib import Path
 
 from . import techlef
 from . import cdl, char, corners, layout, lef, liberty, magic, model, sizing, skew, spec, template, verilog
-from . import datasheet
+from . import block, datasheet
 from .paths import BUILD
 
 
@@ -28,6 +30,10 @@ def step_mag(cell_model):
     return magic.gds_to_mag(cell_model, BUILD / "gds" / f"{cell_model.name}.gds", BUILD / "views" / "mag")
 
 
+def step_mag_gds(cell_model):
+    return magic.mag_to_gds(cell_model.name, BUILD / "views" / "mag", BUILD / "platform" / "gds" / f"{cell_model.name}.gds")
+
+
 def step_lef(cell_model):
     text = lef.write(cell_model, BUILD / "gds" / f"{cell_model.name}.gds")
     return built(BUILD / "views" / "lef" / f"{cell_model.name}.lef", text)
@@ -50,13 +56,13 @@ def step_datasheet(cell_model):
     return datasheet.write(cell_model, BUILD)
 
 
-STEPS = {"cdl": step_cdl, "gds": step_gds, "mag": step_mag, "lef": step_lef, "verilog": step_verilog,
+STEPS = {"cdl": step_cdl, "gds": step_gds, "mag": step_mag, "mag-gds": step_mag_gds, "lef": step_lef, "verilog": step_verilog,
          "datasheet": step_datasheet}
 ERRORS = (spec.SpecError, layout.LayoutError, magic.MagicError, lef.LefError, sizing.SizingError,
           char.CharError, liberty.LibertyError, verilog.VerilogError, corners.CornerError,
           skew.SkewError, datasheet.DatasheetError, model.ModelError)
 USAGE = ("usage: python -m uctox {" + "|".join(STEPS) + "} CELL, python -m uctox char CELL CORNER, "
-         "python -m uctox {paths|size|sizing-check|skew|hd-context} CELL..., or python -m uctox site")
+         "python -m uctox {paths|size|sizing-check|skew|hd-context} CELL..., or python -m uctox {site|techlef|platform}")
 
 
 def many(step, cells):
@@ -89,6 +95,52 @@ def main(argv):
             print(f"uctox techlef: {error}", file=sys.stderr)
             return 1
         print(f"uctox techlef: wrote {path}")
+        return 0
+    if argv == ["platform"]:
+        try:
+            paths = [
+                built(BUILD / "platform" / "setRC.tcl", techlef.set_rc()),
+                built(BUILD / "platform" / "make_tracks.tcl", techlef.make_tracks()),
+            ]
+            cell_lefs = sorted((BUILD / "views" / "lef").glob("uctox_hv__*.lef"))
+            if not cell_lefs:
+                raise techlef.TechLefError("no cell LEF in build/views/lef")
+            paths.append(built(BUILD / "platform" / "uctox_hv_cells.lef", lef.merge(cell_lefs)))
+        except (techlef.TechLefError, ValueError) as error:
+            print(f"uctox platform: {error}", file=sys.stderr)
+            return 1
+        for path in paths:
+            print(f"uctox platform: wrote {path}")
+        return 0
+    if len(argv) == 3 and argv[0] == "block-masters":
+        try:
+            counts, faults = block.check_masters(Path(argv[1]).read_text(), Path(argv[2]).read_text(),
+                                                 block.row_cells(), template.load().site_width)
+        except (OSError, block.BlockError) as error:
+            print(f"uctox block-masters: {error}", file=sys.stderr)
+            return 1
+        for fault in faults:
+            print(f"uctox block-masters: {fault}", file=sys.stderr)
+        if faults:
+            return 1
+        print("uctox block-masters: " + ", ".join(f"{count} {name}" for name, count in sorted(counts.items())))
+        return 0
+    if len(argv) >= 3 and argv[0] == "block-timing":
+        log = Path(argv[1])
+        try:
+            text = log.read_text()
+            figures = block.parse_summary(text, argv[2:])
+            faults = block.timing_faults(figures)
+            made_by = f"{log} of `make block` on {datetime.date.today().isoformat()}"
+            path = built(log.parent / "block_timing.md", block.report(figures, text, made_by))
+        except (OSError, block.BlockError) as error:
+            print(f"uctox block-timing: {error}", file=sys.stderr)
+            return 1
+        for fault in faults:
+            print(f"uctox block-timing: {fault}", file=sys.stderr)
+        if faults:
+            return 1
+        print(f"uctox block-timing: wrote {path}")
         return 0
     if argv == ["site"]:
         path = built(BUILD / "views" / "lef" / "uctox_hv_site.lef", lef.site(template.load()))

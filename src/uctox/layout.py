@@ -355,7 +355,9 @@ def draw_arrangement(model, slots, n_band, p_band):
 
     spaces = {"li1": r.li_space, "met1": r.m1_space, "mcon": r.mcon_space}
     metal = (r.m1_encloses_mcon_end, r.m1_encloses_mcon)
-    landing = (r.mcon_size // 2 + r.m1_encloses_mcon_end, r.mcon_size // 2 + r.m1_encloses_mcon)
+    # Each pin holds room for the router's met2 via on its access track, not
+    # only the mcon pad, so that no pin is boxed in between two met1 straps.
+    landing = (r.via_size // 2 + r.m1_encloses_via_end, r.via_size // 2 + r.m1_encloses_via)
 
     def pin_request(placed):
         return wiring.access(placed, port_order, pin_columns, tracks, r.mcon_size // 2, spaces, landing,

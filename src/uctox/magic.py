@@ -65,3 +65,19 @@ def gds_to_mag(model, gds, magdir):
     if missing:
         raise MagicError(f"{target}: no label for port {' '.join(missing)}")
     return target
+
+
+def mag_to_gds(cell, magdir, gds):
+    """The GDS that Magic writes from a .mag, where implants and the marker grow back."""
+    gds = Path(gds).resolve()
+    gds.parent.mkdir(parents=True, exist_ok=True)
+    if gds.exists():
+        gds.unlink()
+    log = run(TCL / "mag2gds.tcl", {
+        "UCTOX_CELL": cell,
+        "UCTOX_MAGDIR": str(Path(magdir).resolve()),
+        "UCTOX_GDS": str(gds),
+    }, cwd=Path(magdir))
+    if not gds.is_file():
+        raise MagicError(f"magic wrote no {gds}\n{log[-2000:]}")
+    return gds

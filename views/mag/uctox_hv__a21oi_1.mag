@@ -229,60 +229,63 @@ rect 1121 797 1152 831
 rect 49 725 83 741
 rect 49 657 83 691
 rect 49 589 83 623
-rect 49 521 83 555
+rect 49 521 83 538
 rect 205 725 239 797
 rect 205 657 239 691
 rect 205 589 239 623
 rect 205 521 239 555
+rect 49 471 83 487
 rect 205 471 239 487
 rect 361 725 395 741
 rect 361 657 395 691
 rect 361 589 395 623
-rect 361 521 395 555
+rect 361 521 395 538
+rect 361 471 395 487
 rect 517 725 551 741
 rect 517 657 551 691
 rect 517 589 551 623
 rect 517 521 551 555
+rect 127 289 161 464
 rect 517 424 551 487
 rect 673 725 707 741
 rect 673 657 707 691
 rect 673 589 707 623
-rect 673 521 707 555
+rect 673 521 707 538
 rect 829 725 863 797
 rect 829 657 863 691
 rect 829 589 863 623
 rect 829 521 863 555
+rect 673 471 707 487
+rect 127 239 161 255
+rect 283 289 317 306
+rect 49 179 83 195
+rect 49 17 83 145
+rect 283 128 317 255
+rect 361 276 395 390
+rect 361 242 449 276
+rect 361 179 395 242
+rect 361 129 395 145
+rect 517 179 551 390
 rect 829 471 863 487
 rect 985 725 1019 741
 rect 985 657 1019 691
 rect 985 589 1019 623
-rect 985 521 1019 555
-rect 361 390 1019 424
-rect 127 289 161 306
-rect 127 202 161 255
-rect 283 289 317 316
-rect 283 239 317 255
-rect 361 276 395 390
-rect 361 242 449 276
-rect 49 179 83 195
-rect 361 179 395 242
-rect 49 17 83 145
-rect 361 129 395 145
-rect 517 179 551 390
+rect 985 521 1019 538
+rect 985 471 1019 487
 rect 595 289 629 306
-rect 751 289 785 306
+rect 751 289 785 464
 rect 629 255 641 276
 rect 595 242 641 255
-rect 907 289 941 316
+rect 907 289 941 306
 rect 595 239 629 242
-rect 751 202 785 255
+rect 751 239 785 255
 rect 895 255 907 276
 rect 895 242 941 255
-rect 907 239 941 242
 rect 517 129 551 145
 rect 673 179 707 195
-rect 985 179 1019 390
 rect 673 17 707 145
+rect 907 128 941 242
+rect 985 179 1019 390
 rect 985 129 1019 145
 rect 0 -17 31 17
 rect 65 -17 127 17
@@ -310,18 +313,21 @@ rect 799 797 833 831
 rect 895 797 929 831
 rect 991 797 1025 831
 rect 1087 797 1121 831
-rect 49 487 83 498
-rect 49 464 83 487
-rect 361 487 395 498
-rect 361 464 395 487
-rect 673 487 707 498
-rect 673 464 707 487
-rect 985 487 1019 498
-rect 985 464 1019 487
-rect 283 316 317 350
-rect 127 168 161 202
-rect 907 316 941 350
-rect 751 168 785 202
+rect 49 555 83 572
+rect 49 538 83 555
+rect 127 464 161 498
+rect 361 555 395 572
+rect 361 538 395 555
+rect 673 555 707 572
+rect 673 538 707 555
+rect 361 390 395 424
+rect 517 390 551 424
+rect 751 464 785 498
+rect 985 555 1019 572
+rect 985 538 1019 555
+rect 985 390 1019 424
+rect 283 94 317 128
+rect 907 94 941 128
 rect 31 -17 65 17
 rect 127 -17 161 17
 rect 223 -17 257 17
@@ -350,26 +356,32 @@ rect 929 797 991 831
 rect 1025 797 1087 831
 rect 1121 797 1152 831
 rect 0 766 1152 797
-rect 37 498 407 504
-rect 37 464 49 498
-rect 83 464 361 498
-rect 395 464 407 498
-rect 37 458 407 464
-rect 661 498 1031 504
-rect 661 464 673 498
-rect 707 464 985 498
-rect 1019 464 1031 498
-rect 661 458 1031 464
-rect 271 350 953 356
-rect 271 316 283 350
-rect 317 316 907 350
-rect 941 316 953 350
-rect 271 310 953 316
-rect 115 202 797 208
-rect 115 168 127 202
-rect 161 168 751 202
-rect 785 168 797 202
-rect 115 162 797 168
+rect 37 572 407 578
+rect 37 538 49 572
+rect 83 538 361 572
+rect 395 538 407 572
+rect 37 532 407 538
+rect 661 572 1031 578
+rect 661 538 673 572
+rect 707 538 985 572
+rect 1019 538 1031 572
+rect 661 532 1031 538
+rect 115 498 797 504
+rect 115 464 127 498
+rect 161 464 751 498
+rect 785 464 797 498
+rect 115 458 797 464
+rect 349 424 1031 430
+rect 349 390 361 424
+rect 395 390 517 424
+rect 551 390 985 424
+rect 1019 390 1031 424
+rect 349 384 1031 390
+rect 271 128 953 134
+rect 271 94 283 128
+rect 317 94 907 128
+rect 941 94 953 128
+rect 271 88 953 94
 rect 0 17 1152 48
 rect 0 -17 31 17
 rect 65 -17 127 17

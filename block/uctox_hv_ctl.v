@@ -1,0 +1,34 @@
+// Output control for two 3.3 V pads. Each channel drives its pad's data
+// line low when forced, else passes its data while enabled, and the enable
+// goes out as the output-enable. The tie cell straps input-enable high and
+// the pull-up select low.
+module uctox_hv_ctl (
+    input  wire en_n,
+    input  wire d0,
+    input  wire d1,
+    input  wire force0,
+    input  wire force1,
+    output wire pad_d0,
+    output wire pad_d1,
+    output wire pad_oe,
+    output wire pad_ie,
+    output wire pad_pu
+);
+
+    wire en;
+    wire y0_n;
+    wire y1_n;
+
+    uctox_hv__inv_1 u_en (.A(en_n), .Y(en));
+    uctox_hv__buf_2 u_oe (.A(en), .X(pad_oe));
+    uctox_hv__conb_1 u_tie (.HI(pad_ie), .LO(pad_pu));
+
+    // channel 0
+    uctox_hv__a21oi_1 u_gate0 (.A1(d0), .A2(en), .B1(force0), .Y(y0_n));
+    uctox_hv__inv_4 u_drive0 (.A(y0_n), .Y(pad_d0));
+
+    // channel 1
+    uctox_hv__a21oi_1 u_gate1 (.A1(d1), .A2(en), .B1(force1), .Y(y1_n));
+    uctox_hv__inv_4 u_drive1 (.A(y1_n), .Y(pad_d1));
+
+endmodule

@@ -34,16 +34,26 @@ bench of the `signoff run` of 2026-12-20 at tt_025C_3v30):
 | `uctox_hv__buf_2` | X = A, two stages, the first at half the drive of the second | 4.400 | 0.03% | 12 |
 | `uctox_hv__a21oi_1` | Y = !((A1 & A2) \| B1) | 2.636 | -8.08% | 12 |
 | `uctox_hv__conb_1` | HI = 1, LO = 0 | 2.6 (not sized) | none | 5 |
-| `uctox_hv__fill_2`, `_4`, `_8` | rails, well, marker and implant bands only (CORE SPACER) | none | none | 2, 4, 8 |
+| `uctox_hv__fill_2`, `_3`, `_4`, `_8` | rails, well, marker and implant bands only (CORE SPACER) | none | none | 2, 3, 4, 8 |
 | `uctox_hv__tapvpwrvgnd_1` | ties nwell to VPWR and the substrate to VGND, placed with `tapcell -distance` 28 sites and at both row ends | none | none | 2 |
 
 Each cell has a one-page datasheet in `views/datasheet/` with its pins,
 devices, middle-point timing at the four corners, a picture of its layout and,
 for context, the nearest sky130_fd_sc_hd cell's figures at 1.8 V.
-`doc/layout_paths.md` explains the drawing engine. The technology LEF of the
-coming OpenROAD platform (`views/lef/uctox_hv.tlef`) is written from
+`doc/layout_paths.md` explains the drawing engine.
+
+## Platform and block
+
+`platform/uctox_hv/` is an OpenROAD-flow-scripts platform for these cells. Its
+technology LEF (`views/lef/uctox_hv.tlef`) is written from
 `template/stack.yaml`, which names the kit's rule behind every width, spacing
-and enclosure.
+and enclosure and carries the kit's typical RC values. `block/` holds a small
+output control block of every row cell, which `make block` places and routes
+with the platform and times at the four corners. The routed block passes the
+DRC and LVS of signoff's routed check, and `reports/block_timing.md` gives its
+slack. `doc/platform.md` describes both. There is no fill_1, because a
+one-site fill can't meet the thick-oxide rules (review row 16), so the
+platform fills odd gaps with fill_3 and reads no one-site master.
 
 Everything else that the library still lacks is listed in `signoff/pending`.
 
@@ -55,23 +65,27 @@ Everything else that the library still lacks is listed in `signoff/pending`.
 | `make check` | builds, runs the tests and `make sizing-check`, then `signoff run signoff/uctox_hv.toml`, then the tests that read its figures |
 | `make size` | solves each logic cell's P/N ratio and rewrites `views/sizing.yaml` (a design step, never run in CI) |
 | `make sizing-check` | sweeps each logic cell around its recorded ratio and fails when the best lies more than one grid step away |
-| `make views` | copies `build/views/` (datasheets included) over the committed `views/`, and the skew bench into `benches/` |
+| `make block` | builds the platform into `build/platform/`, runs the flow on the control block into `build/block/`, checks that it holds every row cell, and times it at every corner |
+| `make views` | copies `build/views/` (datasheets included) over the committed `views/`, the skew bench into `benches/`, the generated platform files into `platform/uctox_hv/` and the block's timing into `reports/` |
 
 Both `make` and `make check` set up their own Python environment in `.venv`
 from `pyproject.toml` (gdstk, PyYAML and liberty-parser from PyPI). They need
 `PDK_ROOT` pointing at the folder that holds sky130A, and Magic, KLayout,
-ngspice and `signoff` on the path. `make -j N` runs N characterisation
+ngspice, OpenROAD and `signoff` on the path. `make block` and `make check` also
+need OpenROAD-flow-scripts in `FLOW_HOME` (default `/opt/orfs/flow`). `make -j N` runs N characterisation
 workers at once, each one ngspice process with one thread.
 
 ## Sign-off
 
 The project needs the `signoff` tool, which judges what the build has made
 (DRC, abutment, LVS, extraction, LEF, originality, the Verilog and Liberty
-against the transistors, the skew bench's rows, and later the routed block).
+against the transistors, the skew bench's rows, and the DRC and LVS of the
+routed block).
 `signoff/uctox_hv.toml` names the cells, views, corners' Liberty and the skew
-bench, and includes the locked limits. Only SIGNOFF PASS is signed off. Until
-then, every open item stands in `signoff/pending` with its reason, and a run
-ends in SIGNOFF OPEN.
+bench, and includes the locked limits. Only SIGNOFF PASS is signed off. A
+figure not met stands in `signoff/pending` with its reason, and a run then ends
+in SIGNOFF OPEN. The list also holds every cell, corner and bench that is not
+built yet, and no release is cut while it holds a row.
 
 ## CI budget
 

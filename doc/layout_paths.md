@@ -96,13 +96,18 @@ and ct.2 against all that is already placed, including pieces of its own net
 that would leave a notch, and the first that also gives every port an access
 square on a free pin column wins. Pins take the free column nearest to their
 own li1, so inv_1 and inv_4 both have A at x = 0.72 um and Y at x = 1.2 um.
+An access square must have room around it for the router's met2 via, whose
+met1 pad (0.32 by 0.26 um) is larger than the mcon's, at m1.2 from every met1
+shape of the cell. A pin track between two met1 straps on the neighbouring
+tracks never has that room, and the router can then only leave the pin by a
+met1 jog, which it failed to close beside a21oi_1's straps (review row 27).
 
 | cell | slots | sites | met1 inside |
 |---|---|---|---|
 | inv_1 | 1 | 3 | none |
 | inv_4 | 4 | 8 | none |
 | buf_2 | 3 | 7 | none |
-| a21oi_1 | 6 | 12 | four straps, for A1, A2 and the two pull-up inner nodes |
+| a21oi_1 | 6 | 12 | five straps, for A1, A2, Y and the two pull-up inner nodes |
 | conb_1 | 2 | 5 | none |
 
 `views/paths.md` records the gate order, the contacted columns and the fingers

@@ -9,6 +9,7 @@ Each cell is drawn by one of two paths, PDKMaster with c4m-flexcell or gdstk. Sl
 | uctox_hv__buf_2 | gdstk | n: A - A_N - - A_N<br>p: A A - A_N A_N A_N | n: 0:VGND 1:A_N 2:VGND 3:X 5:X 6:VGND<br>p: 0:VPWR 1:A_N 2:VPWR 3:X 4:VPWR 5:X 6:VPWR | nfet A 1 x 0.55 um, pfet A 2 x 1.21 um, nfet A_N 2 x 0.55 um, pfet A_N 3 x 1.61 um | c4m-flexcell 0.4.7 reached our widths only at its canvas minimum, drew the rails on li1 inside the cell with no met1, put the pins off the 0.48 um grid and failed the kit's DRC at a 4.07 um row (doc/layout_paths.md), so every logic function is drawn by our gdstk engine from its networks |
 | uctox_hv__conb_1 | gdstk | n: - HI<br>p: LO - | n: 1:LO 2:VGND<br>p: 0:VPWR 1:HI | pfet LO 1 x 1.43 um, nfet HI 1 x 0.55 um | c4m-flexcell 0.4.7 reached our widths only at its canvas minimum, drew the rails on li1 inside the cell with no met1, put the pins off the 0.48 um grid and failed the kit's DRC at a 4.07 um row (doc/layout_paths.md), so every logic function is drawn by our gdstk engine from its networks |
 | uctox_hv__fill_2 | gdstk |  |  |  | a fill cell holds only the rails, well, marker and implant bands of the template, which the gdstk path draws for every cell |
+| uctox_hv__fill_3 | gdstk |  |  |  | a fill cell holds only the rails, well, marker and implant bands of the template, which the gdstk path draws for every cell |
 | uctox_hv__fill_4 | gdstk |  |  |  | a fill cell holds only the rails, well, marker and implant bands of the template, which the gdstk path draws for every cell |
 | uctox_hv__fill_8 | gdstk |  |  |  | a fill cell holds only the rails, well, marker and implant bands of the template, which the gdstk path draws for every cell |
 | uctox_hv__inv_1 | gdstk | n: A<br>p: A | n: 0:VGND 1:Y<br>p: 0:VPWR 1:Y | nfet A 1 x 0.55 um, pfet A 1 x 1.52 um | c4m-flexcell 0.4.7 reached our widths only at its canvas minimum, drew the rails on li1 inside the cell with no met1, put the pins off the 0.48 um grid and failed the kit's DRC at a 4.07 um row (doc/layout_paths.md), so every logic function is drawn by our gdstk engine from its networks |
