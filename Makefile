@@ -9,7 +9,7 @@ CELLS := $(patsubst specs/%.yaml,uctox_hv__%,$(wildcard specs/*.yaml))
 # The tap has no signal pin, so it gets no extraction, Liberty or Verilog here.
 # The tie cell is extracted and modelled, but size, sizing-check and skew pass
 # over every cell that is not logic (no timing arc), so it is never swept or benched.
-NO_ARCS := uctox_hv__tapvpwrvgnd_% uctox_hv__fill_%
+NO_ARCS := uctox_hv__tapvpwrvgnd_% uctox_hv__fill_% uctox_hv__decap_%
 TIMED := $(filter-out $(NO_ARCS),$(CELLS))
 CORNERS := $(shell sed -n 's/^name = "\(.*\)"/\1/p' signoff/uctox_hv.limits.toml)
 SOURCES := $(wildcard src/uctox/*.py src/uctox/tcl/*.tcl) template/uctox_hv.yaml $(wildcard rules/*.yaml) \

@@ -8,8 +8,9 @@ from the review of the plan as those two cells changed it, and rows 21 to 24
 from the second round, which worked the first-release functions through the
 plan's one drawing engine for every function. Rows 25 and 26 come from the
 first sizing runs of the central cells. Rows 27 and 28 come from the first
-flow runs of the control block, and rows 29 to 32 from the review of the
-platform and block plan. The last
+flow runs of the control block, rows 29 to 32 from the review of the
+platform and block plan, and row 33 from the first sizing of the rest of
+the core. The last
 column says which test or run covers each row today and which coverage is
 still pending (see ``signoff/pending``).
 
@@ -348,3 +349,18 @@ still pending (see ``signoff/pending``).
        fill_4 and fill_8, which fill every gap of 2 to 40 sites.
      - Now: ``tests/test_block.py`` (a 0.48 um master fails, 0.485 um
        passes) and ``tests/test_platform.py`` (the fill list).
+   * - 33
+     - nand2_1, started at the inverter's ratio 2.76, moved 250 nm a round for
+       four rounds and stopped at 2370 nm with the best at 2390 nm, two grid
+       steps away, so ``make sizing-check`` failed. Its series nfets, at twice
+       the unit width, fall faster than the lone pfet rises, and the ratio
+       settles near 4.3. The two arcs of nand2_1 and nor2_1 differ by the
+       position of their input in the stack, so their worst-arc skew stays
+       near 9% at any ratio.
+     - medium
+     - The specs of the new cells start at the ratio of their first sizing,
+       as buf_2's does (row 26). nand2_1 starts at 4.327 (2380 nm), where
+       its two arcs cross: drawn at 2370 nm or 2390 nm, each sweep chose the
+       other width, and drawn at 2380 nm the sweep kept it. The skew of
+       nand2_1 and nor2_1 is reported as it is, within the 10% goal.
+     - Now: ``make sizing-check`` on every logic cell in CI.

@@ -88,9 +88,21 @@ def test_path_delay_is_the_sum_of_the_arcs():
     assert reported != pytest.approx(2 * cells + wires, rel=TOLERANCE)
 
 
-def test_swapped_edges_would_be_caught():
-    """The tolerance is tight enough that the other edge's delay table misses
-    the report on every arc of this path."""
+@pytest.mark.xfail(reason="listed miss: inv_2 on this path is balanced at its slew and load, so its other edge's "
+                          "delay lies within 2%", strict=True)
+def test_swapped_edges_would_be_caught_on_every_arc():
     for pair in stages():
         delay, _ = by_hand(pair, swap=True)
         assert float(pair[1]["delay"]) != pytest.approx(delay, rel=TOLERANCE), pair[1]["instance"]
+
+
+def test_swapped_edges_would_be_caught_on_the_path():
+    """Reading the other edge's tables misses the report on most arcs of the
+    path, and moves the sum out of tolerance."""
+    pairs = stages()
+    misses = [pair[1]["instance"] for pair in pairs
+              if float(pair[1]["delay"]) != pytest.approx(by_hand(pair, swap=True)[0], rel=TOLERANCE)]
+    assert len(misses) * 2 > len(pairs)
+    swapped = sum(by_hand(pair, swap=True)[0] for pair in pairs)
+    straight = sum(by_hand(pair)[0] for pair in pairs)
+    assert swapped != pytest.approx(straight, rel=TOLERANCE)

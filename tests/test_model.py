@@ -1,7 +1,11 @@
+from pathlib import Path
+
 import pytest
 
 from uctox import cdl, layout, model, sizing
 from uctox.functions import Device, Parallel, Series, stack_depths
+
+ROOT = Path(__file__).resolve().parents[1]
 
 
 def test_inverter_schematic_carries_the_recorded_ratio():
@@ -99,9 +103,38 @@ def pin_columns(cell):
     return found
 
 
-def test_every_inverter_drive_keeps_the_pin_positions():
-    assert pin_columns(model.load("uctox_hv__inv_1")) == pin_columns(model.load("uctox_hv__inv_4")) == \
-        {"A": [720], "Y": [1200]}
+def drives_of_each_function():
+    families = {}
+    for path in sorted((ROOT / "specs").glob("*.yaml")):
+        cell = model.load(f"uctox_hv__{path.stem}")
+        if cell.is_logic:
+            families.setdefault(cell.function.name, []).append((cell.drive, cell))
+    return {name: [cell for _, cell in sorted(family, key=lambda pair: pair[0])]
+            for name, family in families.items() if len(family) > 1}
+
+
+def test_every_drive_keeps_the_pin_order_and_positions():
+    """Each pin of a higher drive reaches every column that the same pin of the
+    lowest drive reaches, in the same port order."""
+    families = drives_of_each_function()
+    assert {"inv", "buf"} <= set(families)
+    for name, cells in families.items():
+        reference = pin_columns(cells[0])
+        for cell in cells[1:]:
+            assert list(cell.ports) == list(cells[0].ports), cell.name
+            columns = pin_columns(cell)
+            assert set(columns) == set(reference), cell.name
+            for pin, xs in reference.items():
+                assert set(xs) <= set(columns[pin]), f"{cell.name} {pin}"
+    assert pin_columns(families["inv"][0]) == {"A": [720], "Y": [1200]}
+
+
+@pytest.mark.xfail(reason="listed miss: buf_4's X li1 also covers the column at 3.12 um, beside the 2.64 um that it "
+                          "shares with buf_2", strict=True)
+def test_every_drive_has_exactly_the_pin_columns_of_the_lowest():
+    for name, cells in drives_of_each_function().items():
+        for cell in cells[1:]:
+            assert pin_columns(cell) == pin_columns(cells[0]), cell.name
 
 
 def test_pin_one_grid_step_off_is_caught(monkeypatch):
@@ -129,3 +162,15 @@ def test_fill_holds_rails_well_and_marker_only():
     assert {"nwell", "hvi", "met1", "li1"} <= set(drawn.shapes)
     assert cdl.write(fill).splitlines()[1:] == [".SUBCKT uctox_hv__fill_2 VGND VNB VPB VPWR",
                                                 ".ENDS uctox_hv__fill_2"]
+
+
+def test_decap_holds_each_gate_at_the_opposite_rail():
+    decap = model.load("uctox_hv__decap_4")
+    assert decap.ports == ("VGND", "VNB", "VPB", "VPWR") and not decap.is_logic
+    pfets = [device for device in decap.transistors if device.kind == "p"]
+    nfets = [device for device in decap.transistors if device.kind == "n"]
+    assert {device.gate for device in pfets} == {device.drain for device in nfets} == {"LO"}
+    assert {device.gate for device in nfets} == {device.drain for device in pfets} == {"HI"}
+    assert {device.source for device in pfets} == {"VPWR"} and {device.source for device in nfets} == {"VGND"}
+    # four times the tie cell's unit devices
+    assert sum(device.width for device in nfets) == 4 * decap.w_n

@@ -65,6 +65,16 @@ USAGE = ("usage: python -m uctox {" + "|".join(STEPS) + "} CELL, python -m uctox
          "python -m uctox {paths|size|sizing-check|skew|hd-context} CELL..., or python -m uctox {site|techlef|platform}")
 
 
+def verdict(step, faults, message):
+    """Exit status of a check step: each fault on its own line, else the message."""
+    for fault in faults:
+        print(f"uctox {step}: {fault}", file=sys.stderr)
+    if faults:
+        return 1
+    print(f"uctox {step}: {message}")
+    return 0
+
+
 def many(step, cells):
     """Steps over a list of cells, each refusing a bad spec in one line."""
     try:
@@ -119,12 +129,8 @@ def main(argv):
         except (OSError, block.BlockError) as error:
             print(f"uctox block-masters: {error}", file=sys.stderr)
             return 1
-        for fault in faults:
-            print(f"uctox block-masters: {fault}", file=sys.stderr)
-        if faults:
-            return 1
-        print("uctox block-masters: " + ", ".join(f"{count} {name}" for name, count in sorted(counts.items())))
-        return 0
+        return verdict("block-masters", faults,
+                       ", ".join(f"{count} {name}" for name, count in sorted(counts.items())))
     if len(argv) >= 3 and argv[0] == "block-timing":
         log = Path(argv[1])
         try:
@@ -136,12 +142,7 @@ def main(argv):
         except (OSError, block.BlockError) as error:
             print(f"uctox block-timing: {error}", file=sys.stderr)
             return 1
-        for fault in faults:
-            print(f"uctox block-timing: {fault}", file=sys.stderr)
-        if faults:
-            return 1
-        print(f"uctox block-timing: wrote {path}")
-        return 0
+        return verdict("block-timing", faults, f"wrote {path}")
     if argv == ["site"]:
         path = built(BUILD / "views" / "lef" / "uctox_hv_site.lef", lef.site(template.load()))
         print(f"uctox site: wrote {path}")

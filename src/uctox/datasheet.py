@@ -662,6 +662,9 @@ def devices_section(cell_model):
 
 def timing_section(cell_model, figures):
     lines = ["", "## Timing and power", ""]
+    if not figures and cell_model.transistors:
+        return lines + ["The cell has no output, so it is not characterised and has no Liberty. Its capacitance "
+                        "across the supply is held by the decap bench in signoff."]
     if not figures:
         return lines + ["The cell holds no transistors, so it is not characterised and has no Liberty. Pin "
                         "capacitance, delay, transition, energy, leakage and skew do not apply."]
@@ -715,7 +718,7 @@ def page(cell_model, build=None):
     picture, shown = layout_svg(shapes, labels, f"{cell}.gds")
 
     figures, typical = {}, None
-    if cell_model.transistors:
+    if cell_model.transistors and cell_model.function.outputs:
         for corner in corners.load():
             figures[corner.name] = corner_figures(cell_model, corner, views / "lib" / corner.name / f"{cell}.lib")
         typical = corners.typical(cell_model.spec.supply)

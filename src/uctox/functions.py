@@ -77,6 +77,13 @@ class Function:
 # fanout of two inside the cell.
 BUF_FRACTION = 0.5
 
+# HI is pulled up by a pfet whose gate is LO, and LO pulled down by an nfet
+# whose gate is HI, so each node holds the other's device on.
+TIE_STAGES = (
+    Stage("HI", Device("LO"), None),
+    Stage("LO", None, Device("HI")),
+)
+
 
 FUNCTIONS = {
     "inv": Function(
@@ -113,8 +120,24 @@ FUNCTIONS = {
         pull_down=Parallel((Series((Device("A1"), Device("A2"))), Device("B1"))),
         lef_class="CORE",
     ),
-    # HI is pulled up by a pfet whose gate is LO, and LO pulled down by an nfet
-    # whose gate is HI, so each output holds the other's device on.
+    "nand2": Function(
+        name="nand2",
+        inputs=("A", "B"),
+        outputs=("Y",),
+        expression={"Y": "!(A&B)"},
+        pull_up=Parallel((Device("A"), Device("B"))),
+        pull_down=Series((Device("A"), Device("B"))),
+        lef_class="CORE",
+    ),
+    "nor2": Function(
+        name="nor2",
+        inputs=("A", "B"),
+        outputs=("Y",),
+        expression={"Y": "!(A|B)"},
+        pull_up=Series((Device("A"), Device("B"))),
+        pull_down=Parallel((Device("A"), Device("B"))),
+        lef_class="CORE",
+    ),
     "conb": Function(
         name="conb",
         inputs=(),
@@ -123,10 +146,20 @@ FUNCTIONS = {
         pull_up=None,
         pull_down=None,
         lef_class="CORE",
-        stages=(
-            Stage("HI", Device("LO"), None),
-            Stage("LO", None, Device("HI")),
-        ),
+        stages=TIE_STAGES,
+    ),
+    # The tie cell's pair with no port: each gate is held at the opposite rail
+    # through the other device, so both channels are on and their gate
+    # capacitance sits across the supply.
+    "decap": Function(
+        name="decap",
+        inputs=(),
+        outputs=(),
+        expression={},
+        pull_up=None,
+        pull_down=None,
+        lef_class="CORE SPACER",
+        stages=TIE_STAGES,
     ),
     # Rails, well, marker and implant bands only, to keep them continuous in a
     # row. Its wells are labelled as in the logic cells, which tie them.

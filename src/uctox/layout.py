@@ -51,6 +51,7 @@ class Layout:
     shapes: dict = field(default_factory=dict)
     pins: list = field(default_factory=list)
     plan: object = None
+    access: dict = field(default_factory=dict)   # port: x of its access square
 
     def add(self, layer, x0, y0, x1, y1):
         if x1 <= x0 or y1 <= y0:
@@ -232,6 +233,27 @@ def draw_cell(model):
                       f"{failures[0]}")
 
 
+REFERENCES = {}
+
+
+def reference_access(model):
+    """Access columns of the lowest drive of the model's function, none for that drive itself."""
+    from . import model as cell_model
+    from . import spec as spec_loader
+    folder = spec_loader.spec_path(model.name).parent
+    family = []
+    for path in sorted(folder.glob("*.yaml")):
+        other = spec_loader.load(path)
+        if other.function == model.spec.function:
+            family.append((other.drive, f"uctox_hv__{path.stem}"))
+    lowest = min(family)[1] if family else model.name
+    if lowest == model.name or min(family)[0] >= model.drive:
+        return {}
+    if lowest not in REFERENCES:
+        REFERENCES[lowest] = draw(cell_model.load(lowest)).access
+    return REFERENCES[lowest]
+
+
 def draw_arrangement(model, slots, n_band, p_band):
     t, r = model.template, model.rules
     n_low, n_high = n_band
@@ -347,8 +369,15 @@ def draw_arrangement(model, slots, n_band, p_band):
     pin_columns = [t.pin_x(k) for k in range(width // t.site_width)]
     port_order = list(model.function.inputs + model.function.outputs)
 
+    # A pin takes the free column nearest its own li1, except in a higher
+    # drive, which keeps each pin on its column in the lowest drive of the
+    # function.
+    reference = reference_access(model)
+
     def nearest(placed):
         def order(columns, port):
+            if port in reference:
+                return [x for x in columns if x == reference[port]]
             own = [shape.rect for shape in placed if shape.net == port]
             return sorted(columns, key=lambda x: (min(max(0, rect[0] - x, x - rect[2]) for rect in own), x))
         return order
@@ -372,7 +401,8 @@ def draw_arrangement(model, slots, n_band, p_band):
     for contact in found.contacts:
         layout.add("licon", *contact)
     for port in port_order:
-        joined, _ = found.pins[port]
+        joined, square = found.pins[port]
+        layout.access[port] = (square[0] + square[2]) // 2
         if joined not in layout.shapes["li1"]:
             layout.add("li1", *joined)
         layout.pin(port, "li1", joined)

@@ -1,0 +1,13 @@
+* decap: capacitance that each decap cell puts across the supply, from a 1 MHz AC current
+vdecap_4 vpwr_4 0 dc {vdd} ac 1
+xdecap_4 0 0 vpwr_4 vpwr_4 uctox_hv__decap_4
+vdecap_8 vpwr_8 0 dc {vdd} ac 1
+xdecap_8 0 0 vpwr_8 vpwr_8 uctox_hv__decap_8
+.control
+ac lin 1 1meg 1meg
+let decap_4_ff = -imag(i(vdecap_4))/(2*pi*1e6)*1e15
+let decap_8_ff = -imag(i(vdecap_8))/(2*pi*1e6)*1e15
+print decap_4_ff decap_8_ff
+quit
+.endc
+.end

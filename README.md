@@ -24,18 +24,31 @@ Everything is built into `build/`, and `make views` copies the views into
 `views/paths.md` says how each cell was drawn, and `doc/design_review.rst`
 keeps the design review.
 
-Cells built so far (ratios from `views/sizing.yaml`, skews from the skew
-bench of the `signoff run` of 2026-12-20 at tt_025C_3v30):
+The first release's cells are built, all but fill_1 (ratios from `views/sizing.yaml`, skews
+from the skew bench of the `signoff run` of 2026-12-20 at tt_025C_3v30, where
+all nine logic cells are within the 10% goal, a skew yield of 100%):
 
 | cell | function | P/N ratio | skew | sites |
 |---|---|---|---|---|
 | `uctox_hv__inv_1` | Y = !A | 2.764 | 0.04% | 3 |
+| `uctox_hv__inv_2` | Y = !A | 2.909 | -0.11% | 5 |
 | `uctox_hv__inv_4` | Y = !A | 3.000 | 0.08% | 8 |
+| `uctox_hv__inv_8` | Y = !A | 3.109 | -0.14% | 15 |
 | `uctox_hv__buf_2` | X = A, two stages, the first at half the drive of the second | 4.400 | 0.03% | 12 |
-| `uctox_hv__a21oi_1` | Y = !((A1 & A2) \| B1) | 2.636 | -8.08% | 12 |
+| `uctox_hv__buf_4` | X = A, as buf_2 | 4.000 | 0.07% | 16 |
+| `uctox_hv__nand2_1` | Y = !(A & B) | 4.327 | 8.69% | 8 |
+| `uctox_hv__nor2_1` | Y = !(A \| B) | 2.000 | -8.52% | 8 |
+| `uctox_hv__a21oi_1` | Y = !((A1 & A2) \| B1) | 2.636 | -8.13% | 12 |
 | `uctox_hv__conb_1` | HI = 1, LO = 0 | 2.6 (not sized) | none | 5 |
+| `uctox_hv__decap_4`, `_8` | the tie cell's pair with no port, at four and eight times its devices (CORE SPACER) | 2.6 (not sized) | none | 13, 25 |
 | `uctox_hv__fill_2`, `_3`, `_4`, `_8` | rails, well, marker and implant bands only (CORE SPACER) | none | none | 2, 3, 4, 8 |
 | `uctox_hv__tapvpwrvgnd_1` | ties nwell to VPWR and the substrate to VGND, placed with `tapcell -distance` 28 sites and at both row ends | none | none | 2 |
+
+A decap's suffix is its drive, like a logic cell's, and not its width in sites
+as in the kit's hd library, because even the smallest pair of thick-oxide
+devices needs five sites. Its bench holds decap_4 to at least 9.4 fF and
+decap_8 to at least 18.9 fF across the supply, 80% of their gate-oxide
+capacitance.
 
 Each cell has a one-page datasheet in `views/datasheet/` with its pins,
 devices, middle-point timing at the four corners, a picture of its layout and,

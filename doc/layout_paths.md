@@ -101,6 +101,10 @@ met1 pad (0.32 by 0.26 um) is larger than the mcon's, at m1.2 from every met1
 shape of the cell. A pin track between two met1 straps on the neighbouring
 tracks never has that room, and the router can then only leave the pin by a
 met1 jog, which it failed to close beside a21oi_1's straps (review row 27).
+A higher drive keeps each pin on the column of the same pin in the lowest
+drive of its function, and the wiring search goes on until it can, so inv_8's
+A and Y sit where inv_1's do and buf_4's X where buf_2's does. The lower drive
+is drawn first to learn its columns.
 
 | cell | slots | sites | met1 inside |
 |---|---|---|---|
@@ -109,6 +113,13 @@ met1 jog, which it failed to close beside a21oi_1's straps (review row 27).
 | buf_2 | 3 | 7 | none |
 | a21oi_1 | 6 | 12 | five straps, for A1, A2, Y and the two pull-up inner nodes |
 | conb_1 | 2 | 5 | none |
+| inv_2 | 2 | 5 | none |
+| inv_8 | 8 | 15 | none |
+| buf_4 | 9 | 16 | two straps, for A_N and X |
+| nand2_1 | 4 | 8 | one strap, for B |
+| nor2_1 | 4 | 8 | one strap, for B |
+| decap_4 | 7 | 13 | two straps, for HI and LO |
+| decap_8 | 14 | 25 | two straps, for HI and LO |
 
 `views/paths.md` records the gate order, the contacted columns and the fingers
 of every cell. The first `signoff run --only drc,lvs,lef,abutment,original,pex`

@@ -46,15 +46,21 @@ stops for want of a model file, and with one it ignores the LEF.
 
 `block/uctox_hv_ctl.v` is a small output control for two 3.3 V pads, written
 as a netlist of our cells, so the flow skips synthesis
-(`SYNTH_NETLIST_FILES`). It holds every row cell:
+(`SYNTH_NETLIST_FILES`). Channel 0 gates its data with a21oi_1, and channel 1
+does the same in two-input gates, so the block holds every row cell:
 
 | instance | cell | role |
 |---|---|---|
 | `u_en` | inv_1 | enable from the active-low `en_n` |
-| `u_oe` | buf_2 | output enable to both pads (`pad_oe`) |
-| `u_gate0`, `u_gate1` | a21oi_1 | data gated by the enable, or forced |
-| `u_drive0`, `u_drive1` | inv_4 | pad data (`pad_d0`, `pad_d1`) |
+| `u_oe` | buf_4 | output enable to both pads (`pad_oe`) |
+| `u_status` | buf_2 | the enable back to the core (`oe_status`) |
+| `u_gate0` | a21oi_1 | channel 0 data gated by the enable, or forced |
+| `u_drive0` | inv_4 | channel 0 pad data (`pad_d0`) |
+| `u_and1`, `u_pass1` | nand2_1, inv_2 | channel 1 data gated by the enable |
+| `u_gate1` | nor2_1 | channel 1 data, or forced |
+| `u_drive1` | inv_8 | channel 1 pad data (`pad_d1`) |
 | `u_tie` | conb_1 | input enable strapped high, pull-up select low |
+| `u_decap0`, `u_decap1` | decap_4, decap_8 | supply decoupling |
 
 `block/dont_touch.tcl` runs before floorplan. It joins the supplies first,
 because a dont_touch instance takes no new connection, and then marks every

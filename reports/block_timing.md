@@ -8,9 +8,9 @@ The block has no register, so a 10 ns virtual clock times it from port to port.
 
 | corner | RC | setup slack (ns) | hold slack (ns) | arrival (ns) | critical path |
 |---|---|---|---|---|---|
-| tt_025C_3v30 | nom | 5.179 | 4.466 | 2.821 | en_n > u_en (inv_1) > u_gate1 (a21oi_1) > u_drive1 (inv_4) > pad_d1 |
-| ss_100C_3v00 | max | 4.841 | 4.656 | 3.159 | en_n > u_en (inv_1) > u_gate1 (a21oi_1) > u_drive1 (inv_4) > pad_d1 |
-| tt_025C_5v00 | nom | 5.388 | 4.337 | 2.612 | en_n > u_en (inv_1) > u_gate1 (a21oi_1) > u_drive1 (inv_4) > pad_d1 |
-| ss_100C_4v50 | max | 5.183 | 4.453 | 2.817 | en_n > u_en (inv_1) > u_gate1 (a21oi_1) > u_drive1 (inv_4) > pad_d1 |
+| tt_025C_3v30 | nom | 4.735 | 4.467 | 3.265 | en_n > u_en (inv_1) > u_and1 (nand2_1) > u_pass1 (inv_2) > u_gate1 (nor2_1) > u_drive1 (inv_8) > pad_d1 |
+| ss_100C_3v00 | max | 4.223 | 4.657 | 3.777 | en_n > u_en (inv_1) > u_and1 (nand2_1) > u_pass1 (inv_2) > u_gate1 (nor2_1) > u_drive1 (inv_8) > pad_d1 |
+| tt_025C_5v00 | nom | 5.046 | 4.338 | 2.954 | en_n > u_en (inv_1) > u_and1 (nand2_1) > u_pass1 (inv_2) > u_gate1 (nor2_1) > u_drive1 (inv_8) > pad_d1 |
+| ss_100C_4v50 | max | 4.735 | 4.454 | 3.265 | en_n > u_en (inv_1) > u_and1 (nand2_1) > u_pass1 (inv_2) > u_gate1 (nor2_1) > u_drive1 (inv_8) > pad_d1 |
 
-The least setup slack is 4.841 ns at ss_100C_3v00, and the least hold slack 4.337 ns at tt_025C_5v00. Arrival times include the 2 ns input delay.
+The least setup slack is 4.223 ns at ss_100C_3v00, and the least hold slack 4.338 ns at tt_025C_5v00. Arrival times include the 2 ns input delay.
