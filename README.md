@@ -103,29 +103,32 @@ built yet, and no release is cut while it holds a row.
 ## CI budget
 
 `.ci/run` installs what it uses, draws every cell, characterises the logic
-cells and the tie cell, runs `make sizing-check` and `make check`, and prints
-each stage's time and `signoff/pending`. CI must end within 60 minutes on a
-two-core machine, and we plan for 45. The figures below come from `.ci/run` on
-a clean clone under `taskset -c 0,1` with an empty HOME on 2026-12-20, with
-the six central cells and the fill cells.
+cells and the tie cell, runs `make sizing-check`, builds the platform and the
+routed block, runs `make check`, and prints each stage's time and
+`signoff/pending`. CI must end within 60 minutes on a two-core machine, and we
+plan for 45. The figures below come from `.ci/run` on a clean clone under
+`taskset -c 0,1` with an empty HOME on 2026-12-20, with every cell of the first
+release.
 
 | stage | time |
 |---|---|
-| install (apt, Python environment) | 18 s |
-| draw (CDL, GDS, .mag, LEF, technology LEF, paths) | 13 s |
-| characterise (extraction, four corners, Verilog, skew bench, datasheets) | 625 s |
-| sizing-check | 25 s |
-| check (tests, `signoff run`, agreement test) | 188 s |
-| total | 869 s |
+| install (apt, Python environment) | 17 s |
+| draw (CDL, GDS, .mag, LEF, technology LEF, paths) | 61 s |
+| characterise (extraction, four corners, Verilog, skew bench, datasheets) | 1456 s |
+| sizing-check | 62 s |
+| block (platform, place and route, masters check, timing at four corners) | 45 s |
+| check (tests, `signoff run`, agreement test) | 453 s |
+| total | 2094 s |
 
-The tests take about 74 s of the check stage, and `signoff run` about 110 s,
-68 s of it in the five planted faults. The fill cells and the technology LEF
-were in this run, and an earlier run of the same day without them took 924 s.
+The tests take about 136 s of the check stage, and the six planted faults
+about 208 s of `signoff run`, one of them a second run of the flow on the
+block. The draw stage takes longer than before because each higher drive first
+draws its function's lowest drive to learn its pin columns.
 
-Characterisation is dominated by a21oi_1, whose five arc and side-state copies
-and eight leakage states make one table transient take about 1.8 s, or about
-260 s a corner on one core. Every copy, the static leakage copies included,
-sits in each transient, and without the leakage copies an a21oi transient takes 0.6 s instead of 1.8 s. The
-rest of the core (inv_2, inv_8, buf_4, nand2_1 and nor2_1) adds seven arc
-copies of smaller cells, which at the same rates should keep characterisation
-near 20 minutes and CI near 25 minutes on two cores.
+Characterisation is most of the budget. a21oi_1, whose five arc and side-state
+copies and eight leakage states make one table transient take about 1.8 s,
+costs about 260 s a corner on one core, and the nine logic cells and the tie
+cell together about 24 minutes on two cores. Every copy, the static leakage
+copies included, sits in each transient, and without the leakage copies an
+a21oi transient takes 0.6 s instead of 1.8 s. Splitting them out is the first
+saving to take if the next release's cells would push CI past 45 minutes.
