@@ -1,6 +1,7 @@
 """gdstk drawing path: rails, wells, marker, devices and wiring straight from
 the template and the rule tables. Coordinates are integer nanometres."""
 import datetime
+import functools
 from dataclasses import dataclass, field
 
 import gdstk
@@ -236,18 +237,23 @@ def draw_cell(model):
 REFERENCES = {}
 
 
+@functools.lru_cache(maxsize=None)
+def lowest_drive(function_name):
+    """Drive and cell name of the lowest drive of a function among the specs."""
+    from . import spec as spec_loader
+    family = []
+    for path in sorted(spec_loader.SPECS.glob("*.yaml")):
+        other = spec_loader.load(path)
+        if other.function == function_name:
+            family.append((other.drive, f"uctox_hv__{path.stem}"))
+    return min(family) if family else (None, None)
+
+
 def reference_access(model):
     """Access columns of the lowest drive of the model's function, none for that drive itself."""
     from . import model as cell_model
-    from . import spec as spec_loader
-    folder = spec_loader.spec_path(model.name).parent
-    family = []
-    for path in sorted(folder.glob("*.yaml")):
-        other = spec_loader.load(path)
-        if other.function == model.spec.function:
-            family.append((other.drive, f"uctox_hv__{path.stem}"))
-    lowest = min(family)[1] if family else model.name
-    if lowest == model.name or min(family)[0] >= model.drive:
+    drive, lowest = lowest_drive(model.spec.function)
+    if lowest is None or lowest == model.name or drive >= model.drive:
         return {}
     if lowest not in REFERENCES:
         REFERENCES[lowest] = draw(cell_model.load(lowest)).access
