@@ -4,10 +4,7 @@ from pathlib import Path
 
 import yaml
 
-from .paths import ROOT
-
-SPECS = ROOT / "specs"
-NO_LIBERTY = {"CORE WELLTAP", "CORE SPACER", "ENDCAP"}
+from .spec import SPECS
 
 
 class BlockError(Exception):

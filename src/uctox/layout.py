@@ -234,9 +234,6 @@ def draw_cell(model):
                       f"{failures[0]}")
 
 
-REFERENCES = {}
-
-
 @functools.lru_cache(maxsize=None)
 def lowest_drive(function_name):
     """Drive and cell name of the lowest drive of a function among the specs."""
@@ -249,15 +246,19 @@ def lowest_drive(function_name):
     return min(family) if family else (None, None)
 
 
+@functools.lru_cache(maxsize=None)
+def access_columns(cell):
+    """Access column of each pin of a cell as drawn at its recorded ratio."""
+    from . import model as cell_model
+    return draw(cell_model.load(cell)).access
+
+
 def reference_access(model):
     """Access columns of the lowest drive of the model's function, none for that drive itself."""
-    from . import model as cell_model
     drive, lowest = lowest_drive(model.spec.function)
-    if lowest is None or lowest == model.name or drive >= model.drive:
+    if lowest is None or drive >= model.drive:
         return {}
-    if lowest not in REFERENCES:
-        REFERENCES[lowest] = draw(cell_model.load(lowest)).access
-    return REFERENCES[lowest]
+    return access_columns(lowest)
 
 
 def draw_arrangement(model, slots, n_band, p_band):
