@@ -1,7 +1,7 @@
 // Output control for two 3.3 V pads. Each channel drives its pad's data
 // high when forced, else passes its data while enabled, and the enable goes
 // out as the output-enable and back to the core as a status. The tie cell
-// straps input-enable high and the pull-up select low, and two decap cells
+// straps input-enable high and the pull-up select low, and three decap cells
 // sit on the supply.
 module uctox_hv_ctl (
     input  wire en_n,
@@ -41,5 +41,6 @@ module uctox_hv_ctl (
     // supply decoupling
     uctox_hv__decap_4 u_decap0 ();
     uctox_hv__decap_8 u_decap1 ();
+    uctox_hv__decap_12 u_decap2 ();
 
 endmodule

@@ -10,7 +10,9 @@ plan's one drawing engine for every function. Rows 25 and 26 come from the
 first sizing runs of the central cells. Rows 27 and 28 come from the first
 flow runs of the control block, rows 29 to 32 from the review of the
 platform and block plan, and row 33 from the first sizing of the rest of
-the core. The last
+the core. Rows 34 to 38 come from the third round, which read the plan for
+the second release, and rows 39 to 47 from the repairs of the buffers,
+decaps, fill_1, pins and met1 use that the second review asked for. The last
 column says which test or run covers each row today and which coverage is
 still pending (see ``signoff/pending``).
 
@@ -167,10 +169,12 @@ still pending (see ``signoff/pending``).
        between two taps (hvntm.1). A tap can't carry the band, which must stay
        clear of its p-tap.
      - high
-     - None yet. The fill cells come with the platform, which must either
-       leave fill_1 out and forbid one-site gaps in placement or find another
-       form.
-     - Pending: ``library:cell:uctox_hv__fill_1``.
+     - fill_1 draws hvi and nwell 0.33 um past each side edge and hvntm
+       0.11 um past, as the kit's thick-oxide fill_1 does, so alone it is
+       1.14 um of hvi and 0.70 um of hvntm, and beside its neighbours the
+       shapes merge with theirs (row 36).
+     - Now: ``signoff`` drc and abutment on fill_1, its supply row in the
+       ``fill_3v3`` bench, and ``tests/test_model.py``.
    * - 17
      - At a row end a logic cell's pdiff, 0.185 um from the side, has only
        0.185 um of nwell around it, under hvdifftap.17's 0.33 um (Magic full
@@ -249,8 +253,12 @@ still pending (see ``signoff/pending``).
        every arc, and area is compared with the anchors at equal drive. The
        nwell edge, which sets the band heights, is chosen once every
        first-release function is drawn, from the total sites at three edges.
-     - Now: the datasheets' area rows (a21oi_1 is 12 sites). Pending: the
-       band-split comparison with the rest of the core.
+     - Now: ``python -m uctox band-split`` over the nine logic cells at
+       their recorded ratios, with the unit nfet following the n band
+       (2026-12-21): 76 sites with the nwell edge at 1.465 um (unit nfet
+       0.50 um), 76 at 1.515 um (0.55 um) and 65 at 1.565 um (0.60 um), where
+       a21oi_1 can't be drawn. The edge stays at 1.515 um, the fewest sites
+       among the edges that draw every cell.
    * - 24
      - Tying extra fingers on li1 crosses the output bar from inv_2 up. The A
        pad (x 0.635 to 0.805 um) can't reach the mirrored copy's gate at
@@ -285,8 +293,9 @@ still pending (see ``signoff/pending``).
        ``make sizing-check`` would have failed.
      - medium
      - The loop runs up to five rounds, and buf_2's spec starts at ratio 4.4.
-       One ratio serves both stages, as the plan says, so buf_2's pfets are
-       wide (three fingers in its second stage).
+       One ratio served both stages then, so buf_2's pfets were wide (three
+       fingers in its second stage). Row 39 gives the first stage a ratio of
+       its own.
      - Now: ``make sizing-check`` on buf_2 in CI.
    * - 27
      - The router left two met1 spacing faults in the control block, one at
@@ -344,11 +353,11 @@ still pending (see ``signoff/pending``).
        gaps, and filler_placement stopped with DPL-0002. Without one no gap
        was one site wide at 72% to 84% use.
      - low
-     - The platform does not set the option. ``make block`` fails when the
-       cell LEF holds a master one site wide, and fill_3 joins fill_2,
-       fill_4 and fill_8, which fill every gap of 2 to 40 sites.
-     - Now: ``tests/test_block.py`` (a 0.48 um master fails, 0.485 um
-       passes) and ``tests/test_platform.py`` (the fill list).
+     - The platform does not set the option. fill_3 joins fill_2, fill_4 and
+       fill_8, which fill every gap of 2 to 40 sites. Row 36 adds fill_1 and
+       replaces the refusal of one-site masters by a check of the final rows.
+     - Now: ``tests/test_block.py`` and ``tests/test_platform.py`` (the fill
+       list).
    * - 33
      - nand2_1, started at the inverter's ratio 2.76, moved 250 nm a round for
        four rounds and stopped at 2370 nm with the best at 2390 nm, two grid
@@ -364,3 +373,150 @@ still pending (see ``signoff/pending``).
        other width, and drawn at 2380 nm the sweep kept it. The skew of
        nand2_1 and nor2_1 is reported as it is, within the 10% goal.
      - Now: ``make sizing-check`` on every logic cell in CI.
+   * - 34
+     - A limit of two blocked met1 tracks fails a21oi_1, which blocked four
+       (A1 tie at 0.555 um, Y at 2.035, A2 tie at 2.405, n2/n3 at 2.775), and
+       any other gate order broke the diffusion and added sites.
+     - high
+     - At least five of the nine inner tracks stay free in every cell, and
+       among the wired gate orders of least width the engine keeps the one
+       that blocks the fewest (it compares up to six). ``views/paths.md``
+       records the count. a21oi_1 now blocks three.
+     - Now: ``tests/test_pin_access.py`` on every built LEF, with cases of
+       four and five blocked tracks, and ``views/paths.md``.
+   * - 35
+     - Adding only the cells that synthesis did not pick to the real block
+       loses cells that it did pick, because ORFS removes and resizes them
+       after floorplan (row 10 again).
+     - high
+     - One dont_touch instance of every row cell, whatever synthesis picks.
+     - Pending: ``library:block:uctox_hv_ctl_synth``.
+   * - 36
+     - fill_1 would break the platform: the block step refused any one-site
+       master, fill_1 was not in the fill list, and removing the refusal alone
+       brings back row 32's one-site gaps.
+     - high
+     - fill_1 joins the fill list, and ``make block`` fails when the final
+       DEF leaves any site of a row uncovered. Row 32's case run again with
+       fill_1 in the list (``make block`` of 2026-12-21): detailed placement
+       left four one-site gaps, filler placement closed them with four fill_1
+       beside 50 fill_8, 5 fill_4, 3 fill_3 and 9 fill_2, with no DPL-0002,
+       and the check found no uncovered site.
+     - Now: ``tests/test_block.py`` (a one-site gap, gaps at both row ends,
+       overlaps, rows in both orientations) and ``make block``.
+   * - 37
+     - Holding area to "faster by more than the extra input capacitance"
+       fails nand2_1, nor2_1 and a21oi_1, which the stack-depth rule keeps at
+       1.6 to 1.7 times the kit's thick-oxide area, and hvl is not installed
+       with the kit, so a CI check against it can't run.
+     - high
+     - A reported comparison at each review and in the datasheets, never a
+       gate. buf's first stage may go down to the 0.42 um nfet.
+     - Now: the README's buffer figures.
+   * - 38
+     - Bisection to 1 ps over nine constraint values of dfrtp_1 costs about
+       200 runs a corner, half or all of a 20 core-second budget.
+     - high
+     - The flip-flops get their own budget line, bisection stops at the
+       larger of 1 ps and 1%, and constraint tables are 3 by 3.
+     - Pending: ``library:cell:uctox_hv__dfxtp_1`` and
+       ``library:cell:uctox_hv__dfrtp_1``.
+   * - 39
+     - buf_2's first stage at half its drive and one shared ratio of 4.4
+       gave it 6.0 fF of input capacitance and 12 sites, and its p row broke
+       the diffusion between the stages.
+     - high
+     - The first stage is a quarter of the output stage, never under 0.42 um,
+       at the ratio recorded for the inverter of the cell's supply, and
+       ``make size`` scales only the output stage's pfets. Neighbours of
+       unequal width share a rail column drawn with a step: the narrow
+       diffusion runs on under the wide gate, the wide one stops at poly.4
+       (0.075 um) from the narrow gate and keeps poly.7 (0.25 um) to its own,
+       so the column is 0.325 um wide instead of 0.28 um, with its contacts
+       in the narrow band. buf_2 is 7 sites at 3.6 fF and buf_4 10 sites at
+       4.3 fF.
+     - Now: ``signoff`` drc and lvs on buf_2 and buf_4,
+       ``tests/test_contact_fill.py`` (the stepped column) and
+       ``tests/test_sizing.py`` (the first stage left out of the sweep).
+   * - 40
+     - buf_5's first stage, 0.69 um, was split into two 0.345 um fingers,
+       under the narrowest binned width.
+     - medium
+     - No finger is drawn under 0.42 um.
+     - Now: ``tests/test_model.py``.
+   * - 41
+     - The decap's n gate under its p gate needs two gate contacts in one
+       slot, and the 0.76 um gap between the bands holds only one above the
+       other. With one HI and one LO net across every slot, the wires of a
+       decap of two or more slots had to cross.
+     - high
+     - The poly is cut between the bands and each gate is contacted at one
+       end of its 1.0 um stripe, the n gate on the side where its net's
+       diffusion lies. The p band of such a slot starts at 1.88 um, above
+       the n gate's end cap and the p contact. The decap is a chain of tie
+       pairs whose HI and LO nets each belong to one column, so every gate
+       is wired beside its own slot.
+     - Now: ``signoff`` drc and lvs on decap_4, decap_8 and decap_12, and
+       the ``decap`` bench.
+   * - 42
+     - decap_4 could not hold a 1.0 um gate in 4 sites: with licon.5c's
+       0.06 um at both diffusion ends it needs 1.94 um.
+     - medium
+     - licon.5c asks 0.06 um on one pair of opposite sides, so an end column
+       may keep 0.04 um at its end where it keeps 0.06 um above and below.
+       The engine takes that form where it saves a site, and the contact-fill
+       check accepts either.
+     - Now: ``signoff`` drc on the decaps and ``tests/test_contact_fill.py``.
+   * - 43
+     - Every signal pin must offer two access points, and a pin drawn over
+       one track (the A pins of inv_1, buf_2, nand2_1 and nor2_1, a21oi_1's
+       B1) offered one. Choosing pins only after every net was wired failed
+       late and cost a21oi_1 12,233 partial wirings for its first gate order.
+     - high
+     - A pin whose li1 reaches only one track gets an li1 bar over two
+       neighbouring tracks of its column. Ports are wired first and each
+       pin is chosen as soon as its net is wired, so later nets route round
+       it and its via room (1,216 partial wirings for the same order).
+     - Now: ``tests/test_pin_access.py`` on every built LEF, with cases one
+       access point and one track past each limit, and ``tests/test_wiring.py``.
+   * - 44
+     - A higher drive kept the pin columns of the lowest drive among the
+       specs, whose gate order it might not share: nand2_2 began with A where
+       nand2_1 began with B, and buf_1 put its first stage on the right, so
+       no pin could reach its column.
+     - high
+     - Every drive keeps the pin columns of drive 1 at the same ratio, which
+       the engine draws itself, and its gate-order search first asks for
+       orders that begin with drive 1's, then any other. Among equal orders
+       the earlier stages stand to the left.
+     - Now: ``tests/test_drive_grid.py`` and ``tests/test_model.py``.
+   * - 45
+     - A spec could run for 53 CPU-minutes in the gds step, because the
+       gate-order search had no bound and each of 200 gate orders had 20,000
+       partial wirings, each of which enumerated every candidate.
+     - high
+     - The gate-order search stops at 100,000 steps, and the wiring counts
+       each candidate wiring it tries: 10,000 for one gate order and 20,000
+       for the cell. A cell that can't be drawn fails with one line that
+       names its spec file. 29 of the grid's 80 cells (every logic function
+       at drives 1 to 8 and ratios 2.0 and 5.0) fail that way, none of them
+       a cell of the library.
+     - Now: ``tests/test_drive_grid.py``, with the 29 as the listed miss
+       ``library:test:drive_grid``.
+   * - 46
+     - Two pieces of one net closer than li.3 were refused even where a third
+       piece fills the gap between them, so every decap wiring failed,
+       though the union is one polygon without a notch.
+     - medium
+     - A gap between pieces of one net is a notch only where no other piece
+       of the net covers it.
+     - Now: ``tests/test_wiring.py`` and ``signoff`` drc.
+   * - 47
+     - The decap bench held each decap to 80% of its gate-oxide capacitance,
+       which says nothing of its worth a site.
+     - low
+     - Each decap is named by its width in sites, and the bench prints
+       capacitance a site, held to the larger of 1.5 fF and 80% of the
+       gate-oxide capacitance over the sites (decap_4 1.5, decap_8 1.91 and
+       decap_12 1.92 fF).
+     - Now: the ``decap`` bench at every corner.

@@ -1,3 +1,4 @@
+import re
 from pathlib import Path
 
 import pytest
@@ -9,10 +10,24 @@ CORNERS = ["tt_025C_3v30", "ss_100C_3v00", "tt_025C_5v00", "ss_100C_4v50"]
 ROW = ["uctox_hv__inv_1", "uctox_hv__a21oi_1"]
 
 
-def def_text(*entries, declared=None):
-    lines = [f"COMPONENTS {len(entries) if declared is None else declared} ;"]
-    lines += [f"    - {name} {master} + PLACED ( 0 0 ) N ;" for name, master in entries]
-    return "\n".join(["DESIGN top ;", *lines, "END COMPONENTS", "END DESIGN"]) + "\n"
+SITE, HEIGHT = 480, 4070
+
+
+def def_text(*components, rows=(("N", 18),), units=1000, declared=None):
+    """A DEF of numbered rows, with positions in sites and orientations that default to the row's."""
+    dbu = units / 1000
+    lines = ["DESIGN top ;", f"UNITS DISTANCE MICRONS {units} ;"]
+    for index, (orient, count, *origin) in enumerate(rows):
+        x = round(origin[0] * SITE * dbu) if origin else 0
+        lines.append(f"ROW ROW_{index} uctox_hv_site {x} {round(index * HEIGHT * dbu)} {orient} "
+                     f"DO {count} BY 1 STEP {round(SITE * dbu)} 0 ;")
+    lines.append(f"COMPONENTS {len(components) if declared is None else declared} ;")
+    for name, master, site, *where in components:
+        row = where[0] if where else 0
+        orient = where[1] if len(where) > 1 else rows[row][0]
+        lines.append(f"    - {name} {master} + SOURCE DIST + PLACED ( {round(site * SITE * dbu)} "
+                     f"{round(row * HEIGHT * dbu)} ) {orient} ;")
+    return "\n".join([*lines, "END COMPONENTS", "END DESIGN"]) + "\n"
 
 
 def lef_text(**widths):
@@ -22,39 +37,94 @@ def lef_text(**widths):
     return "\n".join(macros + ["END LIBRARY"]) + "\n"
 
 
-LEF = lef_text(uctox_hv__inv_1="1.440", uctox_hv__a21oi_1="5.760", uctox_hv__fill_2="0.960")
+LEF = lef_text(uctox_hv__inv_1="1.440", uctox_hv__a21oi_1="5.760", uctox_hv__fill_2="0.960",
+               uctox_hv__fill_1="0.480")
+INV, A21OI, FILL_2, FILL_1 = "uctox_hv__inv_1", "uctox_hv__a21oi_1", "uctox_hv__fill_2", "uctox_hv__fill_1"
+
+
+def faults_of(*components, **layout):
+    return block.check_masters(def_text(*components, **layout), LEF, [])[1]
 
 
 # Masters
 
 def test_every_row_cell_present_passes():
-    counts, faults = block.check_masters(def_text(("u1", "uctox_hv__inv_1"), ("u2", "uctox_hv__a21oi_1"),
-                                                  ("u3", "uctox_hv__inv_1")), LEF, ROW, 480)
+    counts, faults = block.check_masters(def_text(("u1", INV, 0), ("u2", A21OI, 3), ("u3", INV, 15)), LEF, ROW)
     assert faults == []
-    assert counts == {"uctox_hv__inv_1": 2, "uctox_hv__a21oi_1": 1}
+    assert counts == {INV: 2, A21OI: 1}
 
 
 def test_missing_row_cell_fails():
-    _, faults = block.check_masters(def_text(("u1", "uctox_hv__inv_1")), LEF, ROW, 480)
+    _, faults = block.check_masters(def_text(("u1", INV, 0), rows=(("N", 3),)), LEF, ROW)
     assert faults == ["uctox_hv__a21oi_1: not in the routed block"]
 
 
 def test_master_outside_the_lef_fails():
-    text = def_text(("u1", "uctox_hv__inv_1"), ("u2", "uctox_hv__a21oi_1"), ("u3", "nokit__inv_1"))
-    _, faults = block.check_masters(text, LEF, ROW, 480)
+    text = def_text(("u1", INV, 0), ("u2", A21OI, 3), ("u3", "nokit__inv_1", 15))
+    _, faults = block.check_masters(text, LEF, ROW)
     assert faults == ["nokit__inv_1: in the block but not in the cell LEF"]
 
 
-def test_one_site_master_just_past_two_fails():
-    text = def_text(("u1", "uctox_hv__inv_1"), ("u2", "uctox_hv__a21oi_1"))
-    assert block.check_masters(text, LEF + lef_text(uctox_hv__fill_x="0.485"), ROW, 480)[1] == []
-    _, faults = block.check_masters(text, LEF + lef_text(uctox_hv__fill_1="0.480"), ROW, 480)
-    assert faults == ["uctox_hv__fill_1: one site wide"]
+# Row coverage
+
+@pytest.mark.parametrize("units", [1000, 2000])
+def test_fully_covered_row_passes(units):
+    assert faults_of(("u1", INV, 0), ("f1", FILL_1, 3), ("f2", FILL_2, 4), rows=(("N", 6),), units=units) == []
+
+
+def test_one_site_gap_fails():
+    assert faults_of(("u1", INV, 0), ("f2", FILL_2, 4), rows=(("N", 6),)) == ["ROW_0: 1 site uncovered at x 1.440 um"]
+
+
+def test_gaps_at_row_start_and_end_fail():
+    assert faults_of(("u1", INV, 4), rows=(("N", 5, 2),)) == ["ROW_0: 2 sites uncovered at x 0.960 um"]
+    assert faults_of(("u1", INV, 2), rows=(("N", 5, 2),)) == ["ROW_0: 2 sites uncovered at x 2.400 um"]
+
+
+def test_overlap_fails():
+    assert faults_of(("u1", INV, 0), ("u2", FILL_2, 2), rows=(("N", 4),)) == ["u2: overlaps u1 in ROW_0"]
+
+
+@pytest.mark.parametrize("stray", [("u2", FILL_2, 0, 1, "N"), ("u2", FILL_2, 4)])
+def test_component_on_no_row_fails(stray):
+    assert faults_of(("u1", INV, 0), ("f1", FILL_1, 3), stray, rows=(("N", 5),)) == [
+        "u2: on no row", "ROW_0: 1 site uncovered at x 1.920 um"]
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_rows_of_both_orientations_in_either_order_pass(order):
+    components = [("u1", INV, 0, 0), ("f1", FILL_2, 3, 0, "FN"), ("u2", INV, 0, 1), ("f2", FILL_2, 3, 1, "S")]
+    assert faults_of(*components[::order], rows=(("N", 5), ("FS", 5))) == []
+
+
+def test_component_flipped_against_its_row_fails():
+    assert faults_of(("u1", INV, 0, 0, "FS"), ("u2", FILL_2, 3), rows=(("N", 5),)) == [
+        "u1: FS in ROW_0, a row of N"]
+
+
+@pytest.mark.parametrize("line, message", [
+    ("ROW ROW_0 uctox_hv_site 0 0 N DO 5 BY 2 STEP 480 0 ;", "unparsed ROW line"),
+    ("ROW ROW_0 uctox_hv_site 0 0 N DO 5 BY 1 ;", "unparsed ROW line"),
+    ("ROW ROW_0 uctox_hv_site 0 0 N DO 5 BY 1 STEP 0 0 ;", "unparsed ROW line"),
+    ("", "DEF has no ROW"),
+])
+def test_garbled_or_missing_row_fails(line, message):
+    text = re.sub(r"^ROW .*$", line, def_text(("u1", INV, 0), rows=(("N", 3),)), flags=re.M)
+    with pytest.raises(block.BlockError, match=message):
+        block.check_masters(text, LEF, [])
+
+
+def test_def_without_units_or_positions_fails():
+    text = def_text(("u1", INV, 0), rows=(("N", 3),))
+    with pytest.raises(block.BlockError, match="no UNITS"):
+        block.check_masters(text.replace("UNITS DISTANCE MICRONS 1000 ;\n", ""), LEF, [])
+    with pytest.raises(block.BlockError, match="unparsed component: - u1"):
+        block.check_masters(text.replace("+ PLACED ( 0 0 ) N", "+ UNPLACED"), LEF, [])
 
 
 def test_component_count_that_disagrees_fails():
     with pytest.raises(block.BlockError, match="declares 3 components and lists 2"):
-        block.def_masters(def_text(("u1", "uctox_hv__inv_1"), ("u2", "uctox_hv__a21oi_1"), declared=3))
+        block.def_masters(def_text(("u1", INV, 0), ("u2", A21OI, 3), declared=3))
 
 
 def test_def_without_components_fails():

@@ -88,8 +88,6 @@ def test_path_delay_is_the_sum_of_the_arcs():
     assert reported != pytest.approx(2 * cells + wires, rel=TOLERANCE)
 
 
-@pytest.mark.xfail(reason="listed miss: inv_2 on this path is balanced at its slew and load, so its other edge's "
-                          "delay lies within 2%", strict=True)
 def test_swapped_edges_would_be_caught_on_every_arc():
     for pair in stages():
         delay, _ = by_hand(pair, swap=True)

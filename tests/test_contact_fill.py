@@ -152,3 +152,46 @@ def test_stray_licon_fails(inverter):
     stray.shapes["licon"].append((1260, 2500, 1430, 2670))
     with pytest.raises(ContactFillError, match="lies in no diffusion, tap or gate pad"):
         contact_fill.check(stray, cell)
+
+
+@pytest.fixture(scope="module")
+def buffer():
+    cell = model.load("uctox_hv__buf_2")
+    return cell, layout.draw(cell)
+
+
+def stepped_column(drawn):
+    """The licons of the n row's stepped column, where the first stage's 0.42 um
+    nfet meets the output stage's 0.55 um one at VGND: those on both n diffusions."""
+    ndiff = [rect for rect in drawn.shapes["diff"] if rect[3] < 1500]
+    return [rect for rect in drawn.shapes["licon"] if all(contact_fill.overlaps(rect, diff) for diff in ndiff)]
+
+
+def test_a_stepped_column_is_one_region_with_the_narrow_band_full(buffer):
+    cell, drawn = buffer
+    contact_fill.check(drawn, cell)
+    column = stepped_column(drawn)
+    assert len(column) == 1
+    # the wide band past the narrow one holds no licon, so one moved up into it fails
+    raised = copy.deepcopy(drawn)
+    x0, y0, x1, y1 = column[0]
+    raised.shapes["licon"] = [rect for rect in drawn.shapes["licon"] if rect != column[0]] + \
+        [(x0, y0 + 130, x1, y1 + 130)]
+    with pytest.raises(ContactFillError, match="lies outside"):
+        contact_fill.check(raised, cell)
+
+
+def test_an_end_column_may_take_the_directional_enclosure():
+    cell = model.load("uctox_hv__decap_4")
+    drawn = layout.draw(cell)
+    left = min(drawn.shapes["diff"])
+    end = [rect for rect in drawn.shapes["licon"] if rect[0] - left[0] == cell.rules.diff_encloses_licon]
+    assert end and all(rect[1] - left[1] >= cell.rules.diff_encloses_licon_end for rect in end
+                       if contact_fill.inside(rect, left))
+    contact_fill.check(drawn, cell)
+    # 5 nm nearer the end than licon.5 allows lies outside every region
+    nearer = copy.deepcopy(drawn)
+    nearer.shapes["licon"] = [(x0 - 5, y0, x1 - 5, y1) if (x0, y0, x1, y1) in end else (x0, y0, x1, y1)
+                              for x0, y0, x1, y1 in drawn.shapes["licon"]]
+    with pytest.raises(ContactFillError, match="lies outside"):
+        contact_fill.check(nearer, cell)

@@ -53,7 +53,7 @@ def test_signal_pins_hold_an_access_square_on_the_grid():
                  if x0 <= template.pin_x(k) - half and template.pin_x(k) + half <= x1],
                 [y for y in tracks if y0 <= y - half and y + half <= y1],
             )
-    assert access["A"] == ([1], [1295])
+    assert access["A"] == ([1], [1295, 1665])
     assert access["Y"][0] == [2] and len(access["Y"][1]) >= 1
 
 
@@ -129,8 +129,6 @@ def test_every_drive_keeps_the_pin_order_and_positions():
     assert pin_columns(families["inv"][0]) == {"A": [720], "Y": [1200]}
 
 
-@pytest.mark.xfail(reason="listed miss: buf_4's X li1 also covers the column at 3.12 um, beside the 2.64 um that it "
-                          "shares with buf_2", strict=True)
 def test_every_drive_has_exactly_the_pin_columns_of_the_lowest():
     for name, cells in drives_of_each_function().items():
         for cell in cells[1:]:
@@ -165,12 +163,52 @@ def test_fill_holds_rails_well_and_marker_only():
 
 
 def test_decap_holds_each_gate_at_the_opposite_rail():
-    decap = model.load("uctox_hv__decap_4")
+    decap = model.load("uctox_hv__decap_12")
     assert decap.ports == ("VGND", "VNB", "VPB", "VPWR") and not decap.is_logic
     pfets = [device for device in decap.transistors if device.kind == "p"]
     nfets = [device for device in decap.transistors if device.kind == "n"]
-    assert {device.gate for device in pfets} == {device.drain for device in nfets} == {"LO"}
-    assert {device.gate for device in nfets} == {device.drain for device in pfets} == {"HI"}
+    assert {device.gate for device in pfets} == {device.drain for device in nfets}
+    assert {device.gate for device in nfets} == {device.drain for device in pfets}
     assert {device.source for device in pfets} == {"VPWR"} and {device.source for device in nfets} == {"VGND"}
-    # four times the tie cell's unit devices
-    assert sum(device.width for device in nfets) == 4 * decap.w_n
+    assert len(pfets) == len(nfets) == 4
+    assert all(device.length >= decap.template.decap_length for device in decap.transistors)
+
+
+@pytest.mark.parametrize("sites", [4, 8, 12])
+def test_decap_is_as_wide_as_its_name(sites):
+    decap = model.load(f"uctox_hv__decap_{sites}")
+    drawn = layout.draw(decap)
+    assert drawn.width == sites * decap.template.site_width
+    # every slot holds an n gate under a p gate of the other net
+    assert all(n is not None and p is not None and n.device.gate != p.device.gate for n, p in drawn.plan.slots)
+
+
+def test_fill_1_draws_marker_and_well_into_its_neighbours():
+    fill = model.load("uctox_hv__fill_1")
+    drawn = layout.draw(fill)
+    rules = fill.rules
+    marker, = drawn.shapes["hvi"]
+    tip, = drawn.shapes["hvntm"]
+    assert drawn.width == fill.template.site_width
+    assert marker[2] - marker[0] >= rules.marker_width and tip[2] - tip[0] >= rules.tip_width
+    assert marker[0] == -fill.template.narrow_marker_side_overhang
+    assert model.load("uctox_hv__fill_2").template.marker_side_overhang == 0
+    assert layout.draw(model.load("uctox_hv__fill_2")).shapes["hvi"][0][0] == 0
+
+
+def test_buffer_first_stage_is_a_quarter_at_the_inverters_ratio():
+    inverter = sizing.load_record()["uctox_hv__inv_1"]["ratio"]
+    for drive, nfet in ((2, 420), (4, 550), (8, 1100)):
+        buffer = model.load(f"uctox_hv__buf_{drive}") if drive != 8 else model.CellModel(
+            model.spec_loader.Spec("buf_8", "buf", 8, 3.3), model.template_loader.load(), model.rule_tables.load())
+        first = [device for device in buffer.transistors if device.gate == "A"]
+        assert sum(device.width for device in first if device.kind == "n") == nfet
+        assert sum(device.width for device in first if device.kind == "p") == buffer.snap_width(nfet * inverter)
+    assert model.load("uctox_hv__buf_2").fixed_gates() == {"A"}
+    assert model.load("uctox_hv__inv_1").fixed_gates() == set()
+
+
+def test_no_finger_under_the_narrowest_binned_width():
+    buffer = model.CellModel(model.spec_loader.Spec("buf_5", "buf", 5, 3.3), model.template_loader.load(),
+                             model.rule_tables.load(), 2.0)
+    assert min(device.width for device in buffer.transistors) >= buffer.template.w_min

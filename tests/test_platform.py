@@ -157,15 +157,12 @@ def test_tap_distance_and_site_follow_the_template(cell_template):
     assert '-endcap_master "$::env(TAP_CELL_NAME)"' in (platform / "tapcell.tcl").read_text()
 
 
-def test_fill_list_has_no_one_site_cell_and_every_built_fill(cell_template):
+def test_fill_list_is_every_fill_spec():
     config = (ROOT / "platform" / "uctox_hv" / "config.mk").read_text()
     fills = re.search(r"^export FILL_CELLS \?= (.*)$", config, re.M).group(1).split()
-    built = sorted(path.stem for path in (ROOT / "views" / "lef").glob("uctox_hv__fill_*.lef"))
-    assert sorted(fills) == built
-    for name in fills:
-        size = next(line for line in (ROOT / "views" / "lef" / f"{name}.lef").read_text().splitlines()
-                    if line.strip().startswith("SIZE"))
-        assert rules.nm(float(size.split()[1])) > cell_template.site_width, name
+    specs = [f"uctox_hv__{path.stem}" for path in sorted((ROOT / "specs").glob("*.yaml"))
+             if yaml.safe_load(path.read_text())["function"] == "fill"]
+    assert sorted(fills) == sorted(specs)
 
 
 # Merged cell LEF

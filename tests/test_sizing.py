@@ -136,6 +136,21 @@ def test_sweep_netlist_scales_only_the_pfets():
     assert lines[3] == EXTRACTED.splitlines()[3]
 
 
+BUFFER = """* extracted
+.subckt uctox_hv__buf_2 A VGND VNB VPB VPWR X
+X0 a_23_45# A VPWR VPB sky130_fd_pr__pfet_g5v0d10v5 ad=0.3 pd=2.9 as=0.3 ps=2.9 w=1.16 l=0.5
+X1 X a_23_45# VPWR VPB sky130_fd_pr__pfet_g5v0d10v5 ad=0.4 pd=3.9 as=0.4 ps=3.9 w=1.61 l=0.5
+.ends uctox_hv__buf_2
+"""
+
+
+def test_sweep_netlist_leaves_the_first_stage_of_a_buffer_alone():
+    lines = sizing.sweep_netlist(BUFFER, "uctox_hv__buf_2", {"A"}).splitlines()
+    assert lines[2] == BUFFER.splitlines()[2]
+    assert "w={1.61*pscale}" in lines[3]
+    assert sizing.sweep_netlist(BUFFER, "uctox_hv__buf_2").count("pscale") == 10
+
+
 def test_sweep_netlist_without_a_pfet_fails():
     nfets_only = "\n".join(line for line in EXTRACTED.splitlines() if "pfet" not in line)
     with pytest.raises(sizing.SizingError, match="no pfet"):

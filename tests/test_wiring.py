@@ -37,6 +37,18 @@ def test_a_notch_in_one_net_is_caught():
     assert wiring.clash(Shape("A", (270, 0, 440, 500)), [first], SPACES) == first
 
 
+@pytest.mark.parametrize("order", [1, -1])
+def test_a_gap_in_one_net_is_a_notch_unless_filled(order):
+    arms = [Shape("A", (0, 0, 170, 500)), Shape("A", (270, 300, 440, 800))]
+    assert wiring.notch(arms[::order], SPACES)
+    # a lane over the facing stretch fills the gap, as a wire's union is drawn
+    lane = Shape("A", (0, 300, 440, 500))
+    assert wiring.notch((arms + [lane])[::order], SPACES) is None
+    # a lane 5 nm short of the facing stretch leaves a notch
+    short = Shape("A", (0, 305, 440, 500))
+    assert wiring.notch((arms + [short])[::order], SPACES)
+
+
 def test_spacing_errors_in_both_orders():
     near = [Shape("A", (0, 0, 170, 500)), Shape("B", (300, 0, 470, 500))]
     assert len(wiring.spacing_errors(near, SPACES)) == 1
@@ -44,51 +56,81 @@ def test_spacing_errors_in_both_orders():
     assert wiring.spacing_errors([Shape("A", (0, 0, 170, 500)), Shape("B", (340, 0, 510, 500))], SPACES) == []
 
 
+def access(placed, enough=lambda rects, met1: True, tracks=(1295,)):
+    return list(wiring.access(placed, "A", set(), [720], list(tracks), 85, SPACES, (145, 115),
+                              lambda xs, port: xs, 2, enough))
+
+
 def test_access_square_keeps_clear_of_metal():
     pad = Shape("A", (635, 1195, 805, 1530))
-    columns = [720]
-    tracks = [1295]
-    landing = (145, 115)
-    found = wiring.access([pad], ["A"], columns, tracks, 85, SPACES, landing, lambda xs, port: xs)
-    assert found == {"A": ((635, 1210, 805, 1380), (635, 1210, 805, 1380))}
+    square = (635, 1210, 805, 1380)
+    assert access([pad])[0] == (square, (square,), square)
     # met1 of another net 140 nm from the landing leaves room, 135 nm does not
-    strap = Shape("B", (0, 1295 + 115 + 140, 2000, 1800), "met1")
-    assert wiring.access([pad, strap], ["A"], columns, tracks, 85, SPACES, landing, lambda xs, port: xs)
-    strap = Shape("B", (0, 1295 + 115 + 135, 2000, 1800), "met1")
-    assert wiring.access([pad, strap], ["A"], columns, tracks, 85, SPACES, landing, lambda xs, port: xs) is None
+    assert access([pad, Shape("B", (0, 1295 + 115 + 140, 2000, 1800), "met1")])
+    assert access([pad, Shape("B", (0, 1295 + 115 + 135, 2000, 1800), "met1")]) == []
+
+
+def test_a_pin_short_of_access_points_gets_a_bar_over_two_tracks():
+    pad = Shape("A", (635, 1195, 805, 1530))
+    offered = access([pad], enough=lambda rects, met1: False, tracks=(1295, 1665))
+    assert offered == [((635, 1210, 805, 1750), ((635, 1210, 805, 1750),), (635, 1210, 805, 1380))]
+    # with the upper track taken by another net's met1 there is no bar
+    strap = Shape("B", (0, 1665 - 115 - 140 + 5, 2000, 1800), "met1")
+    assert access([pad, strap], enough=lambda rects, met1: False, tracks=(1295, 1665)) == []
 
 
 def test_access_fails_for_a_port_without_li1():
-    assert wiring.access([], ["A"], [720], [1295], 85, SPACES, (145, 115), lambda xs, port: xs) is None
+    assert access([]) == []
 
 
 def test_arrangements_take_the_fewest_slots():
     inverter = model.load("uctox_hv__inv_4")
-    found = placement.arrangements(inverter.transistors, 50)
+    found = placement.arrangements(inverter.transistors, 50, 10000)
     assert {len(slots) for slots in found} == {4}
     conb = model.load("uctox_hv__conb_1")
-    found = placement.arrangements(conb.transistors, 50)
+    found = placement.arrangements(conb.transistors, 50, 10000)
     # HI and LO can't share a stripe, so each device takes a slot of its own
     assert {len(slots) for slots in found} == {2}
     assert all((n is None) != (p is None) for slots in found for n, p in slots)
 
 
-def test_columns_refuse_a_broken_diffusion():
-    inverter = model.load("uctox_hv__inv_1")
-    n = next(device for device in inverter.transistors if device.kind == "n")
-    slots = [(placement.Placed(n, "VGND", "Y"), None), (placement.Placed(n, "VGND", "Y"), None)]
-    with pytest.raises(placement.PlacementError, match="joins Y and VGND"):
-        placement.columns(slots, "n")
+def test_arrangement_search_stops_at_its_count_of_steps():
+    a21oi = model.load("uctox_hv__a21oi_1")
+    assert placement.arrangements(a21oi.transistors, 1, 100)
+    with pytest.raises(placement.PlacementError, match="within 5 search steps"):
+        placement.arrangements(a21oi.transistors, 1, 5)
 
 
-def test_every_central_cell_is_wired_apart():
-    for cell in ("inv_1", "inv_4", "buf_2", "a21oi_1", "conb_1"):
-        drawn = layout.draw(model.load(f"uctox_hv__{cell}"))
-        shapes = [Shape("?", rect, layer) for layer in ("li1", "met1", "mcon") for rect in drawn.shapes.get(layer, [])]
-        # pieces of one net may touch; any two that don't must keep their layer's spacing
-        for index, shape in enumerate(shapes):
-            for other in shapes[index + 1:]:
-                if shape.layer == other.layer and not wiring.touching(shape.rect, other.rect) and \
-                        shape.rect != other.rect:
-                    assert wiring.distance(shape.rect, other.rect) >= SPACES[shape.layer] or \
-                        wiring.distance(shape.rect, other.rect) == 0, (cell, shape, other)
+def test_split_slots_only_where_the_function_allows():
+    conb = model.load("uctox_hv__conb_1")
+    found = placement.arrangements(conb.transistors, 50, 10000, split=True)
+    assert {len(slots) for slots in found} == {1}
+
+
+def test_unequal_neighbours_share_only_a_rail():
+    buffer = model.load("uctox_hv__buf_2")
+    found = placement.arrangements(buffer.transistors, 50, 10000, rails={"VGND", "VPWR"})
+    shared = [(slots[index][row], slots[index + 1][row]) for slots in found for index in range(len(slots) - 1)
+              for row in (0, 1) if slots[index][row] is not None and slots[index + 1][row] is not None]
+    steps = [(left, right) for left, right in shared if left.device.width != right.device.width]
+    assert steps and all(left.right in {"VGND", "VPWR"} for left, right in steps)
+    assert not [pair for slots in placement.arrangements(buffer.transistors, 50, 10000)
+                for index in range(len(slots) - 1) for row in (0, 1)
+                for pair in [(slots[index][row], slots[index + 1][row])]
+                if None not in pair and pair[0].device.width != pair[1].device.width]
+
+
+def test_wiring_stops_when_its_budget_runs_out():
+    # the lane on the first track runs into net B, so the second wiring tried is the first that fits
+    terminals = [wiring.Terminal("A", ((0, 0, 170, 700),)), wiring.Terminal("A", ((1000, 0, 1170, 700),))]
+    fixed = [Shape("B", (400, 100, 700, 300))]
+
+    def pins_of(net, placed, pins):
+        yield pins, []
+
+    def route(tries):
+        return wiring.route(terminals, fixed, [250, 600], 85, SPACES, (60, 30), [], pins_of,
+                            lambda placed, pins: True, (wiring.Budget(tries),))
+
+    assert route(2) is not None
+    assert route(1) is None

@@ -12,10 +12,9 @@ export SC_LEF = $(UCTOX_BUILD)/platform/uctox_hv_cells.lef
 export LIB_FILES = $(sort $(wildcard $(UCTOX_BUILD)/views/lib/$(UCTOX_CORNER)/uctox_hv__*.lib)) $(ADDITIONAL_LIBS)
 export GDS_FILES = $(sort $(wildcard $(UCTOX_BUILD)/platform/gds/uctox_hv__*.gds)) $(ADDITIONAL_GDS)
 
-# There is no fill_1, because a one-site fill can't meet the thick-oxide
-# rules. Detailed placement leaves no one-site gap when no one-site master is
-# read, and fill_3 takes the odd gaps.
-export FILL_CELLS ?= uctox_hv__fill_8 uctox_hv__fill_4 uctox_hv__fill_3 uctox_hv__fill_2
+# fill_1 closes the one-site gaps that detailed placement leaves, and
+# `make block` fails on any gap that filler placement leaves open.
+export FILL_CELLS ?= uctox_hv__fill_8 uctox_hv__fill_4 uctox_hv__fill_3 uctox_hv__fill_2 uctox_hv__fill_1
 
 # Synthesis
 export DONT_USE_CELLS ?=

@@ -95,9 +95,33 @@ def many(step, cells):
     return 0
 
 
+def band_split(cells):
+    """Total sites of the logic cells at the nwell edge and one edge either side."""
+    step = template.load().band_step
+    logic = [cell for cell in cells if model.load(cell).is_logic]
+
+    def load(cell, override):
+        return model.load(cell, template_override=override)
+
+    try:
+        rows, best = layout.band_split(logic, (-step, 0, step), load)
+    except ERRORS as error:
+        print(f"uctox band-split: {error}", file=sys.stderr)
+        return 1
+    print(f"uctox band-split: {len(logic)} logic cells at their recorded ratios")
+    unit = model.load(logic[0]).w_n
+    for shift, bottom, total, refused in rows:
+        drawn = f"{total} sites" + (f", and {', '.join(refused)} can't be drawn" if refused else "")
+        print(f"uctox band-split: nwell edge {bottom / 1000:.3f} um, unit nfet {(unit + shift) / 1000:.3f} um: {drawn}")
+    print(f"uctox band-split: fewest at {(template.load().nwell_bottom + best) / 1000:.3f} um")
+    return 0
+
+
 def main(argv):
     if argv and argv[0] in ("paths", "size", "sizing-check", "skew", "hd-context"):
         return many(argv[0], argv[1:])
+    if argv and argv[0] == "band-split":
+        return band_split(argv[1:])
     if argv == ["techlef"]:
         try:
             path = built(BUILD / "views" / "lef" / "uctox_hv.tlef", techlef.write(template.load()))
@@ -125,7 +149,7 @@ def main(argv):
     if len(argv) == 3 and argv[0] == "block-masters":
         try:
             counts, faults = block.check_masters(Path(argv[1]).read_text(), Path(argv[2]).read_text(),
-                                                 block.row_cells(), template.load().site_width)
+                                                 block.row_cells())
         except (OSError, block.BlockError) as error:
             print(f"uctox block-masters: {error}", file=sys.stderr)
             return 1

@@ -1,4 +1,4 @@
-"""Checks of the routed block: its masters, and its timing at every corner."""
+"""Checks of the routed block: its masters, its rows, and its timing at every corner."""
 import re
 from pathlib import Path
 
@@ -23,17 +23,22 @@ def row_cells(specs=SPECS):
     return cells
 
 
-def def_masters(text):
-    """Instance count of each master in a DEF's COMPONENTS section."""
+def components_section(text):
     match = re.search(r"^COMPONENTS (\d+) ;\n(.*?)^END COMPONENTS", text, re.M | re.S)
     if not match:
         raise BlockError("DEF has no COMPONENTS section")
+    return int(match.group(1)), match.group(2)
+
+
+def def_masters(text):
+    """Instance count of each master in a DEF's COMPONENTS section."""
+    declared, body = components_section(text)
     counts = {}
-    entries = re.findall(r"^\s*-\s+(\S+)\s+(\S+)", match.group(2), re.M)
+    entries = re.findall(r"^\s*-\s+(\S+)\s+(\S+)", body, re.M)
     for _, master in entries:
         counts[master] = counts.get(master, 0) + 1
-    if len(entries) != int(match.group(1)):
-        raise BlockError(f"DEF declares {match.group(1)} components and lists {len(entries)}")
+    if len(entries) != declared:
+        raise BlockError(f"DEF declares {declared} components and lists {len(entries)}")
     return counts
 
 
@@ -51,15 +56,117 @@ def lef_macros(text):
     return macros
 
 
-def check_masters(def_text, lef_text, required, site_width_nm):
-    """Faults of the routed block's masters: missing row cells, unknown masters, one-site cells."""
+# Rows and placement
+
+ROW_LINE = re.compile(r"ROW\s+(?P<name>\S+)\s+(?P<site>\S+)\s+(?P<x>-?\d+)\s+(?P<y>-?\d+)\s+(?P<orient>N|S|FN|FS)\s+"
+                 r"DO\s+(?P<count>\d+)\s+BY\s+1\s+STEP\s+(?P<step>\d+)\s+\d+\s*;")
+PLACE = re.compile(r"\+\s*(?:PLACED|FIXED)\s*\(\s*(-?\d+)\s+(-?\d+)\s*\)\s*(N|S|E|W|FN|FS|FE|FW)\b")
+
+# A cell keeps its rails when it is mirrored about the y axis, so each row takes two orientations.
+ROW_ORIENTS = {"N": {"N", "FN"}, "FN": {"N", "FN"}, "FS": {"FS", "S"}, "S": {"FS", "S"}}
+
+
+def def_units(text):
+    match = re.search(r"^\s*UNITS\s+DISTANCE\s+MICRONS\s+(\d+)\s*;", text, re.M)
+    if not match:
+        raise BlockError("DEF has no UNITS DISTANCE MICRONS")
+    return int(match.group(1))
+
+
+def def_rows(text):
+    """Name, site, origin, orientation, site count and step of every ROW."""
+    rows = []
+    for line in re.findall(r"^\s*ROW\s.*$", text, re.M):
+        match = ROW_LINE.fullmatch(line.strip())
+        if not match or int(match["step"]) == 0:
+            raise BlockError(f"unparsed ROW line: {line.strip()}")
+        rows.append({
+            "name": match["name"],
+            "site": match["site"],
+            "x": int(match["x"]),
+            "y": int(match["y"]),
+            "orient": match["orient"],
+            "count": int(match["count"]),
+            "step": int(match["step"]),
+        })
+    if not rows:
+        raise BlockError("DEF has no ROW")
+    return rows
+
+
+def def_components(text):
+    """Name, master, position and orientation of every component, in DEF order."""
+    components = []
+    for statement in components_section(text)[1].split(";"):
+        statement = " ".join(statement.split())
+        if not statement:
+            continue
+        head = re.match(r"- (\S+) (\S+)", statement)
+        place = PLACE.search(statement)
+        if not head or not place:
+            raise BlockError(f"unparsed component: {statement}")
+        components.append({
+            "name": head.group(1),
+            "master": head.group(2),
+            "x": int(place.group(1)),
+            "y": int(place.group(2)),
+            "orient": place.group(3),
+        })
+    return components
+
+
+def row_faults(rows, components, widths, units):
+    """Uncovered stretches of row, overlaps and components on no row, with widths in DEF units."""
+    faults = []
+    placed = {row["name"]: [] for row in rows}
+    for component in components:
+        left = component["x"]
+        right = left + widths[component["master"]]
+        row = next((row for row in rows if row["y"] == component["y"] and row["x"] <= left
+                    and right <= row["x"] + row["count"] * row["step"]), None)
+        if row is None:
+            faults.append(f"{component['name']}: on no row")
+            continue
+        if component["orient"] not in ROW_ORIENTS[row["orient"]]:
+            faults.append(f"{component['name']}: {component['orient']} in {row['name']}, a row of {row['orient']}")
+        placed[row["name"]].append((left, right, component["name"]))
+
+    for row in rows:
+        edge = row["x"]
+        last = None
+        for left, right, name in sorted(placed[row["name"]]):
+            if left < edge:
+                faults.append(f"{name}: overlaps {last} in {row['name']}")
+            elif left > edge:
+                faults.append(uncovered(row, edge, left, units))
+            if right > edge:
+                edge, last = right, name
+        end = row["x"] + row["count"] * row["step"]
+        if end > edge:
+            faults.append(uncovered(row, edge, end, units))
+    return faults
+
+
+def uncovered(row, left, right, units):
+    sites, rest = divmod(right - left, row["step"])
+    size = f"{(right - left) / units:.3f} um" if rest else f"{sites} site{'s' if sites > 1 else ''}"
+    return f"{row['name']}: {size} uncovered at x {left / units:.3f} um"
+
+
+def check_masters(def_text, lef_text, required):
+    """Faults of the routed block: missing row cells, unknown masters, and rows not fully covered."""
     counts = def_masters(def_text)
     macros = lef_macros(lef_text)
     faults = [f"{cell}: not in the routed block" for cell in required if cell not in counts]
     faults += [f"{master}: in the block but not in the cell LEF" for master in sorted(counts) if master not in macros]
 
-    # A one-site master would let placement leave one-site gaps, which no fill of ours can close.
-    faults += [f"{name}: one site wide" for name, (_, width) in sorted(macros.items()) if width <= site_width_nm]
+    # Coverage needs every master's width, so an unknown master stops the check at its own fault.
+    units = def_units(def_text)
+    rows = def_rows(def_text)
+    components = def_components(def_text)
+    if all(master in macros for master in counts):
+        widths = {name: round(width * units / 1000) for name, (_, width) in macros.items()}
+        faults += row_faults(rows, components, widths, units)
     return counts, faults
 
 

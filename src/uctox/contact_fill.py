@@ -14,6 +14,8 @@ class Region:
     rect: tuple        # where a licon may stand
     contacts: list
     may_be_empty: bool = False
+    gate_left: bool = False    # a diffusion piece with a gate at its left end
+    gate_right: bool = False
 
 
 def fits(low, high, size, space):
@@ -77,6 +79,9 @@ def rail_keepout(layout, model, column, li1):
 
 
 def diffusion_regions(layout, model, diff, poly, li1, licons):
+    """The pieces of one diffusion rectangle between its gates. licon.5c asks
+    0.06 um on one pair of sides, so an end piece may hold its contacts 0.04 um
+    from the end where they keep 0.06 um above and below."""
     r = model.rules
     cuts = sorted((rect[0], rect[2]) for rect in poly if overlaps(rect, diff))
     edges = [(diff[0], None)] + [(left, right) for left, right in cuts] + [(None, diff[2])]
@@ -84,24 +89,45 @@ def diffusion_regions(layout, model, diff, poly, li1, licons):
     for (_, start), (end, _) in zip(edges, edges[1:]):
         at_left = start is None
         at_right = end is None
-        left = diff[0] + r.diff_encloses_licon_end if at_left else start + r.licon_to_gate
-        right = diff[2] - r.diff_encloses_licon_end if at_right else end - r.licon_to_gate
         x0 = diff[0] if at_left else start
         x1 = diff[2] if at_right else end
         if x1 <= x0:
             continue
         segment = (x0, diff[1], x1, diff[3])
         found = [rect for rect in licons if overlaps(rect, segment)]
-        low, high = diff[1] + r.diff_encloses_licon, diff[3] - r.diff_encloses_licon
+        keep_low = keep_high = None
         if found:
             column = (min(c[0] for c in found), min(c[1] for c in found), max(c[2] for c in found),
                       max(c[3] for c in found))
             keep_low, keep_high = rail_keepout(layout, model, column, li1)
+        choices = []
+        for end_inset, side_inset in ((r.diff_encloses_licon_end, r.diff_encloses_licon),
+                                      (r.diff_encloses_licon, r.diff_encloses_licon_end)):
+            if choices and not (at_left or at_right):
+                break
+            left = diff[0] + end_inset if at_left else start + r.licon_to_gate
+            right = diff[2] - end_inset if at_right else end - r.licon_to_gate
+            low, high = diff[1] + side_inset, diff[3] - side_inset
             low = low if keep_low is None else max(low, keep_low)
             high = high if keep_high is None else min(high, keep_high)
-        regions.append(Region("diffusion", segment, (left, low, right, high), found,
-                              may_be_empty=not at_left and not at_right))
+            choices.append((left, low, right, high))
+        holding = [rect for rect in choices if all(inside(c, rect) for c in found)]
+        rect = max(holding, key=lambda choice: most(choice, r)) if holding else choices[0]
+        regions.append(Region("diffusion", segment, rect, found, may_be_empty=not at_left and not at_right,
+                              gate_left=not at_left, gate_right=not at_right))
     return regions
+
+
+def joined(regions):
+    """Diffusion pieces of different rectangles that overlap, as where a wide and
+    a narrow device share a stepped column, taken as one region each."""
+    groups = []
+    for region in regions:
+        touching = [group for group in groups if any(overlaps(region.where, other.where) for other in group)]
+        for group in touching:
+            groups.remove(group)
+        groups.append([region] + [other for group in touching for other in group])
+    return groups
 
 
 def tap_region(model, tap, licons):
@@ -160,26 +186,32 @@ def check(layout, model):
     poly = shapes(layout, "poly", needed=bool(diffusions))
     li1 = shapes(layout, "li1")
 
-    regions = []
+    pieces = []
     for diff in diffusions:
-        regions += diffusion_regions(layout, model, diff, poly, li1, licons)
+        pieces += diffusion_regions(layout, model, diff, poly, li1, licons)
+    groups = joined(pieces)
     for tap in taps:
-        regions.append(tap_region(model, tap, licons))
-    claimed = {contact for region in regions for contact in region.contacts}
-    regions += gate_regions(layout, model, poly, li1, diffusions, [c for c in licons if c not in claimed])
+        groups.append([tap_region(model, tap, licons)])
+    claimed = {contact for group in groups for region in group for contact in region.contacts}
+    groups += [[region] for region in
+               gate_regions(layout, model, poly, li1, diffusions, [c for c in licons if c not in claimed])]
 
-    for region in regions:
-        count = len(region.contacts)
+    for group in groups:
+        kind = group[0].kind
+        where = group[0].where if len(group) == 1 else tuple(region.where for region in group)
+        found = sorted({contact for region in group for contact in region.contacts})
+        count = len(found)
         if not count:
-            if region.may_be_empty:
+            inner = any(region.gate_left for region in group) and any(region.gate_right for region in group)
+            if inner or all(region.may_be_empty for region in group):
                 continue
-            raise ContactFillError(f"{layout.name}: {region.kind} {region.where} holds no licon")
-        for contact in region.contacts:
-            if not inside(contact, region.rect):
-                raise ContactFillError(f"{layout.name}: licon {contact} lies outside its {region.kind} region "
-                                       f"{region.rect}")
-        fit = most(region.rect, r)
+            raise ContactFillError(f"{layout.name}: {kind} {where} holds no licon")
+        for contact in found:
+            if not any(inside(contact, region.rect) for region in group):
+                raise ContactFillError(f"{layout.name}: licon {contact} lies outside its {kind} region "
+                                       f"{group[0].rect}")
+        fit = max(most(region.rect, r) for region in group)
         if count < fit:
-            raise ContactFillError(f"{layout.name}: {region.kind} {region.where} holds {count} licon"
+            raise ContactFillError(f"{layout.name}: {kind} {where} holds {count} licon"
                                    f"{'s' if count != 1 else ''} where {fit} fit")
-    return regions
+    return [region for group in groups for region in group]

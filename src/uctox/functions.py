@@ -41,11 +41,14 @@ def stack_depths(network, above=0):
 @dataclass(frozen=True)
 class Stage:
     """One static CMOS stage: its output node, its networks and its drive as a
-    fraction of the cell's."""
+    fraction of the cell's. A stage that keeps the inverter's ratio is drawn at
+    the ratio recorded for the inverter of the cell's supply, and sizing solves
+    only the other stages."""
     output: str
     pull_up: object
     pull_down: object
     fraction: float = 1.0
+    inverter_ratio: bool = False
 
 
 @dataclass(frozen=True)
@@ -59,6 +62,8 @@ class Function:
     lef_class: str
     supplies: tuple = ("VGND", "VNB", "VPB", "VPWR")
     stages: tuple = ()
+    split_gates: bool = False     # an n and a p gate of different inputs may share a slot
+    width_in_sites: bool = False  # the drive is the width in sites, as for fill and decap
 
     @property
     def ports(self):
@@ -73,9 +78,9 @@ class Function:
         return (Stage(self.outputs[0], self.pull_up, self.pull_down),)
 
 
-# The first stage of a buffer is sized at this fraction of the second, a
-# fanout of two inside the cell.
-BUF_FRACTION = 0.5
+# The first stage of a buffer is a quarter of the second, a fanout of about
+# four inside the cell, and never under the narrowest binned nfet.
+BUF_FRACTION = 0.25
 
 # HI is pulled up by a pfet whose gate is LO, and LO pulled down by an nfet
 # whose gate is HI, so each node holds the other's device on.
@@ -104,7 +109,7 @@ FUNCTIONS = {
         pull_down=None,
         lef_class="CORE",
         stages=(
-            Stage("A_N", Device("A"), Device("A"), BUF_FRACTION),
+            Stage("A_N", Device("A"), Device("A"), BUF_FRACTION, inverter_ratio=True),
             Stage("X", Device("A_N"), Device("A_N")),
         ),
     ),
@@ -150,7 +155,8 @@ FUNCTIONS = {
     ),
     # The tie cell's pair with no port: each gate is held at the opposite rail
     # through the other device, so both channels are on and their gate
-    # capacitance sits across the supply.
+    # capacitance sits across the supply. The n gate stands under the p gate
+    # in every slot, with long gates that fill the cell's width in sites.
     "decap": Function(
         name="decap",
         inputs=(),
@@ -160,6 +166,8 @@ FUNCTIONS = {
         pull_down=None,
         lef_class="CORE SPACER",
         stages=TIE_STAGES,
+        split_gates=True,
+        width_in_sites=True,
     ),
     # Rails, well, marker and implant bands only, to keep them continuous in a
     # row. Its wells are labelled as in the logic cells, which tie them.
@@ -171,6 +179,7 @@ FUNCTIONS = {
         pull_up=None,
         pull_down=None,
         lef_class="CORE SPACER",
+        width_in_sites=True,
     ),
     # Ties nwell to VPWR and the substrate to VGND. Its wells carry no label,
     # as in the kit's tap, because each joins a rail inside the cell.

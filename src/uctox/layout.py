@@ -2,11 +2,14 @@
 the template and the rule tables. Coordinates are integer nanometres."""
 import datetime
 import functools
+import itertools
 from dataclasses import dataclass, field
 
 import gdstk
 
-from . import contact_fill, placement, wiring
+from . import contact_fill, pin_access, placement, wiring
+from . import model as cell_model
+from . import spec as spec_loader
 
 LAYERS = {
     "nwell": (64, 20),
@@ -117,10 +120,12 @@ def frame(layout, model):
             layout.add("mcon", x - r.mcon_size // 2, y - r.mcon_size // 2,
                        x + r.mcon_size // 2, y + r.mcon_size // 2)
 
-    nwell = layout.add("nwell", -t.nwell_side_overhang, t.nwell_bottom,
-                       width + t.nwell_side_overhang, height + t.nwell_top_overhang)
-    marker = layout.add("hvi", -t.marker_side_overhang, t.marker_bottom,
-                        width + t.marker_side_overhang, height + t.marker_top_overhang)
+    narrow = width < r.marker_width
+    nwell_side = t.narrow_nwell_side_overhang if narrow else t.nwell_side_overhang
+    marker_side = t.narrow_marker_side_overhang if narrow else t.marker_side_overhang
+    tip_side = t.narrow_tip_side_overhang if narrow else 0
+    nwell = layout.add("nwell", -nwell_side, t.nwell_bottom, width + nwell_side, height + t.nwell_top_overhang)
+    marker = layout.add("hvi", -marker_side, t.marker_bottom, width + marker_side, height + t.marker_top_overhang)
     require(marker[2] - marker[0] >= r.marker_width, layout.name, "marker narrower than hvi.1")
     for side in range(4):
         inner = nwell[side] - marker[side] if side < 2 else marker[side] - nwell[side]
@@ -136,8 +141,9 @@ def frame(layout, model):
     else:
         layout.add("nsdm", 0, inset, width, t.nwell_bottom)
         layout.add("psdm", 0, t.nwell_bottom, width, height - inset)
-        layout.add("hvntm", 0, r.tip_space // 2, width, t.nwell_bottom)
-        require(t.nwell_bottom - r.tip_space // 2 >= r.tip_width, layout.name, "tip implant band narrower than hvntm.1")
+        tip = layout.add("hvntm", -tip_side, r.tip_space // 2, width + tip_side, t.nwell_bottom)
+        require(t.nwell_bottom - r.tip_space // 2 >= r.tip_width and tip[2] - tip[0] >= r.tip_width, layout.name,
+                "tip implant band narrower than hvntm.1")
 
     if "VPB" in model.function.supplies:
         layout.pin("VPB", "nwell", (max(0, nwell[0]), nwell[1], min(width, nwell[2]), min(height, nwell[3])))
@@ -151,6 +157,10 @@ def bands(model):
     n_high = t.nwell_bottom - r.nwell_to_ndiff
     p_low = t.nwell_bottom + r.nwell_encloses_pdiff
     p_high = t.height - r.implant_space // 2 - r.implant_encloses_diff
+    if model.function.split_gates:
+        # a split slot's p gate contact stands above the n gate's end cap
+        reach = n_high + r.poly_endcap + r.poly_space + r.poly_encloses_licon + r.licon_size + r.poly_licon_to_pdiff
+        p_low = max(p_low, reach)
     require(n_low - t.marker_bottom >= r.marker_encloses_diff, model.name, "marker too close to the ndiff band")
     require(t.height + t.marker_top_overhang - p_high >= r.marker_encloses_diff, model.name,
             "marker too close to the pdiff band")
@@ -168,8 +178,12 @@ def side_clearance(model):
 
 
 RAILS = {"n": "VGND", "p": "VPWR"}
-ARRANGEMENTS = 200     # gate orders tried, fewest slots first
-WIRINGS = 20000        # partial wirings tried for each gate order
+ARRANGEMENTS = 200        # gate orders kept, fewest slots first
+PLACEMENT_TRIES = 100000  # steps of the gate-order search
+WIRINGS = 10000           # wirings of one net tried for one gate order
+WIRING_TRIES = 20000      # wirings of one net tried over every gate order of a cell
+WIRED = 6                 # wired gate orders compared for their blocked met1 tracks
+PIN_CHOICES = 3           # access squares tried for each pin
 
 
 @dataclass
@@ -177,11 +191,16 @@ class Plan:
     """Where the engine put things, for views/paths.md."""
     slots: list
     contacted: dict = field(default_factory=dict)    # (row, column) -> node
+    blocked: list = field(default_factory=list)      # inner met1 tracks that the cell's met1 blocks
 
 
 def gate_of(slot):
     placed = slot[0] or slot[1]
     return placed.device.gate
+
+
+def is_split(slot):
+    return slot[0] is not None and slot[1] is not None and slot[0].device.gate != slot[1].device.gate
 
 
 def shared_node(model, slots, index, column, node, usage, gates):
@@ -194,7 +213,8 @@ def shared_node(model, slots, index, column, node, usage, gates):
 
 def preference(model, slots):
     """Fewest contacted columns off the rails (the least drain capacitance),
-    then a rail at the left end, then the search's own order."""
+    then the earlier stages to the left (so that a higher drive grows to the
+    right of drive 1), then a rail at the left end, then the search's own order."""
     usage = placement.usage(model.transistors)
     gates = {device.gate for device in model.transistors}
     loaded = set()
@@ -205,13 +225,17 @@ def preference(model, slots):
             if not shared_node(model, slots, index, column, node, usage, gates):
                 loaded.add(column)
     rails_left = sum(placement.columns(slots, kind)[0] in RAILS.values() for kind in ("n", "p"))
-    return (len(loaded), -rails_left)
+    stage_of = {device.gate: index for index, stage in enumerate(model.function.all_stages)
+                for network in (stage.pull_up, stage.pull_down) if network is not None
+                for device in cell_model.devices_of(network)}
+    return (len(loaded), tuple(stage_of.get(gate_of(slot), 0) for slot in slots), -rails_left)
 
 
 def draw_cell(model):
     """The one drawing engine: a row of slots over the n and p bands, diffusion
     shared between neighbours, gates tied by poly bars, and li1 wiring in lanes
-    on the met1 tracks."""
+    on the met1 tracks. Among the wired gate orders of least width it keeps the
+    one that blocks the fewest met1 tracks."""
     t, r = model.template, model.rules
     (n_low, n_high), (p_low, p_high) = bands(model)
     for device in model.transistors:
@@ -219,66 +243,287 @@ def draw_cell(model):
         require(device.length >= r.gate_length, model.name, f"{device.name} shorter than hvpoly.13")
         band = n_high - n_low if device.kind == "n" else p_high - p_low
         require(device.width <= band, model.name, f"{device.name} does not fit the {device.kind}diff band")
-    try:
-        candidates = placement.arrangements(model.transistors, ARRANGEMENTS)
-    except placement.PlacementError as error:
-        raise LayoutError(f"{model.name}: {error}") from None
-    candidates.sort(key=lambda slots: preference(model, slots))
-    failures = []
-    for slots in candidates:
+    # A higher drive tries first the orders that begin as drive 1 does, whose
+    # pin columns it must keep, then any other.
+    reference, reference_order = reference_access(model)
+    candidates = []
+    for prefix in ((reference_order, ()) if reference_order else ((),)):
         try:
-            return draw_arrangement(model, slots, (n_low, n_high), (p_low, p_high))
+            candidates += [slots for slots in placement.arrangements(
+                model.transistors, ARRANGEMENTS, PLACEMENT_TRIES, set(RAILS.values()), model.function.split_gates,
+                prefix) if slots not in candidates]
+        except placement.PlacementError as error:
+            failure = error
+    if not candidates:
+        raise LayoutError(f"{model.name}: {failure}")
+
+    def differences(slots):
+        return sum(index >= len(slots) or gates_of(slots[index]) != gates for index, gates in
+                   enumerate(reference_order))
+
+    candidates.sort(key=lambda slots: (differences(slots),) + preference(model, slots))
+    budget = wiring.Budget(WIRING_TRIES)
+    failures, wired = [], []
+    for index, slots in enumerate(candidates):
+        if budget.left <= 0:
+            break
+        try:
+            drawn = draw_arrangement(model, slots, (n_low, n_high), (p_low, p_high), reference, budget)
         except LayoutError as error:
-            failures.append(str(error))
-    raise LayoutError(f"{model.name}: none of {len(candidates)} gate orders could be wired; the first said: "
-                      f"{failures[0]}")
+            failures.append(str(error).removeprefix(f"{model.name}: "))
+            continue
+        wired.append((drawn.width, len(drawn.plan.blocked), index, drawn))
+        if len(wired) == WIRED or not drawn.plan.blocked:
+            break
+    if not wired:
+        raise LayoutError(f"{model.name}: none of {len(failures)} gate orders could be wired within {WIRING_TRIES} "
+                          f"wiring tries; the first said: {failures[0] if failures else 'nothing'}")
+    return min(wired, key=lambda entry: entry[:3])[3]
 
 
-@functools.lru_cache(maxsize=None)
-def lowest_drive(function_name):
-    """Drive and cell name of the lowest drive of a function among the specs."""
-    from . import spec as spec_loader
-    family = []
-    for path in sorted(spec_loader.SPECS.glob("*.yaml")):
-        other = spec_loader.load(path)
-        if other.function == function_name:
-            family.append((other.drive, f"uctox_hv__{path.stem}"))
-    return min(family) if family else (None, None)
+# Pin columns of drive 1 drawn with each function, supply and ratio, kept with
+# the template and rules they were drawn from.
+_drive_one = {}
 
 
-@functools.lru_cache(maxsize=None)
-def access_columns(cell):
-    """Access column of each pin of a cell as drawn at its recorded ratio."""
-    from . import model as cell_model
-    return draw(cell_model.load(cell)).access
+def gates_of(slot):
+    return tuple(placed.device.gate if placed is not None else "-" for placed in slot)
 
 
 def reference_access(model):
-    """Access columns of the lowest drive of the model's function, none for that drive itself."""
-    drive, lowest = lowest_drive(model.spec.function)
-    if lowest is None or drive >= model.drive:
-        return {}
-    return access_columns(lowest)
+    """Access column of each pin and the gate order of the model's function at
+    drive 1, at the same ratio, supply, template and rules; none for drive 1
+    itself."""
+    if model.drive == 1 or not (model.function.inputs or model.function.outputs):
+        return {}, []
+    key = (model.function.name, model.spec.supply, model.ratio, id(model.template), id(model.rules))
+    if key not in _drive_one:
+        name = spec_loader.cell_name(model.function.name, 1, model.spec.supply)
+        spec = spec_loader.Spec(name, model.function.name, 1, model.spec.supply, None)
+        one = cell_model.CellModel(spec, model.template, model.rules, model.ratio)
+        try:
+            drawn = draw_cell(one)
+            found = (drawn.access, [gates_of(slot) for slot in drawn.plan.slots])
+        except LayoutError as error:
+            found = error
+        _drive_one[key] = (found, model.template, model.rules)
+    found = _drive_one[key][0]
+    if isinstance(found, LayoutError):
+        raise LayoutError(f"{model.name}: drive 1, whose pin columns it keeps, can't be drawn: "
+                          f"{str(found).split(': ', 1)[1]}")
+    return found
 
 
-def draw_arrangement(model, slots, n_band, p_band):
+def long_gates(model):
+    """Slot count and gate length of a cell that fills its width in sites with long
+    gates: as many gates of the template's decap length as fit, stretched to fill,
+    with licon.5's end enclosure (end_enclosure takes it where it saves a site)."""
+    t, r = model.template, model.rules
+    available = (model.drive * t.site_width - 2 * side_clearance(model) - 2 * r.diff_encloses_licon -
+                 r.licon_size)
+    column = 2 * r.licon_to_gate + r.licon_size
+    count = available // (t.decap_length + column)
+    require(count >= 1, model.name, f"{model.drive} sites hold no gate of {t.decap_length} nm")
+    length = (available // count - column) // t.width_grid * t.width_grid
+    return count, length
+
+
+def slot_length(model):
+    return max(device.length for device in model.transistors)
+
+
+def is_stepped(slots, column):
+    """A column between two devices of unequal width in one row, drawn with a step in its diffusion."""
+    if column == 0 or column == len(slots):
+        return False
+    return any(slots[column - 1][row] is not None and slots[column][row] is not None and
+               slots[column - 1][row].device.width != slots[column][row].device.width for row in (0, 1))
+
+
+def gate_lefts(model, slots, end):
+    """Left edge of each gate. A stepped column keeps the narrow device's poly at
+    poly.4 from the wide diffusion and the wide gate at poly.7 from the step."""
+    r = model.rules
+    length = slot_length(model)
+    plain = 2 * r.licon_to_gate + r.licon_size
+    stepped = max(plain, r.poly_to_diff + r.source_drain_length)
+    lefts = [side_clearance(model) + end + r.licon_size + r.licon_to_gate]
+    for slot in range(1, len(slots)):
+        lefts.append(lefts[-1] + length + (stepped if is_stepped(slots, slot) else plain))
+    return lefts
+
+
+def strips(slots, index):
+    """Runs of neighbouring devices of one row, each split where the width steps."""
+    runs, run = [], []
+    for slot in range(len(slots) + 1):
+        placed = slots[slot][index] if slot < len(slots) else None
+        if placed is not None and run and placed.device.width == slots[run[-1]][index].device.width:
+            run.append(slot)
+            continue
+        if run:
+            runs.append(run)
+        run = [slot] if placed is not None else []
+    return runs
+
+
+def diffusion_extent(model, slots, index, lefts, end):
+    """(first slot, last slot, x0, x1, width) of each diffusion rectangle of one row."""
+    r = model.rules
+    length = slot_length(model)
+    rects = []
+    for run in strips(slots, index):
+        first, last = run[0], run[-1]
+        width = slots[first][index].device.width
+        before = slots[first - 1][index] if first > 0 else None
+        after = slots[last + 1][index] if last + 1 < len(slots) else None
+        # At a step the narrow diffusion runs on under the wide gate, and the
+        # wide one stops at poly.4 from the narrow gate.
+        if before is None:
+            x0 = lefts[first] - r.licon_to_gate - r.licon_size - end
+        elif width > before.device.width:
+            x0 = lefts[first - 1] + length + r.poly_to_diff
+        else:
+            x0 = lefts[first - 1]
+        if after is None:
+            x1 = lefts[last] + length + r.licon_to_gate + r.licon_size + end
+        elif width > after.device.width:
+            x1 = lefts[last + 1] - r.poly_to_diff
+        else:
+            x1 = lefts[last + 1] + length
+        rects.append((first, last, x0, x1, width))
+    return rects
+
+
+def cell_width(model, slots, end):
+    lefts = gate_lefts(model, slots, end)
+    right = max(x1 for index in (0, 1) for _, _, _, x1, _ in diffusion_extent(model, slots, index, lefts, end))
+    site = model.template.site_width
+    return -(-(right + side_clearance(model)) // site) * site
+
+
+def end_enclosure(model, slots):
+    """Diffusion past the contacts at a diffusion end: licon.5c's 0.06 um, or
+    licon.5's 0.04 um with 0.06 um above and below where that saves a site."""
+    r = model.rules
+    if cell_width(model, slots, r.diff_encloses_licon) < cell_width(model, slots, r.diff_encloses_licon_end):
+        return r.diff_encloses_licon
+    return r.diff_encloses_licon_end
+
+
+def gate_pads(model, slots, lefts, slot_y, contact_bottom):
+    """Gate stripes, the poly bars between neighbours of one input and the pads
+    on offer, as (net, pads) terminals. A split slot cuts its poly between the
+    bands and contacts the n gate at its left end and the p gate at its right."""
+    t, r = model.template, model.rules
+    length = slot_length(model)
+    half = r.licon_size // 2
+    end = r.li_encloses_licon_end
+    contact_top = contact_bottom + r.licon_size
+    bar = (contact_bottom - r.poly_encloses_licon, contact_top + r.poly_encloses_licon)
+    require(length >= r.licon_size + 2 * r.poly_encloses_licon, model.name, "gate too narrow for its contact")
+
+    def pad_span(low, high, on_track=True):
+        """li1 over a gate contact, grown over the nearest track's mcon square
+        where on_track, and to li.6's area away from the p band."""
+        bottom, top = low - end, high + end
+        if on_track:
+            track = t.nearest_track((low + high) // 2)
+            bottom, top = min(bottom, track - r.mcon_size // 2), max(top, track + r.mcon_size // 2)
+        while r.licon_size * (top - bottom) <= r.li_area:
+            if on_track:
+                top += t.grid
+            else:
+                bottom -= t.grid
+        return bottom, top
+
+    pad_bottom, pad_top = pad_span(contact_bottom, contact_top)
+    stripes, terminals = [], []
+    group = []
+    for slot in range(len(slots) + 1):
+        split = slot < len(slots) and is_split(slots[slot])
+        if slot < len(slots) and not split:
+            n, p = slots[slot]
+            x = lefts[slot] + length // 2
+            bottom = slot_y[("n", slot)][0] - r.poly_endcap if n is not None else bar[0]
+            top = slot_y[("p", slot)][1] + r.poly_endcap if p is not None else bar[1]
+            stripes.append((lefts[slot], bottom, lefts[slot] + length, top))
+            if group and gate_of(slots[group[-1]]) == gate_of(slots[slot]):
+                stripes.append((lefts[group[-1]] + length // 2, bar[0], x, bar[1]))
+                group.append(slot)
+                continue
+        if group:
+            pads = []
+            for member in group:
+                x = lefts[member] + length // 2
+                pads.append((member, (x - half, pad_bottom, x + half, pad_top),
+                             (x - half, contact_bottom, x + half, contact_top)))
+            terminals.append(wiring.Terminal(gate_of(slots[group[0]]), (), tuple(pads)))
+        group = [slot] if slot < len(slots) and not split else []
+        if split:
+            stripes_split, split_terminals = split_gate(model, slots[slot], lefts[slot], slot_y, slot,
+                                                        contact_bottom, pad_span)
+            stripes += stripes_split
+            terminals += split_terminals
+    return stripes, terminals
+
+
+def split_gate(model, slot_pair, left, slot_y, slot, contact_bottom, pad_span):
+    """A slot whose n and p gates differ: the poly is cut between the bands and
+    each gate is contacted at one end of the stripe, the n gate on the side
+    where a diffusion beside the slot carries its net, so that its wire need
+    not cross the other's."""
+    r = model.rules
+    length = slot_length(model)
+    right = left + length
+    n, p = slot_pair
+    portion = r.licon_size + 2 * r.poly_encloses_licon_pair
+    n_low, n_high = slot_y[("n", slot)]
+    p_low, p_high = slot_y[("p", slot)]
+    n_side = right - portion if n.device.gate in (n.right, p.right) else left
+    p_side = left if n_side != left else right - portion
+    inset = r.poly_encloses_licon_pair
+    n_contact = (n_side + inset, contact_bottom, n_side + inset + r.licon_size, contact_bottom + r.licon_size)
+    p_top = p_low - r.poly_licon_to_pdiff
+    p_contact = (p_side + inset, p_top - r.licon_size, p_side + inset + r.licon_size, p_top)
+    n_reach = n_contact[3] + r.poly_encloses_licon
+    p_reach = p_contact[1] - r.poly_encloses_licon
+    require(length >= 2 * portion + r.poly_space, model.name, "split gate too short for two contacts")
+    require(p_reach - (n_high + r.poly_endcap) >= r.poly_space, model.name, "split gate contacts too close")
+    require((p_low - r.poly_endcap) - n_reach >= r.poly_space, model.name, "split gate contacts too close")
+    stripes = [
+        (left, n_low - r.poly_endcap, right, n_high + r.poly_endcap),
+        (n_side, n_low - r.poly_endcap, n_side + portion, n_reach),
+        (left, p_low - r.poly_endcap, right, p_high + r.poly_endcap),
+        (p_side, p_reach, p_side + portion, p_high + r.poly_endcap),
+    ]
+    terminals = []
+    # The p gate's pad stays off the track above it, which would bring it
+    # within li.3 of the rail columns of the p band.
+    for placed, contact, on_track in ((n, n_contact, True), (p, p_contact, False)):
+        bottom, top = pad_span(contact[1], contact[3], on_track)
+        pad = (contact[0], bottom, contact[2], top)
+        terminals.append(wiring.Terminal(placed.device.gate, (), ((slot, pad, contact),)))
+    return stripes, terminals
+
+
+def draw_arrangement(model, slots, n_band, p_band, reference, budget):
     t, r = model.template, model.rules
     n_low, n_high = n_band
     p_low, p_high = p_band
-    length = r.gate_length
-    pitch = length + 2 * r.licon_to_gate + r.licon_size
-    side = side_clearance(model)
-    first_gate = side + r.diff_encloses_licon_end + r.licon_size + r.licon_to_gate + length // 2
+    end = end_enclosure(model, slots)
+    lefts = gate_lefts(model, slots, end)
+    length = slot_length(model)
 
-    def gate_x(slot):
-        return first_gate + slot * pitch
-
-    def column_left(column):
-        return gate_x(column) - length // 2 - r.licon_to_gate - r.licon_size
+    def column_left(index, column):
+        """Contacts stand at licon.11 from the gate on their left, or from the
+        gate on their right where the row's diffusion starts."""
+        if column == 0 or slots[column - 1][index] is None:
+            return lefts[column] - r.licon_to_gate - r.licon_size
+        return lefts[column - 1] + length + r.licon_to_gate
 
     count = len(slots)
-    diff_right = column_left(count) + r.licon_size + r.diff_encloses_licon_end
-    width = -(-(diff_right + side) // t.site_width) * t.site_width
+    width = cell_width(model, slots, end)
     layout = Layout(model.name, width, t.height)
     frame(layout, model)
     plan = Plan(slots)
@@ -291,83 +536,63 @@ def draw_arrangement(model, slots, n_band, p_band):
     shapes = [wiring.Shape("VGND", (0, -rail_li, width, rail_li)),
               wiring.Shape("VPWR", (0, t.height - rail_li, width, t.height + rail_li))]
     terminals = []
-    diffusion_y = {}
+    slot_y, column_y = {}, {}
+    ends = set()
 
-    # diffusion strips and their contact columns
+    # diffusion, stepped where neighbours of unequal width share a rail column;
+    # a stepped column takes its contacts in the narrower band
     for index, kind in enumerate(("n", "p")):
-        nodes = placement.columns(slots, kind)
-        strip = []
-        for slot in range(count + 1):
-            placed = slots[slot][index] if slot < count else None
-            if placed is not None:
-                strip.append(slot)
-                continue
-            if strip:
-                height = slots[strip[0]][index].device.width
-                y = (n_low, n_low + height) if kind == "n" else (p_high - height, p_high)
-                left = column_left(strip[0]) - r.diff_encloses_licon_end
-                right = column_left(strip[-1] + 1) + r.licon_size + r.diff_encloses_licon_end
-                layout.add("diff", left, y[0], right, y[1])
-                for column in range(strip[0], strip[-1] + 2):
-                    diffusion_y[(kind, column)] = y
-                strip = []
-        for column, node in enumerate(nodes):
+        for first, last, x0, x1, height in diffusion_extent(model, slots, index, lefts, end):
+            y = (n_low, n_low + height) if kind == "n" else (p_high - height, p_high)
+            layout.add("diff", x0, y[0], x1, y[1])
+            for slot in range(first, last + 1):
+                slot_y[(kind, slot)] = y
+            for column in range(first, last + 2):
+                held = column_y.get((kind, column))
+                if held is None or held[1] - held[0] > height:
+                    column_y[(kind, column)] = y
+            if first == 0 or slots[first - 1][index] is None:
+                ends.add((kind, first))
+            if last + 1 == count or slots[last + 1][index] is None:
+                ends.add((kind, last + 1))
+
+    # contact columns
+    for index, kind in enumerate(("n", "p")):
+        for column, node in enumerate(placement.columns(slots, kind)):
             if node is None:
                 continue
-            y = diffusion_y[(kind, column)]
+            y = column_y[(kind, column)]
             if shared_node(model, slots, index, column, node, usage, gates):
                 continue
             rail = node in RAILS.values()
             if rail and node != RAILS[kind]:
                 raise LayoutError(f"{model.name}: {node} in the {kind} row has no rail to reach")
-            low = max(y[0] + r.diff_encloses_licon, clear)
-            high = min(y[1] - r.diff_encloses_licon, t.height - clear)
+            inset = r.diff_encloses_licon_end if (kind, column) in ends and end < r.diff_encloses_licon_end \
+                else r.diff_encloses_licon
+            low = max(y[0] + inset, clear)
+            high = min(y[1] - inset, t.height - clear)
             rows = contact_rows(low, high, r.licon_size, r.licon_space, t.grid)
             require(rows, model.name, f"no room for a contact in {kind} column {column}")
-            left = column_left(column)
+            left = column_left(index, column)
             contacts(layout, model, left, rows)
             plan.contacted[(kind, column)] = node
-            end = r.li_encloses_licon_end
+            strap_end = r.li_encloses_licon_end
             if rail:
                 shapes.append(wiring.Shape(node, rail_strap(layout, model, left, rows, top=(kind == "p"))))
                 continue
-            rect = (left, rows[0] - end, left + r.licon_size, rows[-1] + r.licon_size + end)
+            rect = (left, rows[0] - strap_end, left + r.licon_size, rows[-1] + r.licon_size + strap_end)
             shapes.append(wiring.Shape(node, rect))
             terminals.append(wiring.Terminal(node, (rect,)))
 
-    # gate stripes, poly bars between neighbours of one input, pads on offer
+    # gate stripes, poly bars and pads
     contact_bottom = n_high + r.poly_licon_to_diff
-    contact_top = contact_bottom + r.licon_size
-    p_bottoms = [rect[1] for rect in layout.shapes["diff"] if rect[1] >= t.nwell_bottom]
-    require(all(contact_top + r.poly_licon_to_pdiff <= bottom for bottom in p_bottoms), model.name,
-            "no room for the gate contacts")
-    require(length >= r.licon_size + 2 * r.poly_encloses_licon, model.name, "gate too narrow for its contact")
-    bar = (contact_bottom - r.poly_encloses_licon, contact_top + r.poly_encloses_licon)
-    track = t.nearest_track((contact_bottom + contact_top) // 2)
-    end = r.li_encloses_licon_end
-    half = r.licon_size // 2
-    pad_bottom = min(contact_bottom - end, track - r.mcon_size // 2)
-    pad_top = max(contact_top + end, track + r.mcon_size // 2)
-    while r.licon_size * (pad_top - pad_bottom) <= r.li_area:
-        pad_top += t.grid
-
-    group = []
-    for slot in range(count + 1):
-        if slot < count:
-            n, p = slots[slot]
-            x = gate_x(slot)
-            bottom = diffusion_y[("n", slot)][0] - r.poly_endcap if n is not None else bar[0]
-            top = diffusion_y[("p", slot)][1] + r.poly_endcap if p is not None else bar[1]
-            layout.add("poly", x - length // 2, bottom, x + length // 2, top)
-            if group and gate_of(slots[group[-1]]) == gate_of(slots[slot]):
-                layout.add("poly", gate_x(group[-1]), bar[0], x, bar[1])
-                group.append(slot)
-                continue
-        if group:
-            pads = tuple((s, (gate_x(s) - half, pad_bottom, gate_x(s) + half, pad_top),
-                          (gate_x(s) - half, contact_bottom, gate_x(s) + half, contact_top)) for s in group)
-            terminals.append(wiring.Terminal(gate_of(slots[group[0]]), (), pads))
-        group = [slot] if slot < count else []
+    p_bottoms = [y[0] for (kind, slot), y in slot_y.items() if kind == "p" and not is_split(slots[slot])]
+    require(all(contact_bottom + r.licon_size + r.poly_licon_to_pdiff <= bottom for bottom in p_bottoms),
+            model.name, "no room for the gate contacts")
+    stripes, gate_terminals = gate_pads(model, slots, lefts, slot_y, contact_bottom)
+    for stripe in stripes:
+        layout.add("poly", *stripe)
+    terminals += gate_terminals
 
     # wiring and pin access
     tracks = [t.met1_offset + k * t.met1_pitch for k in range(1, t.height // t.met1_pitch)]
@@ -377,10 +602,7 @@ def draw_arrangement(model, slots, n_band, p_band):
     port_order = list(model.function.inputs + model.function.outputs)
 
     # A pin takes the free column nearest its own li1, except in a higher
-    # drive, which keeps each pin on its column in the lowest drive of the
-    # function.
-    reference = reference_access(model)
-
+    # drive, which keeps each pin on its column at drive 1.
     def nearest(placed):
         def order(columns, port):
             if port in reference:
@@ -391,32 +613,59 @@ def draw_arrangement(model, slots, n_band, p_band):
 
     spaces = {"li1": r.li_space, "met1": r.m1_space, "mcon": r.mcon_space}
     metal = (r.m1_encloses_mcon_end, r.m1_encloses_mcon)
-    # Each pin holds room for the router's met2 via on its access track, not
+    # Each pin holds room for the router's met2 via on its access tracks, not
     # only the mcon pad, so that no pin is boxed in between two met1 straps.
     landing = (r.via_size // 2 + r.m1_encloses_via_end, r.via_size // 2 + r.m1_encloses_via)
 
-    def pin_request(placed):
-        return wiring.access(placed, port_order, pin_columns, tracks, r.mcon_size // 2, spaces, landing,
-                             nearest(placed))
+    half_rail = t.rail_width // 2
+    rails = [(0, -half_rail, width, half_rail), (0, t.height - half_rail, width, t.height + half_rail)]
+    inner = t.inner_tracks()
+    most_blocked = len(inner) - t.free_met1_tracks
 
-    found = wiring.route(terminals, shapes, tracks, r.licon_size // 2, spaces, metal, pin_request, WIRINGS)
+    def enough(rects, met1):
+        return len(pin_access.access_tracks(rects, met1 + rails, inner, r, t.grid)) >= t.access_points
+
+    def pins_of(net, placed, pins):
+        if net not in port_order:
+            yield pins, []
+            return
+        taken = {(square[0] + square[2]) // 2 for _, _, square in pins.values()}
+        offered = wiring.access(placed, net, taken, pin_columns, tracks, r.mcon_size // 2, spaces, landing,
+                                nearest(placed), t.access_points, enough)
+        for pin in itertools.islice(offered, PIN_CHOICES):
+            x, y = (pin[2][0] + pin[2][2]) // 2, (pin[2][1] + pin[2][3]) // 2
+            room = wiring.Shape(net, (x - landing[0], y - landing[1], x + landing[0], y + landing[1]), "met1",
+                                drawn=False)
+            yield dict(pins, **{net: pin}), [wiring.Shape(net, rect) for rect in pin[1]] + [room]
+
+    def finish(placed, pins):
+        met1 = [shape.rect for shape in placed if shape.layer == "met1" and shape.drawn]
+        if len(pin_access.blocked_tracks(met1, inner, width, r)) > most_blocked:
+            return False
+        return all(enough(wiring.connected([shape.rect for shape in placed if shape.net == port and
+                                            shape.layer == "li1"], pins[port][0]), met1)
+                   for port in port_order)
+
+    found = wiring.route(terminals, shapes, tracks, r.licon_size // 2, spaces, metal, port_order, pins_of, finish,
+                         (wiring.Budget(WIRINGS), budget))
     if found is None:
-        raise LayoutError(f"{model.name}: no li1 wiring found")
-    for shape in found.shapes:
+        raise LayoutError(f"{model.name}: no li1 wiring found with pins on the pin columns, "
+                          f"{t.access_points} access points each and {t.free_met1_tracks} free met1 tracks")
+    drawn = [shape for shape in found.shapes if shape.drawn]
+    for shape in drawn:
         if shape.rect[2] - shape.rect[0] < width and shape.rect not in layout.shapes.get(shape.layer, []):
             layout.add(shape.layer, *shape.rect)
     for contact in found.contacts:
         layout.add("licon", *contact)
     for port in port_order:
-        joined, square = found.pins[port]
+        strip, _, square = found.pins[port]
         layout.access[port] = (square[0] + square[2]) // 2
-        if joined not in layout.shapes["li1"]:
-            layout.add("li1", *joined)
-        layout.pin(port, "li1", joined)
-    errors = wiring.spacing_errors(found.shapes + [wiring.Shape(port, found.pins[port][0]) for port in port_order],
-                                   spaces)
+        layout.pin(port, "li1", strip)
+    errors = wiring.spacing_errors(drawn, spaces)
     require(not errors, model.name, f"wiring too close: {errors[:1]}")
     check_sides(layout, model)
+    plan.blocked = pin_access.blocked_tracks([shape.rect for shape in drawn if shape.layer == "met1"], inner, width,
+                                             r)
     return layout
 
 
@@ -498,16 +747,19 @@ def path_of(function_name):
 
 
 def draw(model):
-    drawer = DRAWERS.get(model.function.name, draw_cell)
-    if drawer is draw_cell and not model.transistors:
-        raise LayoutError(f"{model.name}: the function {model.function.name} has no devices to draw")
-    drawn = drawer(model)
-    if not drawn.shapes.get("diff") and not drawn.shapes.get("tap"):
-        return drawn
+    """The cell drawn and checked for contact fill; a cell that can't be drawn
+    fails in one line that names its spec file."""
     try:
-        contact_fill.check(drawn, model)
-    except contact_fill.ContactFillError as error:
-        raise LayoutError(str(error)) from None
+        drawer = DRAWERS.get(model.function.name, draw_cell)
+        if drawer is draw_cell and not model.transistors:
+            raise LayoutError(f"{model.name}: the function {model.function.name} has no devices to draw")
+        drawn = drawer(model)
+        if drawn.shapes.get("diff") or drawn.shapes.get("tap"):
+            contact_fill.check(drawn, model)
+    except (LayoutError, contact_fill.ContactFillError) as error:
+        path = spec_loader.spec_path(model.name)
+        shown = path.relative_to(spec_loader.ROOT) if path.is_relative_to(spec_loader.ROOT) else path
+        raise LayoutError(f"{shown}: {error}") from None
     return drawn
 
 
@@ -515,7 +767,7 @@ def describe(model, drawn):
     """Gate order, contact columns and fingers of one drawn cell, in words."""
     plan = drawn.plan
     if plan is None:
-        return "", "", ""
+        return "", "", "", ""
     orders = []
     for index, kind in enumerate(("n", "p")):
         gates = [slot[index].device.gate if slot[index] is not None else "-" for slot in plan.slots]
@@ -526,7 +778,33 @@ def describe(model, drawn):
         contacted.append(f"{kind}: {' '.join(nodes)}")
     fingers = ", ".join(f"{kind}fet {gate} {count} x {finger / 1000:g} um"
                         for kind, gate, _, count, finger in model.logical_devices())
-    return "<br>".join(orders), "<br>".join(contacted), fingers
+    blocked = f"{len(plan.blocked)} of {len(model.template.inner_tracks())}"
+    return "<br>".join(orders), "<br>".join(contacted), fingers, blocked
+
+
+def band_split(cells, steps, load):
+    """Total sites of the cells with the nwell edge moved by each step (nm), the
+    unit nfet following the n band so that it stays one finger; load(cell,
+    override) gives the cell model. Returns (step, bottom, sites, cells that
+    can't be drawn there) rows and the step of the fewest sites among the
+    edges where every cell is drawn, the present edge or else the lower on a tie."""
+    template = load(cells[0], None).template
+    rows = []
+    for step in steps:
+        bottom = template.nwell_bottom + step
+        override = {"nwell": {"bottom": bottom / 1000}, "devices": {"w_n": (template.w_n + step) / 1000}}
+        total, refused = 0, []
+        for cell in cells:
+            model = load(cell, override)
+            try:
+                total += draw(model).width // template.site_width
+            except LayoutError:
+                refused.append(cell)
+        rows.append((step, bottom, total, refused))
+    drawn = [row for row in rows if not row[3]]
+    if not drawn:
+        raise LayoutError("no nwell edge of the study draws every cell")
+    return rows, min(drawn, key=lambda row: (row[2], abs(row[0]), row[0]))[0]
 
 
 def paths_table(models):
@@ -538,17 +816,21 @@ def paths_table(models):
         "right, a dash is a slot without a gate in that row, and contact columns are numbered from the left "
         "edge of the slots.",
         "",
-        "| cell | path | gate order | contacted columns | fingers | reason |",
-        "|---|---|---|---|---|---|",
+        "| cell | path | gate order | contacted columns | fingers | blocked met1 tracks | reason |",
+        "|---|---|---|---|---|---|---|",
     ]
     for model in models:
         path, reason = path_of(model.function.name)
-        order, contacted, fingers = describe(model, draw(model))
-        lines.append(f"| {model.name} | {path} | {order} | {contacted} | {fingers} | {reason} |")
+        order, contacted, fingers, blocked = describe(model, draw(model))
+        lines.append(f"| {model.name} | {path} | {order} | {contacted} | {fingers} | {blocked} | {reason} |")
     return "\n".join(lines) + "\n"
 
 
 def to_gds(layout, path):
+    library_of(layout).write_gds(str(path), timestamp=GDS_DATE)
+
+
+def library_of(layout):
     library = gdstk.Library(unit=1e-6, precision=1e-9)
     cell = library.new_cell(layout.name)
     for layer, rects in layout.shapes.items():
@@ -561,4 +843,4 @@ def to_gds(layout, path):
         x0, y0, x1, y1 = pin.rect
         cell.add(gdstk.rectangle((x0 / 1000, y0 / 1000), (x1 / 1000, y1 / 1000), layer=number, datatype=datatype))
         cell.add(gdstk.Label(pin.name, ((x0 + x1) / 2000, (y0 + y1) / 2000), layer=number, texttype=datatype))
-    library.write_gds(str(path), timestamp=GDS_DATE)
+    return library

@@ -24,11 +24,12 @@ def rect_of(polygon, what):
     return (box[0][0], box[0][1], box[1][0], box[1][1])
 
 
-def read_gds(path, cell_name):
-    library = gdstk.read_gds(str(path))
+def read_gds(source, cell_name):
+    """Shapes by layer and labels of one cell, from a GDS file or a gdstk library in memory."""
+    library = source if isinstance(source, gdstk.Library) else gdstk.read_gds(str(source))
     cells = {cell.name: cell for cell in library.cells}
     if cell_name not in cells:
-        raise LefError(f"{path} has no cell {cell_name}")
+        raise LefError(f"{source} has no cell {cell_name}")
     cell = cells[cell_name]
     by_layer = {}
     for polygon in cell.polygons:
@@ -87,8 +88,8 @@ def pin_use(name, model):
     return "INOUT", "GROUND" if name in ("VGND", "VNB") else "POWER"
 
 
-def write(model, gds_path):
-    by_layer, labels = read_gds(gds_path, model.name)
+def write(model, gds):
+    by_layer, labels = read_gds(gds, model.name)
     boundaries = by_layer.get(LAYERS["boundary"], [])
     if len(boundaries) != 1:
         raise LefError(f"{model.name}: needs exactly one prBoundary, found {len(boundaries)}")

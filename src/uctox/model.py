@@ -27,6 +27,12 @@ class ModelError(Exception):
     pass
 
 
+def devices_of(network):
+    if isinstance(network, Device):
+        return [network]
+    return [device for item in network.items for device in devices_of(item)]
+
+
 def fingers_needed(network, above, unit, band):
     if isinstance(network, Device):
         return -(-unit * (above + 1) // band)
@@ -51,6 +57,32 @@ class CellModel:
     def snap_width(self, width):
         grid = self.template.width_grid
         return int(round(width / grid)) * grid
+
+    def snap_down(self, width):
+        grid = self.template.width_grid
+        return width // grid * grid
+
+    def inverter_ratio(self):
+        """The ratio recorded for the drive-1 inverter aimed at the cell's supply, else
+        the template's starting ratio."""
+        name = spec_loader.cell_name("inv", 1, self.spec.supply)
+        return sizing.recorded_ratio(f"uctox_hv__{name}") or self.template.ratio
+
+    def stage_units(self, stage):
+        """Unit nfet and pfet widths (nm) of one stage at the cell's drive. A stage
+        below one unit takes its own widths, never under the narrowest binned nfet."""
+        scale = self.drive * stage.fraction
+        ratio = self.inverter_ratio() if stage.inverter_ratio else self.ratio
+        if scale == int(scale):
+            return {"n": self.w_n * int(scale), "p": self.snap_width(self.w_n * ratio) * int(scale)}
+        nfet = max(self.template.w_min, self.snap_width(self.w_n * scale))
+        return {"n": nfet, "p": self.snap_width(nfet * ratio)}
+
+    def fixed_gates(self):
+        """Inputs of the stages that keep the inverter's ratio, whose pfets sizing leaves alone."""
+        return {device.gate for stage in self.function.all_stages if stage.inverter_ratio
+                for network in (stage.pull_up, stage.pull_down) if network is not None
+                for device in devices_of(network)}
 
     @property
     def w_n(self):
@@ -78,17 +110,18 @@ class CellModel:
         devices = []
         counters = {"n": 0, "p": 0, "node": 0}
 
-        def add(kind, gate, top, bottom, width, logical):
+        def add(kind, gate, top, bottom, width, logical, length=self.rules.gate_length):
             bulk = "VNB" if kind == "n" else "VPB"
             devices.append(Transistor(f"M{kind.upper()}{counters[kind]}", kind, top, gate, bottom, bulk,
-                                      width, self.rules.gate_length, logical))
+                                      width, length, logical))
             counters[kind] += 1
 
         def expand(kind, network, top, bottom, above, unit, share, path):
             if isinstance(network, Device):
                 width = unit * (above + 1) // share
                 count = -(-width // band[kind])
-                finger = self.snap_width(width / count)
+                # no finger under the narrowest width that the models bin
+                finger = max(self.snap_width(width / count), self.template.w_min)
                 if finger < self.rules.diff_width:
                     raise ModelError(f"{self.name}: a {kind}fet finger of {finger} nm on {network.gate} is "
                                      "narrower than hvdifftap.14")
@@ -114,15 +147,26 @@ class CellModel:
                            f"{path}{index}")
                     node = after
 
+        if self.function.width_in_sites:
+            # A chain of tie pairs in long-gate slots. Columns alternate HI and
+            # VPWR in the p row and VGND and LO in the n row, so each slot holds
+            # its HI on one side and its LO on the other, and every gate is
+            # wired to a diffusion beside its own slot.
+            from .layout import long_gates
+            count, length = long_gates(self)
+            (pull_up, _), (_, pull_down) = [(stage.pull_up, stage.pull_down) for stage in stages]
+            for slot in range(count):
+                high, low = (slot, slot + 1) if slot % 2 == 0 else (slot + 1, slot)
+                tie_high, tie_low = f"{pull_down.gate}{high}", f"{pull_up.gate}{low}"
+                add("p", tie_low, tie_high, "VPWR", self.snap_down(band["p"]), f"p:{slot}", length)
+                add("n", tie_high, tie_low, "VGND", self.snap_down(band["n"]), f"n:{slot}", length)
+            return devices
+
         for stage in stages:
-            scale = self.drive * stage.fraction
-            if scale != int(scale):
-                raise ModelError(f"{self.name}: a stage at {stage.fraction} of drive {self.drive} is not a whole "
-                                 "multiple of the unit devices")
-            for kind, network, rail, unit in (("n", stage.pull_down, "VGND", self.w_n),
-                                              ("p", stage.pull_up, "VPWR", self.w_p)):
+            units = self.stage_units(stage)
+            for kind, network, rail in (("n", stage.pull_down, "VGND"), ("p", stage.pull_up, "VPWR")):
                 if network is not None:
-                    expand(kind, network, stage.output, rail, 0, unit * int(scale), 1, f"{stage.output}:")
+                    expand(kind, network, stage.output, rail, 0, units[kind], 1, f"{stage.output}:")
         return devices
 
     def logical_devices(self):

@@ -25,22 +25,33 @@ def orientations(device):
         yield Placed(device, device.source, device.drain)
 
 
-def choices(pool, devices, previous):
-    """Each way to fill the next slot of one row, or None to leave it empty."""
-    options = [None]
+def gate_name(placed):
+    return placed.device.gate if placed is not None else "-"
+
+
+def choices(pool, devices, previous, rails):
+    """Each way to fill the next slot of one row, then None to leave it empty.
+    Neighbours of unequal width share only a rail column, which is drawn with a
+    step in its diffusion."""
+    options = []
     for key, count in sorted(pool.items()):
         if not count:
             continue
         device = devices[key]
         for placed in orientations(device):
-            if previous is None or (placed.left == previous.right and device.width == previous.device.width):
+            if previous is None or (placed.left == previous.right and
+                                    (device.width == previous.device.width or placed.left in rails)):
                 options.append(placed)
-    return options
+    return options + [None]
 
 
-def arrangements(transistors, limit):
+def arrangements(transistors, limit, tries, rails=(), split=False, prefix=()):
     """The arrangements with the fewest slots, at most limit of them, in a fixed
-    order. An empty slot in a row breaks that row's diffusion."""
+    order, from at most tries steps of the search. An empty slot in a row
+    breaks that row's diffusion. With split, an n and a p gate of different
+    inputs may share a slot, their poly cut between the bands. With prefix, a
+    list of (n gate, p gate) with "-" for none, the first slots hold exactly
+    those gates."""
     rows = {"n": [t for t in transistors if t.kind == "n"], "p": [t for t in transistors if t.kind == "p"]}
     devices = {kind: {} for kind in rows}
     pools = {}
@@ -53,8 +64,12 @@ def arrangements(transistors, limit):
         pools[kind] = pool
     best = [max(len(rows["n"]), len(rows["p"])) * 2 + 1]
     found = []
+    steps = [0]
 
     def search(slots, left_n, left_p):
+        steps[0] += 1
+        if steps[0] > tries:
+            return
         remaining_n = sum(left_n.values())
         remaining_p = sum(left_p.values())
         if not remaining_n and not remaining_p:
@@ -69,27 +84,31 @@ def arrangements(transistors, limit):
             return
         previous_n = slots[-1][0] if slots else None
         previous_p = slots[-1][1] if slots else None
-        for n in choices(left_n, devices["n"], previous_n):
-            for p in choices(left_p, devices["p"], previous_p):
-                if n is None and p is None:
-                    continue
-                if n is not None and p is not None and n.device.gate != p.device.gate:
-                    continue
-                if n is not None:
-                    left_n[signature(n.device)] -= 1
-                if p is not None:
-                    left_p[signature(p.device)] -= 1
-                slots.append((n, p))
-                search(slots, left_n, left_p)
-                slots.pop()
-                if n is not None:
-                    left_n[signature(n.device)] += 1
-                if p is not None:
-                    left_p[signature(p.device)] += 1
+        pairs = [(n, p) for n in choices(left_n, devices["n"], previous_n, rails)
+                 for p in choices(left_p, devices["p"], previous_p, rails)]
+        if len(slots) < len(prefix):
+            wanted = prefix[len(slots)]
+            pairs = [pair for pair in pairs if tuple(gate_name(placed) for placed in pair) == wanted]
+        for n, p in pairs:
+            if n is None and p is None:
+                continue
+            if n is not None and p is not None and n.device.gate != p.device.gate and not split:
+                continue
+            if n is not None:
+                left_n[signature(n.device)] -= 1
+            if p is not None:
+                left_p[signature(p.device)] -= 1
+            slots.append((n, p))
+            search(slots, left_n, left_p)
+            slots.pop()
+            if n is not None:
+                left_n[signature(n.device)] += 1
+            if p is not None:
+                left_p[signature(p.device)] += 1
 
     search([], Counter(pools["n"]), Counter(pools["p"]))
     if not found:
-        raise PlacementError("no arrangement of the devices")
+        raise PlacementError(f"no arrangement of the devices within {tries} search steps")
     return found
 
 

@@ -74,14 +74,17 @@ def ratio_of(model, width):
 
 # sweep netlist and deck
 
-def sweep_netlist(text, cell):
-    """The extracted netlist with every pfet scaled by the parameter pscale.
+def sweep_netlist(text, cell, fixed_gates=()):
+    """The extracted netlist with every pfet scaled by the parameter pscale, but
+    for those whose gate is one of fixed_gates (a stage that keeps the
+    inverter's ratio).
 
     Areas scale with the width, and perimeters grow by twice the added width."""
     lines, scaled = [], 0
+    fixed = {gate.lower() for gate in fixed_gates}
     for line in text.splitlines():
         match = PFET_LINE.match(line)
-        if not match:
+        if not match or match.group(1).split()[2].lower() in fixed:
             lines.append(line)
             continue
         values = dict(DEVICE_VALUE.findall(match.group(2)))
@@ -130,7 +133,7 @@ def sweep(model, widths, folder):
     if not netlist.is_file():
         raise SizingError(f"{model.name}: no extracted netlist at {netlist}")
     folder.mkdir(parents=True, exist_ok=True)
-    (folder / "sweep.spice").write_text(sweep_netlist(netlist.read_text(), model.name))
+    (folder / "sweep.spice").write_text(sweep_netlist(netlist.read_text(), model.name, model.fixed_gates()))
     corner = corners.typical(model.spec.supply)
     try:
         printout = spice.run(sweep_deck(model, corner, widths, model.w_p), folder, "sweep")

@@ -34,6 +34,11 @@ class Spec:
         return f"uctox_hv__{self.name}"
 
 
+def cell_name(function, drive, supply):
+    """Spec and cell name of a function at a drive and supply, without the library prefix."""
+    return f"{function}_{drive}" + ("_5v" if supply == 5.0 else "")
+
+
 def is_number(value):
     return isinstance(value, (int, float)) and not isinstance(value, bool)
 
@@ -75,7 +80,7 @@ def load(path):
     if ratio is not None and (not is_number(ratio) or ratio <= 0):
         raise SpecError(path, "ratio", f"{ratio!r} is not a positive number")
 
-    name = f"{function}_{drive}" + ("_5v" if float(supply) == 5.0 else "")
+    name = cell_name(function, drive, float(supply))
     if path.stem != name:
         raise SpecError(path, "(file)", f"a {function} of drive {drive} at {supply} V is named {name}.yaml")
     return Spec(name, function, drive, float(supply), None if ratio is None else float(ratio))

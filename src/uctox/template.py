@@ -28,6 +28,7 @@ class Template:
         self.height = nm(data["row"]["height"])
         self.met1_pitch = nm(data["row"]["met1_pitch"])
         self.met1_offset = nm(data["row"]["met1_offset"])
+        self.free_met1_tracks = int(data["row"]["free_met1_tracks"])
         self.site_name = data["site"]["name"]
         self.site_width = nm(data["site"]["width"])
         self.site_class = data["site"]["class"]
@@ -37,16 +38,24 @@ class Template:
         self.pin_layer = data["pins"]["layer"]
         self.pin_x_first = nm(data["pins"]["x_first"])
         self.pin_x_pitch = nm(data["pins"]["x_pitch"])
+        self.access_points = int(data["pins"]["access_points"])
         self.nwell_bottom = nm(data["nwell"]["bottom"])
+        self.band_step = nm(data["nwell"]["band_step"])
         self.nwell_top_overhang = nm(data["nwell"]["top_overhang"])
         self.nwell_side_overhang = nm(data["nwell"]["side_overhang"])
         self.marker_bottom = nm(data["marker"]["bottom"])
         self.marker_top_overhang = nm(data["marker"]["top_overhang"])
         self.marker_side_overhang = nm(data["marker"]["side_overhang"])
+        narrow = data["narrow"]
+        self.narrow_marker_side_overhang = nm(narrow["marker_side_overhang"])
+        self.narrow_nwell_side_overhang = nm(narrow["nwell_side_overhang"])
+        self.narrow_tip_side_overhang = nm(narrow["tip_side_overhang"])
         devices = data["devices"]
         self.nfet = devices["nfet"]
         self.pfet = devices["pfet"]
         self.w_n = nm(devices["w_n"])
+        self.w_min = nm(devices["w_min"])
+        self.decap_length = nm(devices["decap_length"])
         self.width_grid = nm(devices["width_grid"])
         self.ratio = float(devices["ratio"])
         self.tap_cell = data["taps"]["cell"]
@@ -85,6 +94,10 @@ class Template:
 
     def pin_x(self, column):
         return self.pin_x_first + column * self.pin_x_pitch
+
+    def inner_tracks(self):
+        """y of each met1 track between the rails, the nine that a router can use to cross a cell."""
+        return [self.met1_offset + k * self.met1_pitch for k in range(1, self.height // self.met1_pitch - 1)]
 
     def nearest_track(self, y):
         return self.met1_offset + round((y - self.met1_offset) / self.met1_pitch) * self.met1_pitch

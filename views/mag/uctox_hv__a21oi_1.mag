@@ -11,7 +11,7 @@ rect 0 0 1152 303
 << mvnmos >>
 rect 94 107 194 217
 rect 250 107 350 217
-rect 562 107 662 217
+rect 406 107 506 217
 rect 718 107 818 217
 rect 874 107 974 217
 << mvpmos >>
@@ -27,18 +27,18 @@ rect 37 145 49 179
 rect 83 145 94 179
 rect 37 107 94 145
 rect 194 107 250 217
-rect 350 179 407 217
+rect 350 179 406 217
 rect 350 145 361 179
-rect 395 145 407 179
-rect 350 107 407 145
-rect 505 179 562 217
-rect 505 145 517 179
-rect 551 145 562 179
-rect 505 107 562 145
-rect 662 179 718 217
-rect 662 145 673 179
+rect 395 145 406 179
+rect 350 107 406 145
+rect 506 179 563 217
+rect 506 145 517 179
+rect 551 145 563 179
+rect 506 107 563 145
+rect 661 179 718 217
+rect 661 145 673 179
 rect 707 145 718 179
-rect 662 107 718 145
+rect 661 107 718 145
 rect 818 107 874 217
 rect 974 179 1031 217
 rect 974 145 985 179
@@ -192,10 +192,10 @@ rect 406 289 662 299
 rect 406 255 595 289
 rect 629 255 662 289
 rect 406 245 662 255
-rect 562 217 662 245
 rect 718 289 818 461
 rect 718 255 751 289
 rect 785 255 818 289
+rect 406 217 506 245
 rect 718 217 818 255
 rect 874 289 974 461
 rect 874 255 907 289
@@ -203,7 +203,7 @@ rect 941 255 974 289
 rect 874 217 974 255
 rect 94 81 194 107
 rect 250 81 350 107
-rect 562 81 662 107
+rect 406 81 506 107
 rect 718 81 818 107
 rect 874 81 974 107
 << polycont >>
@@ -251,42 +251,44 @@ rect 673 725 707 741
 rect 673 657 707 691
 rect 673 589 707 623
 rect 673 521 707 538
+rect 673 471 707 487
 rect 829 725 863 797
 rect 829 657 863 691
 rect 829 589 863 623
 rect 829 521 863 555
-rect 673 471 707 487
+rect 985 725 1019 741
+rect 985 657 1019 691
+rect 985 589 1019 623
+rect 985 521 1019 538
+rect 829 471 863 487
+rect 985 471 1019 487
+rect 361 390 707 424
 rect 127 239 161 255
 rect 283 289 317 306
 rect 49 179 83 195
 rect 49 17 83 145
 rect 283 128 317 255
 rect 361 276 395 390
-rect 361 242 449 276
-rect 361 179 395 242
-rect 361 129 395 145
-rect 517 179 551 390
-rect 829 471 863 487
-rect 985 725 1019 741
-rect 985 657 1019 691
-rect 985 589 1019 623
-rect 985 521 1019 538
-rect 985 471 1019 487
+rect 511 276 545 350
 rect 595 289 629 306
-rect 751 289 785 464
-rect 629 255 641 276
-rect 595 242 641 255
-rect 907 289 941 306
+rect 361 242 449 276
+rect 511 255 595 276
+rect 511 242 629 255
+rect 361 179 395 242
 rect 595 239 629 242
-rect 751 239 785 255
-rect 895 255 907 276
-rect 895 242 941 255
-rect 517 129 551 145
-rect 673 179 707 195
-rect 673 17 707 145
-rect 907 128 941 242
-rect 985 179 1019 390
-rect 985 129 1019 145
+rect 361 129 395 145
+rect 517 179 551 195
+rect 517 17 551 145
+rect 673 179 707 390
+rect 673 129 707 145
+rect 751 289 785 306
+rect 907 289 941 464
+rect 785 255 833 276
+rect 751 242 833 255
+rect 751 128 785 242
+rect 907 239 941 255
+rect 985 179 1019 195
+rect 985 17 1019 145
 rect 0 -17 31 17
 rect 65 -17 127 17
 rect 161 -17 223 17
@@ -320,14 +322,11 @@ rect 361 555 395 572
 rect 361 538 395 555
 rect 673 555 707 572
 rect 673 538 707 555
-rect 361 390 395 424
-rect 517 390 551 424
-rect 751 464 785 498
 rect 985 555 1019 572
 rect 985 538 1019 555
-rect 985 390 1019 424
+rect 907 464 941 498
 rect 283 94 317 128
-rect 907 94 941 128
+rect 751 94 785 128
 rect 31 -17 65 17
 rect 127 -17 161 17
 rect 223 -17 257 17
@@ -366,22 +365,16 @@ rect 661 538 673 572
 rect 707 538 985 572
 rect 1019 538 1031 572
 rect 661 532 1031 538
-rect 115 498 797 504
+rect 115 498 953 504
 rect 115 464 127 498
-rect 161 464 751 498
-rect 785 464 797 498
-rect 115 458 797 464
-rect 349 424 1031 430
-rect 349 390 361 424
-rect 395 390 517 424
-rect 551 390 985 424
-rect 1019 390 1031 424
-rect 349 384 1031 390
-rect 271 128 953 134
+rect 161 464 907 498
+rect 941 464 953 498
+rect 115 458 953 464
+rect 271 128 797 134
 rect 271 94 283 128
-rect 317 94 907 128
-rect 941 94 953 128
-rect 271 88 953 94
+rect 317 94 751 128
+rect 785 94 797 128
+rect 271 88 797 94
 rect 0 17 1152 48
 rect 0 -17 31 17
 rect 65 -17 127 17
@@ -406,13 +399,13 @@ flabel nwell s 0 303 1152 814 0 FreeSans 1344 0 0 0 VPB
 port 6 nsew power bidirectional
 flabel pwell s 0 0 1152 303 0 FreeSans 1600 0 0 0 VNB
 port 5 nsew ground bidirectional
-flabel locali s 895 242 941 276 0 FreeSans 54 0 0 0 A1
+flabel locali s 799 242 833 276 0 FreeSans 54 0 0 0 A1
 port 1 nsew signal input
 flabel locali s 127 242 161 276 0 FreeSans 54 0 0 0 A2
 port 2 nsew signal input
-flabel locali s 595 242 641 276 0 FreeSans 54 0 0 0 B1
+flabel locali s 511 242 545 350 0 FreeSans 54 0 0 0 B1
 port 3 nsew signal input
-flabel locali s 361 242 449 276 0 FreeSans 54 0 0 0 Y
+flabel locali s 415 242 449 276 0 FreeSans 54 0 0 0 Y
 port 8 nsew signal output
 << properties >>
 string FIXED_BBOX 0 0 1152 814

@@ -145,7 +145,7 @@ flabel nwell s 0 303 480 814 0 FreeSans 1344 0 0 0 VPB
 port 3 nsew power bidirectional
 flabel pwell s 0 0 480 303 0 FreeSans 1600 0 0 0 VNB
 port 2 nsew ground bidirectional
-flabel locali s 223 242 317 276 0 FreeSans 54 0 0 0 HI
+flabel locali s 223 242 257 276 0 FreeSans 54 0 0 0 HI
 port 5 nsew signal output
 flabel locali s 127 242 161 276 0 FreeSans 54 0 0 0 LO
 port 6 nsew signal output

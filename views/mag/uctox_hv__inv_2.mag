@@ -115,7 +115,7 @@ rect 205 710 239 726
 rect 205 642 239 676
 rect 205 574 239 608
 rect 205 506 239 540
-rect 127 289 161 306
+rect 127 289 161 350
 rect 127 239 161 255
 rect 205 276 239 472
 rect 361 710 395 797
@@ -173,9 +173,9 @@ flabel nwell s 0 303 480 814 0 FreeSans 1344 0 0 0 VPB
 port 4 nsew power bidirectional
 flabel pwell s 0 0 480 303 0 FreeSans 1600 0 0 0 VNB
 port 3 nsew ground bidirectional
-flabel locali s 127 242 161 276 0 FreeSans 54 0 0 0 A
+flabel locali s 127 239 161 350 0 FreeSans 54 0 0 0 A
 port 1 nsew signal input
-flabel locali s 205 242 257 276 0 FreeSans 54 0 0 0 Y
+flabel locali s 223 242 257 276 0 FreeSans 54 0 0 0 Y
 port 6 nsew signal output
 << properties >>
 string FIXED_BBOX 0 0 480 814

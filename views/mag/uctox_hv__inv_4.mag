@@ -196,7 +196,7 @@ rect 205 671 239 705
 rect 205 603 239 637
 rect 205 535 239 569
 rect 205 467 239 501
-rect 127 289 161 306
+rect 127 289 161 350
 rect 127 239 161 255
 rect 205 276 239 433
 rect 361 739 395 797
@@ -286,9 +286,9 @@ flabel nwell s 0 303 768 814 0 FreeSans 1344 0 0 0 VPB
 port 4 nsew power bidirectional
 flabel pwell s 0 0 768 303 0 FreeSans 1600 0 0 0 VNB
 port 3 nsew ground bidirectional
-flabel locali s 127 242 161 276 0 FreeSans 54 0 0 0 A
+flabel locali s 127 239 161 350 0 FreeSans 54 0 0 0 A
 port 1 nsew signal input
-flabel locali s 205 242 257 276 0 FreeSans 54 0 0 0 Y
+flabel locali s 223 242 257 276 0 FreeSans 54 0 0 0 Y
 port 6 nsew signal output
 << properties >>
 string FIXED_BBOX 0 0 768 814

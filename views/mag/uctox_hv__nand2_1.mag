@@ -116,8 +116,8 @@ rect 94 217 194 255
 rect 250 299 350 513
 rect 406 299 506 513
 rect 250 289 506 299
-rect 250 255 283 289
-rect 317 255 506 289
+rect 250 255 439 289
+rect 473 255 506 289
 rect 250 245 506 255
 rect 250 217 350 245
 rect 406 217 506 245
@@ -131,7 +131,7 @@ rect 406 81 506 107
 rect 562 81 662 107
 << polycont >>
 rect 127 255 161 289
-rect 283 255 317 289
+rect 439 255 473 289
 rect 595 255 629 289
 << locali >>
 rect 0 797 31 831
@@ -150,9 +150,11 @@ rect 49 531 83 547
 rect 205 717 239 733
 rect 205 649 239 683
 rect 205 581 239 615
-rect 127 289 161 390
-rect 127 239 161 255
-rect 205 202 239 547
+rect 127 289 161 306
+rect 49 179 83 195
+rect 49 17 83 145
+rect 127 128 161 255
+rect 205 276 239 547
 rect 361 717 395 797
 rect 361 649 395 683
 rect 361 581 395 615
@@ -160,24 +162,25 @@ rect 361 531 395 547
 rect 517 717 551 733
 rect 517 649 551 683
 rect 517 581 551 615
-rect 283 289 317 306
-rect 317 255 353 276
-rect 283 242 353 255
-rect 283 239 317 242
+rect 415 306 449 350
+rect 415 289 473 306
+rect 205 242 257 276
+rect 415 255 439 289
+rect 415 242 473 255
+rect 205 202 239 242
+rect 439 239 473 242
 rect 517 202 551 547
 rect 673 717 707 797
 rect 673 649 707 683
 rect 673 581 707 615
 rect 673 531 707 547
-rect 595 289 629 390
-rect 595 239 629 255
-rect 49 179 83 195
 rect 205 179 551 202
 rect 205 168 361 179
-rect 49 17 83 145
 rect 395 168 551 179
-rect 673 179 707 195
+rect 595 289 629 306
 rect 361 129 395 145
+rect 595 128 629 255
+rect 673 179 707 195
 rect 673 17 707 145
 rect 0 -17 31 17
 rect 65 -17 127 17
@@ -197,8 +200,8 @@ rect 415 797 449 831
 rect 511 797 545 831
 rect 607 797 641 831
 rect 703 797 737 831
-rect 127 390 161 424
-rect 595 390 629 424
+rect 127 94 161 128
+rect 595 94 629 128
 rect 31 -17 65 17
 rect 127 -17 161 17
 rect 223 -17 257 17
@@ -219,11 +222,11 @@ rect 545 797 607 831
 rect 641 797 703 831
 rect 737 797 768 831
 rect 0 766 768 797
-rect 115 424 641 430
-rect 115 390 127 424
-rect 161 390 595 424
-rect 629 390 641 424
-rect 115 384 641 390
+rect 115 128 641 134
+rect 115 94 127 128
+rect 161 94 595 128
+rect 629 94 641 128
+rect 115 88 641 94
 rect 0 17 768 48
 rect 0 -17 31 17
 rect 65 -17 127 17
@@ -244,11 +247,11 @@ flabel nwell s 0 303 768 814 0 FreeSans 1344 0 0 0 VPB
 port 5 nsew power bidirectional
 flabel pwell s 0 0 768 303 0 FreeSans 1600 0 0 0 VNB
 port 4 nsew ground bidirectional
-flabel locali s 283 242 353 276 0 FreeSans 54 0 0 0 A
+flabel locali s 415 242 449 350 0 FreeSans 54 0 0 0 A
 port 1 nsew signal input
 flabel locali s 127 242 161 276 0 FreeSans 54 0 0 0 B
 port 2 nsew signal input
-flabel locali s 223 168 395 202 0 FreeSans 54 0 0 0 Y
+flabel locali s 223 242 257 276 0 FreeSans 54 0 0 0 Y
 port 7 nsew signal output
 << properties >>
 string FIXED_BBOX 0 0 768 814

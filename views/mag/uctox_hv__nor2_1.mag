@@ -10,7 +10,7 @@ rect 0 303 768 852
 rect 0 0 768 303
 << mvnmos >>
 rect 94 107 194 217
-rect 406 107 506 217
+rect 250 107 350 217
 << mvpmos >>
 rect 94 531 194 751
 rect 250 531 350 751
@@ -21,18 +21,14 @@ rect 37 179 94 217
 rect 37 145 49 179
 rect 83 145 94 179
 rect 37 107 94 145
-rect 194 179 251 217
+rect 194 179 250 217
 rect 194 145 205 179
-rect 239 145 251 179
-rect 194 107 251 145
-rect 349 179 406 217
-rect 349 145 361 179
-rect 395 145 406 179
-rect 349 107 406 145
-rect 506 179 563 217
-rect 506 145 517 179
-rect 551 145 563 179
-rect 506 107 563 145
+rect 239 145 250 179
+rect 194 107 250 145
+rect 350 179 407 217
+rect 350 145 361 179
+rect 395 145 407 179
+rect 350 107 407 145
 << mvpdiff >>
 rect 37 726 94 751
 rect 37 692 49 726
@@ -70,7 +66,6 @@ rect 662 531 719 556
 rect 49 145 83 179
 rect 205 145 239 179
 rect 361 145 395 179
-rect 517 145 551 179
 << mvpdiffc >>
 rect 49 692 83 726
 rect 49 624 83 658
@@ -100,9 +95,9 @@ rect 562 289 662 531
 rect 562 255 595 289
 rect 629 255 662 289
 rect 562 245 662 255
-rect 406 217 506 245
+rect 250 217 350 245
 rect 94 81 194 107
-rect 406 81 506 107
+rect 250 81 350 107
 << polycont >>
 rect 127 255 161 289
 rect 439 255 473 289
@@ -132,20 +127,19 @@ rect 673 590 707 624
 rect 673 540 707 556
 rect 127 239 161 255
 rect 205 242 395 276
-rect 49 179 83 195
-rect 49 17 83 145
-rect 205 179 239 242
-rect 205 129 239 145
-rect 361 179 395 242
 rect 439 289 473 306
 rect 595 289 629 390
 rect 473 255 545 276
 rect 439 242 545 255
+rect 49 179 83 195
+rect 49 17 83 145
+rect 205 179 239 242
 rect 439 239 473 242
+rect 205 129 239 145
+rect 361 179 395 195
+rect 511 168 545 242
 rect 595 239 629 255
-rect 361 129 395 145
-rect 517 179 551 195
-rect 517 17 551 145
+rect 361 17 395 145
 rect 0 -17 31 17
 rect 65 -17 127 17
 rect 161 -17 223 17
@@ -211,19 +205,19 @@ flabel nwell s 0 303 768 814 0 FreeSans 1344 0 0 0 VPB
 port 5 nsew power bidirectional
 flabel pwell s 0 0 768 303 0 FreeSans 1600 0 0 0 VNB
 port 4 nsew ground bidirectional
-flabel locali s 439 242 545 276 0 FreeSans 54 0 0 0 A
+flabel locali s 511 168 545 276 0 FreeSans 54 0 0 0 A
 port 1 nsew signal input
 flabel locali s 127 242 161 276 0 FreeSans 54 0 0 0 B
 port 2 nsew signal input
-flabel locali s 205 242 257 276 0 FreeSans 54 0 0 0 Y
+flabel locali s 223 242 257 276 0 FreeSans 54 0 0 0 Y
 port 7 nsew signal output
 << properties >>
 string FIXED_BBOX 0 0 768 814
 string LEFclass CORE
 string LEFsite uctox_hv_site
 string LEFsymmetry X Y
-string MASKHINTS_HVI 600 70 768 303 0 0 768 70
-string MASKHINTS_HVNTM 0 254 768 303 600 70 768 254
-string MASKHINTS_NSDM 0 242 768 303 0 82 12 242 588 82 768 242 0 38 768 82
+string MASKHINTS_HVI 444 70 768 303 0 0 768 70
+string MASKHINTS_HVNTM 0 254 768 303 444 70 768 254
+string MASKHINTS_NSDM 0 242 768 303 0 82 12 242 432 82 768 242 0 38 768 82
 string MASKHINTS_PSDM 0 506 12 776 744 506 768 776 0 303 768 506
 << end >>

@@ -27,7 +27,7 @@ module uctox_hv__inv_2 (
 `endif
 
     specify
-        (A => Y) = (0.22002, 0.22026);
+        (A => Y) = (0.22010, 0.22036);
     endspecify
 endmodule
 `endcelldefine

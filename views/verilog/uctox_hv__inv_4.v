@@ -27,7 +27,7 @@ module uctox_hv__inv_4 (
 `endif
 
     specify
-        (A => Y) = (0.18563, 0.18548);
+        (A => Y) = (0.18567, 0.18553);
     endspecify
 endmodule
 `endcelldefine

@@ -28,8 +28,8 @@ module uctox_hv__nand2_1 (
 `endif
 
     specify
-        (A => Y) = (0.23052, 0.25128);
-        (B => Y) = (0.24435, 0.22400);
+        (A => Y) = (0.23040, 0.25114);
+        (B => Y) = (0.24401, 0.22358);
     endspecify
 endmodule
 `endcelldefine

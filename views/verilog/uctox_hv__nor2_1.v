@@ -28,8 +28,8 @@ module uctox_hv__nor2_1 (
 `endif
 
     specify
-        (A => Y) = (0.32032, 0.29471);
-        (B => Y) = (0.30230, 0.32921);
+        (A => Y) = (0.31790, 0.29267);
+        (B => Y) = (0.29958, 0.32713);
     endspecify
 endmodule
 `endcelldefine

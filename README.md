@@ -24,36 +24,89 @@ Everything is built into `build/`, and `make views` copies the views into
 `views/paths.md` says how each cell was drawn, and `doc/design_review.rst`
 keeps the design review.
 
-The first release's cells are built, all but fill_1 (ratios from `views/sizing.yaml`, skews
-from the skew bench of the `signoff run` of 2026-12-20 at tt_025C_3v30, where
+The first release's cells are built (ratios from `views/sizing.yaml`, skews
+from the skew bench of the `signoff run` of 2026-12-21 at tt_025C_3v30, where
 all nine logic cells are within the 10% goal, a skew yield of 100%):
 
 | cell | function | P/N ratio | skew | sites |
 |---|---|---|---|---|
-| `uctox_hv__inv_1` | Y = !A | 2.764 | 0.04% | 3 |
-| `uctox_hv__inv_2` | Y = !A | 2.909 | -0.11% | 5 |
-| `uctox_hv__inv_4` | Y = !A | 3.000 | 0.08% | 8 |
+| `uctox_hv__inv_1` | Y = !A | 2.764 | 0.02% | 3 |
+| `uctox_hv__inv_2` | Y = !A | 2.909 | -0.12% | 5 |
+| `uctox_hv__inv_4` | Y = !A | 3.000 | 0.07% | 8 |
 | `uctox_hv__inv_8` | Y = !A | 3.109 | -0.14% | 15 |
-| `uctox_hv__buf_2` | X = A, two stages, the first at half the drive of the second | 4.400 | 0.03% | 12 |
-| `uctox_hv__buf_4` | X = A, as buf_2 | 4.000 | 0.07% | 16 |
-| `uctox_hv__nand2_1` | Y = !(A & B) | 4.327 | 8.69% | 8 |
-| `uctox_hv__nor2_1` | Y = !(A \| B) | 2.000 | -8.52% | 8 |
-| `uctox_hv__a21oi_1` | Y = !((A1 & A2) \| B1) | 2.636 | -8.13% | 12 |
+| `uctox_hv__buf_2` | X = A, two stages, the first a quarter of the second at inv_1's ratio | 2.091 | -0.08% | 7 |
+| `uctox_hv__buf_4` | X = A, as buf_2 | 2.218 | 0.20% | 10 |
+| `uctox_hv__nand2_1` | Y = !(A & B) | 4.327 | 8.74% | 8 |
+| `uctox_hv__nor2_1` | Y = !(A \| B) | 2.000 | -8.79% | 8 |
+| `uctox_hv__a21oi_1` | Y = !((A1 & A2) \| B1) | 2.636 | -8.57% | 12 |
 | `uctox_hv__conb_1` | HI = 1, LO = 0 | 2.6 (not sized) | none | 5 |
-| `uctox_hv__decap_4`, `_8` | the tie cell's pair with no port, at four and eight times its devices (CORE SPACER) | 2.6 (not sized) | none | 13, 25 |
-| `uctox_hv__fill_2`, `_3`, `_4`, `_8` | rails, well, marker and implant bands only (CORE SPACER) | none | none | 2, 3, 4, 8 |
+| `uctox_hv__decap_4`, `_8`, `_12` | tie pairs with long gates and no port, named by their width in sites (CORE SPACER) | not sized | none | 4, 8, 12 |
+| `uctox_hv__fill_1`, `_2`, `_3`, `_4`, `_8` | rails, well, marker and implant bands only (CORE SPACER) | none | none | 1, 2, 3, 4, 8 |
 | `uctox_hv__tapvpwrvgnd_1` | ties nwell to VPWR and the substrate to VGND, placed with `tapcell -distance` 28 sites and at both row ends | none | none | 2 |
 
-A decap's suffix is its drive, like a logic cell's, and not its width in sites
-as in the kit's hd library, because even the smallest pair of thick-oxide
-devices needs five sites. Its bench holds decap_4 to at least 9.4 fF and
-decap_8 to at least 18.9 fF across the supply, 80% of their gate-oxide
-capacitance.
+The ratio of a buffer is its output stage's. A decap holds an n gate under a p
+gate in every slot, with gates of 1.0 um or longer, and its bench holds it to
+at least 1.5 fF a site across the supply (the 80% of gate-oxide capacitance
+worked by hand from its gate area asks a little more of decap_8 and
+decap_12). fill_1 draws its marker and nwell 0.33 um past each side and its
+tip implant 0.11 um past, so that they merge with its neighbours', as the
+kit's thick-oxide fill_1 does.
 
 Each cell has a one-page datasheet in `views/datasheet/` with its pins,
 devices, middle-point timing at the four corners, a picture of its layout and,
 for context, the nearest sky130_fd_sc_hd cell's figures at 1.8 V.
 `doc/layout_paths.md` explains the drawing engine.
+
+## Repairs from the second review
+
+The buffers now take a first stage a quarter of the output stage, at inv_1's
+ratio, and share the rail column between the stages. The figures below are at
+tt_025C_3v30, read from the Liberty of the build of 2026-12-21 (after) and
+from the committed Liberty of the first release (before). The delay is the
+worse of cell_rise and cell_fall at the middle point of the table (0.4 ns
+input transition, 22 fF). The kit's thick-oxide buf_2 and buf_4, which the
+second review measured, take 7 and 10 sites and 2.7 fF and 4.6 fF.
+
+| cell | sites before | sites after | A capacitance before | after | delay before | after | delay times capacitance before | after |
+|---|---|---|---|---|---|---|---|---|
+| buf_2 | 12 | 7 | 6.02 fF | 3.59 fF | 348 ps | 375 ps | 2.10 ns fF | 1.35 ns fF |
+| buf_4 | 16 | 10 | 10.99 fF | 4.28 fF | 321 ps | 398 ps | 3.53 ns fF | 1.70 ns fF |
+
+The decaps give these capacitances a site across the supply in the `decap`
+bench of the `signoff run` of 2026-12-21 (the least of the four corners in
+brackets).
+
+| cell | fF a site at tt_025C_3v30 |
+|---|---|
+| decap_4 | 2.32 (2.30) |
+| decap_8 | 2.85 (2.83) |
+| decap_12 | 2.91 (2.88) |
+
+`python -m uctox.pin_access build/views/lef/uctox_hv__*.lef` counts, from each
+LEF of the same build, the met1 tracks on which an mcon fits on each signal
+pin with m1.2 to the cell's met1, and the inner tracks that the cell's met1
+blocks. Every pin offers at least two points and every cell leaves at least
+six of the nine tracks free.
+
+| cell | access points | blocked tracks |
+|---|---|---|
+| inv_1, inv_2, inv_4, inv_8 | A 2, Y 8 | 0 |
+| buf_2, buf_4 | A 2, X 8 | 0 |
+| nand2_1 | A 2, B 2, Y 8 | 1 |
+| nor2_1 | A 2, B 2, Y 7 | 1 |
+| a21oi_1 | A1 2, A2 3, B1 2, Y 7 | 3 |
+| conb_1 | HI 7, LO 2 | 0 |
+
+The band-split study (`python -m uctox band-split`, 2026-12-21) drew the
+nine logic cells at their recorded ratios with the nwell edge one step of
+0.05 um either side, the unit nfet following the n band: 76 sites at 1.465 um,
+76 at the present 1.515 um, and 65 at 1.565 um, where a21oi_1 can't be drawn.
+The edge stays where it is.
+
+`tests/test_drive_grid.py` draws every logic function at drives 1 to 8 and
+ratios 2.0 and 5.0. 51 of the 80 are drawn on drive 1's pin columns with two
+access points a pin, and 29 fail within the engine's counts of tries (listed
+in `signoff/pending`).
 
 ## Platform and block
 
@@ -64,9 +117,8 @@ and enclosure and carries the kit's typical RC values. `block/` holds a small
 output control block of every row cell, which `make block` places and routes
 with the platform and times at the four corners. The routed block passes the
 DRC and LVS of signoff's routed check, and `reports/block_timing.md` gives its
-slack. `doc/platform.md` describes both. There is no fill_1, because a
-one-site fill can't meet the thick-oxide rules (review row 16), so the
-platform fills odd gaps with fill_3 and reads no one-site master.
+slack. `doc/platform.md` describes both. Filler placement uses fill_8 down
+to fill_1, and `make block` fails when any site of a row is left uncovered.
 
 Everything else that the library still lacks is listed in `signoff/pending`.
 
@@ -79,6 +131,8 @@ Everything else that the library still lacks is listed in `signoff/pending`.
 | `make size` | solves each logic cell's P/N ratio and rewrites `views/sizing.yaml` (a design step, never run in CI) |
 | `make sizing-check` | sweeps each logic cell around its recorded ratio and fails when the best lies more than one grid step away |
 | `make block` | builds the platform into `build/platform/`, runs the flow on the control block into `build/block/`, checks that it holds every row cell, and times it at every corner |
+| `python -m uctox.pin_access LEF...` | counts each signal pin's access points and the met1 tracks that each cell blocks, and fails a pin under two points or a cell that blocks more than four of the nine inner tracks |
+| `python -m uctox band-split CELL...` | draws the logic cells with the nwell edge one step either side and prints the total sites at each edge |
 | `make views` | copies `build/views/` (datasheets included) over the committed `views/`, the skew bench into `benches/`, the generated platform files into `platform/uctox_hv/` and the block's timing into `reports/` |
 
 Both `make` and `make check` set up their own Python environment in `.venv`

@@ -103,12 +103,16 @@ above this resolution.
 the cell at its spec's starting ratio, extracts it with `signoff extract`, and
 sweeps the unit pfet width over 25 grid steps (10 nm each) on either side, in one
 ngspice session at the typical corner of the cell's supply. The sweep scales
-every pfet of the extracted netlist by a parameter. Areas scale with the width,
-perimeters grow by twice the added width, and wiring capacitance stays as
-extracted. The width of least worst-arc skew (a tie goes to the lower width) is
-drawn and extracted again. The loop ends when the best width has already been
-drawn. A cycle is settled by the lower skew, then the lower ratio, and after
-three rounds the drawn width of least skew is kept.
+every pfet of the extracted netlist by a parameter, but for a buffer's first
+stage, which keeps the ratio recorded for inv_1 and whose pfet is found by its
+gate on port A. Areas scale with the width, perimeters grow by twice the added
+width, and wiring capacitance stays as extracted. The width of least worst-arc
+skew (a tie goes to the lower width) is drawn and extracted again. The loop
+ends when the best width has already been drawn. A cycle is settled by the
+lower skew, then the lower ratio, and after five rounds the drawn width of
+least skew is kept. buf_2 went from 2420 nm at its old ratio of 4.4 down to
+1170 nm in five rounds, and its spec now starts at the ratio of its second
+sizing, 2.091, where it settled (buf_4 at 2.218).
 
 `views/sizing.yaml` records the ratio (three decimals, which give the width back
 on its grid) and the signed worst-arc skew at that width on its own extraction.

@@ -69,61 +69,99 @@ track (y = 0.185 + 0.37 k, the same cell y in either row orientation).
 Every logic function is drawn by one engine in `src/uctox/layout.py`, from the
 devices that the cell model lists. The model multiplies each device of the
 function table's networks by the drive and by the depth of its series stack,
-splits a device wider than its band into equal fingers in parallel, and
-repeats a series stack that holds a fingered device as whole stacks, each with
-its own inner nodes. The CDL writes exactly that list, so netgen only has to
-merge parallel fingers.
+splits a device wider than its band into equal fingers in parallel (never one
+under 0.42 um, the narrowest width that the models bin), and repeats a series
+stack that holds a fingered device as whole stacks, each with its own inner
+nodes. The CDL writes exactly that list, so netgen only has to merge parallel
+fingers.
 
 The cell is a row of slots on a 0.78 um pitch (a 0.5 um gate, a 0.17 um
 contact and two 0.055 um licon.11 spacings), starting at x = 0.72 um. Each
 slot holds an n gate, a p gate or both for one input, and neighbouring devices
 in a row share their diffusion. A slot left empty in one row breaks that row's
 diffusion, with 0.49 um between the two ends (hvdifftap.15a asks 0.3 um).
-`src/uctox/placement.py` searches every gate order with the fewest slots and
-keeps at most 200 of them. They are tried in order of the fewest contacted
-columns off the rails, which is the least drain capacitance, and then with the
-rails at the left end. A shared diffusion goes without a contact only when its
-node is not a port or a gate and touches exactly the two devices beside it.
+`src/uctox/placement.py` searches the gate orders with the fewest slots, for
+at most 100,000 steps, and keeps at most 200 of them. They are tried in order
+of the fewest contacted columns off the rails, which is the least drain
+capacitance, then with the earlier stages to the left, then with the rails at
+the left end. A shared diffusion goes without a contact only when its node is
+not a port or a gate and touches exactly the two devices beside it.
+
+Neighbours of unequal width may share a rail column, as buf's two stages do.
+The narrow diffusion runs on under the wide gate, and the wide one stops
+0.075 um (poly.4) short of the narrow gate, which leaves it 0.25 um (poly.7)
+before its own gate. Such a column is 0.325 um wide instead of 0.28 um, and
+its contacts stand in the narrow band. Where it saves a site, the two end
+columns of a diffusion keep 0.04 um at the end (licon.5) and 0.06 um above and
+below, which licon.5c allows on one pair of sides.
 
 A poly stripe crosses only the band of its own device and reaches into the gap
 between the bands, where neighbouring stripes of one input are tied by a poly
 bar at the gate-contact height (y 1.225 to 1.495 um). Each group of tied
-stripes offers a licon and an li1 pad on any of its slots. `src/uctox/wiring.py`
-then joins the terminals of each net, first with li1 risers to one lane
-centred on a met1 track and, where no li1 lane fits, with an mcon on each
-terminal and a met1 strap on one track. Every candidate is held to li.3, m1.2
-and ct.2 against all that is already placed, including pieces of its own net
-that would leave a notch, and the first that also gives every port an access
-square on a free pin column wins. Pins take the free column nearest to their
-own li1, so inv_1 and inv_4 both have A at x = 0.72 um and Y at x = 1.2 um.
-An access square must have room around it for the router's met2 via, whose
-met1 pad (0.32 by 0.26 um) is larger than the mcon's, at m1.2 from every met1
-shape of the cell. A pin track between two met1 straps on the neighbouring
-tracks never has that room, and the router can then only leave the pin by a
-met1 jog, which it failed to close beside a21oi_1's straps (review row 27).
-A higher drive keeps each pin on the column of the same pin in the lowest
-drive of its function, and the wiring search goes on until it can, so inv_8's
-A and Y sit where inv_1's do and buf_4's X where buf_2's does. The lower drive
-is drawn first to learn its columns.
+stripes offers a licon and an li1 pad on any of its slots. In a function that
+allows it (decap today, the flip-flops' transmission gates later), one slot
+holds an n gate and a p gate of different nets: the poly is cut between the
+bands, and each gate is contacted at one end of the stripe, which takes a
+gate of at least 0.87 um and a p band that starts at 1.88 um.
 
-| cell | slots | sites | met1 inside |
+`src/uctox/wiring.py` then joins the terminals of each net, first with li1
+risers to one lane centred on a met1 track and, where no li1 lane fits, with
+an mcon on each terminal and a met1 strap on one track. Every candidate is
+held to li.3, m1.2 and ct.2 against all that is already placed, including
+pieces of its own net that would leave an open notch. The ports are wired
+first, and each port's pin is chosen as soon as its net is wired, so that the
+later nets route round it. A pin is an access square on a free pin column
+(x = 0.24 + 0.48 k) and a met1 track, with room around it for the router's
+met2 via pad (0.32 by 0.26 um) at m1.2 from every met1 shape of the cell
+(review row 27). The pin must offer two access points, two tracks on which
+an mcon fits on its li1 with that room, so a pin whose li1 reaches only one
+track gets an li1 bar over two neighbouring tracks of its column (inv_1's A
+covers the tracks at 1.295 um and 1.665 um). The search counts each candidate
+wiring it tries, 10,000 for one gate order and 20,000 for the cell, and a cell
+that finds none fails in one line that names its spec file.
+
+Every drive of a function keeps the pin columns of drive 1 at the same ratio,
+which the engine draws first, and its gate-order search first asks for orders
+that begin as drive 1's does. Among the wired gate orders of least width the
+engine keeps the one whose met1 blocks the fewest of the nine inner tracks,
+comparing up to six, and refuses any that blocks more than four.
+`tests/test_drive_grid.py` draws every logic function at drives 1 to 8 and
+ratios 2.0 and 5.0 this way. 29 of the 80 can't be drawn within the counts
+(signoff/pending, `library:test:drive_grid`), none of them a cell of the
+library.
+
+| cell | slots | sites | blocked met1 tracks |
 |---|---|---|---|
-| inv_1 | 1 | 3 | none |
-| inv_4 | 4 | 8 | none |
-| buf_2 | 3 | 7 | none |
-| a21oi_1 | 6 | 12 | five straps, for A1, A2, Y and the two pull-up inner nodes |
-| conb_1 | 2 | 5 | none |
-| inv_2 | 2 | 5 | none |
-| inv_8 | 8 | 15 | none |
-| buf_4 | 9 | 16 | two straps, for A_N and X |
-| nand2_1 | 4 | 8 | one strap, for B |
-| nor2_1 | 4 | 8 | one strap, for B |
-| decap_4 | 7 | 13 | two straps, for HI and LO |
-| decap_8 | 14 | 25 | two straps, for HI and LO |
+| inv_1 | 1 | 3 | 0 |
+| inv_2 | 2 | 5 | 0 |
+| inv_4 | 4 | 8 | 0 |
+| inv_8 | 8 | 15 | 0 |
+| buf_2 | 3 | 7 | 0 |
+| buf_4 | 5 | 10 | 0 |
+| nand2_1 | 4 | 8 | 1 |
+| nor2_1 | 4 | 8 | 1 |
+| a21oi_1 | 6 | 12 | 3 |
+| conb_1 | 2 | 5 | 0 |
+| decap_4 | 1 | 4 | 0 |
+| decap_8 | 2 | 8 | 0 |
+| decap_12 | 4 | 12 | 0 |
 
-`views/paths.md` records the gate order, the contacted columns and the fingers
-of every cell. The first `signoff run --only drc,lvs,lef,abutment,original,pex`
-on a configuration of these six cells passed every item.
+`views/paths.md` records the gate order, the contacted columns, the fingers
+and the blocked tracks of every cell.
+
+## Decap and fill_1
+
+A decap is named by its width in sites. Its slots hold an n gate under a p
+gate with long gates: as many 1.0 um gates as fit, each stretched to fill the
+width (decap_4 one of 1.02 um, decap_8 two of 1.33 um, decap_12 four of
+1.0 um). Each slot is a tie pair, the pfet's gate held low by an nfet whose
+gate its own drain holds high, and the columns alternate so that every gate is
+wired to a diffusion beside its slot.
+
+fill_1 is narrower than the 0.6 um marker width (hvi.1), so it draws its
+marker and nwell 0.33 um past each side edge and its tip-implant band 0.11 um
+past. Alone it meets hvi.1 and hvntm.1, and beside a neighbour the shapes
+merge with the neighbour's own.
 
 ## Contact fill
 

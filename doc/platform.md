@@ -19,14 +19,11 @@ We merge Magic's GDS rather than the gdstk one because Magic grows its own
 nitride poly cut and implants back, and signoff compares the block's cells
 with the layout as Magic writes it.
 
-## Fill and one-site gaps
+## Fill
 
-There is no fill_1, because a one-site fill can't meet the thick-oxide rules
-(review row 16). Detailed placement leaves no one-site gap as long as no
-one-site master is read, and `make block` fails if one is. Every gap of two
-sites or more can then be filled by the fill list fill_8, fill_4, fill_3 and
-fill_2. For example, OpenROAD fills 9 sites with 4 + 3 + 2, because it never
-leaves a single site when it has no one-site filler.
+The fill list is fill_8, fill_4, fill_3, fill_2 and fill_1, and fill_1 closes
+the one-site gaps that detailed placement leaves. `make block` fails if filler
+placement leaves any site of a row uncovered in the final DEF.
 
 ## RC values
 
@@ -60,14 +57,15 @@ does the same in two-input gates, so the block holds every row cell:
 | `u_gate1` | nor2_1 | channel 1 data, or forced |
 | `u_drive1` | inv_8 | channel 1 pad data (`pad_d1`) |
 | `u_tie` | conb_1 | input enable strapped high, pull-up select low |
-| `u_decap0`, `u_decap1` | decap_4, decap_8 | supply decoupling |
+| `u_decap0`, `u_decap1`, `u_decap2` | decap_4, decap_8, decap_12 | supply decoupling |
 
 `block/dont_touch.tcl` runs before floorplan. It joins the supplies first,
 because a dont_touch instance takes no new connection, and then marks every
 instance dont_touch, because the flow would otherwise remove the buffer,
 resize gates and buffer the ports. `make block` runs the flow into
-`build/block/` with OR_SEED 1, fails if the final DEF lacks any row cell, and
-times the block with `block/sta.tcl` at the four corners.
+`build/block/` with OR_SEED 1, fails if the final DEF lacks any row cell or
+has a gap in a row, and times the block with `block/sta.tcl` at the four
+corners.
 `reports/block_timing.md` keeps the figures of the last run. The block has no
 register, so a 10 ns virtual clock times it from port to port with 2 ns input
 and output delays, a buf_2 driving every input and 50 fF on every output.

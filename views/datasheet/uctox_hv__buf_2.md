@@ -17,35 +17,35 @@ The x position is the centre of the mcon-sized access square that each signal pi
 
 | pin | direction | layer | x (um) | C at tt_025C_3v30 (fF) | C at ss_100C_3v00 (fF) | C at tt_025C_5v00 (fF) | C at ss_100C_4v50 (fF) |
 |---|---|---|---|---|---|---|---|
-| A | input | li1 | 0.720 | 6.018 | 5.912 | 6.247 | 6.138 |
+| A | input | li1 | 0.720 | 3.588 | 3.529 | 3.702 | 3.642 |
 | VGND | inout | met1 |  |  |  |  |  |
 | VNB | inout | pwell |  |  |  |  |  |
 | VPB | inout | nwell |  |  |  |  |  |
 | VPWR | inout | met1 |  |  |  |  |  |
-| X | output | li1 | 2.640 |  |  |  |  |
+| X | output | li1 | 2.160 |  |  |  |  |
 
 ## Size
 
 | figure | value |
 |---|---|
-| LEF SIZE | 5.76 um by 4.07 um |
-| sites | 12 of uctox_hv_site (0.48 um by 4.07 um) |
-| area | 23.4432 um² |
+| LEF SIZE | 3.36 um by 4.07 um |
+| sites | 7 of uctox_hv_site (0.48 um by 4.07 um) |
+| area | 13.6752 um² |
 
 ## Devices
 
 | figure | value |
 |---|---|
-| P/N ratio | 4.4, recorded by make size in the sizing record (views/sizing.yaml) |
+| P/N ratio | 2.091, recorded by make size in the sizing record (views/sizing.yaml) |
 | drawing path | gdstk |
 | reason | c4m-flexcell 0.4.7 reached our widths only at its canvas minimum, drew the rails on li1 inside the cell with no met1, put the pins off the 0.48 um grid and failed the kit's DRC at a 4.07 um row (doc/layout_paths.md), so every logic function is drawn by our gdstk engine from its networks |
 
 | device | gate | fingers | W per finger (um) | total W (um) | L (um) |
 |---|---|---|---|---|---|
-| sky130_fd_pr__nfet_g5v0d10v5 | A | 1 | 0.550 | 0.550 | 0.500 |
-| sky130_fd_pr__pfet_g5v0d10v5 | A | 2 | 1.210 | 2.420 | 0.500 |
+| sky130_fd_pr__nfet_g5v0d10v5 | A | 1 | 0.420 | 0.420 | 0.500 |
+| sky130_fd_pr__pfet_g5v0d10v5 | A | 1 | 1.160 | 1.160 | 0.500 |
 | sky130_fd_pr__nfet_g5v0d10v5 | A_N | 2 | 0.550 | 1.100 | 0.500 |
-| sky130_fd_pr__pfet_g5v0d10v5 | A_N | 3 | 1.610 | 4.830 | 0.500 |
+| sky130_fd_pr__pfet_g5v0d10v5 | A_N | 2 | 1.150 | 2.300 | 0.500 |
 
 ## Timing and power
 
@@ -53,19 +53,19 @@ Every figure is the value printed in the corner's Liberty at the middle point, 0
 
 | corner | arc | rise delay (ns) | fall delay (ns) | rise transition (ns) | fall transition (ns) | rise energy (pJ) | fall energy (pJ) |
 |---|---|---|---|---|---|---|---|
-| tt_025C_3v30 | A -> X | 0.34813 | 0.34802 | 0.12014 | 0.15986 | 0.0978995 | 0.151983 |
-| ss_100C_3v00 | A -> X | 0.45411 | 0.45431 | 0.16109 | 0.22580 | 0.0741626 | 0.119676 |
-| tt_025C_5v00 | A -> X | 0.28590 | 0.25061 | 0.09492 | 0.12832 | 0.360949 | 0.465495 |
-| ss_100C_4v50 | A -> X | 0.34837 | 0.32067 | 0.12030 | 0.17148 | 0.235306 | 0.324901 |
+| tt_025C_3v30 | A -> X | 0.37429 | 0.37459 | 0.18556 | 0.15600 | 0.0581982 | 0.0955428 |
+| ss_100C_3v00 | A -> X | 0.50576 | 0.48186 | 0.25326 | 0.21846 | 0.0443627 | 0.0746582 |
+| tt_025C_5v00 | A -> X | 0.29295 | 0.28058 | 0.13700 | 0.12662 | 0.211094 | 0.296292 |
+| ss_100C_4v50 | A -> X | 0.37254 | 0.34784 | 0.18009 | 0.16732 | 0.137115 | 0.204602 |
 
 Leakage is the Liberty's cell_leakage_power, the mean over the input states.
 
 | corner | leakage (nW) |
 |---|---|
-| tt_025C_3v30 | 0.0170053 |
-| ss_100C_3v00 | 0.200078 |
-| tt_025C_5v00 | 0.0470664 |
-| ss_100C_4v50 | 0.464169 |
+| tt_025C_3v30 | 0.0172408 |
+| ss_100C_3v00 | 0.191244 |
+| tt_025C_5v00 | 0.0465852 |
+| ss_100C_4v50 | 0.441823 |
 
 ## Skew
 
@@ -73,8 +73,8 @@ Skew is |tplh - tphl| over their mean, worst over the arcs, with tplh and tphl r
 
 | corner | worst arc | tplh (ns) | tphl (ns) | skew (%) |
 |---|---|---|---|---|
-| tt_025C_3v30 | A -> X | 0.34813 | 0.34802 | 0.03 |
-| tt_025C_5v00 | A -> X | 0.28590 | 0.25061 | 13.16 |
+| tt_025C_3v30 | A -> X | 0.37429 | 0.37459 | 0.08 |
+| tt_025C_5v00 | A -> X | 0.29295 | 0.28058 | 4.31 |
 
 ## Layout
 
@@ -89,7 +89,7 @@ Its delays are taken at the table point nearest by ratio to our middle point, th
 
 | figure | sky130_fd_sc_hd__buf_2 | uctox_hv__buf_2 at tt_025C_3v30 |
 |---|---|---|
-| area (um²) | 5.0048 | 23.4432 |
-| A capacitance (fF) | 1.727 | 6.018 |
-| A -> X rise delay (ns) | 0.2787439 | 0.34813 |
-| A -> X fall delay (ns) | 0.2912927 | 0.34802 |
+| area (um²) | 5.0048 | 13.6752 |
+| A capacitance (fF) | 1.727 | 3.588 |
+| A -> X rise delay (ns) | 0.2787439 | 0.37429 |
+| A -> X fall delay (ns) | 0.2912927 | 0.37459 |

@@ -17,35 +17,35 @@ The x position is the centre of the mcon-sized access square that each signal pi
 
 | pin | direction | layer | x (um) | C at tt_025C_3v30 (fF) | C at ss_100C_3v00 (fF) | C at tt_025C_5v00 (fF) | C at ss_100C_4v50 (fF) |
 |---|---|---|---|---|---|---|---|
-| A | input | li1 | 0.720 | 10.995 | 10.794 | 11.419 | 11.214 |
+| A | input | li1 | 0.720 | 4.279 | 4.201 | 4.431 | 4.352 |
 | VGND | inout | met1 |  |  |  |  |  |
 | VNB | inout | pwell |  |  |  |  |  |
 | VPB | inout | nwell |  |  |  |  |  |
 | VPWR | inout | met1 |  |  |  |  |  |
-| X | output | li1 | 2.640 |  |  |  |  |
+| X | output | li1 | 2.160 |  |  |  |  |
 
 ## Size
 
 | figure | value |
 |---|---|
-| LEF SIZE | 7.68 um by 4.07 um |
-| sites | 16 of uctox_hv_site (0.48 um by 4.07 um) |
-| area | 31.2576 um² |
+| LEF SIZE | 4.8 um by 4.07 um |
+| sites | 10 of uctox_hv_site (0.48 um by 4.07 um) |
+| area | 19.536 um² |
 
 ## Devices
 
 | figure | value |
 |---|---|
-| P/N ratio | 4, recorded by make size in the sizing record (views/sizing.yaml) |
+| P/N ratio | 2.218, recorded by make size in the sizing record (views/sizing.yaml) |
 | drawing path | gdstk |
 | reason | c4m-flexcell 0.4.7 reached our widths only at its canvas minimum, drew the rails on li1 inside the cell with no met1, put the pins off the 0.48 um grid and failed the kit's DRC at a 4.07 um row (doc/layout_paths.md), so every logic function is drawn by our gdstk engine from its networks |
 
 | device | gate | fingers | W per finger (um) | total W (um) | L (um) |
 |---|---|---|---|---|---|
-| sky130_fd_pr__nfet_g5v0d10v5 | A | 2 | 0.550 | 1.100 | 0.500 |
-| sky130_fd_pr__pfet_g5v0d10v5 | A | 3 | 1.470 | 4.410 | 0.500 |
+| sky130_fd_pr__nfet_g5v0d10v5 | A | 1 | 0.550 | 0.550 | 0.500 |
+| sky130_fd_pr__pfet_g5v0d10v5 | A | 1 | 1.520 | 1.520 | 0.500 |
 | sky130_fd_pr__nfet_g5v0d10v5 | A_N | 4 | 0.550 | 2.200 | 0.500 |
-| sky130_fd_pr__pfet_g5v0d10v5 | A_N | 5 | 1.760 | 8.800 | 0.500 |
+| sky130_fd_pr__pfet_g5v0d10v5 | A_N | 3 | 1.630 | 4.890 | 0.500 |
 
 ## Timing and power
 
@@ -53,19 +53,19 @@ Every figure is the value printed in the corner's Liberty at the middle point, 0
 
 | corner | arc | rise delay (ns) | fall delay (ns) | rise transition (ns) | fall transition (ns) | rise energy (pJ) | fall energy (pJ) |
 |---|---|---|---|---|---|---|---|
-| tt_025C_3v30 | A -> X | 0.32099 | 0.32077 | 0.10459 | 0.12523 | 0.178162 | 0.278378 |
-| ss_100C_3v00 | A -> X | 0.41983 | 0.41374 | 0.13826 | 0.17481 | 0.133278 | 0.217692 |
-| tt_025C_5v00 | A -> X | 0.26340 | 0.23034 | 0.08492 | 0.10104 | 0.688097 | 0.882557 |
-| ss_100C_4v50 | A -> X | 0.32170 | 0.29120 | 0.10572 | 0.13376 | 0.439655 | 0.605076 |
+| tt_025C_3v30 | A -> X | 0.39833 | 0.39755 | 0.15252 | 0.13439 | 0.122088 | 0.163428 |
+| ss_100C_3v00 | A -> X | 0.52406 | 0.50511 | 0.20825 | 0.18705 | 0.0938846 | 0.128027 |
+| tt_025C_5v00 | A -> X | 0.31417 | 0.29652 | 0.11642 | 0.11027 | 0.447052 | 0.516162 |
+| ss_100C_4v50 | A -> X | 0.39135 | 0.36600 | 0.14977 | 0.14319 | 0.293609 | 0.356615 |
 
 Leakage is the Liberty's cell_leakage_power, the mean over the input states.
 
 | corner | leakage (nW) |
 |---|---|
-| tt_025C_3v30 | 0.0339744 |
-| ss_100C_3v00 | 0.396565 |
-| tt_025C_5v00 | 0.0933307 |
-| ss_100C_4v50 | 0.922672 |
+| tt_025C_3v30 | 0.0282703 |
+| ss_100C_3v00 | 0.32729 |
+| tt_025C_5v00 | 0.0761139 |
+| ss_100C_4v50 | 0.756908 |
 
 ## Skew
 
@@ -73,8 +73,8 @@ Skew is |tplh - tphl| over their mean, worst over the arcs, with tplh and tphl r
 
 | corner | worst arc | tplh (ns) | tphl (ns) | skew (%) |
 |---|---|---|---|---|
-| tt_025C_3v30 | A -> X | 0.32099 | 0.32077 | 0.07 |
-| tt_025C_5v00 | A -> X | 0.26340 | 0.23034 | 13.39 |
+| tt_025C_3v30 | A -> X | 0.39833 | 0.39755 | 0.20 |
+| tt_025C_5v00 | A -> X | 0.31417 | 0.29652 | 5.78 |
 
 ## Layout
 
@@ -89,7 +89,7 @@ Its delays are taken at the table point nearest by ratio to our middle point, th
 
 | figure | sky130_fd_sc_hd__buf_4 | uctox_hv__buf_4 at tt_025C_3v30 |
 |---|---|---|
-| area (um²) | 7.5072 | 31.2576 |
-| A capacitance (fF) | 2.4 | 10.995 |
-| A -> X rise delay (ns) | 0.2658182 | 0.32099 |
-| A -> X fall delay (ns) | 0.297685 | 0.32077 |
+| area (um²) | 7.5072 | 19.536 |
+| A capacitance (fF) | 2.4 | 4.279 |
+| A -> X rise delay (ns) | 0.2658182 | 0.39833 |
+| A -> X fall delay (ns) | 0.297685 | 0.39755 |

@@ -22,9 +22,9 @@ The cell has supply pins only, read from the LEF.
 
 | figure | value |
 |---|---|
-| LEF SIZE | 6.24 um by 4.07 um |
-| sites | 13 of uctox_hv_site (0.48 um by 4.07 um) |
-| area | 25.3968 um² |
+| LEF SIZE | 1.92 um by 4.07 um |
+| sites | 4 of uctox_hv_site (0.48 um by 4.07 um) |
+| area | 7.8144 um² |
 
 ## Devices
 
@@ -36,8 +36,8 @@ The cell has supply pins only, read from the LEF.
 
 | device | gate | fingers | W per finger (um) | total W (um) | L (um) |
 |---|---|---|---|---|---|
-| sky130_fd_pr__pfet_g5v0d10v5 | LO | 3 | 1.910 | 5.730 | 0.500 |
-| sky130_fd_pr__nfet_g5v0d10v5 | HI | 4 | 0.550 | 2.200 | 0.500 |
+| sky130_fd_pr__pfet_g5v0d10v5 | LO1 | 1 | 1.870 | 1.870 | 1.020 |
+| sky130_fd_pr__nfet_g5v0d10v5 | HI0 | 1 | 0.550 | 0.550 | 1.020 |
 
 ## Timing and power
 
@@ -55,4 +55,4 @@ For context only, sky130_fd_sc_hd__decap_4 is the kit's thin-oxide cell of the s
 
 | figure | sky130_fd_sc_hd__decap_4 | uctox_hv__decap_4 |
 |---|---|---|
-| area (um²) | 5.0048 | 25.3968 |
+| area (um²) | 5.0048 | 7.8144 |

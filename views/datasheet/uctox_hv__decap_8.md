@@ -22,9 +22,9 @@ The cell has supply pins only, read from the LEF.
 
 | figure | value |
 |---|---|
-| LEF SIZE | 12 um by 4.07 um |
-| sites | 25 of uctox_hv_site (0.48 um by 4.07 um) |
-| area | 48.84 um² |
+| LEF SIZE | 3.84 um by 4.07 um |
+| sites | 8 of uctox_hv_site (0.48 um by 4.07 um) |
+| area | 15.6288 um² |
 
 ## Devices
 
@@ -36,8 +36,10 @@ The cell has supply pins only, read from the LEF.
 
 | device | gate | fingers | W per finger (um) | total W (um) | L (um) |
 |---|---|---|---|---|---|
-| sky130_fd_pr__pfet_g5v0d10v5 | LO | 6 | 1.910 | 11.460 | 0.500 |
-| sky130_fd_pr__nfet_g5v0d10v5 | HI | 8 | 0.550 | 4.400 | 0.500 |
+| sky130_fd_pr__pfet_g5v0d10v5 | LO1 | 1 | 1.870 | 1.870 | 1.330 |
+| sky130_fd_pr__nfet_g5v0d10v5 | HI0 | 1 | 0.550 | 0.550 | 1.330 |
+| sky130_fd_pr__pfet_g5v0d10v5 | LO1 | 1 | 1.870 | 1.870 | 1.330 |
+| sky130_fd_pr__nfet_g5v0d10v5 | HI2 | 1 | 0.550 | 0.550 | 1.330 |
 
 ## Timing and power
 
@@ -55,4 +57,4 @@ For context only, sky130_fd_sc_hd__decap_8 is the kit's thin-oxide cell of the s
 
 | figure | sky130_fd_sc_hd__decap_8 | uctox_hv__decap_8 |
 |---|---|---|
-| area (um²) | 10.0096 | 48.84 |
+| area (um²) | 10.0096 | 15.6288 |

@@ -17,7 +17,7 @@ The x position is the centre of the mcon-sized access square that each signal pi
 
 | pin | direction | layer | x (um) | C at tt_025C_3v30 (fF) | C at ss_100C_3v00 (fF) | C at tt_025C_5v00 (fF) | C at ss_100C_4v50 (fF) |
 |---|---|---|---|---|---|---|---|
-| A | input | li1 | 0.720 | 4.025 | 3.947 | 4.177 | 4.098 |
+| A | input | li1 | 0.720 | 4.058 | 3.98 | 4.211 | 4.132 |
 | VGND | inout | met1 |  |  |  |  |  |
 | VNB | inout | pwell |  |  |  |  |  |
 | VPB | inout | nwell |  |  |  |  |  |
@@ -51,10 +51,10 @@ Every figure is the value printed in the corner's Liberty at the middle point, 0
 
 | corner | arc | rise delay (ns) | fall delay (ns) | rise transition (ns) | fall transition (ns) | rise energy (pJ) | fall energy (pJ) |
 |---|---|---|---|---|---|---|---|
-| tt_025C_3v30 | A -> Y | 0.27832 | 0.27821 | 0.23410 | 0.24510 | 0.0433706 | -0.00544962 |
-| ss_100C_3v00 | A -> Y | 0.33446 | 0.35969 | 0.28754 | 0.31279 | 0.0328443 | -0.00627616 |
-| tt_025C_5v00 | A -> Y | 0.20084 | 0.22936 | 0.20438 | 0.21749 | 0.163471 | 0.0330466 |
-| ss_100C_4v50 | A -> Y | 0.23955 | 0.28469 | 0.23577 | 0.25848 | 0.101519 | 0.00484231 |
+| tt_025C_3v30 | A -> Y | 0.27848 | 0.27841 | 0.23414 | 0.24515 | 0.0435543 | -0.00553469 |
+| ss_100C_3v00 | A -> Y | 0.33468 | 0.35996 | 0.28758 | 0.31286 | 0.0330047 | -0.00634222 |
+| tt_025C_5v00 | A -> Y | 0.20095 | 0.22950 | 0.20442 | 0.21754 | 0.163887 | 0.0328251 |
+| ss_100C_4v50 | A -> Y | 0.23970 | 0.28489 | 0.23581 | 0.25854 | 0.101865 | 0.00467191 |
 
 Leakage is the Liberty's cell_leakage_power, the mean over the input states.
 
@@ -71,8 +71,8 @@ Skew is |tplh - tphl| over their mean, worst over the arcs, with tplh and tphl r
 
 | corner | worst arc | tplh (ns) | tphl (ns) | skew (%) |
 |---|---|---|---|---|
-| tt_025C_3v30 | A -> Y | 0.27832 | 0.27821 | 0.04 |
-| tt_025C_5v00 | A -> Y | 0.20084 | 0.22936 | 13.26 |
+| tt_025C_3v30 | A -> Y | 0.27848 | 0.27841 | 0.03 |
+| tt_025C_5v00 | A -> Y | 0.20095 | 0.22950 | 13.27 |
 
 ## Layout
 
@@ -88,6 +88,6 @@ Its delays are taken at the table point nearest by ratio to our middle point, th
 | figure | sky130_fd_sc_hd__inv_1 | uctox_hv__inv_1 at tt_025C_3v30 |
 |---|---|---|
 | area (um²) | 3.7536 | 5.8608 |
-| A capacitance (fF) | 2.302 | 4.025 |
-| A -> Y rise delay (ns) | 0.2799442 | 0.27832 |
-| A -> Y fall delay (ns) | 0.2024078 | 0.27821 |
+| A capacitance (fF) | 2.302 | 4.058 |
+| A -> Y rise delay (ns) | 0.2799442 | 0.27848 |
+| A -> Y fall delay (ns) | 0.2024078 | 0.27841 |

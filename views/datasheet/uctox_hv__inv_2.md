@@ -17,7 +17,7 @@ The x position is the centre of the mcon-sized access square that each signal pi
 
 | pin | direction | layer | x (um) | C at tt_025C_3v30 (fF) | C at ss_100C_3v00 (fF) | C at tt_025C_5v00 (fF) | C at ss_100C_4v50 (fF) |
 |---|---|---|---|---|---|---|---|
-| A | input | li1 | 0.720 | 8.176 | 8.014 | 8.495 | 8.331 |
+| A | input | li1 | 0.720 | 8.21 | 8.048 | 8.529 | 8.365 |
 | VGND | inout | met1 |  |  |  |  |  |
 | VNB | inout | pwell |  |  |  |  |  |
 | VPB | inout | nwell |  |  |  |  |  |
@@ -51,10 +51,10 @@ Every figure is the value printed in the corner's Liberty at the middle point, 0
 
 | corner | arc | rise delay (ns) | fall delay (ns) | rise transition (ns) | fall transition (ns) | rise energy (pJ) | fall energy (pJ) |
 |---|---|---|---|---|---|---|---|
-| tt_025C_3v30 | A -> Y | 0.22002 | 0.22026 | 0.18616 | 0.19798 | 0.0865421 | -0.0164072 |
-| ss_100C_3v00 | A -> Y | 0.26521 | 0.29016 | 0.22017 | 0.24007 | 0.0635295 | -0.0189832 |
-| tt_025C_5v00 | A -> Y | 0.15397 | 0.18515 | 0.16860 | 0.17677 | 0.347245 | 0.0707559 |
-| ss_100C_4v50 | A -> Y | 0.18395 | 0.22841 | 0.19006 | 0.20685 | 0.209619 | 0.00562205 |
+| tt_025C_3v30 | A -> Y | 0.22010 | 0.22036 | 0.18619 | 0.19802 | 0.0867214 | -0.016499 |
+| ss_100C_3v00 | A -> Y | 0.26533 | 0.29030 | 0.22019 | 0.24010 | 0.0636848 | -0.0190556 |
+| tt_025C_5v00 | A -> Y | 0.15402 | 0.18522 | 0.16861 | 0.17679 | 0.347654 | 0.0705196 |
+| ss_100C_4v50 | A -> Y | 0.18402 | 0.22851 | 0.19008 | 0.20689 | 0.209955 | 0.00543785 |
 
 Leakage is the Liberty's cell_leakage_power, the mean over the input states.
 
@@ -71,8 +71,8 @@ Skew is |tplh - tphl| over their mean, worst over the arcs, with tplh and tphl r
 
 | corner | worst arc | tplh (ns) | tphl (ns) | skew (%) |
 |---|---|---|---|---|
-| tt_025C_3v30 | A -> Y | 0.22002 | 0.22026 | 0.11 |
-| tt_025C_5v00 | A -> Y | 0.15397 | 0.18515 | 18.39 |
+| tt_025C_3v30 | A -> Y | 0.22010 | 0.22036 | 0.12 |
+| tt_025C_5v00 | A -> Y | 0.15402 | 0.18522 | 18.39 |
 
 ## Layout
 
@@ -88,6 +88,6 @@ Its delays are taken at the table point nearest by ratio to our middle point, th
 | figure | sky130_fd_sc_hd__inv_2 | uctox_hv__inv_2 at tt_025C_3v30 |
 |---|---|---|
 | area (um²) | 3.7536 | 9.768 |
-| A capacitance (fF) | 4.459 | 8.176 |
-| A -> Y rise delay (ns) | 0.1673453 | 0.22002 |
-| A -> Y fall delay (ns) | 0.0961932 | 0.22026 |
+| A capacitance (fF) | 4.459 | 8.21 |
+| A -> Y rise delay (ns) | 0.1673453 | 0.22010 |
+| A -> Y fall delay (ns) | 0.0961932 | 0.22036 |

@@ -17,7 +17,7 @@ The x position is the centre of the mcon-sized access square that each signal pi
 
 | pin | direction | layer | x (um) | C at tt_025C_3v30 (fF) | C at ss_100C_3v00 (fF) | C at tt_025C_5v00 (fF) | C at ss_100C_4v50 (fF) |
 |---|---|---|---|---|---|---|---|
-| A | input | li1 | 0.720 | 16.745 | 16.414 | 17.402 | 17.067 |
+| A | input | li1 | 0.720 | 16.778 | 16.448 | 17.435 | 17.101 |
 | VGND | inout | met1 |  |  |  |  |  |
 | VNB | inout | pwell |  |  |  |  |  |
 | VPB | inout | nwell |  |  |  |  |  |
@@ -51,10 +51,10 @@ Every figure is the value printed in the corner's Liberty at the middle point, 0
 
 | corner | arc | rise delay (ns) | fall delay (ns) | rise transition (ns) | fall transition (ns) | rise energy (pJ) | fall energy (pJ) |
 |---|---|---|---|---|---|---|---|
-| tt_025C_3v30 | A -> Y | 0.18563 | 0.18548 | 0.15840 | 0.16939 | 0.181903 | -0.0307195 |
-| ss_100C_3v00 | A -> Y | 0.22376 | 0.24785 | 0.18876 | 0.20459 | 0.131986 | -0.0383573 |
-| tt_025C_5v00 | A -> Y | 0.12592 | 0.15943 | 0.14955 | 0.15308 | 0.742006 | 0.167791 |
-| ss_100C_4v50 | A -> Y | 0.15137 | 0.19599 | 0.16476 | 0.17698 | 0.446278 | 0.0236 |
+| tt_025C_3v30 | A -> Y | 0.18567 | 0.18553 | 0.15841 | 0.16941 | 0.182077 | -0.0308152 |
+| ss_100C_3v00 | A -> Y | 0.22382 | 0.24792 | 0.18878 | 0.20460 | 0.132138 | -0.0384336 |
+| tt_025C_5v00 | A -> Y | 0.12595 | 0.15947 | 0.14956 | 0.15309 | 0.742407 | 0.167545 |
+| ss_100C_4v50 | A -> Y | 0.15141 | 0.19604 | 0.16477 | 0.17700 | 0.446611 | 0.0234079 |
 
 Leakage is the Liberty's cell_leakage_power, the mean over the input states.
 
@@ -71,8 +71,8 @@ Skew is |tplh - tphl| over their mean, worst over the arcs, with tplh and tphl r
 
 | corner | worst arc | tplh (ns) | tphl (ns) | skew (%) |
 |---|---|---|---|---|
-| tt_025C_3v30 | A -> Y | 0.18563 | 0.18548 | 0.08 |
-| tt_025C_5v00 | A -> Y | 0.12592 | 0.15943 | 23.49 |
+| tt_025C_3v30 | A -> Y | 0.18567 | 0.18553 | 0.08 |
+| tt_025C_5v00 | A -> Y | 0.12595 | 0.15947 | 23.49 |
 
 ## Layout
 
@@ -88,6 +88,6 @@ Its delays are taken at the table point nearest by ratio to our middle point, th
 | figure | sky130_fd_sc_hd__inv_4 | uctox_hv__inv_4 at tt_025C_3v30 |
 |---|---|---|
 | area (um²) | 6.256 | 15.6288 |
-| A capacitance (fF) | 9.004 | 16.745 |
-| A -> Y rise delay (ns) | 0.2433978 | 0.18563 |
-| A -> Y fall delay (ns) | 0.1427411 | 0.18548 |
+| A capacitance (fF) | 9.004 | 16.778 |
+| A -> Y rise delay (ns) | 0.2433978 | 0.18567 |
+| A -> Y fall delay (ns) | 0.1427411 | 0.18553 |

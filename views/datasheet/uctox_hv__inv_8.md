@@ -17,7 +17,7 @@ The x position is the centre of the mcon-sized access square that each signal pi
 
 | pin | direction | layer | x (um) | C at tt_025C_3v30 (fF) | C at ss_100C_3v00 (fF) | C at tt_025C_5v00 (fF) | C at ss_100C_4v50 (fF) |
 |---|---|---|---|---|---|---|---|
-| A | input | li1 | 0.720 | 34.252 | 33.573 | 35.61 | 34.924 |
+| A | input | li1 | 0.720 | 34.286 | 33.607 | 35.643 | 34.957 |
 | VGND | inout | met1 |  |  |  |  |  |
 | VNB | inout | pwell |  |  |  |  |  |
 | VPB | inout | nwell |  |  |  |  |  |
@@ -51,10 +51,10 @@ Every figure is the value printed in the corner's Liberty at the middle point, 0
 
 | corner | arc | rise delay (ns) | fall delay (ns) | rise transition (ns) | fall transition (ns) | rise energy (pJ) | fall energy (pJ) |
 |---|---|---|---|---|---|---|---|
-| tt_025C_3v30 | A -> Y | 0.15496 | 0.15518 | 0.13433 | 0.14382 | 0.38261 | -0.057652 |
-| ss_100C_3v00 | A -> Y | 0.18604 | 0.20993 | 0.15958 | 0.17436 | 0.274433 | -0.0779544 |
-| tt_025C_5v00 | A -> Y | 0.09999 | 0.13747 | 0.13322 | 0.13290 | 1.58336 | 0.387621 |
-| ss_100C_4v50 | A -> Y | 0.12161 | 0.16839 | 0.14402 | 0.15115 | 0.950116 | 0.0711048 |
+| tt_025C_3v30 | A -> Y | 0.15498 | 0.15521 | 0.13434 | 0.14383 | 0.382785 | -0.0577524 |
+| ss_100C_3v00 | A -> Y | 0.18607 | 0.20996 | 0.15959 | 0.17437 | 0.274582 | -0.0780347 |
+| tt_025C_5v00 | A -> Y | 0.10000 | 0.13748 | 0.13323 | 0.13290 | 1.58376 | 0.387363 |
+| ss_100C_4v50 | A -> Y | 0.12163 | 0.16842 | 0.14402 | 0.15116 | 0.95044 | 0.0709045 |
 
 Leakage is the Liberty's cell_leakage_power, the mean over the input states.
 
@@ -71,8 +71,8 @@ Skew is |tplh - tphl| over their mean, worst over the arcs, with tplh and tphl r
 
 | corner | worst arc | tplh (ns) | tphl (ns) | skew (%) |
 |---|---|---|---|---|
-| tt_025C_3v30 | A -> Y | 0.15496 | 0.15518 | 0.14 |
-| tt_025C_5v00 | A -> Y | 0.09999 | 0.13747 | 31.57 |
+| tt_025C_3v30 | A -> Y | 0.15498 | 0.15521 | 0.15 |
+| tt_025C_5v00 | A -> Y | 0.10000 | 0.13748 | 31.56 |
 
 ## Layout
 
@@ -88,6 +88,6 @@ Its delays are taken at the table point nearest by ratio to our middle point, th
 | figure | sky130_fd_sc_hd__inv_8 | uctox_hv__inv_8 at tt_025C_3v30 |
 |---|---|---|
 | area (um²) | 11.2608 | 29.304 |
-| A capacitance (fF) | 17.653 | 34.252 |
-| A -> Y rise delay (ns) | 0.2291143 | 0.15496 |
-| A -> Y fall delay (ns) | 0.1231077 | 0.15518 |
+| A capacitance (fF) | 17.653 | 34.286 |
+| A -> Y rise delay (ns) | 0.2291143 | 0.15498 |
+| A -> Y fall delay (ns) | 0.1231077 | 0.15521 |

@@ -17,8 +17,8 @@ The x position is the centre of the mcon-sized access square that each signal pi
 
 | pin | direction | layer | x (um) | C at tt_025C_3v30 (fF) | C at ss_100C_3v00 (fF) | C at tt_025C_5v00 (fF) | C at ss_100C_4v50 (fF) |
 |---|---|---|---|---|---|---|---|
-| A | input | li1 | 1.680 | 7.302 | 7.17 | 7.546 | 7.412 |
-| B | input | li1 | 0.720 | 7.654 | 7.523 | 7.915 | 7.78 |
+| A | input | li1 | 2.160 | 7.293 | 7.161 | 7.537 | 7.403 |
+| B | input | li1 | 0.720 | 7.783 | 7.652 | 8.044 | 7.909 |
 | VGND | inout | met1 |  |  |  |  |  |
 | VNB | inout | pwell |  |  |  |  |  |
 | VPB | inout | nwell |  |  |  |  |  |
@@ -54,14 +54,14 @@ Every figure is the value printed in the corner's Liberty at the middle point, 0
 
 | corner | arc | rise delay (ns) | fall delay (ns) | rise transition (ns) | fall transition (ns) | rise energy (pJ) | fall energy (pJ) |
 |---|---|---|---|---|---|---|---|
-| tt_025C_3v30 | A -> Y | 0.23052 | 0.25128 | 0.19317 | 0.23591 | 0.0824669 | -0.0080126 |
-| tt_025C_3v30 | B -> Y | 0.24435 | 0.22400 | 0.20118 | 0.22437 | 0.100757 | -0.0108686 |
-| ss_100C_3v00 | A -> Y | 0.28042 | 0.34331 | 0.22923 | 0.31242 | 0.0625615 | -0.0101095 |
-| ss_100C_3v00 | B -> Y | 0.29572 | 0.32504 | 0.24037 | 0.30698 | 0.0772145 | -0.0123098 |
-| tt_025C_5v00 | A -> Y | 0.16336 | 0.20276 | 0.17262 | 0.20124 | 0.285266 | 0.0589083 |
-| tt_025C_5v00 | B -> Y | 0.17865 | 0.17173 | 0.18274 | 0.19279 | 0.338745 | 0.0584727 |
-| ss_100C_4v50 | A -> Y | 0.19586 | 0.25918 | 0.19750 | 0.24850 | 0.185414 | 0.00983781 |
-| ss_100C_4v50 | B -> Y | 0.21029 | 0.22839 | 0.20853 | 0.24157 | 0.223088 | 0.00598112 |
+| tt_025C_3v30 | A -> Y | 0.23040 | 0.25114 | 0.19302 | 0.23571 | 0.0822045 | -0.00802791 |
+| tt_025C_3v30 | B -> Y | 0.24401 | 0.22358 | 0.20105 | 0.22406 | 0.0995616 | -0.0100258 |
+| ss_100C_3v00 | A -> Y | 0.28030 | 0.34317 | 0.22901 | 0.31207 | 0.0623472 | -0.0101231 |
+| ss_100C_3v00 | B -> Y | 0.29526 | 0.32436 | 0.24022 | 0.30654 | 0.0762036 | -0.0116191 |
+| tt_025C_5v00 | A -> Y | 0.16326 | 0.20264 | 0.17250 | 0.20107 | 0.284699 | 0.0588938 |
+| tt_025C_5v00 | B -> Y | 0.17842 | 0.17145 | 0.18264 | 0.19259 | 0.336067 | 0.0604621 |
+| ss_100C_4v50 | A -> Y | 0.19575 | 0.25904 | 0.19735 | 0.24828 | 0.184949 | 0.00981422 |
+| ss_100C_4v50 | B -> Y | 0.20998 | 0.22798 | 0.20840 | 0.24125 | 0.220869 | 0.00756962 |
 
 Leakage is the Liberty's cell_leakage_power, the mean over the input states.
 
@@ -78,8 +78,8 @@ Skew is |tplh - tphl| over their mean, worst over the arcs, with tplh and tphl r
 
 | corner | worst arc | tplh (ns) | tphl (ns) | skew (%) |
 |---|---|---|---|---|
-| tt_025C_3v30 | B -> Y | 0.24435 | 0.22400 | 8.69 |
-| tt_025C_5v00 | A -> Y | 0.16336 | 0.20276 | 21.52 |
+| tt_025C_3v30 | B -> Y | 0.24401 | 0.22358 | 8.74 |
+| tt_025C_5v00 | A -> Y | 0.16326 | 0.20264 | 21.53 |
 
 ## Layout
 
@@ -95,9 +95,9 @@ Its delays are taken at the table point nearest by ratio to our middle point, th
 | figure | sky130_fd_sc_hd__nand2_1 | uctox_hv__nand2_1 at tt_025C_3v30 |
 |---|---|---|
 | area (um²) | 3.7536 | 15.6288 |
-| A capacitance (fF) | 2.315 | 7.302 |
-| B capacitance (fF) | 2.324 | 7.654 |
-| A -> Y rise delay (ns) | 0.2916911 | 0.23052 |
-| A -> Y fall delay (ns) | 0.237011 | 0.25128 |
-| B -> Y rise delay (ns) | 0.299358 | 0.24435 |
-| B -> Y fall delay (ns) | 0.2319962 | 0.22400 |
+| A capacitance (fF) | 2.315 | 7.293 |
+| B capacitance (fF) | 2.324 | 7.783 |
+| A -> Y rise delay (ns) | 0.2916911 | 0.23040 |
+| A -> Y fall delay (ns) | 0.237011 | 0.25114 |
+| B -> Y rise delay (ns) | 0.299358 | 0.24401 |
+| B -> Y fall delay (ns) | 0.2319962 | 0.22358 |

@@ -17,8 +17,8 @@ The x position is the centre of the mcon-sized access square that each signal pi
 
 | pin | direction | layer | x (um) | C at tt_025C_3v30 (fF) | C at ss_100C_3v00 (fF) | C at tt_025C_5v00 (fF) | C at ss_100C_4v50 (fF) |
 |---|---|---|---|---|---|---|---|
-| A | input | li1 | 2.640 | 5.793 | 5.694 | 6.001 | 5.9 |
-| B | input | li1 | 0.720 | 5.862 | 5.769 | 6.107 | 6.009 |
+| A | input | li1 | 2.640 | 5.866 | 5.767 | 6.074 | 5.973 |
+| B | input | li1 | 0.720 | 5.865 | 5.772 | 6.111 | 6.012 |
 | VGND | inout | met1 |  |  |  |  |  |
 | VNB | inout | pwell |  |  |  |  |  |
 | VPB | inout | nwell |  |  |  |  |  |
@@ -54,23 +54,23 @@ Every figure is the value printed in the corner's Liberty at the middle point, 0
 
 | corner | arc | rise delay (ns) | fall delay (ns) | rise transition (ns) | fall transition (ns) | rise energy (pJ) | fall energy (pJ) |
 |---|---|---|---|---|---|---|---|
-| tt_025C_3v30 | A -> Y | 0.32032 | 0.29471 | 0.30446 | 0.24527 | 0.0629438 | -0.0132533 |
-| tt_025C_3v30 | B -> Y | 0.30230 | 0.32921 | 0.29695 | 0.27260 | 0.0858395 | -0.00885892 |
-| ss_100C_3v00 | A -> Y | 0.39865 | 0.38044 | 0.39864 | 0.31647 | 0.0492674 | -0.0125137 |
-| ss_100C_3v00 | B -> Y | 0.39552 | 0.42529 | 0.39624 | 0.35944 | 0.0684858 | -0.00830062 |
-| tt_025C_5v00 | A -> Y | 0.23226 | 0.24267 | 0.24635 | 0.21800 | 0.202242 | 0.0126501 |
-| tt_025C_5v00 | B -> Y | 0.19964 | 0.27489 | 0.23923 | 0.24435 | 0.262831 | 0.0225946 |
-| ss_100C_4v50 | A -> Y | 0.28220 | 0.30198 | 0.30168 | 0.25944 | 0.136896 | -0.0104166 |
-| ss_100C_4v50 | B -> Y | 0.25560 | 0.33766 | 0.29489 | 0.29696 | 0.18379 | -0.00239448 |
+| tt_025C_3v30 | A -> Y | 0.31790 | 0.29267 | 0.30175 | 0.24311 | 0.0604603 | -0.0133133 |
+| tt_025C_3v30 | B -> Y | 0.29958 | 0.32713 | 0.29403 | 0.27032 | 0.0832069 | -0.00882813 |
+| ss_100C_3v00 | A -> Y | 0.39489 | 0.37745 | 0.39389 | 0.31246 | 0.0468282 | -0.0125834 |
+| ss_100C_3v00 | B -> Y | 0.39138 | 0.42197 | 0.39127 | 0.35531 | 0.0659179 | -0.00829447 |
+| tt_025C_5v00 | A -> Y | 0.23052 | 0.24104 | 0.24476 | 0.21648 | 0.19702 | 0.0127044 |
+| tt_025C_5v00 | B -> Y | 0.19786 | 0.27325 | 0.23744 | 0.24274 | 0.257291 | 0.0228898 |
+| ss_100C_4v50 | A -> Y | 0.27958 | 0.29966 | 0.29893 | 0.25676 | 0.131793 | -0.0104494 |
+| ss_100C_4v50 | B -> Y | 0.25283 | 0.33535 | 0.29201 | 0.29418 | 0.178399 | -0.00224049 |
 
 Leakage is the Liberty's cell_leakage_power, the mean over the input states.
 
 | corner | leakage (nW) |
 |---|---|
-| tt_025C_3v30 | 0.00568766 |
-| ss_100C_3v00 | 0.0670853 |
-| tt_025C_5v00 | 0.0158 |
-| ss_100C_4v50 | 0.154643 |
+| tt_025C_3v30 | 0.00568757 |
+| ss_100C_3v00 | 0.0666711 |
+| tt_025C_5v00 | 0.0157999 |
+| ss_100C_4v50 | 0.154022 |
 
 ## Skew
 
@@ -78,8 +78,8 @@ Skew is |tplh - tphl| over their mean, worst over the arcs, with tplh and tphl r
 
 | corner | worst arc | tplh (ns) | tphl (ns) | skew (%) |
 |---|---|---|---|---|
-| tt_025C_3v30 | B -> Y | 0.30230 | 0.32921 | 8.52 |
-| tt_025C_5v00 | B -> Y | 0.19964 | 0.27489 | 31.72 |
+| tt_025C_3v30 | B -> Y | 0.29958 | 0.32713 | 8.79 |
+| tt_025C_5v00 | B -> Y | 0.19786 | 0.27325 | 32.01 |
 
 ## Layout
 
@@ -95,9 +95,9 @@ Its delays are taken at the table point nearest by ratio to our middle point, th
 | figure | sky130_fd_sc_hd__nor2_1 | uctox_hv__nor2_1 at tt_025C_3v30 |
 |---|---|---|
 | area (um²) | 3.7536 | 15.6288 |
-| A capacitance (fF) | 2.373 | 5.793 |
-| B capacitance (fF) | 2.353 | 5.862 |
-| A -> Y rise delay (ns) | 0.3391497 | 0.32032 |
-| A -> Y fall delay (ns) | 0.162165 | 0.29471 |
-| B -> Y rise delay (ns) | 0.3299288 | 0.30230 |
-| B -> Y fall delay (ns) | 0.1550372 | 0.32921 |
+| A capacitance (fF) | 2.373 | 5.866 |
+| B capacitance (fF) | 2.353 | 5.865 |
+| A -> Y rise delay (ns) | 0.3391497 | 0.31790 |
+| A -> Y fall delay (ns) | 0.162165 | 0.29267 |
+| B -> Y rise delay (ns) | 0.3299288 | 0.29958 |
+| B -> Y fall delay (ns) | 0.1550372 | 0.32713 |
