@@ -7,6 +7,8 @@ import pytest
 from uctox import cdl, layout, lef, model, pin_access, rules, spec, template
 from uctox.functions import FUNCTIONS
 
+from test_model import columns_of
+
 TEMPLATE = template.load()
 RULES = rules.load()
 LOGIC = sorted(name for name, function in FUNCTIONS.items() if function.inputs and function.outputs)
@@ -36,19 +38,7 @@ def cell(function, drive, ratio):
 
 
 def pin_columns(drawn):
-    """Pin columns whose access square lies on each signal pin's li1, as in test_model."""
-    half = RULES.mcon_size // 2
-    tracks = TEMPLATE.inner_tracks()
-    found = {}
-    for pin in drawn.pins:
-        if pin.layer != "li1":
-            continue
-        x0, y0, x1, y1 = pin.rect
-        found[pin.name] = sorted(
-            TEMPLATE.pin_x(k) for k in range(drawn.width // TEMPLATE.site_width)
-            if x0 <= TEMPLATE.pin_x(k) - half and TEMPLATE.pin_x(k) + half <= x1
-            and any(y0 <= y - half and y + half <= y1 for y in tracks))
-    return found
+    return columns_of(drawn, TEMPLATE, RULES)
 
 
 @functools.lru_cache(maxsize=None)

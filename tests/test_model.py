@@ -87,9 +87,11 @@ def test_a21oi_devices_from_the_function_table():
 
 def pin_columns(cell):
     """Pin columns whose access square lies on each signal pin's li1."""
-    drawn = layout.draw(cell)
-    template = cell.template
-    half = cell.rules.mcon_size // 2
+    return columns_of(layout.draw(cell), cell.template, cell.rules)
+
+
+def columns_of(drawn, template, rules):
+    half = rules.mcon_size // 2
     tracks = [template.met1_offset + k * template.met1_pitch for k in range(11)]
     found = {}
     for pin in drawn.pins:
