@@ -160,29 +160,32 @@ built yet, and no release is cut while it holds a row.
 cells and the tie cell, runs `make sizing-check`, builds the platform and the
 routed block, runs `make check`, and prints each stage's time and
 `signoff/pending`. CI must end within 60 minutes on a two-core machine, and we
-plan for 45. The figures below come from `.ci/run` on a clean clone under
-`taskset -c 0,1` with an empty HOME on 2026-12-20, with every cell of the first
-release.
+plan for 45. The figures below come from `.ci/run` on a clean clone of
+5c4d76b under `taskset -c 0,1` with an empty HOME on 2026-12-21, beside the
+first release's run of 2026-12-20.
 
-| stage | time |
-|---|---|
-| install (apt, Python environment) | 17 s |
-| draw (CDL, GDS, .mag, LEF, technology LEF, paths) | 61 s |
-| characterise (extraction, four corners, Verilog, skew bench, datasheets) | 1456 s |
-| sizing-check | 62 s |
-| block (platform, place and route, masters check, timing at four corners) | 45 s |
-| check (tests, `signoff run`, agreement test) | 453 s |
-| total | 2094 s |
+| stage | 2026-12-20 | 2026-12-21 |
+|---|---|---|
+| install (apt, Python environment) | 17 s | 32 s |
+| draw (CDL, GDS, .mag, LEF, technology LEF, paths) | 61 s | 59 s |
+| characterise (extraction, four corners, Verilog, skew bench, datasheets) | 1456 s | 1928 s |
+| sizing-check | 62 s | 65 s |
+| block (platform, place and route, masters and gap check, timing at four corners) | 45 s | 62 s |
+| check (tests, `signoff run`, agreement test) | 453 s | 973 s |
+| total | 2094 s | 3119 s |
 
-The tests take about 136 s of the check stage, and the six planted faults
-about 208 s of `signoff run`, one of them a second run of the flow on the
-block. The draw stage takes longer than before because each higher drive first
-draws its function's lowest drive to learn its pin columns.
+The run of 2026-12-21 took 52 minutes, past the 45 that we plan for. The
+check stage grew by 520 s: the tests took 486 s, of which the drive grid
+(`tests/test_drive_grid.py`, 80 cells drawn in one process) takes about 360 s,
+and `signoff run` about 480 s with its six planted faults. Characterisation,
+with the same ten timed cells, took 472 s more than the first release's run
+and 115 s more than its slowest one (1813 s), while other work ran on the
+machine's other cores during its first half.
 
 Characterisation is most of the budget. a21oi_1, whose five arc and side-state
 copies and eight leakage states make one table transient take about 1.8 s,
 costs about 260 s a corner on one core, and the nine logic cells and the tie
 cell together about 24 minutes on two cores. Every copy, the static leakage
 copies included, sits in each transient, and without the leakage copies an
-a21oi transient takes 0.6 s instead of 1.8 s. Splitting them out is the first
-saving to take if the next release's cells would push CI past 45 minutes.
+a21oi transient takes 0.6 s instead of 1.8 s. Splitting them out is the
+saving to take first, and it is planned for the next issue.
