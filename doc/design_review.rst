@@ -11,8 +11,9 @@ first sizing runs of the central cells. Rows 27 and 28 come from the first
 flow runs of the control block, rows 29 to 32 from the review of the
 platform and block plan, and row 33 from the first sizing of the rest of
 the core. Rows 34 to 38 come from the third round, which read the plan for
-the second release, and rows 39 to 47 from the repairs of the buffers,
-decaps, fill_1, pins and met1 use that the second review asked for. The last
+the second release, and rows 39 to 48 from the repairs of the buffers,
+decaps, fill_1, pins and met1 use that the second review asked for, and
+from the CI time that they took. The last
 column says which test or run covers each row today and which coverage is
 still pending (see ``signoff/pending``).
 
@@ -520,3 +521,16 @@ still pending (see ``signoff/pending``).
        gate-oxide capacitance over the sites (decap_4 1.5, decap_8 1.91 and
        decap_12 1.92 fF).
      - Now: the ``decap`` bench at every corner.
+   * - 48
+     - With the drive grid in the tests, ``.ci/run`` on a clean clone of
+       91afc55 took 4072 s under ``taskset -c 0,1``, past the 60 minutes that
+       CI may take, with 2617 s of characterisation. The leakage copies rode
+       along in every table transient.
+     - high
+     - Each worker solves the leakage point in a deck of its own and runs the
+       transients without the leakage copies, as the plan's Characterisation
+       section says. Every table point of inv_1, nand2_1 and a21oi_1 at
+       tt_025C_3v30 agreed with the combined deck within 5e-7 of its value,
+       and leakage within 0.8%.
+     - Now: ``tests/test_char.py`` (no leakage copy in the transient deck),
+       ``signoff`` arcs, and the CI stage times in the README.

@@ -124,8 +124,10 @@ def test_cell_with_a_side_input_runs_every_table_point(tmp_path):
     netlist = Path(__file__).parent / "cases" / "char" / "nand2_1.spice"
     model = SimpleNamespace(name="uctox_hv__nand2_1", function=NAND2, ports=NAND2.ports, template=template.load(),
                             drive=1)
-    text, made, leak_names = char.deck(model, CORNER, netlist)
-    found = char.results(model, CORNER, spice.run(text, tmp_path), made, leak_names)
+    leak_text, leak_names = char.leakage_deck(model, CORNER, netlist)
+    text, made = char.deck(model, CORNER, netlist)
+    printout = spice.run(leak_text, tmp_path, "leakage") + spice.run(text, tmp_path)
+    found = char.results(model, CORNER, printout, made, leak_names)
     assert [(arc["pin"], arc["sense"]) for arc in found["arcs"]] == [("A", "negative_unate"), ("B", "negative_unate")]
     assert all(arc["cell_fall"][3][3] > 0 and arc["cell_rise"][3][3] > 0 for arc in found["arcs"])
     assert len(found["leakage_nw"]) == 4
@@ -168,16 +170,25 @@ def test_output_that_is_neither_constant_nor_reached_by_an_arc_fails():
         char.results(cell_model, CORNER, printout, [], leak_names)
 
 
-def test_tie_cell_deck_solves_only_the_leakage_point():
+def test_tie_cell_solves_only_the_leakage_point():
     tie = model.load("uctox_hv__conb_1")
-    text, made, leak_names = char.deck(tie, CORNER, Path("conb_1.spice"))
-    assert made == [] and [name for _, name in leak_names] == ["vleak0_vpb#branch", "vleak0_vpwr#branch"]
+    assert char.deck(tie, CORNER, Path("conb_1.spice")) == (None, [])
+    text, leak_names = char.leakage_deck(tie, CORNER, Path("conb_1.spice"))
+    assert [name for _, name in leak_names] == ["vleak0_vpb#branch", "vleak0_vpwr#branch"]
     assert "\ntran " not in text and ".meas" not in text
     printout = "uctox point leakage\nvleak0_vpb#branch = 0\nvleak0_vpwr#branch = -6.9e-18\n"
-    found = char.results(tie, CORNER, printout, made, leak_names)
+    found = char.results(tie, CORNER, printout, [], leak_names)
     assert found["arcs"] == [] and found["capacitance_pf"] == {}
     assert found["leakage_nw"] == [{"when": "", "value": 0.0}]
     assert found["max_capacitance_pf"] == {"HI": 0.5, "LO": 0.5}
+
+
+def test_leakage_copies_stay_out_of_the_transients():
+    a21oi = model.load("uctox_hv__a21oi_1")
+    text, made = char.deck(a21oi, CORNER, Path("a21oi_1.spice"))
+    leak_text, leak_names = char.leakage_deck(a21oi, CORNER, Path("a21oi_1.spice"))
+    assert made and "xleak" not in text and "\nop\n" not in text
+    assert leak_text.count("\nxleak") == 8 and "\ntran " not in leak_text and ".meas" not in leak_text
 
 
 # Leak paths of known resistance, from VPWR to VGND and from VPB to VNB
@@ -212,8 +223,9 @@ def characterised(cell, tmp_path, monkeypatch):
     cell_model = model.load(cell, template_override=SMALL_TABLE)
     netlist = tmp_path / f"{cell}.spice"
     netlist.write_text(from_model(cell_model))
-    text, made, leak_names = char.deck(cell_model, CORNER, netlist)
-    printout = spice.run(text, tmp_path)
+    leak_text, leak_names = char.leakage_deck(cell_model, CORNER, netlist)
+    text, made = char.deck(cell_model, CORNER, netlist)
+    printout = spice.run(leak_text, tmp_path, "leakage") + spice.run(text, tmp_path)
     found = char.results(cell_model, CORNER, printout, made, leak_names)
     # a stand-in width keeps this test apart from the drawing, which is still changing
     monkeypatch.setattr(liberty.layout, "draw", lambda drawn: SimpleNamespace(width=4800))

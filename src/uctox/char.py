@@ -42,33 +42,45 @@ def leakage_copies(model):
     return lines, names
 
 
+def header(model, corner, netlist, title):
+    template = model.template
+    first, _ = stimulus.parameters(template, template.slews_ns[0], template.loads_pf(model.drive)[0], model.drive,
+                                   vdd=corner.vdd)
+    return [f"* {title} of {model.name} at {corner.name}"] + spice.models(corner) + [f'.include "{netlist}"', first]
+
+
+def leakage_deck(model, corner, netlist):
+    """The leakage point in a deck of its own, with only the leakage copies:
+    riding along in every transient they made a21oi_1's tables several times
+    slower and changed no figure."""
+    leak_lines, leak_names = leakage_copies(model)
+    lines = header(model, corner, netlist, "leakage") + leak_lines
+    # ngspice's default gmin of 1 pS across each junction passes more current
+    # than the thick-oxide devices leak, so the point is solved at 1 fS.
+    lines += [".control", f"option gmin={LEAKAGE_GMIN:g}", "op", "echo uctox point leakage"]
+    lines += [f"print {name}" for _, name in leak_names]
+    lines += ["quit", ".endc", ".end"]
+    return "\n".join(lines) + "\n", leak_names
+
+
 def deck(model, corner, netlist):
+    """The transients of every table point, or None for a cell with no arc (the tie cell)."""
     template = model.template
     made = stimulus.copies(model, own_supplies=True)
-    leak_lines, leak_names = leakage_copies(model)
+    if not made:
+        return None, made
     slews, loads = template.slews_ns, template.loads_pf(model.drive)
-    first, _ = stimulus.parameters(template, slews[0], loads[0], model.drive, vdd=corner.vdd)
 
-    lines = [f"* characterisation of {model.name} at {corner.name}"]
-    lines += spice.models(corner)
-    lines.append(f'.include "{netlist}"')
-    lines.append(first)
+    lines = header(model, corner, netlist, "characterisation")
     for copy in made:
         lines += copy.lines
-    lines += leak_lines
     for copy in made:
         lines += copy.measures
         lines += stimulus.transition_measures(copy, template)
         lines += stimulus.charge_measures(copy, model)
 
-    # ngspice's default gmin of 1 pS across each junction passes more current
-    # than the thick-oxide devices leak, so the leakage point is solved at 1 fS.
-    lines += [".control", f"option gmin={LEAKAGE_GMIN:g}", "op", "echo uctox point leakage"]
-    lines += [f"print {name}" for _, name in leak_names]
-    lines.append(f"option gmin={DEFAULT_GMIN:g}")
-
-    # a cell with no arc (the tie cell) needs the leakage point only
-    for i, slew in enumerate(slews if made else []):
+    lines += [".control", f"option gmin={DEFAULT_GMIN:g}"]
+    for i, slew in enumerate(slews):
         for j, load in enumerate(loads):
             values = stimulus.timing(template, slew, load, model.drive)
             lines += [
@@ -80,7 +92,7 @@ def deck(model, corner, netlist):
                 f"tran {values['step'] * 1e-9:.4g} {values['stop'] * 1e-9:.6g}",
             ]
     lines += ["quit", ".endc", ".end"]
-    return "\n".join(lines) + "\n", made, leak_names
+    return "\n".join(lines) + "\n", made
 
 
 def leakage(points, leak_names, vdd):
@@ -221,9 +233,12 @@ def characterise(model, corner):
     """Run the worker in build/char/CORNER/CELL and return its results."""
     netlist = extracted(model.name)
     folder = BUILD / "char" / corner.name / model.name
-    text, made, leak_names = deck(model, corner, netlist)
+    leak_text, leak_names = leakage_deck(model, corner, netlist)
+    text, made = deck(model, corner, netlist)
     try:
-        printout = spice.run(text, folder)
+        printout = spice.run(leak_text, folder, "leakage")
+        if text is not None:
+            printout += spice.run(text, folder)
         found = results(model, corner, printout, made, leak_names)
     except spice.SpiceError as error:
         raise CharError(f"{model.name} at {corner.name}: {error}") from None

@@ -160,32 +160,28 @@ built yet, and no release is cut while it holds a row.
 cells and the tie cell, runs `make sizing-check`, builds the platform and the
 routed block, runs `make check`, and prints each stage's time and
 `signoff/pending`. CI must end within 60 minutes on a two-core machine, and we
-plan for 45. The figures below come from `.ci/run` on a clean clone of
-5c4d76b under `taskset -c 0,1` with an empty HOME on 2026-12-21, beside the
-first release's run of 2026-12-20.
+plan for 45. The figures below come from `.ci/run` on clean clones under
+`taskset -c 0,1` with an empty HOME: the first release's run of 2026-12-20,
+and two runs of 2026-12-21 with the repaired cells and the drive grid, of
+5c4d76b and of 91afc55 (the second with only tests and the README changed).
 
-| stage | 2026-12-20 | 2026-12-21 |
-|---|---|---|
-| install (apt, Python environment) | 17 s | 32 s |
-| draw (CDL, GDS, .mag, LEF, technology LEF, paths) | 61 s | 59 s |
-| characterise (extraction, four corners, Verilog, skew bench, datasheets) | 1456 s | 1928 s |
-| sizing-check | 62 s | 65 s |
-| block (platform, place and route, masters and gap check, timing at four corners) | 45 s | 62 s |
-| check (tests, `signoff run`, agreement test) | 453 s | 973 s |
-| total | 2094 s | 3119 s |
+| stage | 2026-12-20 | 5c4d76b | 91afc55 |
+|---|---|---|---|
+| install (apt, Python environment) | 17 s | 32 s | 41 s |
+| draw (CDL, GDS, .mag, LEF, technology LEF, paths) | 61 s | 59 s | 68 s |
+| characterise (extraction, four corners, Verilog, skew bench, datasheets) | 1456 s | 1928 s | 2617 s |
+| sizing-check | 62 s | 65 s | 117 s |
+| block (platform, place and route, masters and gap check, timing at four corners) | 45 s | 62 s | 96 s |
+| check (tests, `signoff run`, agreement test) | 453 s | 973 s | 1133 s |
+| total | 2094 s | 3119 s | 4072 s |
 
-The run of 2026-12-21 took 52 minutes, past the 45 that we plan for. The
-check stage grew by 520 s: the tests took 486 s, of which the drive grid
-(`tests/test_drive_grid.py`, 80 cells drawn in one process) takes about 360 s,
-and `signoff run` about 480 s with its six planted faults. Characterisation,
-with the same ten timed cells, took 472 s more than the first release's run
-and 115 s more than its slowest one (1813 s), while other work ran on the
-machine's other cores during its first half.
-
-Characterisation is most of the budget. a21oi_1, whose five arc and side-state
-copies and eight leakage states make one table transient take about 1.8 s,
-costs about 260 s a corner on one core, and the nine logic cells and the tie
-cell together about 24 minutes on two cores. Every copy, the static leakage
-copies included, sits in each transient, and without the leakage copies an
-a21oi transient takes 0.6 s instead of 1.8 s. Splitting them out is the
-saving to take first, and it is planned for the next issue.
+The same build took 31% more time in the second run than in the first, from
+15% more in the draw stage to 80% more in sizing-check, and its 68 minutes
+passed the 60 that CI may take. The drive grid
+(`tests/test_drive_grid.py`, 80 cells drawn in one process) takes about 360 s
+of the check stage. Characterisation is most of the budget, and the leakage
+copies rode along in every table transient, so each worker now solves the
+leakage point in a deck of its own and runs the transients without them
+(review row 48). That changed no table figure (doc/characterisation.md), and
+one corner on one core of the slower machine then took 20 s for inv_1, 44 s
+for nand2_1 and 124 s for a21oi_1.

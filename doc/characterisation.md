@@ -60,6 +60,16 @@ thick-oxide devices leak. At 1 pS inv_1 showed 10.9 pW with A high at
 tt_025C_3v30, and at 1 fS it showed 0.03 pW. `signoff`'s arcs check prints both,
 and ours matches the second.
 
+Each worker runs two decks in one folder. The leakage deck holds one copy a
+input vector, each held at DC with its own supplies, and solves one operating
+point. The transient deck holds only the arc copies. With the leakage copies
+riding along in every transient, a21oi_1's eight of them made its tables
+several times slower. Split out, every table point of inv_1, nand2_1 and
+a21oi_1 at tt_025C_3v30 agreed with the combined deck's within 5e-7 of its
+value, their pin capacitances exactly, and their leakage within 0.8% (a21oi_1),
+on the build of 2026-12-21. One corner on one core then took 20 s for inv_1,
+44 s for nand2_1 and 124 s for a21oi_1.
+
 The Verilog model (`uctox.verilog`) reads cell_rise and cell_fall at the middle
 point from the Liberty at the typical corner of the cell's supply, and prints
 them with the same digits.
@@ -67,7 +77,7 @@ them with the same digits.
 ## Tie cell
 
 conb_1 has no input, so it has no timing arc, no input capacitance and a single
-leakage state. Its worker solves the leakage point and runs no transient. The
+leakage state. Its worker runs the leakage deck and no transient. The
 Liberty gives HI the function 1 and LO the function 0, as the kit's hd conb_1
 does, and writes its pg_pins and area as for every other cell. Its one leakage
 state is a leakage_power group without a `when`, next to a cell_leakage_power of

@@ -62,9 +62,9 @@ Leakage is the Liberty's cell_leakage_power, the mean over the input states.
 
 | corner | leakage (nW) |
 |---|---|
-| tt_025C_3v30 | 0.0282703 |
+| tt_025C_3v30 | 0.0282701 |
 | ss_100C_3v00 | 0.32729 |
-| tt_025C_5v00 | 0.0761139 |
+| tt_025C_5v00 | 0.0761132 |
 | ss_100C_4v50 | 0.756908 |
 
 ## Skew

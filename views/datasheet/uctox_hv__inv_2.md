@@ -62,7 +62,7 @@ Leakage is the Liberty's cell_leakage_power, the mean over the input states.
 |---|---|
 | tt_025C_3v30 | 0.0113142 |
 | ss_100C_3v00 | 0.131131 |
-| tt_025C_5v00 | 0.0306795 |
+| tt_025C_5v00 | 0.0306794 |
 | ss_100C_4v50 | 0.303928 |
 
 ## Skew

@@ -60,10 +60,10 @@ Leakage is the Liberty's cell_leakage_power, the mean over the input states.
 
 | corner | leakage (nW) |
 |---|---|
-| tt_025C_3v30 | 0.0226286 |
+| tt_025C_3v30 | 0.0226287 |
 | ss_100C_3v00 | 0.262301 |
-| tt_025C_5v00 | 0.0614083 |
-| ss_100C_4v50 | 0.608521 |
+| tt_025C_5v00 | 0.0614087 |
+| ss_100C_4v50 | 0.60852 |
 
 ## Skew
 

@@ -60,8 +60,8 @@ Leakage is the Liberty's cell_leakage_power, the mean over the input states.
 
 | corner | leakage (nW) |
 |---|---|
-| tt_025C_3v30 | 0.0452564 |
-| ss_100C_3v00 | 0.524714 |
+| tt_025C_3v30 | 0.0452565 |
+| ss_100C_3v00 | 0.524713 |
 | tt_025C_5v00 | 0.122936 |
 | ss_100C_4v50 | 1.21885 |
 

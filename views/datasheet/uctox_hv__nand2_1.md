@@ -68,9 +68,9 @@ Leakage is the Liberty's cell_leakage_power, the mean over the input states.
 | corner | leakage (nW) |
 |---|---|
 | tt_025C_3v30 | 0.0109614 |
-| ss_100C_3v00 | 0.131834 |
+| ss_100C_3v00 | 0.131835 |
 | tt_025C_5v00 | 0.0281513 |
-| ss_100C_4v50 | 0.292212 |
+| ss_100C_4v50 | 0.292211 |
 
 ## Skew
 

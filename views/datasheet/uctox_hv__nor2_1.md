@@ -67,9 +67,9 @@ Leakage is the Liberty's cell_leakage_power, the mean over the input states.
 
 | corner | leakage (nW) |
 |---|---|
-| tt_025C_3v30 | 0.00568757 |
-| ss_100C_3v00 | 0.0666711 |
-| tt_025C_5v00 | 0.0157999 |
+| tt_025C_3v30 | 0.00568761 |
+| ss_100C_3v00 | 0.066671 |
+| tt_025C_5v00 | 0.0157998 |
 | ss_100C_4v50 | 0.154022 |
 
 ## Skew
