@@ -97,23 +97,23 @@ def many(step, cells):
 
 def band_split(cells):
     """Total sites of the logic cells at the nwell edge and one edge either side."""
-    step = template.load().band_step
+    base = template.load()
     logic = [cell for cell in cells if model.load(cell).is_logic]
 
     def load(cell, override):
         return model.load(cell, template_override=override)
 
     try:
-        rows, best = layout.band_split(logic, (-step, 0, step), load)
+        rows, best = layout.band_split(logic, (-base.band_step, 0, base.band_step), load)
     except ERRORS as error:
         print(f"uctox band-split: {error}", file=sys.stderr)
         return 1
     print(f"uctox band-split: {len(logic)} logic cells at their recorded ratios")
-    unit = model.load(logic[0]).w_n
     for shift, bottom, total, refused in rows:
         drawn = f"{total} sites" + (f", and {', '.join(refused)} can't be drawn" if refused else "")
-        print(f"uctox band-split: nwell edge {bottom / 1000:.3f} um, unit nfet {(unit + shift) / 1000:.3f} um: {drawn}")
-    print(f"uctox band-split: fewest at {(template.load().nwell_bottom + best) / 1000:.3f} um")
+        print(f"uctox band-split: nwell edge {bottom / 1000:.3f} um, unit nfet {(base.w_n + shift) / 1000:.3f} um: "
+              f"{drawn}")
+    print(f"uctox band-split: fewest at {(base.nwell_bottom + best) / 1000:.3f} um")
     return 0
 
 

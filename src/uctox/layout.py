@@ -1,7 +1,6 @@
 """gdstk drawing path: rails, wells, marker, devices and wiring straight from
 the template and the rule tables. Coordinates are integer nanometres."""
 import datetime
-import functools
 import itertools
 from dataclasses import dataclass, field
 
@@ -258,7 +257,7 @@ def draw_cell(model):
         raise LayoutError(f"{model.name}: {failure}")
 
     def differences(slots):
-        return sum(index >= len(slots) or gates_of(slots[index]) != gates for index, gates in
+        return sum(index >= len(slots) or placement.gates_of(slots[index]) != gates for index, gates in
                    enumerate(reference_order))
 
     candidates.sort(key=lambda slots: (differences(slots),) + preference(model, slots))
@@ -286,10 +285,6 @@ def draw_cell(model):
 _drive_one = {}
 
 
-def gates_of(slot):
-    return tuple(placed.device.gate if placed is not None else "-" for placed in slot)
-
-
 def reference_access(model):
     """Access column of each pin and the gate order of the model's function at
     drive 1, at the same ratio, supply, template and rules; none for drive 1
@@ -303,7 +298,7 @@ def reference_access(model):
         one = cell_model.CellModel(spec, model.template, model.rules, model.ratio)
         try:
             drawn = draw_cell(one)
-            found = (drawn.access, [gates_of(slot) for slot in drawn.plan.slots])
+            found = (drawn.access, [placement.gates_of(slot) for slot in drawn.plan.slots])
         except LayoutError as error:
             found = error
         _drive_one[key] = (found, model.template, model.rules)
@@ -414,7 +409,7 @@ def end_enclosure(model, slots):
 def gate_pads(model, slots, lefts, slot_y, contact_bottom):
     """Gate stripes, the poly bars between neighbours of one input and the pads
     on offer, as (net, pads) terminals. A split slot cuts its poly between the
-    bands and contacts the n gate at its left end and the p gate at its right."""
+    bands and contacts its n and p gates at opposite ends (split_gate)."""
     t, r = model.template, model.rules
     length = slot_length(model)
     half = r.licon_size // 2

@@ -25,8 +25,9 @@ def orientations(device):
         yield Placed(device, device.source, device.drain)
 
 
-def gate_name(placed):
-    return placed.device.gate if placed is not None else "-"
+def gates_of(slot):
+    """(n gate, p gate) of one slot, with "-" for a row left empty."""
+    return tuple(placed.device.gate if placed is not None else "-" for placed in slot)
 
 
 def choices(pool, devices, previous, rails):
@@ -88,7 +89,7 @@ def arrangements(transistors, limit, tries, rails=(), split=False, prefix=()):
                  for p in choices(left_p, devices["p"], previous_p, rails)]
         if len(slots) < len(prefix):
             wanted = prefix[len(slots)]
-            pairs = [pair for pair in pairs if tuple(gate_name(placed) for placed in pair) == wanted]
+            pairs = [pair for pair in pairs if gates_of(pair) == wanted]
         for n, p in pairs:
             if n is None and p is None:
                 continue
