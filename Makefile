@@ -12,7 +12,7 @@ CELLS := $(patsubst specs/%.yaml,uctox_hv__%,$(wildcard specs/*.yaml))
 NO_ARCS := uctox_hv__tapvpwrvgnd_% uctox_hv__fill_% uctox_hv__decap_%
 TIMED := $(filter-out $(NO_ARCS),$(CELLS))
 CORNERS := $(shell sed -n 's/^name = "\(.*\)"/\1/p' signoff/uctox_hv.limits.toml)
-SOURCES := $(wildcard src/uctox/*.py src/uctox/tcl/*.tcl) template/uctox_hv.yaml $(wildcard rules/*.yaml) \
+SOURCES := $(sort $(shell find src/uctox -name '*.py' -o -name '*.tcl')) template/uctox_hv.yaml $(wildcard rules/*.yaml) \
 	$(wildcard views/sizing.yaml)
 
 CDL := $(CELLS:%=build/views/cdl/%.cdl)
@@ -88,7 +88,7 @@ $(BENCHES): $(wildcard specs/*.yaml) $(SOURCES) $(VENV)/.installed
 
 # The kit's hd Liberty takes seconds to parse, so the figures of our cells' nearest
 # hd cells are read from it once a build into a small file that every datasheet reads.
-build/datasheet/hd_context.yaml: $(wildcard specs/*.yaml) src/uctox/datasheet.py $(HD_LIBERTY) $(VENV)/.installed
+build/datasheet/hd_context.yaml: $(wildcard specs/*.yaml) src/uctox/views/datasheet.py $(HD_LIBERTY) $(VENV)/.installed
 	$(PY) -m uctox hd-context $(CELLS)
 
 liberty_of = $(if $(filter $(NO_ARCS),$(1)),,$(foreach corner,$(CORNERS),build/views/lib/$(corner)/$(1).lib))

@@ -1,7 +1,7 @@
 """Simulation netlists made from a cell model's CDL, standing in for an extraction in the tests."""
 import re
 
-from uctox import cdl
+from uctox.draw import cdl
 
 DEVICE = re.compile(r"^M(\S+) (\S+ \S+ \S+ \S+) (\S+) m=1 w=(\S+) l=(\S+)$")
 # Magic extracts each end of our devices as a strip 0.285 um long

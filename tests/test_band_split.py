@@ -2,8 +2,9 @@ from types import SimpleNamespace
 
 import pytest
 
-from uctox import layout, model
-from uctox.spec import SpecError
+from uctox.cell import model
+from uctox.cell.spec import SpecError
+from uctox.draw import layout
 
 
 def load(cell, override):

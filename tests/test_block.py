@@ -3,7 +3,7 @@ from pathlib import Path
 
 import pytest
 
-from uctox import block
+from uctox.block import block
 
 CASES = Path(__file__).parent / "cases" / "block"
 CORNERS = ["tt_025C_3v30", "ss_100C_3v00", "tt_025C_5v00", "ss_100C_4v50"]

@@ -6,7 +6,7 @@ from pathlib import Path
 import pytest
 from liberty.parser import parse_liberty
 
-from uctox import block
+from uctox.block import block
 
 ROOT = Path(__file__).resolve().parents[1]
 CORNER = "tt_025C_3v30"

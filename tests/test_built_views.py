@@ -9,7 +9,7 @@ from liberty.parser import parse_liberty
 from liberty.types import select_cell, select_pin
 
 from test_verilog import PATH, printed_middle
-from uctox import corners, model
+from uctox.cell import corners, model
 from uctox.paths import pdk_root
 
 ROOT = Path(__file__).resolve().parents[1]

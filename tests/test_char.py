@@ -7,8 +7,9 @@ from liberty.parser import parse_liberty
 from liberty.types import select_cell, select_pin
 
 from netlists import from_model
-from uctox import char, corners, liberty, logic, model, spice, stimulus, template
-from uctox.functions import FUNCTIONS, Function
+from uctox.cell import corners, logic, model, template
+from uctox.cell.functions import FUNCTIONS, Function
+from uctox.timing import char, liberty, spice, stimulus
 
 LOADS = [0.001, 0.002, 0.004]
 

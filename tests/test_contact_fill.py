@@ -2,8 +2,9 @@ import copy
 
 import pytest
 
-from uctox import contact_fill, layout, model
-from uctox.contact_fill import ContactFillError
+from uctox.cell import model
+from uctox.draw import contact_fill, layout
+from uctox.draw.contact_fill import ContactFillError
 
 
 @pytest.fixture(scope="module")

@@ -9,7 +9,10 @@ import yaml
 
 from test_verilog import printed_middle
 from uctox import __main__ as cli
-from uctox import corners, datasheet, layout, lef, liberty, model
+from uctox.cell import corners, model
+from uctox.draw import layout, lef
+from uctox.timing import liberty
+from uctox.views import datasheet
 
 ROOT = Path(__file__).resolve().parents[1]
 CASES = ROOT / "tests" / "cases" / "datasheet"

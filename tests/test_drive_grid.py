@@ -4,8 +4,9 @@ import functools
 
 import pytest
 
-from uctox import cdl, layout, lef, model, pin_access, rules, spec, template
-from uctox.functions import FUNCTIONS
+from uctox.cell import model, rules, spec, template
+from uctox.cell.functions import FUNCTIONS
+from uctox.draw import cdl, layout, lef, pin_access
 
 from test_model import columns_of
 

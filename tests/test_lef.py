@@ -2,7 +2,8 @@ import gdstk
 import pytest
 
 from lefread import LefSyntaxError, obstructions, rects
-from uctox import layout, lef, model
+from uctox.cell import model
+from uctox.draw import layout, lef
 
 
 def write_inverter(tmp_path, edit=None):

@@ -7,7 +7,8 @@ import pytest
 from liberty.parser import parse_liberty
 from liberty.types import select_cell, select_pin, select_timing_table
 
-from uctox import liberty, model, template
+from uctox.cell import model, template
+from uctox.timing import liberty
 
 CASE = Path(__file__).parent / "cases" / "char" / "inv_1_tt_025C_3v30.json"
 

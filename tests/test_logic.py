@@ -1,7 +1,7 @@
 import pytest
 
-from uctox import logic
-from uctox.functions import FUNCTIONS, Function
+from uctox.cell import logic
+from uctox.cell.functions import FUNCTIONS, Function
 
 
 def function(expression, inputs, output="Y"):

@@ -2,15 +2,16 @@ from pathlib import Path
 
 import pytest
 
-from uctox import cdl, layout, model, sizing
-from uctox.functions import Device, Parallel, Series, stack_depths
+from uctox.cell import model, record
+from uctox.cell.functions import Device, Parallel, Series, stack_depths
+from uctox.draw import cdl, layout
 
 ROOT = Path(__file__).resolve().parents[1]
 
 
 def test_inverter_schematic_carries_the_recorded_ratio():
     inverter = model.load("uctox_hv__inv_1")
-    ratio = sizing.load_record()["uctox_hv__inv_1"]["ratio"]
+    ratio = record.load_record()["uctox_hv__inv_1"]["ratio"]
     width = inverter.snap_width(inverter.w_n * ratio)
     text = cdl.write(inverter)
     assert text.splitlines()[1] == ".SUBCKT uctox_hv__inv_1 A VGND VNB VPB VPWR Y"
@@ -199,7 +200,7 @@ def test_fill_1_draws_marker_and_well_into_its_neighbours():
 
 
 def test_buffer_first_stage_is_a_quarter_at_the_inverters_ratio():
-    inverter = sizing.load_record()["uctox_hv__inv_1"]["ratio"]
+    inverter = record.load_record()["uctox_hv__inv_1"]["ratio"]
     for drive, nfet in ((2, 420), (4, 550), (8, 1100)):
         buffer = model.load(f"uctox_hv__buf_{drive}") if drive != 8 else model.CellModel(
             model.spec_loader.Spec("buf_8", "buf", 8, 3.3), model.template_loader.load(), model.rule_tables.load())

@@ -7,7 +7,8 @@ import pytest
 import yaml
 
 from lefread import obstructions
-from uctox import lef, layout, magic, model
+from uctox.cell import model
+from uctox.draw import lef, layout, magic
 
 CASES = Path(__file__).parent / "cases" / "nwell"
 

@@ -2,9 +2,10 @@ from pathlib import Path
 
 import pytest
 
-from uctox import pin_access, rules as rule_table, template as cell_template
+from uctox.cell import rules as rule_table, template as cell_template
+from uctox.draw import pin_access
+from uctox.draw.pin_access import PinAccessError
 from uctox.paths import BUILD
-from uctox.pin_access import PinAccessError
 
 ROOT = Path(__file__).resolve().parents[1]
 CASES = ROOT / "tests" / "cases" / "pin_access"

@@ -5,7 +5,9 @@ from pathlib import Path
 import pytest
 import yaml
 
-from uctox import lef, rules, techlef, template
+from uctox.block import techlef
+from uctox.cell import rules, template
+from uctox.draw import lef
 from uctox.paths import pdk_root
 
 ROOT = Path(__file__).resolve().parents[1]

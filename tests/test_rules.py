@@ -2,7 +2,7 @@ from pathlib import Path
 
 import pytest
 
-from uctox import rules
+from uctox.cell import rules
 
 CASES = Path(__file__).parent / "cases" / "rules"
 

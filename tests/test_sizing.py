@@ -2,7 +2,8 @@ from pathlib import Path
 
 import pytest
 
-from uctox import model, sizing
+from uctox.cell import model
+from uctox.timing import sizing
 
 CASES = Path(__file__).parent / "cases" / "sizing"
 GRID = 10

@@ -4,8 +4,9 @@ from types import SimpleNamespace
 
 import pytest
 
-from uctox import model, skew, stimulus, template
-from uctox.functions import Function
+from uctox.cell import model, template
+from uctox.cell.functions import Function
+from uctox.timing import skew, stimulus
 
 A21OI = Function(name="a21oi", inputs=("A1", "A2", "B1"), outputs=("Y",), expression={"Y": "!((A1&A2)|B1)"},
                  pull_up=None, pull_down=None, lef_class="CORE")

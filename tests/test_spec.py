@@ -6,7 +6,7 @@ from pathlib import Path
 
 import pytest
 
-from uctox import spec
+from uctox.cell import spec
 
 CASES = Path(__file__).parent / "cases" / "specs"
 ROOT = Path(__file__).resolve().parents[1]

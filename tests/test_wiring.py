@@ -1,7 +1,8 @@
 import pytest
 
-from uctox import layout, model, placement, wiring
-from uctox.wiring import Shape
+from uctox.cell import model
+from uctox.draw import layout, placement, wiring
+from uctox.draw.wiring import Shape
 
 SPACES = {"li1": 170, "met1": 140, "mcon": 190}
 

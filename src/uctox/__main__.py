@@ -3,40 +3,17 @@ import datetime
 import sys
 from pathlib import Path
 
-from . import techlef
-from . import cdl, char, corners, layout, lef, liberty, magic, model, sizing, skew, spec, template, verilog
-from . import block, datasheet
+from .block import block, techlef
+from .cell import corners, model, spec, template
+from .draw import layout, lef, magic
+from .draw.steps import built, step_cdl, step_gds, step_lef, step_mag
 from .paths import BUILD
-
-
-def built(path, text):
-    path.parent.mkdir(parents=True, exist_ok=True)
-    path.write_text(text)
-    return path
-
-
-def step_cdl(cell_model):
-    return built(BUILD / "views" / "cdl" / f"{cell_model.name}.cdl", cdl.write(cell_model))
-
-
-def step_gds(cell_model):
-    path = BUILD / "gds" / f"{cell_model.name}.gds"
-    path.parent.mkdir(parents=True, exist_ok=True)
-    layout.to_gds(layout.draw(cell_model), path)
-    return path
-
-
-def step_mag(cell_model):
-    return magic.gds_to_mag(cell_model, BUILD / "gds" / f"{cell_model.name}.gds", BUILD / "views" / "mag")
+from .timing import char, liberty, sizing, skew
+from .views import datasheet, verilog
 
 
 def step_mag_gds(cell_model):
     return magic.mag_to_gds(cell_model.name, BUILD / "views" / "mag", BUILD / "platform" / "gds" / f"{cell_model.name}.gds")
-
-
-def step_lef(cell_model):
-    text = lef.write(cell_model, BUILD / "gds" / f"{cell_model.name}.gds")
-    return built(BUILD / "views" / "lef" / f"{cell_model.name}.lef", text)
 
 
 def step_verilog(cell_model):

@@ -1,6 +1,7 @@
 from pathlib import Path
 
-from uctox import corners, model, sizing
+from uctox.cell import corners, model
+from uctox.timing import sizing
 
 ROOT = Path(__file__).resolve().parents[2]
 VALUES = ROOT / "build" / "signoff" / "uctox_hv" / "spec" / "values.csv"

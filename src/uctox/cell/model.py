@@ -3,11 +3,12 @@ every view is written from."""
 from dataclasses import dataclass
 
 from . import rules as rule_tables
-from . import sizing
 from . import spec as spec_loader
 from . import template as template_loader
 from .functions import FUNCTIONS, Device, Parallel, longest_path
 from .logic import arcs
+from .planning import bands, long_gates
+from .record import recorded_ratio
 
 
 @dataclass(frozen=True)
@@ -66,7 +67,7 @@ class CellModel:
         """The ratio recorded for the drive-1 inverter aimed at the cell's supply, else
         the template's starting ratio."""
         name = spec_loader.cell_name("inv", 1, self.spec.supply)
-        return sizing.recorded_ratio(f"uctox_hv__{name}") or self.template.ratio
+        return recorded_ratio(f"uctox_hv__{name}") or self.template.ratio
 
     def stage_units(self, stage):
         """Unit nfet and pfet widths (nm) of one stage at the cell's drive. A stage
@@ -93,7 +94,6 @@ class CellModel:
         return self.snap_width(self.template.w_n * self.ratio)
 
     def band_heights(self):
-        from .layout import bands
         (n_low, n_high), (p_low, p_high) = bands(self)
         return {"n": n_high - n_low, "p": p_high - p_low}
 
@@ -152,7 +152,6 @@ class CellModel:
             # VPWR in the p row and VGND and LO in the n row, so each slot holds
             # its HI on one side and its LO on the other, and every gate is
             # wired to a diffusion beside its own slot.
-            from .layout import long_gates
             count, length = long_gates(self)
             (pull_up, _), (_, pull_down) = [(stage.pull_up, stage.pull_down) for stage in stages]
             for slot in range(count):
@@ -192,7 +191,7 @@ def load(cell, template_override=None, ratio=None):
     spec's or template's starting ratio."""
     spec = spec_loader.load(spec_loader.spec_path(cell))
     if ratio is None:
-        ratio = sizing.recorded_ratio(cell)
+        ratio = recorded_ratio(cell)
     return CellModel(spec, template_loader.load(override=template_override), rule_tables.load(), ratio)
 
 

@@ -2,7 +2,7 @@ import os
 import subprocess
 from pathlib import Path
 
-from .paths import pdk_root
+from ..paths import pdk_root
 
 TCL = Path(__file__).parent / "tcl"
 # 2020-01-01, the GDS date, so that a rebuild is byte-equal

@@ -5,7 +5,7 @@ from pathlib import Path
 from liberty.parser import LibertyParserError, parse_liberty
 from liberty.types import select_cell, select_pin, select_timing_table
 
-from .logic import Expression, arcs
+from ..cell.logic import Expression, arcs
 
 SUPPLY_LEVELS = {"VPWR": "1'b1", "VPB": "1'b1", "VGND": "1'b0", "VNB": "1'b0"}
 

@@ -9,9 +9,11 @@ import yaml
 from liberty.parser import LibertyParserError, parse_liberty
 from liberty.types import select_pin
 
-from . import corners, layout, sizing
-from .logic import arcs
-from .paths import BUILD, pdk_root
+from ..cell import corners
+from ..cell.logic import arcs
+from ..cell.record import recorded_ratio
+from ..draw import layout
+from ..paths import BUILD, pdk_root
 from .verilog import VerilogError, middle_delay, position
 
 HD_PREFIX = "sky130_fd_sc_hd__"
@@ -528,7 +530,7 @@ def symbol_svg(cell_model):
 # the page
 
 def ratio_source(cell_model):
-    if sizing.recorded_ratio(cell_model.name) == cell_model.ratio:
+    if recorded_ratio(cell_model.name) == cell_model.ratio:
         return "recorded by make size in the sizing record (views/sizing.yaml)"
     source = "the spec's starting ratio" if cell_model.spec.ratio == cell_model.ratio else \
         "the template's starting ratio"

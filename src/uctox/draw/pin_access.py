@@ -3,9 +3,9 @@ import sys
 from dataclasses import dataclass, field
 from pathlib import Path
 
-from . import rules as rule_table
-from . import template as cell_template
-from .rules import nm
+from ..cell import rules as rule_table
+from ..cell import template as cell_template
+from ..cell.rules import nm
 
 
 class PinAccessError(Exception):
@@ -240,7 +240,7 @@ def summary(figures):
 
 def main(argv):
     if not argv:
-        print("usage: python -m uctox.pin_access LEF...", file=sys.stderr)
+        print("usage: python -m uctox.draw.pin_access LEF...", file=sys.stderr)
         return 1
     template, rules = cell_template.load(), rule_table.load()
     failed = False

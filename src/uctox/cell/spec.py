@@ -4,8 +4,8 @@ from pathlib import Path
 
 import yaml
 
+from ..paths import ROOT
 from .functions import FUNCTIONS
-from .paths import ROOT
 
 SPECS = Path(os.environ.get("UCTOX_SPECS", ROOT / "specs"))
 REQUIRED = ("function", "drive", "supply")

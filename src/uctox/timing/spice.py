@@ -4,7 +4,7 @@ import re
 import subprocess
 from pathlib import Path
 
-from .paths import pdk_root
+from ..paths import pdk_root
 
 SPICEINIT = """set num_threads=1
 set ngbehavior=hsa

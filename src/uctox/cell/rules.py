@@ -4,7 +4,7 @@ from pathlib import Path
 
 import yaml
 
-from .paths import ROOT, pdk_root
+from ..paths import ROOT, pdk_root
 
 THICKOX = ROOT / "rules" / "thickox.yaml"
 BASE = ROOT / "rules" / "base.yaml"

@@ -1,6 +1,6 @@
 """Liberty library of one cell at one corner, from its characterisation results."""
-from . import layout
-from .logic import Expression, arcs, input_vectors, when
+from ..cell.logic import Expression, arcs, input_vectors, when
+from ..draw import layout
 
 TIME = "{:.5f}"          # ns
 CAPACITANCE = "{:.6f}"   # pF

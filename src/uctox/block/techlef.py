@@ -3,8 +3,8 @@ from pathlib import Path
 
 import yaml
 
-from .paths import ROOT
-from .rules import nm
+from ..cell.rules import nm
+from ..paths import ROOT
 
 STACK = ROOT / "template" / "stack.yaml"
 ORDER = ("li1", "mcon", "met1", "via", "met2", "via2", "met3", "via3", "met4", "via4", "met5")

@@ -4,7 +4,7 @@ from pathlib import Path
 
 import yaml
 
-from .spec import SPECS
+from ..cell.spec import SPECS
 
 
 class BlockError(Exception):

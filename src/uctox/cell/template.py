@@ -2,7 +2,7 @@ from pathlib import Path
 
 import yaml
 
-from .paths import ROOT
+from ..paths import ROOT
 from .rules import nm
 
 TEMPLATE = ROOT / "template" / "uctox_hv.yaml"

@@ -1,7 +1,7 @@
 """Copies of a cell under test, one for each arc and side state, with sources, loads and measures."""
 from dataclasses import dataclass
 
-from . import logic
+from ..cell import logic
 
 # Start of the first input edge (ns)
 START_NS = 0.2

@@ -1,7 +1,7 @@
 import tomllib
 from dataclasses import dataclass
 
-from .paths import ROOT
+from ..paths import ROOT
 
 LIMITS = ROOT / "signoff" / "uctox_hv.limits.toml"
 

@@ -1,8 +1,9 @@
 """Characterisation of one cell at one corner, in one ngspice session."""
 import json
 
-from . import logic, spice, stimulus
-from .paths import BUILD
+from ..cell import logic
+from ..paths import BUILD
+from . import spice, stimulus
 
 
 LEAKAGE_GMIN = 1e-15

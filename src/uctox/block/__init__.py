@@ -1,0 +1,1 @@
+"""Technology LEF, platform files, the routed block's checks and its timing report."""

@@ -1,0 +1,1 @@
+"""Cell model: spec, template, rules, function table, corners and the sizing record."""

@@ -1,0 +1,1 @@
+"""Schematic, layout, Magic conversion and LEF abstract of each cell."""

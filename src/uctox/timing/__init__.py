@@ -1,0 +1,1 @@
+"""ngspice characterisation, the sizing loop, the skew bench and Liberty."""

@@ -1,0 +1,1 @@
+"""Verilog models and datasheets."""
