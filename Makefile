@@ -5,7 +5,9 @@ PY := $(VENV)/bin/python
 SIGNOFF ?= signoff
 export PYTHONPATH := $(CURDIR)/src
 
-CELLS := $(patsubst specs/%.yaml,uctox_hv__%,$(wildcard specs/*.yaml))
+LIBRARY_CELLS := $(patsubst specs/%.yaml,uctox_hv__%,$(wildcard specs/*.yaml))
+# `make size CELLS="..."` narrows the cells that a step works on
+CELLS := $(LIBRARY_CELLS)
 # The tap has no signal pin, so it gets no extraction, Liberty or Verilog here.
 # The tie cell is extracted and modelled, but size, sizing-check and skew pass
 # over every cell that is not logic (no timing arc), so it is never swept or benched.
@@ -32,7 +34,7 @@ PLATFORM_VIEWS := build/platform/uctox_hv_cells.lef build/platform/setRC.tcl bui
 FLOW_HOME ?= /opt/orfs/flow
 BLOCK_RESULTS := build/block/work/results/uctox_hv/uctox_hv_ctl/base
 
-.PHONY: all library drawn views check test test-nwell test-contacts test-signoff-figures signoff size sizing-check \
+.PHONY: all library drawn views check test test-nwell test-contacts test-signoff-figures signoff size sizing-check signoff-cells \
 	flexcell-trial clean platform block block-run
 .DELETE_ON_ERROR:
 .SECONDEXPANSION:
@@ -41,7 +43,7 @@ all: library
 
 drawn: $(CDL) $(GDS) $(MAG) $(LEF) build/views/paths.md
 
-library: drawn $(LIB) $(VERILOG) $(BENCHES) $(DATASHEETS)
+library: drawn $(LIB) $(VERILOG) $(BENCHES) $(DATASHEETS) build/configuration/benches.ok
 
 $(VENV)/.installed: pyproject.toml
 	$(PYTHON) -m venv $(VENV)
@@ -68,9 +70,27 @@ build/views/lef/%.lef: build/gds/%.gds
 	$(PY) -m uctox lef $*
 
 build/views/paths.md: $(wildcard specs/*.yaml) $(SOURCES) $(VENV)/.installed
-	$(PY) -m uctox paths $(CELLS)
+	$(PY) -m uctox paths $(LIBRARY_CELLS)
 
-build/extracted/%.spice: build/views/mag/%.mag build/views/cdl/%.cdl
+# signoff reads the committed cell list, so every extraction first holds it to specs/
+build/configuration/uctox_hv.cells.toml: $(wildcard specs/*.yaml) $(SOURCES) $(VENV)/.installed
+	$(PY) -m uctox signoff-cells $(LIBRARY_CELLS)
+
+build/configuration/cells.ok: build/configuration/uctox_hv.cells.toml signoff/uctox_hv.cells.toml
+	@cmp -s $^ || { echo "signoff/uctox_hv.cells.toml does not list the cells of specs/: run make signoff-cells"; exit 1; }
+	touch $@
+
+# Design step: writes the committed cell list of the signoff configuration
+signoff-cells: build/configuration/uctox_hv.cells.toml
+	cp $< signoff/uctox_hv.cells.toml
+
+# Every decap and fill cell has its stand-in bench and rows, and no bench names a cell without a spec
+build/configuration/benches.ok: $(wildcard specs/*.yaml) benches/decap.sp benches/fill_3v3.sp signoff/uctox_hv.toml \
+		$(SOURCES) $(VENV)/.installed
+	$(PY) -m uctox bench-cells $(LIBRARY_CELLS)
+	touch $@
+
+build/extracted/%.spice: build/views/mag/%.mag build/views/cdl/%.cdl | build/configuration/cells.ok
 	$(SIGNOFF) extract signoff/uctox_hv.toml $*
 
 # One characterisation worker for each cell and corner; make -j N shares the cores.
@@ -84,12 +104,12 @@ build/views/verilog/%.v: $$(foreach corner,$(CORNERS),build/views/lib/$$(corner)
 	$(PY) -m uctox verilog $*
 
 $(BENCHES): $(wildcard specs/*.yaml) $(SOURCES) $(VENV)/.installed
-	$(PY) -m uctox skew $(CELLS)
+	$(PY) -m uctox skew $(LIBRARY_CELLS)
 
 # The kit's hd Liberty takes seconds to parse, so the figures of our cells' nearest
 # hd cells are read from it once a build into a small file that every datasheet reads.
 build/datasheet/hd_context.yaml: $(wildcard specs/*.yaml) src/uctox/views/datasheet.py $(HD_LIBERTY) $(VENV)/.installed
-	$(PY) -m uctox hd-context $(CELLS)
+	$(PY) -m uctox hd-context $(LIBRARY_CELLS)
 
 liberty_of = $(if $(filter $(NO_ARCS),$(1)),,$(foreach corner,$(CORNERS),build/views/lib/$(corner)/$(1).lib))
 
@@ -98,7 +118,7 @@ build/views/datasheet/%.md: build/views/lef/%.lef build/views/lef/uctox_hv_site.
 	$(PY) -m uctox datasheet $*
 
 # Design step: solves each logic cell's P/N ratio and rewrites views/sizing.yaml
-size: $(VENV)/.installed
+size: signoff-cells
 	$(PY) -m uctox size $(TIMED)
 
 # Sweeps each logic cell once around its recorded ratio; writes build/views/sizing.yaml
@@ -141,6 +161,7 @@ build/block/block_timing.md: $(LIB) $(PLATFORM_VIEWS) $(wildcard block/*) $(wild
 	$(MAKE) block-run
 
 block-run:
+	$(PY) -m uctox block-cells block/uctox_hv_ctl.v
 	rm -rf build/block
 	mkdir -p build/block
 	$(MAKE) -j1 -f $(FLOW_HOME)/Makefile DESIGN_CONFIG=$(CURDIR)/block/config.mk UCTOX_ROOT=$(CURDIR) \
@@ -159,6 +180,7 @@ views: library sizing-check block
 	cp build/benches/*.sp benches/
 	cp build/platform/setRC.tcl build/platform/make_tracks.tcl platform/uctox_hv/
 	cp build/block/block_timing.md reports/
+	cp build/configuration/uctox_hv.cells.toml signoff/
 
 test: library block
 	$(PY) -m pytest -q --ignore=tests/after_signoff

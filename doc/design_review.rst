@@ -13,7 +13,10 @@ platform and block plan, and row 33 from the first sizing of the rest of
 the core. Rows 34 to 38 come from the third round, which read the plan for
 the second release, and rows 39 to 48 from the repairs of the buffers,
 decaps, fill_1, pins and met1 use that the second review asked for, and
-from the CI time that they took. The last
+from the CI time that they took. Rows 49 to 59 come from the repairs of the
+user's path, the house and the characterisation budget, with the faults
+that a design review of their plan showed (rows 52, 58 and 59), and row 60
+from the abutment sample that the new cell order drew. The last
 column says which test or run covers each row today and which coverage is
 still pending (see ``signoff/pending``).
 
@@ -534,3 +537,130 @@ still pending (see ``signoff/pending``).
        and leakage within 0.8%.
      - Now: ``tests/test_char.py`` (no leakage copy in the transient deck),
        ``signoff`` arcs, and the CI stage times in the README.
+   * - 49
+     - The generator was one flat package of 26 modules, in which model,
+       layout, lef, sizing, liberty, datasheet and the command line imported
+       each other in a circle, held apart only by five imports inside
+       functions. The sizing loop drew its cells through the command line.
+     - medium
+     - One package for each flow stage (``cell``, ``draw``, ``timing``,
+       ``views``, ``block``), each importing only the stages before it. The
+       diffusion bands and long gates that the cell model sizes by, and the
+       sizing record reader, moved into ``cell``, and the per-cell draw
+       steps into ``draw/steps.py``. Every view was rebuilt byte-equal but
+       for its first line (row 59).
+     - Now: ``tests/test_house.py``.
+   * - 50
+     - A new spec could not be extracted, because ``signoff extract`` reads
+       the cell list of the signoff configuration, which was edited by hand
+       and named in no document.
+     - high
+     - ``signoff/uctox_hv.cells.toml`` holds the cell list, the entries of
+       the cells without logic and the skew stretch rows. It is generated
+       from ``specs/`` by ``make signoff-cells`` (which ``make size`` runs
+       first), included by ``signoff/uctox_hv.toml`` and held to the built
+       copy by ``[[rebuilt]]``. Every extraction first compares the two and
+       stops with one line that names the file and the command.
+     - Now: ``tests/test_user_path.py`` (a new spec in the list) and the
+       rebuilt check.
+   * - 51
+     - ``python -m uctox size CELL`` wrote a record of that cell alone and
+       dropped the nine others.
+     - high
+     - ``make size CELLS="..."`` reads the record, replaces the cells it
+       sizes, keeps the others, and drops the record of a cell whose spec is
+       gone, which ``make sizing-check`` would otherwise refuse.
+     - Now: ``tests/test_user_path.py``.
+   * - 52
+     - Review of the plan: sizing inv_1 alone left buf_2 and buf_4 solved
+       against inv_1's old ratio, which their first stage reads, and the
+       record was written only at the end.
+     - high
+     - A cell whose drawing reads another's ratio (``reference_cells``) is
+       sized after it, and sizing inv_1 sizes those buffers again. Each cell
+       is recorded as soon as it is solved.
+     - Now: ``tests/test_user_path.py`` (buf_2 swept against inv_1's new
+       ratio).
+   * - 53
+     - A refused spec broke views/paths.md for every cell, and ``make size``
+       over all cells sized the earlier ones and then wrote no record. The
+       review of the plan showed that the skew bench, the hd context of the
+       datasheets and the new cell list would fail the same way.
+     - high
+     - The library-level steps (paths, skew bench, hd context, cell list)
+       pass over a refused spec with one line that names the spec file, the
+       key and the reason, and no other cell's own step reads that spec.
+       ``make size`` stops only that cell and fails at the end.
+     - Now: ``tests/test_user_path.py`` (the skew bench and ``make size``
+       with a refused spec).
+   * - 54
+     - A failed sizing round left the CDL at the swept width and the GDS,
+       .mag and LEF at the old one. A settled cycle could also leave build/
+       at the last width drawn rather than the one recorded.
+     - medium
+     - After each cell, failed or not, its CDL, GDS, .mag, LEF and extracted
+       netlist are written again at the ratio that the record holds.
+     - Now: ``tests/test_user_path.py``.
+   * - 55
+     - buf_4's refusal quoted buf_2's message. The engine of rows 39 to 48
+       no longer gave that message. With no wiring try allowed, buf_2 and
+       then buf_4 in one process each name only themselves.
+     - low
+     - The sizing loop's lines name their cell once (``sizing.named``).
+     - Now: ``tests/test_user_path.py``.
+   * - 56
+     - Halving every finger width printed in views/paths.md passed every
+       test and drawn check, because nothing held the view to the CDL.
+     - medium
+     - The fingers that the view reports for a21oi_1 and buf_2 are compared
+       with the CDL's devices by kind, gate and width.
+     - Now: ``tests/test_user_path.py``.
+   * - 57
+     - Characterisation took 42.6 core-seconds a cell and corner on the run
+       of f797ce9, over the 20 of the budget. Every deck loaded the kit's
+       whole model section, whose legacy discrete models took 5.9 of the
+       6 s of each load, and ngspice loads it again at every ``reset``.
+     - high
+     - Decks include only the section's continuous models. Every delay and
+       transition of inv_1, nand2_1 and a21oi_1 at the four corners came out
+       equal to the whole section's. What is left is the transients
+       themselves, about 4 us a device and Newton iteration, and a21oi_1's
+       five copies take 130 s a corner on one core. Letting the internal
+       step grow to 10 print steps took a21oi_1 from 134 s to 30 s but moved
+       its delays by up to 1.6%, and halving the settling part of the hold
+       moved nor2_1's second edge by 0.3% at ss_100C_3v00, so neither was
+       taken. The budget stays open in ``signoff/pending``.
+     - Now: ``python -m uctox char-agree`` on the two runs, and the CI stage
+       times in the README.
+   * - 58
+     - Review of the plan: the unit tests that name a hand-written file to
+       edit run after the routed block, so a new row cell failed first in
+       ORFS, after a full run.
+     - medium
+     - ``make`` checks the decap and fill benches and their rows
+       (``python -m uctox bench-cells``), and ``make block`` checks the block
+       netlist before the flow starts (``python -m uctox block-cells``), both
+       in both directions.
+     - Now: ``tests/test_user_path.py``.
+   * - 59
+     - Review of the plan: the first line of every view names its generator
+       by module, and the split moved every module.
+     - low
+     - The first lines name the new modules (``uctox.draw.cdl`` and so on),
+       and every view is otherwise byte-equal to the build before the split.
+     - Now: the rebuilt check.
+   * - 60
+     - With the cell list in name order, ``signoff``'s abutment check laid
+       decap_12, fill_1 and a mirrored buf_4 side by side and Magic found
+       hvntm.2 broken. Magic makes HVNTM from the n diffusion grown by
+       0.185 um and closes gaps of up to 0.69 um, so n diffusions of two
+       cells that lie 1.06 um or 1.065 um apart leave an HVNTM gap just under
+       0.7 um. decap_12 ended its diffusion 0.205 um from its right edge and
+       buf_4 0.38 um, which across fill_1's 0.48 um made 1.065 um.
+     - high
+     - A cell without pins is centred in its sites, which puts decap_12's
+       diffusion 0.195 um from either edge. Of every pair of n diffusion
+       margins in the library, with up to two sites of fill between, no other
+       sum falls in the window. Nothing of ours holds a future cell out of it.
+     - Now: ``signoff``'s abutment check, run once over every junction with
+       ``--release``.

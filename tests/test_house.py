@@ -182,7 +182,8 @@ def test_a_tree_in_flow_order_passes(tmp_path):
 
 
 @pytest.mark.parametrize("text", ["from ..draw import layout\n", "from ..draw.layout import os\n",
-                                  "import uctox.draw.layout\n", "from .. import __main__\n"])
+                                  "import uctox.draw.layout\n", "from .. import __main__\n"],
+                         ids=["relative", "relative name", "absolute", "command line"])
 def test_a_backward_import_fails(tmp_path, text):
     found = problems(tree(tmp_path, cell__spec=text))
     assert any(line.startswith("cell/spec.py:1: ") and ("later stage" in line or "command line" in line)
@@ -193,7 +194,7 @@ def test_a_backward_import_fails(tmp_path, text):
     "def draw():\n    from ..cell import spec\n    return spec\n",
     "class Layout:\n    def draw(self):\n        import json\n        return json\n",
     "async def draw():\n    import json\n",
-])
+], ids=["function", "method", "coroutine"])
 def test_an_import_inside_a_function_fails(tmp_path, text):
     found = problems(tree(tmp_path, draw__place=text))
     assert any(line.startswith("draw/place.py:") and "inside a function" in line for line in found), found
@@ -209,7 +210,8 @@ def test_a_folder_outside_the_stages_fails(tmp_path):
     assert any("belongs to no flow stage" in line for line in found), found
 
 
-@pytest.mark.parametrize("text", ["def draw(:\n", "from ..cell import\n", "x = '\n"])
+@pytest.mark.parametrize("text", ["def draw(:\n", "from ..cell import\n", "x = '\n"],
+                         ids=["bad signature", "open import", "open string"])
 def test_a_garbled_file_fails(tmp_path, text):
     found = problems(tree(tmp_path, draw__layout=text))
     assert any(line.startswith("draw/layout.py: cannot be read") for line in found), found

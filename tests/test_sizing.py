@@ -202,9 +202,9 @@ def test_size_passes_over_cells_that_are_not_logic(monkeypatch, tmp_path):
     drawn, swept = [], []
     monkeypatch.setattr(sizing, "draw_and_extract", lambda cell_model: drawn.append(cell_model.name))
     monkeypatch.setattr(sizing, "sweep", stand_in_sweep(swept))
-    sizing.size(["uctox_hv__conb_1", "uctox_hv__inv_1", "uctox_hv__tapvpwrvgnd_1"], log=lambda line: None)
-    assert set(drawn) == set(swept) == {"uctox_hv__inv_1"}
-    assert list(sizing.load_record(record)) == ["uctox_hv__inv_1"]
+    sizing.size(["uctox_hv__conb_1", "uctox_hv__nand2_1", "uctox_hv__tapvpwrvgnd_1"], log=lambda line: None)
+    assert set(drawn) == set(swept) == {"uctox_hv__nand2_1"}
+    assert list(sizing.load_record(record)) == ["uctox_hv__nand2_1"]
 
 
 def test_size_without_a_logic_cell_fails_and_keeps_the_record(monkeypatch, tmp_path):

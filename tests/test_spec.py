@@ -76,7 +76,7 @@ def test_missing_file_is_refused(tmp_path):
 
 
 @pytest.mark.parametrize("case,key,reason", [REFUSALS[2], REFUSALS[5]])
-def test_paths_step_refuses_in_one_line(case, key, reason, tmp_path):
+def test_paths_step_passes_over_a_refused_spec_in_one_line(case, key, reason, tmp_path):
     specs = tmp_path / "specs"
     specs.mkdir()
     shutil.copy(ROOT / "specs" / "tapvpwrvgnd_1.yaml", specs)
@@ -87,6 +87,7 @@ def test_paths_step_refuses_in_one_line(case, key, reason, tmp_path):
         env=dict(os.environ, PYTHONPATH=str(ROOT / "src"), UCTOX_SPECS=str(specs), UCTOX_BUILD=str(build)),
         capture_output=True, text=True,
     )
-    assert result.returncode == 1
+    assert result.returncode == 0
     assert result.stderr.splitlines() == [f"uctox paths: {specs / 'inv_1.yaml'}: {key}: {reason}"]
-    assert not build.exists() or not any(path.is_file() for path in build.rglob("*"))
+    rows = [line for line in (build / "views" / "paths.md").read_text().splitlines() if line.startswith("| uctox_hv__")]
+    assert [row.split(" | ")[0] for row in rows] == ["| uctox_hv__tapvpwrvgnd_1"]

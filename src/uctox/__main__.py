@@ -7,8 +7,8 @@ from .block import block, techlef
 from .cell import corners, model, spec, template
 from .draw import layout, lef, magic
 from .draw.steps import built, step_cdl, step_gds, step_lef, step_mag
-from .paths import BUILD
-from .timing import char, liberty, sizing, skew
+from .paths import BUILD, ROOT
+from .timing import agreement, char, configuration, liberty, sizing, skew
 from .views import datasheet, verilog
 
 
@@ -39,7 +39,7 @@ ERRORS = (spec.SpecError, layout.LayoutError, magic.MagicError, lef.LefError, si
           char.CharError, liberty.LibertyError, verilog.VerilogError, corners.CornerError,
           skew.SkewError, datasheet.DatasheetError, model.ModelError)
 USAGE = ("usage: python -m uctox {" + "|".join(STEPS) + "} CELL, python -m uctox char CELL CORNER, "
-         "python -m uctox {paths|size|sizing-check|skew|hd-context} CELL..., or python -m uctox {site|techlef|platform}")
+         "python -m uctox {paths|size|sizing-check|skew|hd-context|signoff-cells} CELL..., or python -m uctox {site|techlef|platform}")
 
 
 def verdict(step, faults, message):
@@ -52,19 +52,37 @@ def verdict(step, faults, message):
     return 0
 
 
+def loaded(step, cells):
+    """Models of the cells whose specs are accepted. Each refusal is printed in
+    one line, and the library-level step goes on with the other cells, whose own
+    steps do not read the refused spec."""
+    models = []
+    for cell in cells:
+        try:
+            models.append(model.load(cell))
+        except (spec.SpecError, model.ModelError) as error:
+            print(f"uctox {step}: {error}", file=sys.stderr)
+    return models
+
+
 def many(step, cells):
-    """Steps over a list of cells, each refusing a bad spec in one line."""
+    """Steps over a list of cells."""
     try:
         if step == "paths":
-            path = built(BUILD / "views" / "paths.md", layout.paths_table([model.load(cell) for cell in cells]))
+            refused = []
+            path = built(BUILD / "views" / "paths.md", layout.paths_table(loaded(step, cells), refused))
+            for message in refused:
+                print(f"uctox {step}: {message}", file=sys.stderr)
         elif step == "size":
             path = sizing.size(cells)
         elif step == "sizing-check":
             path = sizing.check_cells(cells)
         elif step == "hd-context":
-            path = built(BUILD / datasheet.CONTEXT, datasheet.context_text([model.load(cell) for cell in cells]))
+            path = built(BUILD / datasheet.CONTEXT, datasheet.context_text(loaded(step, cells)))
+        elif step == "signoff-cells":
+            path = built(BUILD / "configuration" / configuration.FILE.name, configuration.text(loaded(step, cells)))
         else:
-            path = built(BUILD / "benches" / "skew_3v3.sp", skew.bench([model.load(cell) for cell in cells], 3.3))
+            path = built(BUILD / "benches" / "skew_3v3.sp", skew.bench(loaded(step, cells), 3.3))
     except ERRORS as error:
         print(f"uctox {step}: {error}", file=sys.stderr)
         return 1
@@ -95,7 +113,7 @@ def band_split(cells):
 
 
 def main(argv):
-    if argv and argv[0] in ("paths", "size", "sizing-check", "skew", "hd-context"):
+    if argv and argv[0] in ("paths", "size", "sizing-check", "skew", "hd-context", "signoff-cells"):
         return many(argv[0], argv[1:])
     if argv and argv[0] == "band-split":
         return band_split(argv[1:])
@@ -123,6 +141,33 @@ def main(argv):
         for path in paths:
             print(f"uctox platform: wrote {path}")
         return 0
+    if len(argv) == 3 and argv[0] == "char-agree":
+        try:
+            disagree, largest = agreement.compare(agreement.load(argv[1]), agreement.load(argv[2]))
+        except agreement.AgreementError as error:
+            print(f"uctox char-agree: {error}", file=sys.stderr)
+            return 1
+        faults = [f"{arc} {table}[{i}][{j}]: {old:.6g} ns against {new:.6g} ns"
+                  for arc, table, i, j, old, new in disagree]
+        return verdict("char-agree", faults, f"every delay and transition agrees, within {largest * 1e3:.3g} ps")
+    if argv and argv[0] == "bench-cells":
+        try:
+            decks = {f"benches/{name}.sp": (ROOT / "benches" / f"{name}.sp").read_text() for name in
+                     sorted({bench for bench, _ in configuration.STAND_INS.values()})}
+            faults = configuration.bench_faults(loaded("bench-cells", argv[1:]), decks,
+                                                (ROOT / "signoff" / "uctox_hv.toml").read_text())
+        except OSError as error:
+            print(f"uctox bench-cells: {error}", file=sys.stderr)
+            return 1
+        return verdict("bench-cells", faults, "every decap and fill cell has its bench instance and row")
+    if len(argv) == 2 and argv[0] == "block-cells":
+        try:
+            library = sorted(f"uctox_hv__{path.stem}" for path in spec.SPECS.glob("*.yaml"))
+            faults = block.netlist_faults(Path(argv[1]).read_text(), block.netlist_cells(), library, argv[1])
+        except (OSError, block.BlockError) as error:
+            print(f"uctox block-cells: {error}", file=sys.stderr)
+            return 1
+        return verdict("block-cells", faults, f"{argv[1]} holds every row cell")
     if len(argv) == 3 and argv[0] == "block-masters":
         try:
             counts, faults = block.check_masters(Path(argv[1]).read_text(), Path(argv[2]).read_text(),

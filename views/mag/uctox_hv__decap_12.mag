@@ -9,207 +9,207 @@ rect 0 303 1152 852
 << pwell >>
 rect 0 0 1152 303
 << mvnmos >>
-rect 90 107 290 217
-rect 346 107 546 217
-rect 602 107 802 217
-rect 858 107 1058 217
+rect 92 107 292 217
+rect 348 107 548 217
+rect 604 107 804 217
+rect 860 107 1060 217
 << mvpmos >>
-rect 90 377 290 751
-rect 346 377 546 751
-rect 602 377 802 751
-rect 858 377 1058 751
+rect 92 377 292 751
+rect 348 377 548 751
+rect 604 377 804 751
+rect 860 377 1060 751
 << mvndiff >>
-rect 37 179 90 217
-rect 37 145 45 179
-rect 79 145 90 179
-rect 37 107 90 145
-rect 290 179 346 217
-rect 290 145 301 179
-rect 335 145 346 179
-rect 290 107 346 145
-rect 546 179 602 217
-rect 546 145 557 179
-rect 591 145 602 179
-rect 546 107 602 145
-rect 802 179 858 217
-rect 802 145 813 179
-rect 847 145 858 179
-rect 802 107 858 145
-rect 1058 179 1111 217
-rect 1058 145 1069 179
-rect 1103 145 1111 179
-rect 1058 107 1111 145
+rect 39 179 92 217
+rect 39 145 47 179
+rect 81 145 92 179
+rect 39 107 92 145
+rect 292 179 348 217
+rect 292 145 303 179
+rect 337 145 348 179
+rect 292 107 348 145
+rect 548 179 604 217
+rect 548 145 559 179
+rect 593 145 604 179
+rect 548 107 604 145
+rect 804 179 860 217
+rect 804 145 815 179
+rect 849 145 860 179
+rect 804 107 860 145
+rect 1060 179 1113 217
+rect 1060 145 1071 179
+rect 1105 145 1113 179
+rect 1060 107 1113 145
 << mvpdiff >>
-rect 37 717 90 751
-rect 37 683 45 717
-rect 79 683 90 717
-rect 37 649 90 683
-rect 37 615 45 649
-rect 79 615 90 649
-rect 37 581 90 615
-rect 37 547 45 581
-rect 79 547 90 581
-rect 37 513 90 547
-rect 37 479 45 513
-rect 79 479 90 513
-rect 37 445 90 479
-rect 37 411 45 445
-rect 79 411 90 445
-rect 37 377 90 411
-rect 290 717 346 751
-rect 290 683 301 717
-rect 335 683 346 717
-rect 290 649 346 683
-rect 290 615 301 649
-rect 335 615 346 649
-rect 290 581 346 615
-rect 290 547 301 581
-rect 335 547 346 581
-rect 290 513 346 547
-rect 290 479 301 513
-rect 335 479 346 513
-rect 290 445 346 479
-rect 290 411 301 445
-rect 335 411 346 445
-rect 290 377 346 411
-rect 546 717 602 751
-rect 546 683 557 717
-rect 591 683 602 717
-rect 546 649 602 683
-rect 546 615 557 649
-rect 591 615 602 649
-rect 546 581 602 615
-rect 546 547 557 581
-rect 591 547 602 581
-rect 546 513 602 547
-rect 546 479 557 513
-rect 591 479 602 513
-rect 546 445 602 479
-rect 546 411 557 445
-rect 591 411 602 445
-rect 546 377 602 411
-rect 802 717 858 751
-rect 802 683 813 717
-rect 847 683 858 717
-rect 802 649 858 683
-rect 802 615 813 649
-rect 847 615 858 649
-rect 802 581 858 615
-rect 802 547 813 581
-rect 847 547 858 581
-rect 802 513 858 547
-rect 802 479 813 513
-rect 847 479 858 513
-rect 802 445 858 479
-rect 802 411 813 445
-rect 847 411 858 445
-rect 802 377 858 411
-rect 1058 717 1111 751
-rect 1058 683 1069 717
-rect 1103 683 1111 717
-rect 1058 649 1111 683
-rect 1058 615 1069 649
-rect 1103 615 1111 649
-rect 1058 581 1111 615
-rect 1058 547 1069 581
-rect 1103 547 1111 581
-rect 1058 513 1111 547
-rect 1058 479 1069 513
-rect 1103 479 1111 513
-rect 1058 445 1111 479
-rect 1058 411 1069 445
-rect 1103 411 1111 445
-rect 1058 377 1111 411
+rect 39 717 92 751
+rect 39 683 47 717
+rect 81 683 92 717
+rect 39 649 92 683
+rect 39 615 47 649
+rect 81 615 92 649
+rect 39 581 92 615
+rect 39 547 47 581
+rect 81 547 92 581
+rect 39 513 92 547
+rect 39 479 47 513
+rect 81 479 92 513
+rect 39 445 92 479
+rect 39 411 47 445
+rect 81 411 92 445
+rect 39 377 92 411
+rect 292 717 348 751
+rect 292 683 303 717
+rect 337 683 348 717
+rect 292 649 348 683
+rect 292 615 303 649
+rect 337 615 348 649
+rect 292 581 348 615
+rect 292 547 303 581
+rect 337 547 348 581
+rect 292 513 348 547
+rect 292 479 303 513
+rect 337 479 348 513
+rect 292 445 348 479
+rect 292 411 303 445
+rect 337 411 348 445
+rect 292 377 348 411
+rect 548 717 604 751
+rect 548 683 559 717
+rect 593 683 604 717
+rect 548 649 604 683
+rect 548 615 559 649
+rect 593 615 604 649
+rect 548 581 604 615
+rect 548 547 559 581
+rect 593 547 604 581
+rect 548 513 604 547
+rect 548 479 559 513
+rect 593 479 604 513
+rect 548 445 604 479
+rect 548 411 559 445
+rect 593 411 604 445
+rect 548 377 604 411
+rect 804 717 860 751
+rect 804 683 815 717
+rect 849 683 860 717
+rect 804 649 860 683
+rect 804 615 815 649
+rect 849 615 860 649
+rect 804 581 860 615
+rect 804 547 815 581
+rect 849 547 860 581
+rect 804 513 860 547
+rect 804 479 815 513
+rect 849 479 860 513
+rect 804 445 860 479
+rect 804 411 815 445
+rect 849 411 860 445
+rect 804 377 860 411
+rect 1060 717 1113 751
+rect 1060 683 1071 717
+rect 1105 683 1113 717
+rect 1060 649 1113 683
+rect 1060 615 1071 649
+rect 1105 615 1113 649
+rect 1060 581 1113 615
+rect 1060 547 1071 581
+rect 1105 547 1113 581
+rect 1060 513 1113 547
+rect 1060 479 1071 513
+rect 1105 479 1113 513
+rect 1060 445 1113 479
+rect 1060 411 1071 445
+rect 1105 411 1113 445
+rect 1060 377 1113 411
 << mvndiffc >>
-rect 45 145 79 179
-rect 301 145 335 179
-rect 557 145 591 179
-rect 813 145 847 179
-rect 1069 145 1103 179
+rect 47 145 81 179
+rect 303 145 337 179
+rect 559 145 593 179
+rect 815 145 849 179
+rect 1071 145 1105 179
 << mvpdiffc >>
-rect 45 683 79 717
-rect 45 615 79 649
-rect 45 547 79 581
-rect 45 479 79 513
-rect 45 411 79 445
-rect 301 683 335 717
-rect 301 615 335 649
-rect 301 547 335 581
-rect 301 479 335 513
-rect 301 411 335 445
-rect 557 683 591 717
-rect 557 615 591 649
-rect 557 547 591 581
-rect 557 479 591 513
-rect 557 411 591 445
-rect 813 683 847 717
-rect 813 615 847 649
-rect 813 547 847 581
-rect 813 479 847 513
-rect 813 411 847 445
-rect 1069 683 1103 717
-rect 1069 615 1103 649
-rect 1069 547 1103 581
-rect 1069 479 1103 513
-rect 1069 411 1103 445
+rect 47 683 81 717
+rect 47 615 81 649
+rect 47 547 81 581
+rect 47 479 81 513
+rect 47 411 81 445
+rect 303 683 337 717
+rect 303 615 337 649
+rect 303 547 337 581
+rect 303 479 337 513
+rect 303 411 337 445
+rect 559 683 593 717
+rect 559 615 593 649
+rect 559 547 593 581
+rect 559 479 593 513
+rect 559 411 593 445
+rect 815 683 849 717
+rect 815 615 849 649
+rect 815 547 849 581
+rect 815 479 849 513
+rect 815 411 849 445
+rect 1071 683 1105 717
+rect 1071 615 1105 649
+rect 1071 547 1105 581
+rect 1071 479 1105 513
+rect 1071 411 1105 445
 << poly >>
-rect 90 751 290 777
-rect 346 751 546 777
-rect 602 751 802 777
-rect 858 751 1058 777
-rect 90 351 290 377
-rect 224 330 290 351
-rect 90 289 156 299
-rect 90 255 106 289
-rect 140 255 156 289
-rect 224 296 240 330
-rect 274 296 290 330
-rect 224 286 290 296
-rect 346 351 546 377
-rect 602 351 802 377
-rect 346 330 412 351
-rect 346 296 362 330
-rect 396 296 412 330
-rect 736 330 802 351
-rect 346 286 412 296
-rect 480 289 546 299
-rect 90 243 156 255
-rect 480 255 496 289
-rect 530 255 546 289
-rect 480 243 546 255
-rect 90 217 290 243
-rect 346 217 546 243
-rect 602 289 668 299
-rect 602 255 618 289
-rect 652 255 668 289
-rect 736 296 752 330
-rect 786 296 802 330
-rect 736 286 802 296
-rect 858 351 1058 377
-rect 858 330 924 351
-rect 858 296 874 330
-rect 908 296 924 330
-rect 858 286 924 296
-rect 992 289 1058 299
-rect 602 243 668 255
-rect 992 255 1008 289
-rect 1042 255 1058 289
-rect 992 243 1058 255
-rect 602 217 802 243
-rect 858 217 1058 243
-rect 90 81 290 107
-rect 346 81 546 107
-rect 602 81 802 107
-rect 858 81 1058 107
+rect 92 751 292 777
+rect 348 751 548 777
+rect 604 751 804 777
+rect 860 751 1060 777
+rect 92 351 292 377
+rect 226 330 292 351
+rect 92 289 158 299
+rect 92 255 108 289
+rect 142 255 158 289
+rect 226 296 242 330
+rect 276 296 292 330
+rect 226 286 292 296
+rect 348 351 548 377
+rect 604 351 804 377
+rect 348 330 414 351
+rect 348 296 364 330
+rect 398 296 414 330
+rect 738 330 804 351
+rect 348 286 414 296
+rect 482 289 548 299
+rect 92 243 158 255
+rect 482 255 498 289
+rect 532 255 548 289
+rect 482 243 548 255
+rect 92 217 292 243
+rect 348 217 548 243
+rect 604 289 670 299
+rect 604 255 620 289
+rect 654 255 670 289
+rect 738 296 754 330
+rect 788 296 804 330
+rect 738 286 804 296
+rect 860 351 1060 377
+rect 860 330 926 351
+rect 860 296 876 330
+rect 910 296 926 330
+rect 860 286 926 296
+rect 994 289 1060 299
+rect 604 243 670 255
+rect 994 255 1010 289
+rect 1044 255 1060 289
+rect 994 243 1060 255
+rect 604 217 804 243
+rect 860 217 1060 243
+rect 92 81 292 107
+rect 348 81 548 107
+rect 604 81 804 107
+rect 860 81 1060 107
 << polycont >>
-rect 106 255 140 289
-rect 240 296 274 330
-rect 362 296 396 330
-rect 496 255 530 289
-rect 618 255 652 289
-rect 752 296 786 330
-rect 874 296 908 330
-rect 1008 255 1042 289
+rect 108 255 142 289
+rect 242 296 276 330
+rect 364 296 398 330
+rect 498 255 532 289
+rect 620 255 654 289
+rect 754 296 788 330
+rect 876 296 910 330
+rect 1010 255 1044 289
 << locali >>
 rect 0 797 31 831
 rect 65 797 127 831
@@ -224,70 +224,70 @@ rect 833 797 895 831
 rect 929 797 991 831
 rect 1025 797 1087 831
 rect 1121 797 1152 831
-rect 45 717 79 733
-rect 45 649 79 683
-rect 45 581 79 615
-rect 45 513 79 547
-rect 45 445 79 479
-rect 301 717 335 797
-rect 301 649 335 683
-rect 301 581 335 615
-rect 301 513 335 547
-rect 301 445 335 479
-rect 79 411 140 424
-rect 45 390 140 411
-rect 557 717 591 733
-rect 557 649 591 683
-rect 557 581 591 615
-rect 557 513 591 547
-rect 557 445 591 479
-rect 301 395 335 411
-rect 496 411 557 424
-rect 813 717 847 797
-rect 813 649 847 683
-rect 813 581 847 615
-rect 813 513 847 547
-rect 813 445 847 479
-rect 591 411 652 424
-rect 106 289 140 390
-rect 496 390 652 411
-rect 1069 717 1103 733
-rect 1069 649 1103 683
-rect 1069 581 1103 615
-rect 1069 513 1103 547
-rect 1069 445 1103 479
-rect 813 395 847 411
-rect 1008 411 1069 424
-rect 106 239 140 255
-rect 240 330 274 346
-rect 240 202 274 296
-rect 362 330 396 346
-rect 362 202 396 296
-rect 496 289 530 390
-rect 496 239 530 255
-rect 618 289 652 390
-rect 1008 390 1103 411
-rect 618 239 652 255
-rect 752 330 786 346
-rect 45 179 79 195
-rect 240 179 396 202
-rect 752 202 786 296
-rect 874 330 908 346
-rect 874 202 908 296
-rect 1008 289 1042 390
-rect 1008 239 1042 255
-rect 240 168 301 179
-rect 45 17 79 145
-rect 335 168 396 179
-rect 557 179 591 195
-rect 301 129 335 145
-rect 752 179 908 202
-rect 752 168 813 179
-rect 557 17 591 145
-rect 847 168 908 179
-rect 1069 179 1103 195
-rect 813 129 847 145
-rect 1069 17 1103 145
+rect 47 717 81 733
+rect 47 649 81 683
+rect 47 581 81 615
+rect 47 513 81 547
+rect 47 445 81 479
+rect 303 717 337 797
+rect 303 649 337 683
+rect 303 581 337 615
+rect 303 513 337 547
+rect 303 445 337 479
+rect 81 411 142 424
+rect 47 390 142 411
+rect 559 717 593 733
+rect 559 649 593 683
+rect 559 581 593 615
+rect 559 513 593 547
+rect 559 445 593 479
+rect 303 395 337 411
+rect 498 411 559 424
+rect 815 717 849 797
+rect 815 649 849 683
+rect 815 581 849 615
+rect 815 513 849 547
+rect 815 445 849 479
+rect 593 411 654 424
+rect 108 289 142 390
+rect 498 390 654 411
+rect 1071 717 1105 733
+rect 1071 649 1105 683
+rect 1071 581 1105 615
+rect 1071 513 1105 547
+rect 1071 445 1105 479
+rect 815 395 849 411
+rect 1010 411 1071 424
+rect 108 239 142 255
+rect 242 330 276 346
+rect 242 202 276 296
+rect 364 330 398 346
+rect 364 202 398 296
+rect 498 289 532 390
+rect 498 239 532 255
+rect 620 289 654 390
+rect 1010 390 1105 411
+rect 620 239 654 255
+rect 754 330 788 346
+rect 47 179 81 195
+rect 242 179 398 202
+rect 754 202 788 296
+rect 876 330 910 346
+rect 876 202 910 296
+rect 1010 289 1044 390
+rect 1010 239 1044 255
+rect 242 168 303 179
+rect 47 17 81 145
+rect 337 168 398 179
+rect 559 179 593 195
+rect 303 129 337 145
+rect 754 179 910 202
+rect 754 168 815 179
+rect 559 17 593 145
+rect 849 168 910 179
+rect 1071 179 1105 195
+rect 815 129 849 145
+rect 1071 17 1105 145
 rect 0 -17 31 17
 rect 65 -17 127 17
 rect 161 -17 223 17
@@ -371,8 +371,8 @@ string FIXED_BBOX 0 0 1152 814
 string LEFclass CORE SPACER
 string LEFsite uctox_hv_site
 string LEFsymmetry X Y
-string MASKHINTS_HVI 1148 70 1152 303 0 0 1152 70
-string MASKHINTS_HVNTM 0 254 1152 303 1148 70 1152 254
-string MASKHINTS_NSDM 0 242 1152 303 0 82 12 242 1136 82 1152 242 0 38 1152 82
-string MASKHINTS_PSDM 0 352 12 776 1136 352 1152 776 0 303 1152 352
+string MASKHINTS_HVI 0 70 2 303 1150 70 1152 303 0 0 1152 70
+string MASKHINTS_HVNTM 0 254 1152 303 0 70 2 254 1150 70 1152 254
+string MASKHINTS_NSDM 0 242 1152 303 0 82 14 242 1138 82 1152 242 0 38 1152 82
+string MASKHINTS_PSDM 0 352 14 776 1138 352 1152 776 0 303 1152 352
 << end >>

@@ -79,6 +79,13 @@ class CellModel:
         nfet = max(self.template.w_min, self.snap_width(self.w_n * scale))
         return {"n": nfet, "p": self.snap_width(nfet * ratio)}
 
+    def reference_cells(self):
+        """Cells whose recorded ratio this cell's drawing reads: a buffer's first
+        stage takes the ratio of the drive-1 inverter of its supply."""
+        if not any(stage.inverter_ratio for stage in self.function.all_stages):
+            return []
+        return [f"uctox_hv__{spec_loader.cell_name('inv', 1, self.spec.supply)}"]
+
     def fixed_gates(self):
         """Inputs of the stages that keep the inverter's ratio, whose pfets sizing leaves alone."""
         return {device.gate for stage in self.function.all_stages if stage.inverter_ratio

@@ -234,9 +234,9 @@ def characterise(model, corner):
     """Run the worker in build/char/CORNER/CELL and return its results."""
     netlist = extracted(model.name)
     folder = BUILD / "char" / corner.name / model.name
-    leak_text, leak_names = leakage_deck(model, corner, netlist)
-    text, made = deck(model, corner, netlist)
     try:
+        leak_text, leak_names = leakage_deck(model, corner, netlist)
+        text, made = deck(model, corner, netlist)
         printout = spice.run(leak_text, folder, "leakage")
         if text is not None:
             printout += spice.run(text, folder)

@@ -1,10 +1,18 @@
 """P/N ratio of the logic cells: the make size loop, its sweep and the sizing check."""
 import csv
+import os
 import re
 import subprocess
 
 from ..cell import corners
 from ..cell import model as cell_model
+from ..cell import spec as spec_loader
+from ..cell.model import ModelError
+from ..cell.planning import LayoutError
+from ..cell.spec import SpecError
+from ..draw.contact_fill import ContactFillError
+from ..draw.lef import LefError
+from ..draw.magic import MagicError
 from ..cell.record import SizingError, load_record, record_path, record_text
 from ..draw import steps
 from ..paths import BUILD, ROOT
@@ -12,6 +20,9 @@ from . import spice, stimulus
 
 PFET_LINE = re.compile(r"^(X\S+\s+(?:\S+\s+){4}sky130_fd_pr__pfet_\S+)(.*)$", re.IGNORECASE)
 DEVICE_VALUE = re.compile(r"\b(ad|as|pd|ps|w)=([-+0-9.eE]+)")
+# what stops one cell of make size and leaves the others to go on
+SIZE_ERRORS = (SpecError, ModelError, LayoutError, ContactFillError, MagicError, LefError, SizingError,
+               spice.SpiceError)
 
 
 def ratio_of(model, width):
@@ -146,38 +157,111 @@ def draw_and_extract(model):
     steps.step_cdl(model)
     steps.step_gds(model)
     steps.step_mag(model)
+    steps.step_lef(model)
     result = subprocess.run(["signoff", "extract", "signoff/uctox_hv.toml", model.name], cwd=ROOT,
                             capture_output=True, text=True)
     if result.returncode != 0:
-        raise SizingError(f"{model.name}: signoff extract failed\n{result.stdout}{result.stderr}")
+        said = (result.stdout + result.stderr).strip().splitlines()
+        raise SizingError(f"{model.name}: signoff extract failed: {said[-1] if said else 'it printed nothing'}")
+
+
+def full_name(cell):
+    return cell if cell.startswith("uctox_hv__") else f"uctox_hv__{cell}"
+
+
+def library_cells():
+    return sorted(f"uctox_hv__{path.stem}" for path in spec_loader.SPECS.glob("*.yaml"))
+
+
+def size_order(cells, library):
+    """The cells to size: those given, then every cell of the library whose
+    drawing reads the ratio of one of them, each after the cells it reads."""
+    models, refused = {}, []
+    for cell in library:
+        try:
+            models[cell] = cell_model.start(cell)
+        except SIZE_ERRORS as error:
+            if cell in cells:
+                refused.append(str(error))
+    chosen = [cell for cell in cells if cell in models]
+    chosen += sorted(cell for cell, drawn in models.items() if cell not in chosen and
+                     set(drawn.reference_cells()) & set(chosen))
+    for cell in cells:
+        if cell not in library:
+            refused.append(f"{cell}: no spec at {spec_loader.spec_path(cell)}")
+    order = sorted(chosen, key=lambda cell: (bool(set(models[cell].reference_cells()) & set(chosen)),
+                                             chosen.index(cell)))
+    return [models[cell] for cell in order if models[cell].is_logic], refused
+
+
+def size_one(first, log):
+    """Solve one cell from its starting ratio: (ratio, skew)."""
+    cell = first.name
+    rounds = iter(range(1, first.template.sizing_rounds + 1))
+
+    def sweep_round(width):
+        drawn = cell_model.load(cell, ratio=width / first.w_n)
+        draw_and_extract(drawn)
+        folder = BUILD / "size" / cell / f"round_{next(rounds)}"
+        skews = sweep(drawn, around(drawn, width, first.template.sweep_steps), folder)
+        log(f"uctox size {cell}: drawn at {width} nm, best {best(skews)} nm")
+        return skews
+
+    width, skew = solve(first.w_p, sweep_round, first.template.sizing_rounds)
+    return ratio_of(first, width), skew
 
 
 def size(cells, log=print):
-    """make size: solve every logic cell from its starting ratio and write the record."""
-    entries = {}
-    for cell in cells:
-        first = cell_model.start(cell)
-        if not first.is_logic:
-            continue
-        rounds = iter(range(1, first.template.sizing_rounds + 1))
+    """make size: solve the given logic cells from their starting ratios and
+    record them, keeping every other cell's record.
 
-        def sweep_round(width):
-            drawn = cell_model.load(cell, ratio=width / first.w_n)
-            draw_and_extract(drawn)
-            folder = BUILD / "size" / cell / f"round_{next(rounds)}"
-            skews = sweep(drawn, around(drawn, width, first.template.sweep_steps), folder)
-            log(f"uctox size {cell}: drawn at {width} nm, best {best(skews)} nm")
-            return skews
-
-        width, skew = solve(first.w_p, sweep_round, first.template.sizing_rounds)
-        entries[cell] = (ratio_of(first, width), skew)
-        log(f"uctox size {cell}: ratio {entries[cell][0]:.3f}, worst-arc skew {skew:.2f}%")
-    if not entries:
+    Each cell is recorded as soon as it is solved, so that a buffer sized after
+    inv_1 draws its first stage at inv_1's new ratio. Whatever the outcome, the
+    cell is drawn and extracted again at the ratio that the record then holds,
+    so no view in build/ is left at a swept width."""
+    library = library_cells()
+    chosen, failures = size_order([full_name(cell) for cell in cells], library)
+    if not chosen and not failures:
         raise SizingError(f"no logic cell among {', '.join(cells) or 'the cells given'}; the record is left as it was")
     path = record_path()
+    entries = {}
+    if os.path.exists(path):
+        entries = {cell: (entry["ratio"], entry["skew_pct"]) for cell, entry in load_record(path).items()}
+    removed = sorted(cell for cell in entries if cell not in library)
+    for cell in removed:
+        del entries[cell]
+        log(f"uctox size {cell}: no spec in {spec_loader.SPECS}, so its record is dropped")
+    if removed:
+        write_record(path, entries)
+
+    for first in chosen:
+        try:
+            entries[first.name] = size_one(first, log)
+            write_record(path, entries)
+            log(f"uctox size {first.name}: ratio {entries[first.name][0]:.3f}, "
+                f"worst-arc skew {entries[first.name][1]:.2f}%")
+        except SIZE_ERRORS as error:
+            failures.append(named(first.name, error))
+        try:
+            draw_and_extract(cell_model.load(first.name))
+        except SIZE_ERRORS as error:
+            if named(first.name, error) not in failures:
+                failures.append(f"{first.name}: can't be drawn again at its recorded ratio: {error}")
+    if failures:
+        raise SizingError("\n".join(failures))
+    return path
+
+
+def named(cell, error):
+    """An error line that names its cell, once."""
+    text = str(error)
+    short = cell.removeprefix("uctox_hv__")
+    return text if cell in text or f"{short}.yaml" in text else f"{cell}: {text}"
+
+
+def write_record(path, entries):
     with open(path, "w") as handle:
         handle.write(record_text(entries))
-    return path
 
 
 def check_cells(cells, log=print):

@@ -24,9 +24,32 @@ class SpiceError(Exception):
 
 
 def models(corner):
-    """The kit's combined models at a corner's process, and its temperature."""
+    """The kit's continuous models of the corner's process section, and its temperature.
+
+    The section's legacy discrete models (RF devices, vpp capacitors, SONOS and
+    SRAM cells) are left out. No cell of ours uses them, and they took six of
+    every model load's seconds, which ngspice paid again at each reset."""
     library = pdk_root() / "libs.tech" / "combined" / "sky130.lib.spice"
-    return [f'.lib "{library}" {corner.process}', f".temp {corner.temp:g}"]
+    try:
+        text = library.read_text()
+    except OSError as error:
+        raise SpiceError(f"{library}: cannot be read ({error.strerror})") from None
+    section = re.search(rf"^\.lib\s+{re.escape(corner.process)}\s*$(.*?)^\.endl\b", text, re.M | re.S)
+    if section is None:
+        raise SpiceError(f"{library} has no section {corner.process}")
+    lines = []
+    for line in section.group(1).splitlines():
+        words = line.split()
+        if not words:
+            continue
+        included = words[1].strip('"') if len(words) > 1 else ""
+        if words[0].lower() == ".param":
+            lines.append(line.strip())
+        elif words[0].lower() == ".include" and included.startswith("continuous/"):
+            lines.append(f'.include "{library.parent / included}"')
+    if not any(line.startswith(".include") for line in lines):
+        raise SpiceError(f"{library}: section {corner.process} includes no continuous models")
+    return lines + [f".temp {corner.temp:g}"]
 
 
 def run(deck, folder, name="deck"):

@@ -6,7 +6,7 @@ the I/O-side logic of a chip at 3.3 V and 5 V. Every cell is drawn with
 on a 4.07 um row (11 met1 pitches) with a 0.48 um site, `uctox_hv_site`.
 
 Each cell starts from one YAML spec in `specs/` that names its function, its
-drive and its target supply. The Python package `uctox` in `src/` joins the
+drive and its target supply, and may give a `ratio` where `make size` starts. The Python package `uctox` in `src/` joins the
 spec with the template (`template/uctox_hv.yaml`) and the rule tables
 (`rules/`) into one cell model, and writes every view from it: the CDL
 schematic, the layout (GDS through gdstk, then a Magic .mag that keeps the
@@ -82,7 +82,7 @@ brackets).
 | decap_8 | 2.85 (2.83) |
 | decap_12 | 2.91 (2.88) |
 
-`python -m uctox.pin_access build/views/lef/uctox_hv__*.lef` counts, from each
+`python -m uctox.draw.pin_access build/views/lef/uctox_hv__*.lef` counts, from each
 LEF of the same build, the met1 tracks on which an mcon fits on each signal
 pin with m1.2 to the cell's met1, and the inner tracks that the cell's met1
 blocks. Every pin offers at least two points and every cell leaves at least
@@ -122,16 +122,73 @@ to fill_1, and `make block` fails when any site of a row is left uncovered.
 
 Everything else that the library still lacks is listed in `signoff/pending`.
 
+## Source
+
+The generator in `src/uctox/` has one package for each stage of the flow, in
+the order of the table below, and a package imports only the packages above
+it. `paths.py` holds the repository and build folders that every stage uses,
+and `__main__.py`, the command line `python -m uctox`, may import any of them.
+The cell model needs the diffusion bands and the committed ratio before
+anything is drawn, so `cell/planning.py` and `cell/record.py` sit with it.
+The per-cell draw steps live in `draw/steps.py`, where both the command line
+and the sizing loop call them. `tests/test_house.py` fails on an import of a
+later stage, an import circle or an import inside a function.
+
+| package | flow steps | modules |
+|---|---|---|
+| `cell/` | spec | `spec`, `template`, `rules`, `functions`, `logic`, `corners`, `planning`, `record`, `model` |
+| `draw/` | schematic, layout, abstract | `cdl`, `layout`, `placement`, `wiring`, `contact_fill`, `pin_access`, `magic` (Magic scripts in `tcl/`), `lef`, `steps` |
+| `timing/` | characterisation, sizing, skew bench, signoff cell list | `spice`, `stimulus`, `char`, `agreement`, `sizing`, `skew`, `configuration`, `liberty` |
+| `views/` | model, datasheet | `verilog`, `datasheet` |
+| `block/` | platform, block, block timing | `techlef`, `block` |
+
+## Adding a cell
+
+A new cell is one spec, for example `specs/nand2_2.yaml`:
+
+```yaml
+function: nand2
+drive: 2
+supply: 3.3
+```
+
+The file is named after the function, the drive and, for 5 V, `_5v`. `ratio`
+is optional. Without it `make size` starts at the template's 2.6, and it runs
+at most the template's five rounds. Once the cell is sized, we give its spec
+the ratio where its first sizing settled, so that a later sizing starts there
+(review row 33). Then, from the top of the repository:
+
+| step | command |
+|---|---|
+| put the cell in the signoff configuration's cell list (`signoff/uctox_hv.cells.toml`) | `make signoff-cells` |
+| solve the P/N ratio of a logic cell into `views/sizing.yaml`, keeping every other record | `make size CELLS="nand2_2"` |
+| build every view | `make` |
+| place a row cell in the control block | add an instance to `block/uctox_hv_ctl.v` |
+| give a decap or fill cell its stand-in bench | add an instance to `benches/decap.sp` or `benches/fill_3v3.sp` and its `[[spec]]` row to `signoff/uctox_hv.toml` |
+| copy the views, the skew bench and the cell list for commit | `make views` |
+| test and sign off | `make check` |
+
+`make size` runs `make signoff-cells` itself. The skew bench and its stretch
+rows follow the specs by themselves. A step that needs one of the hand-written
+files stops early with one line that names the file to edit: the extraction
+when `signoff/uctox_hv.cells.toml` does not list every spec, `make` when a
+decap or fill cell lacks its bench instance or row, and `make block` when the
+block netlist lacks a row cell or holds one that has no spec. A refused spec
+stops only its own cell, with one line that names the spec file, the key and
+the reason, and `make -k` builds every other cell.
+
 ## Commands
 
 | command | what it does |
 |---|---|
 | `make` | builds the library views into `build/`, characterisation included |
 | `make check` | builds, runs the tests and `make sizing-check`, then `signoff run signoff/uctox_hv.toml`, then the tests that read its figures |
-| `make size` | solves each logic cell's P/N ratio and rewrites `views/sizing.yaml` (a design step, never run in CI) |
+| `make size` | solves each logic cell's P/N ratio into `views/sizing.yaml` (a design step, never run in CI); `CELLS="..."` narrows it to those cells and the buffers that read them, and keeps every other record |
+| `make signoff-cells` | writes the cell list of the signoff configuration, `signoff/uctox_hv.cells.toml`, from `specs/` (a design step) |
+| `python -m uctox char-agree OLD NEW` | compares two characterisation results (`build/char/CORNER/CELL/results.json`) point by point and fails where a delay or transition differs by more than 0.1% and 0.1 ps |
 | `make sizing-check` | sweeps each logic cell around its recorded ratio and fails when the best lies more than one grid step away |
 | `make block` | builds the platform into `build/platform/`, runs the flow on the control block into `build/block/`, checks that it holds every row cell, and times it at every corner |
-| `python -m uctox.pin_access LEF...` | counts each signal pin's access points and the met1 tracks that each cell blocks, and fails a pin under two points or a cell that blocks more than four of the nine inner tracks |
+| `python -m uctox.draw.pin_access LEF...` | counts each signal pin's access points and the met1 tracks that each cell blocks, and fails a pin under two points or a cell that blocks more than four of the nine inner tracks |
 | `python -m uctox band-split CELL...` | draws the logic cells with the nwell edge one step either side and prints the total sites at each edge |
 | `make views` | copies `build/views/` (datasheets included) over the committed `views/`, the skew bench into `benches/`, the generated platform files into `platform/uctox_hv/` and the block's timing into `reports/` |
 
@@ -148,11 +205,15 @@ The project needs the `signoff` tool, which judges what the build has made
 (DRC, abutment, LVS, extraction, LEF, originality, the Verilog and Liberty
 against the transistors, the skew bench's rows, and the DRC and LVS of the
 routed block).
-`signoff/uctox_hv.toml` names the cells, views, corners' Liberty and the skew
-bench, and includes the locked limits. Only SIGNOFF PASS is signed off. A
-figure not met stands in `signoff/pending` with its reason, and a run then ends
-in SIGNOFF OPEN. The list also holds every cell, corner and bench that is not
-built yet, and no release is cut while it holds a row.
+`signoff/uctox_hv.toml` names the views, corners' Liberty and the benches, and
+includes the locked limits and the generated cell list. Only SIGNOFF PASS is
+signed off. A figure not met stands in `signoff/pending` with its reason, and a
+run then ends in SIGNOFF OPEN. The list also holds every cell, corner, bench
+and budget that is not built or met yet. Those of its rows that are the
+project's own (cells, faults and corners not built yet, the budget) name
+nothing that `signoff run` checks, so a run ends in SIGNOFF PASS when nothing
+fails while the list still holds them. No release is cut until the list is
+empty.
 
 ## CI budget
 

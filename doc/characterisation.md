@@ -2,7 +2,15 @@
 
 Every timing view of a logic cell comes from our own ngspice runs on the netlist
 that `signoff extract` writes to `build/extracted/CELL.spice`, with the kit's
-models from `libs.tech/combined`. The same stimulus code (`src/uctox/stimulus.py`)
+models from `libs.tech/combined`. Each deck includes the continuous models of
+the corner's section of `sky130.lib.spice` (its `.param` lines and its
+`continuous/` files) and leaves out the section's legacy discrete models of RF
+devices, vpp capacitors, SONOS and SRAM cells, which no cell of ours holds. An
+extracted device without a model then stops the run with ngspice's "unknown
+subckt". Loading the whole section took 5.9 s for one nfet and the continuous
+part 0.09 s, with the same drain current to ten digits, and ngspice pays the
+load again at every `reset`, so inv_1's 49 points went from 18.2 s to 9.0 s on
+one core. The same stimulus code (`src/uctox/timing/stimulus.py`)
 drives the cell in the characterisation workers, in the sizing sweep and in the
 skew bench, so the three see the cell the same way.
 
@@ -43,7 +51,7 @@ The middle point sets the skew, the sizing sweep and the Verilog specify delays.
 one thread in `build/char/CORNER/CELL/`, loads the models once, and goes through
 the 49 table points with `alterparam` and `reset`. make starts one worker for
 each cell and corner, so `make -j N` spreads them over N cores. The worker writes
-`results.json` there, and `uctox.liberty` turns it into
+`results.json` there, and `uctox.timing.liberty` turns it into
 `build/views/lib/CORNER/CELL.lib`.
 
 | figure | definition |
@@ -70,7 +78,7 @@ value, their pin capacitances exactly, and their leakage within 0.8% (a21oi_1),
 on the build of 2026-12-21. One corner on one core then took 20 s for inv_1,
 44 s for nand2_1 and 124 s for a21oi_1.
 
-The Verilog model (`uctox.verilog`) reads cell_rise and cell_fall at the middle
+The Verilog model (`uctox.views.verilog`) reads cell_rise and cell_fall at the middle
 point from the Liberty at the typical corner of the cell's supply, and prints
 them with the same digits.
 
@@ -109,8 +117,21 @@ above this resolution.
 
 ## Sizing
 
-`make size` is a design step and is never run in CI. For each logic cell it draws
-the cell at its spec's starting ratio, extracts it with `signoff extract`, and
+`make size` is a design step and is never run in CI. `make size CELLS="nand2_2"`
+sizes only the cells named (with or without the `uctox_hv__` prefix) and keeps
+every other record, and without CELLS every logic cell is sized. A cell whose
+drawing reads another's ratio is sized after it: sizing inv_1 sizes the
+buffers of its supply again, because their first stage takes inv_1's ratio.
+Each cell is recorded as soon as it is solved. A refused spec, a cell that
+can't be drawn or a failed sweep stops that cell only, with one line naming
+its spec file or the cell, and the command then fails. Whatever the outcome,
+the cell is drawn and extracted again at the ratio that the record holds, so
+no view in `build/` is left at a swept width. The record of a cell whose spec
+is gone is dropped.
+
+For each logic cell it draws
+the cell at its spec's starting ratio (the template's 2.6 where the spec gives
+none), extracts it with `signoff extract`, and
 sweeps the unit pfet width over 25 grid steps (10 nm each) on either side, in one
 ngspice session at the typical corner of the cell's supply. The sweep scales
 every pfet of the extracted netlist by a parameter, but for a buffer's first
@@ -150,6 +171,9 @@ tt_025C_3v30 only, and each cell's skew is a stretch row.
 | check | test |
 |---|---|
 | sizing loop, cycle rule, round limit | `tests/test_sizing.py`, with stand-in sweeps |
+| `make size` of some cells keeps the other records, sizes the buffers after inv_1, stops only a refused spec's cell and draws every cell again at its record | `tests/test_user_path.py`, with stand-in sweeps |
+| the continuous models of a corner's section, and a kit without the section or without continuous models | `tests/test_user_path.py` |
+| agreement of two characterisations within 0.1% or 0.1 ps, just inside and past both bounds, and garbled results | `tests/test_user_path.py` |
 | sizing check at one step and just past it, both directions | `tests/test_sizing.py` |
 | missing and garbled sizing records | `tests/test_sizing.py`, cases in `tests/cases/sizing/` |
 | slowest side state and energy by hand | `tests/test_char.py` |

@@ -34,7 +34,7 @@ the inverter and the tap that abuts it are drawn with gdstk.
 
 ## gdstk path
 
-`src/uctox/layout.py` draws each cell in integer nanometres from the template
+`src/uctox/draw/layout.py` draws each cell in integer nanometres from the template
 and the rule tables, writes GDS into `build/gds/`, and Magic reads that GDS
 with `gds maskhints yes` and saves the .mag, which is the committed layout.
 The marker, the implant bands and the tip-implant band are drawn across the
@@ -66,7 +66,7 @@ track (y = 0.185 + 0.37 k, the same cell y in either row orientation).
 
 ## Drawing engine
 
-Every logic function is drawn by one engine in `src/uctox/layout.py`, from the
+Every logic function is drawn by one engine in `src/uctox/draw/layout.py`, from the
 devices that the cell model lists. The model multiplies each device of the
 function table's networks by the drive and by the depth of its series stack,
 splits a device wider than its band into equal fingers in parallel (never one
@@ -80,7 +80,7 @@ contact and two 0.055 um licon.11 spacings), starting at x = 0.72 um. Each
 slot holds an n gate, a p gate or both for one input, and neighbouring devices
 in a row share their diffusion. A slot left empty in one row breaks that row's
 diffusion, with 0.49 um between the two ends (hvdifftap.15a asks 0.3 um).
-`src/uctox/placement.py` searches the gate orders with the fewest slots, for
+`src/uctox/draw/placement.py` searches the gate orders with the fewest slots, for
 at most 100,000 steps, and keeps at most 200 of them. They are tried in order
 of the fewest contacted columns off the rails, which is the least drain
 capacitance, then with the earlier stages to the left, then with the rails at
@@ -104,7 +104,7 @@ holds an n gate and a p gate of different nets: the poly is cut between the
 bands, and each gate is contacted at one end of the stripe, which takes a
 gate of at least 0.87 um and a p band that starts at 1.88 um.
 
-`src/uctox/wiring.py` then joins the terminals of each net, first with li1
+`src/uctox/draw/wiring.py` then joins the terminals of each net, first with li1
 risers to one lane centred on a met1 track and, where no li1 lane fits, with
 an mcon on each terminal and a met1 strap on one track. Every candidate is
 held to li.3, m1.2 and ct.2 against all that is already placed, including
@@ -167,7 +167,7 @@ merge with the neighbour's own.
 
 A diffusion that holds fewer contacts than fit is legal, so DRC, LVS and the
 LEF check all pass it, but the cell is slower and each contact carries more
-current. `src/uctox/contact_fill.py` therefore checks every drawn cell before
+current. `src/uctox/draw/contact_fill.py` therefore checks every drawn cell before
 its GDS is written, and the build stops when a region is short.
 
 The check reads the layout only. It cuts each diffusion at the poly stripes
@@ -202,7 +202,7 @@ must fail that test.
 
 ## LEF abstract
 
-`src/uctox/lef.py` reads the GDS back and writes the abstract. VPB is the
+`src/uctox/draw/lef.py` reads the GDS back and writes the abstract. VPB is the
 nwell clipped to the prBoundary, VNB the pwell band below the nwell, and every
 nwell shape that crosses the prBoundary is written whole as an nwell OBS.
 `tests/test_nwell_obs.py` compares that OBS with Magic 8.3.629's
