@@ -621,17 +621,22 @@ still pending (see ``signoff/pending``).
        whole model section, whose legacy discrete models took 5.9 of the
        6 s of each load, and ngspice loads it again at every ``reset``.
      - high
-     - Decks include only the section's continuous models. Every delay and
-       transition of inv_1, nand2_1 and a21oi_1 at the four corners came out
-       equal to the whole section's. What is left is the transients
+     - Decks include only the section's continuous models, and the Liberty
+       area is read from the drawn GDS rather than drawn again (10.6 s for
+       a21oi_1 at every corner). Every delay, transition, energy, pin
+       capacitance and leakage of inv_1, nand2_1 and a21oi_1 at the four
+       corners came out equal to the whole section's (``python -m uctox
+       char-agree``). Run side by side on one machine, the characterise
+       stage took 1151 s before and 813 s after on two cores each, 57.6 and
+       40.7 core-seconds a cell and corner. What is left is the transients
        themselves, about 4 us a device and Newton iteration, and a21oi_1's
        five copies take 130 s a corner on one core. Letting the internal
        step grow to 10 print steps took a21oi_1 from 134 s to 30 s but moved
        its delays by up to 1.6%, and halving the settling part of the hold
        moved nor2_1's second edge by 0.3% at ss_100C_3v00, so neither was
        taken. The budget stays open in ``signoff/pending``.
-     - Now: ``python -m uctox char-agree`` on the two runs, and the CI stage
-       times in the README.
+     - Now: ``tests/test_user_path.py`` (the agreement's bounds and the
+       drawn width), and the CI stage times in the README.
    * - 58
      - Review of the plan: the unit tests that name a hand-written file to
        edit run after the routed block, so a new row cell failed first in

@@ -7,13 +7,14 @@ import sys
 from collections import Counter
 from pathlib import Path
 
+import gdstk
 import pytest
 import yaml
 
 from uctox.block import block
 from uctox.cell import model, record, spec
 from uctox.cell.corners import by_name
-from uctox.draw import cdl, layout
+from uctox.draw import cdl, layout, steps
 from uctox.timing import agreement, configuration, sizing, spice
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -253,3 +254,18 @@ def test_a_library_step_passes_over_a_refused_spec_and_names_it(tmp_path):
         f"uctox skew: {specs / 'nor2_1.yaml'}: supply: 3.0 V is not one of 3.3 and 5.0"]
     bench = (tmp_path / "build" / "benches" / "skew_3v3.sp").read_text()
     assert "uctox_hv__inv_1" in bench and "nor2_1" not in bench
+
+
+def test_the_liberty_area_takes_the_drawn_boundary(tmp_path, monkeypatch):
+    monkeypatch.setattr(steps, "BUILD", tmp_path)
+    inverter = model.load("uctox_hv__inv_1")
+    with pytest.raises(layout.LayoutError, match="no layout at"):
+        steps.drawn_width(inverter)
+    steps.step_gds(inverter)
+    assert steps.drawn_width(inverter) == layout.draw(inverter).width == 1440
+    library = gdstk.read_gds(str(tmp_path / "gds" / "uctox_hv__inv_1.gds"))
+    number, datatype = layout.LAYERS["boundary"]
+    library.top_level()[0].add(gdstk.rectangle((0, 0), (2.4, 4.07), layer=number, datatype=datatype))
+    library.write_gds(str(tmp_path / "gds" / "uctox_hv__inv_1.gds"))
+    with pytest.raises(layout.LayoutError, match="holds 2 boundaries"):
+        steps.drawn_width(inverter)

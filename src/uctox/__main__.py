@@ -6,7 +6,7 @@ from pathlib import Path
 from .block import block, techlef
 from .cell import corners, model, spec, template
 from .draw import layout, lef, magic
-from .draw.steps import built, step_cdl, step_gds, step_lef, step_mag
+from .draw.steps import built, drawn_width, step_cdl, step_gds, step_lef, step_mag
 from .paths import BUILD, ROOT
 from .timing import agreement, char, configuration, liberty, sizing, skew
 from .views import datasheet, verilog
@@ -25,7 +25,7 @@ def step_verilog(cell_model):
 def step_char(cell_model, corner_name):
     corner = corners.by_name(corner_name)
     results = char.characterise(cell_model, corner)
-    text = liberty.write(cell_model, results, cell_model.template)
+    text = liberty.write(cell_model, results, cell_model.template, drawn_width(cell_model))
     return built(BUILD / "views" / "lib" / corner.name / f"{cell_model.name}.lib", text)
 
 

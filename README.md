@@ -223,26 +223,28 @@ routed block, runs `make check`, and prints each stage's time and
 `signoff/pending`. CI must end within 60 minutes on a two-core machine, and we
 plan for 45. The figures below come from `.ci/run` on clean clones under
 `taskset -c 0,1` with an empty HOME: the first release's run of 2026-12-20,
-and two runs of 2026-12-21 with the repaired cells and the drive grid, of
-5c4d76b and of 91afc55 (the second with only tests and the README changed).
+the run of f797ce9 (leakage in its own deck) and the run of b81bc3d (the
+kit's continuous models only) of 2026-12-21. The last one's check stage
+shared the machine with the two characterisation runs below.
 
-| stage | 2026-12-20 | 5c4d76b | 91afc55 |
+| stage | 2026-12-20 | f797ce9 | b81bc3d |
 |---|---|---|---|
-| install (apt, Python environment) | 17 s | 32 s | 41 s |
-| draw (CDL, GDS, .mag, LEF, technology LEF, paths) | 61 s | 59 s | 68 s |
-| characterise (extraction, four corners, Verilog, skew bench, datasheets) | 1456 s | 1928 s | 2617 s |
-| sizing-check | 62 s | 65 s | 117 s |
-| block (platform, place and route, masters and gap check, timing at four corners) | 45 s | 62 s | 96 s |
-| check (tests, `signoff run`, agreement test) | 453 s | 973 s | 1133 s |
-| total | 2094 s | 3119 s | 4072 s |
+| install (apt, Python environment) | 17 s | 35 s | 48 s |
+| draw (CDL, GDS, .mag, LEF, technology LEF, paths) | 61 s | 59 s | 94 s |
+| characterise (extraction, four corners, Verilog, skew bench, datasheets) | 1456 s | 852 s | 879 s |
+| sizing-check | 62 s | 81 s | 31 s |
+| block (platform, place and route, masters and gap check, timing at four corners) | 45 s | 92 s | 115 s |
+| check (tests, `signoff run`, agreement test) | 453 s | 1288 s | 1864 s |
+| total | 2094 s | 2407 s | 3031 s |
 
-The same build took 31% more time in the second run than in the first, from
-15% more in the draw stage to 80% more in sizing-check, and its 68 minutes
-passed the 60 that CI may take. The drive grid
-(`tests/test_drive_grid.py`, 80 cells drawn in one process) takes about 360 s
-of the check stage. Characterisation is most of the budget, and the leakage
-copies rode along in every table transient, so each worker now solves the
-leakage point in a deck of its own and runs the transients without them
-(review row 48). That changed no table figure (doc/characterisation.md), and
-one corner on one core of the slower machine then took 20 s for inv_1, 44 s
-for nand2_1 and 124 s for a21oi_1.
+The machine's speed varies from run to run (the same draw stage took 59 s and
+94 s), so the characterisation change was also measured side by side. The
+characterise stage (`make -j2 library` after `make drawn`) of e07e9d5 and of
+this change ran at the same time on clean clones, on cores 2 and 3 and on
+cores 4 and 5. It took 1151 s before and 813 s after, which is 57.6 and 40.7
+core-seconds for each of the 40 timed cells and corners. The run of b81bc3d
+gives 44 core-seconds (879 s on two cores). The plan's budget is 20, so the
+row `library:budget:characterisation` stays in `signoff/pending`. What is
+left is the transients themselves (review row 57). a21oi_1 alone takes about
+130 s a corner on one core, and the drive grid takes about 360 s of the check
+stage.
