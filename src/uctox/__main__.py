@@ -162,8 +162,8 @@ def main(argv):
         return verdict("bench-cells", faults, "every decap and fill cell has its bench instance and row")
     if len(argv) == 2 and argv[0] == "block-cells":
         try:
-            library = sorted(f"uctox_hv__{path.stem}" for path in spec.SPECS.glob("*.yaml"))
-            faults = block.netlist_faults(Path(argv[1]).read_text(), block.netlist_cells(), library, argv[1])
+            faults = block.netlist_faults(Path(argv[1]).read_text(), block.netlist_cells(), spec.library_cells(),
+                                          argv[1])
         except (OSError, block.BlockError) as error:
             print(f"uctox block-cells: {error}", file=sys.stderr)
             return 1

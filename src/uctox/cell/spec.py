@@ -86,5 +86,10 @@ def load(path):
     return Spec(name, function, drive, float(supply), None if ratio is None else float(ratio))
 
 
+def library_cells():
+    """Every cell that has a spec, by name."""
+    return sorted(f"uctox_hv__{path.stem}" for path in SPECS.glob("*.yaml"))
+
+
 def spec_path(cell):
     return SPECS / (cell.removeprefix("uctox_hv__") + ".yaml")

@@ -9,11 +9,11 @@ from ..cell import model as cell_model
 from ..cell import spec as spec_loader
 from ..cell.model import ModelError
 from ..cell.planning import LayoutError
+from ..cell.record import SizingError, load_record, record_path, record_text
 from ..cell.spec import SpecError
 from ..draw.contact_fill import ContactFillError
 from ..draw.lef import LefError
 from ..draw.magic import MagicError
-from ..cell.record import SizingError, load_record, record_path, record_text
 from ..draw import steps
 from ..paths import BUILD, ROOT
 from . import spice, stimulus
@@ -169,10 +169,6 @@ def full_name(cell):
     return cell if cell.startswith("uctox_hv__") else f"uctox_hv__{cell}"
 
 
-def library_cells():
-    return sorted(f"uctox_hv__{path.stem}" for path in spec_loader.SPECS.glob("*.yaml"))
-
-
 def size_order(cells, library):
     """The cells to size: those given, then every cell of the library whose
     drawing reads the ratio of one of them, each after the cells it reads."""
@@ -219,7 +215,7 @@ def size(cells, log=print):
     inv_1 draws its first stage at inv_1's new ratio. Whatever the outcome, the
     cell is drawn and extracted again at the ratio that the record then holds,
     so no view in build/ is left at a swept width."""
-    library = library_cells()
+    library = spec_loader.library_cells()
     chosen, failures = size_order([full_name(cell) for cell in cells], library)
     if not chosen and not failures:
         raise SizingError(f"no logic cell among {', '.join(cells) or 'the cells given'}; the record is left as it was")
