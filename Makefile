@@ -24,7 +24,7 @@ LEF := $(CELLS:%=build/views/lef/%.lef) build/views/lef/uctox_hv_site.lef build/
 EXTRACTED := $(TIMED:%=build/extracted/%.spice)
 LIB := $(foreach corner,$(CORNERS),$(TIMED:%=build/views/lib/$(corner)/%.lib))
 VERILOG := $(TIMED:%=build/views/verilog/%.v)
-BENCHES := build/benches/skew_3v3.sp
+BENCHES := build/benches/skew_3v3.sp build/benches/skew_5v.sp
 DATASHEETS := $(CELLS:%=build/views/datasheet/%.md)
 HD_LIBERTY := $(PDK_ROOT)/$(or $(PDK),sky130A)/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__tt_025C_1v80.lib
 
@@ -42,6 +42,12 @@ BLOCK_RESULTS := build/block/work/results/uctox_hv/uctox_hv_ctl/base
 all: library
 
 drawn: $(CDL) $(GDS) $(MAG) $(LEF) build/views/paths.md
+
+# The cells of one function or one supply alone (make drawn-a21oi, make drawn-5v),
+# for a change that draws only them again
+drawn-%: $(VENV)/.installed
+	$(if $(filter uctox_hv__$*_% %_$*,$(LIBRARY_CELLS)),,$(error no cell of specs/ is a $* cell))
+	$(MAKE) drawn CELLS="$(filter uctox_hv__$*_% %_$*,$(LIBRARY_CELLS))"
 
 library: drawn $(LIB) $(VERILOG) $(BENCHES) $(DATASHEETS) build/configuration/benches.ok
 
@@ -103,7 +109,7 @@ $(foreach corner,$(CORNERS),$(eval $(call characterise,$(corner))))
 build/views/verilog/%.v: $$(foreach corner,$(CORNERS),build/views/lib/$$(corner)/%.lib)
 	$(PY) -m uctox verilog $*
 
-$(BENCHES): $(wildcard specs/*.yaml) $(SOURCES) $(VENV)/.installed
+$(BENCHES) &: $(wildcard specs/*.yaml) $(SOURCES) $(VENV)/.installed
 	$(PY) -m uctox skew $(LIBRARY_CELLS)
 
 # The kit's hd Liberty takes seconds to parse, so the figures of our cells' nearest
@@ -182,8 +188,11 @@ views: library sizing-check block
 	cp build/block/block_timing.md reports/
 	cp build/configuration/uctox_hv.cells.toml signoff/
 
+# pytest workers, one a core of the CI machine
+TEST_WORKERS ?= 2
+
 test: library block
-	$(PY) -m pytest -q --ignore=tests/after_signoff
+	$(PY) -m pytest -q -n $(TEST_WORKERS) --ignore=tests/after_signoff
 
 test-nwell: $(VENV)/.installed
 	$(PY) -m pytest -q tests/test_nwell_obs.py

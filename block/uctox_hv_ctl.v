@@ -1,20 +1,32 @@
-// Output control for two 3.3 V pads. Each channel drives its pad's data
-// high when forced, else passes its data while enabled, and the enable goes
-// out as the output-enable and back to the core as a status. The tie cell
-// straps input-enable high and the pull-up select low, and three decap cells
-// sit on the supply.
+// Output control for four pads. Each channel drives its pad's data high when
+// forced, else passes its data while enabled, and each pair's enable goes out
+// as the output-enable and back to the core as a status. Channels 0 and 1 are
+// built of the cells aimed at 3.3 V, channels 2 and 3 the same way of the
+// cells aimed at 5 V, each pair with an enable of its own; the block has one
+// supply, and the corners time both pairs at each voltage. The tie cell straps
+// input-enable high and the pull-up select low, and three decap cells sit on
+// the supply.
 module uctox_hv_ctl (
     input  wire en_n,
     input  wire d0,
     input  wire d1,
     input  wire force0,
     input  wire force1,
+    input  wire en5_n,
+    input  wire d2,
+    input  wire d3,
+    input  wire force2,
+    input  wire force3,
     output wire pad_d0,
     output wire pad_d1,
     output wire pad_oe,
     output wire pad_ie,
     output wire pad_pu,
-    output wire oe_status
+    output wire oe_status,
+    output wire pad_d2,
+    output wire pad_d3,
+    output wire pad_oe5,
+    output wire oe5_status
 );
 
     wire en;
@@ -22,6 +34,11 @@ module uctox_hv_ctl (
     wire d1_en_n;
     wire d1_en;
     wire y1_n;
+    wire en5;
+    wire y2_n;
+    wire d3_en_n;
+    wire d3_en;
+    wire y3_n;
 
     uctox_hv__inv_1 u_en (.A(en_n), .Y(en));
     uctox_hv__buf_4 u_oe (.A(en), .X(pad_oe));
@@ -37,6 +54,17 @@ module uctox_hv_ctl (
     uctox_hv__inv_2 u_pass1 (.A(d1_en_n), .Y(d1_en));
     uctox_hv__nor2_1 u_gate1 (.A(d1_en), .B(force1), .Y(y1_n));
     uctox_hv__inv_8 u_drive1 (.A(y1_n), .Y(pad_d1));
+
+    // channels 2 and 3, the same of the cells aimed at 5 V
+    uctox_hv__inv_1_5v u_en5 (.A(en5_n), .Y(en5));
+    uctox_hv__buf_4_5v u_oe5 (.A(en5), .X(pad_oe5));
+    uctox_hv__buf_2_5v u_status5 (.A(en5), .X(oe5_status));
+    uctox_hv__a21oi_1_5v u_gate2 (.A1(d2), .A2(en5), .B1(force2), .Y(y2_n));
+    uctox_hv__inv_4_5v u_drive2 (.A(y2_n), .Y(pad_d2));
+    uctox_hv__nand2_1_5v u_and3 (.A(d3), .B(en5), .Y(d3_en_n));
+    uctox_hv__inv_2_5v u_pass3 (.A(d3_en_n), .Y(d3_en));
+    uctox_hv__nor2_1_5v u_gate3 (.A(d3_en), .B(force3), .Y(y3_n));
+    uctox_hv__inv_8_5v u_drive3 (.A(y3_n), .Y(pad_d3));
 
     // supply decoupling
     uctox_hv__decap_4 u_decap0 ();

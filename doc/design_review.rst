@@ -16,7 +16,9 @@ decaps, fill_1, pins and met1 use that the second review asked for, and
 from the CI time that they took. Rows 49 to 59 come from the repairs of the
 user's path, the house and the characterisation budget, with the faults
 that a design review of their plan showed (rows 52, 58 and 59), and row 60
-from the abutment sample that the new cell order drew. The last
+from the abutment sample that the new cell order drew. Rows 61 to 65 come
+from the cells aimed at 5 V, rows 63 and 64 from a design review of their
+tapered stacks. The last
 column says which test or run covers each row today and which coverage is
 still pending (see ``signoff/pending``).
 
@@ -38,9 +40,11 @@ still pending (see ``signoff/pending``).
        that supply's typical corner. A cell aimed at 5 V is its own cell
        (suffix ``_5v``).
      - Now: ``signoff`` spec rows ``skew_yield_3v3`` and ``rise_yield_3v3``
-       at tt_025C_3v30 and a stretch row for each cell. inv_1, balanced at
+       at tt_025C_3v30, ``skew_yield_5v`` and ``rise_yield_5v`` at
+       tt_025C_5v00, and a stretch row for each cell. inv_1, balanced at
        3.3 V, misses its stretch row at both 5 V corners (-13% and -17% in the
-       run of 2026-12-20). Pending: the 5 V cells and their bench.
+       run of 2026-12-20), and inv_1_5v, balanced at 5 V, measured 8.7% at
+       tt_025C_3v30 (row 62).
    * - 2
      - a21oi_1 with unit devices cannot be balanced by one ratio (A1 arc near
        P/N 2.5, B1 arc near 4.5, best worst-arc skew 23% to 28%).
@@ -669,3 +673,64 @@ still pending (see ``signoff/pending``).
        sum falls in the window. Nothing of ours holds a future cell out of it.
      - Now: ``signoff``'s abutment check, run once over every junction with
        ``--release``.
+   * - 61
+     - The generated cell list took the stretch rows out of
+       ``signoff/uctox_hv.toml`` in b81bc3d, and ``skew_yield_3v3`` went with
+       them. No run failed, because ``reversed_ratio`` is caught by
+       ``rise_yield_3v3``, and a row that is missing judges nothing.
+     - medium
+     - The row is back, and each skew bench of ``skew.NAMES`` must have both
+       yield rows at its own typical corner.
+     - Now: ``tests/test_user_path.py``.
+   * - 62
+     - At 5 V the arcs of one stack differ by their input's place in it by
+       about 25 points (nand2_1_5v: A -12.5%, B +12.5% at its best ratio),
+       against about 17 at 3.3 V, and a ratio moves every arc together.
+       ``make size`` settled nand2_1_5v at -12.92%, nor2_1_5v at -11.31% and
+       a21oi_1_5v at 13.59%, so ``skew_yield_5v`` and ``rise_yield_5v`` came
+       out at 66.7% against 80 in the first ``signoff run`` of the 5 V cells,
+       and the ``twin_ratio_5v`` fault could catch nothing.
+     - high
+     - A study on the extracted netlists scaled the fingers of each stack
+       position and solved the ratio again. At tt_025C_5v00 nand2_1_5v came
+       to 6.4% with its rail-side nfet at 0.8 of its width, nor2_1_5v to
+       5.7% with its output-side pfet at 1.3, and a21oi_1_5v to 6.5% with the
+       rail-side nfet of its A1/A2 stack at 0.8. The same tapers at
+       tt_025C_3v30 took nand2_1 from 8.7% to 5.0%, nor2_1 from 8.5% to 6.3%
+       and a21oi_1 from 8.2% to 5.1%. The function table now gives a device
+       a width factor (nand2's B nfet 0.8, nor2's A pfet 1.3, a21oi's A2 nfet
+       0.8), the same at both supplies and every drive. Sized again on their
+       own layouts, nand2_1 is at -5.22%, nor2_1 at 6.36%, a21oi_1 at 5.21%,
+       nand2_1_5v at 6.88%, nor2_1_5v at 8.73% and a21oi_1_5v at -6.64%.
+       At tt_025C_3v30 the tapered 3.3 V cells keep their sites, their input
+       capacitance moves by -12% to +8% (nand2_1's B 7.78 to 6.97 fF, nor2_1's
+       A 5.87 to 6.34 fF) and their slowest middle-point delay grows by 2% to
+       4% (nand2_1 251 to 262 ps).
+     - Now: ``skew_yield_5v`` and ``rise_yield_5v``, and
+       ``tests/test_model.py`` (tapered widths and whole stacks at drives 1
+       to 8).
+   * - 63
+     - Review of the taper plan: the placement search let neighbours of
+       unequal width share only a rail column, so the tapered stacks' inner
+       nodes were cut and wired in li1. nand2_1, nor2_1 and their twins drew
+       in 10 sites instead of 8, and a21oi with its A2 nfet at 0.8, 0.85 or
+       0.9 could not be wired within the engine's tries.
+     - high
+     - Neighbours of unequal width may share any column, drawn with the
+       diffusion step and spacing that a stepped rail column already had.
+       The six stacked cells draw in 8, 8 and 12 sites, and pass Magic's DRC
+       and netgen's LVS.
+     - Now: ``tests/test_wiring.py`` (nand2_1 shares its inner nodes across
+       the step in 8 sites), and ``signoff``'s drc and lvs checks.
+   * - 64
+     - Review of the taper plan: the study's netlists are not the cells that
+       the engine draws. nor2_1_5v's one 1.82 um A finger at 1.3 and the
+       solved ratio would be 2.08 um, wider than the 1.91 um p band, so the
+       model draws two whole stacks instead, in 8 sites where the untapered
+       cell took 5. The study's figures are starting points for ``make size``.
+       ``rise_yield`` also asks for at most 9.52% of positive skew
+       (tplh at most 1.1 tphl), not 10%.
+     - medium
+     - Every figure of record comes from ``make size`` and the benches on the
+       drawn cells. nor2_1_5v, the closest, is at 8.73%.
+     - Now: ``sizing-check`` and the skew benches.

@@ -77,13 +77,14 @@ def test_a21oi_devices_from_the_function_table():
     cell = model.load("uctox_hv__a21oi_1", ratio=2.5)
     w_n, w_p = cell.w_n, cell.snap_width(cell.w_n * 2.5)
     totals = {(kind, gate): total for kind, gate, total, _, _ in cell.logical_devices()}
-    assert totals == {("n", "A1"): 2 * w_n, ("n", "A2"): 2 * w_n, ("n", "B1"): w_n,
+    # A2, the rail side of the n stack, is tapered to 0.8
+    assert totals == {("n", "A1"): 2 * w_n, ("n", "A2"): round(1.6 * w_n), ("n", "B1"): w_n,
                       ("p", "A1"): 2 * w_p, ("p", "A2"): 2 * w_p, ("p", "B1"): 2 * w_p}
     # each finger group of the series stacks is a whole stack with its own inner node
     stacks = [device for device in cell.transistors if device.kind == "n" and device.gate in ("A1", "A2")]
     inner = {device.source for device in stacks if device.gate == "A1"}
     assert len(inner) == 2 and inner == {device.drain for device in stacks if device.gate == "A2"}
-    assert all(device.width == w_n for device in stacks)
+    assert {device.gate: device.width for device in stacks} == {"A1": w_n, "A2": round(0.8 * w_n)}
 
 
 def pin_columns(cell):
@@ -111,7 +112,8 @@ def drives_of_each_function():
     for path in sorted((ROOT / "specs").glob("*.yaml")):
         cell = model.load(f"uctox_hv__{path.stem}")
         if cell.is_logic:
-            families.setdefault(cell.function.name, []).append((cell.drive, cell))
+            family = cell.function.name + ("_5v" if cell.spec.supply == 5.0 else "")
+            families.setdefault(family, []).append((cell.drive, cell))
     return {name: [cell for _, cell in sorted(family, key=lambda pair: pair[0])]
             for name, family in families.items() if len(family) > 1}
 
@@ -215,3 +217,31 @@ def test_no_finger_under_the_narrowest_binned_width():
     buffer = model.CellModel(model.spec_loader.Spec("buf_5", "buf", 5, 3.3), model.template_loader.load(),
                              model.rule_tables.load(), 2.0)
     assert min(device.width for device in buffer.transistors) >= buffer.template.w_min
+
+
+def drawn_at(function, drive, ratio):
+    name = f"{function}_{drive}"
+    return model.CellModel(model.spec_loader.Spec(name, function, drive, 3.3), model.template_loader.load(),
+                           model.rule_tables.load(), ratio)
+
+
+@pytest.mark.parametrize("drive", [1, 2, 4, 8])
+def test_tapered_stacks_keep_their_share_and_whole_stacks(drive):
+    nand = drawn_at("nand2", drive, 4.3)
+    totals = {(kind, gate): total for kind, gate, total, _, _ in nand.logical_devices()}
+    assert totals[("n", "B")] == pytest.approx(0.8 * totals[("n", "A")], abs=nand.template.width_grid * 4 * drive)
+    nor = drawn_at("nor2", drive, 2.0)
+    totals = {(kind, gate): total for kind, gate, total, _, _ in nor.logical_devices()}
+    assert totals[("p", "A")] == pytest.approx(1.3 * totals[("p", "B")], abs=nor.template.width_grid * 4 * drive)
+    for cell, kind in ((nand, "n"), (nor, "p")):
+        stack = [device for device in cell.transistors if device.kind == kind and device.drain == "Y"]
+        inner = {device.source for device in stack}
+        rail = [device for device in cell.transistors if device.kind == kind and device.drain in inner]
+        assert len(inner) == len(stack) == len(rail)
+        assert min(device.width for device in cell.transistors) >= cell.template.w_min
+
+
+def test_untapered_device_takes_its_stack_depth_alone():
+    assert model.device_width(Device("A"), 1, 550) == 1100
+    assert model.device_width(Device("B", 0.8), 1, 550) == 880
+    assert model.device_width(Device("A", 1.3), 1, 910) == 2366

@@ -73,3 +73,20 @@ def test_bench_passes_over_the_tie_and_tap_cells():
     text = skew.bench([model.load(f"uctox_hv__{name}") for name in ("conb_1", "inv_1", "tapvpwrvgnd_1")], 3.3)
     assert "conb" not in text and "tapvpwrvgnd" not in text
     assert ".meas tran yield_pct param='100*(skew_ok_uctox_hv__inv_1)/1'" in text
+
+
+def test_each_supply_benches_only_its_own_cells():
+    cells = [model.load(f"uctox_hv__{name}") for name in ("inv_1", "inv_1_5v", "nand2_1_5v")]
+    low = skew.bench(cells, 3.3)
+    high = skew.bench(cells, 5.0)
+    assert low.startswith("* skew_3v3:") and high.startswith("* skew_5v:")
+    assert ".meas tran yield_pct param='100*(skew_ok_uctox_hv__inv_1)/1'" in low
+    assert "_5v" not in low.split("\n", 1)[1]
+    assert (".meas tran yield_pct param='100*(skew_ok_uctox_hv__inv_1_5v+skew_ok_uctox_hv__nand2_1_5v)/2'"
+            in high)
+    assert not re.search(r"\buctox_hv__inv_1\b", high)
+
+
+def test_bench_without_a_cell_aimed_at_5v_fails():
+    with pytest.raises(skew.SkewError, match="skew_5v: no logic cell is aimed at 5 V"):
+        skew.bench([model.load("uctox_hv__inv_1")], 5.0)

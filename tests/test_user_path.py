@@ -4,6 +4,7 @@ import re
 import shutil
 import subprocess
 import sys
+import tomllib
 from collections import Counter
 from pathlib import Path
 
@@ -12,10 +13,10 @@ import pytest
 import yaml
 
 from uctox.block import block
-from uctox.cell import model, record, spec
+from uctox.cell import corners, model, record, spec
 from uctox.cell.corners import by_name
 from uctox.draw import cdl, layout, steps
-from uctox.timing import agreement, configuration, sizing, spice
+from uctox.timing import agreement, configuration, sizing, skew, spice
 
 ROOT = Path(__file__).resolve().parents[1]
 
@@ -61,6 +62,36 @@ def test_sizing_inv_1_sizes_the_buffers_after_it_against_its_new_ratio(library, 
     sizing.size(["uctox_hv__inv_1"], log=lambda line: None)
     assert seen == [("uctox_hv__inv_1", 2.764), ("uctox_hv__buf_2", 2.5)]
     assert recorded(path)["uctox_hv__buf_2"] == 2.2
+
+
+@pytest.fixture
+def twins(library):
+    """The library fixture with inv_1_5v and buf_2_5v beside their 3.3 V twins, at other ratios."""
+    specs, path, drawn = library
+    for name in ("inv_1_5v", "buf_2_5v"):
+        shutil.copy(ROOT / "specs" / f"{name}.yaml", specs)
+    entries = {cell: (entry["ratio"], entry["skew_pct"]) for cell, entry in record.load_record(path).items()}
+    entries.update({"uctox_hv__inv_1_5v": (2.4, -0.25), "uctox_hv__buf_2_5v": (1.855, -0.18)})
+    path.write_text(record.record_text(entries))
+    return specs, path, drawn
+
+
+def test_a_cell_aimed_at_5v_is_drawn_at_its_own_record_not_its_twins(twins):
+    assert model.load("uctox_hv__inv_1_5v").ratio == 2.4
+    assert model.load("uctox_hv__inv_1").ratio == 2.764
+    buffer = model.load("uctox_hv__buf_2_5v")
+    assert buffer.ratio == 1.855
+    assert buffer.inverter_ratio() == 2.4
+    assert model.load("uctox_hv__buf_2").inverter_ratio() == 2.764
+
+
+@pytest.mark.parametrize("cell,followers", [
+    ("uctox_hv__inv_1_5v", ["uctox_hv__inv_1_5v", "uctox_hv__buf_2_5v"]),
+    ("uctox_hv__inv_1", ["uctox_hv__inv_1", "uctox_hv__buf_2"]),
+])
+def test_sizing_an_inverter_resizes_only_the_buffers_of_its_own_supply(twins, cell, followers):
+    chosen, refused = sizing.size_order([cell], spec.library_cells())
+    assert [drawn.name for drawn in chosen] == followers and refused == []
 
 
 def test_a_refused_spec_stops_only_its_own_cell(library, monkeypatch):
@@ -120,6 +151,26 @@ def test_the_cell_list_follows_a_new_spec(library):
     assert 'figure = "skew_3v3.skew_uctox_hv__nand2_1_pct"' in text
     assert 'name = "uctox_hv__decap_4"\nverilog = ""\nbench = "decap"' in text
     assert "skew_decap_4" not in text
+
+
+def test_a_cell_aimed_at_5v_gets_its_stretch_row_in_the_5v_bench(twins):
+    specs, path, drawn = twins
+    text = configuration.text([model.load(f"uctox_hv__{item.stem}") for item in specs.glob("*.yaml")])
+    assert 'name = "skew_inv_1_5v"\nfigure = "skew_5v.skew_uctox_hv__inv_1_5v_pct"' in text
+    assert 'name = "skew_inv_1"\nfigure = "skew_3v3.skew_uctox_hv__inv_1_pct"' in text
+
+
+def test_each_skew_bench_has_both_yield_rows_at_its_own_typical_corner():
+    configuration_rows = tomllib.loads((ROOT / "signoff" / "uctox_hv.toml").read_text())
+    benches = {bench["name"]: bench["deck"] for bench in configuration_rows["bench"]}
+    rows = {row["name"]: row for row in configuration_rows["spec"]}
+    for supply, name in skew.NAMES.items():
+        suffix = name.removeprefix("skew_")
+        assert benches.get(name) == f"benches/{name}.sp"
+        for kind, figure in (("skew_yield", "yield_pct"), ("rise_yield", "rise_yield_pct")):
+            row = rows[f"{kind}_{suffix}"]
+            assert row["figure"] == f"{name}.{figure}" and row["min"] == 80
+            assert row["corners"] == [corners.typical(supply).name]
 
 
 def bench_models(*names):
@@ -243,9 +294,11 @@ def test_agreement_fails_on_a_garbled_or_missing_file(tmp_path):
 def test_a_library_step_passes_over_a_refused_spec_and_names_it(tmp_path):
     specs = tmp_path / "specs"
     specs.mkdir()
-    shutil.copy(ROOT / "specs" / "inv_1.yaml", specs)
+    for name in ("inv_1", "inv_1_5v"):
+        shutil.copy(ROOT / "specs" / f"{name}.yaml", specs)
     (specs / "nor2_1.yaml").write_text("function: nor2\ndrive: 1\nsupply: 3.0\n")
-    result = subprocess.run([sys.executable, "-m", "uctox", "skew", "uctox_hv__inv_1", "uctox_hv__nor2_1"],
+    result = subprocess.run([sys.executable, "-m", "uctox", "skew", "uctox_hv__inv_1", "uctox_hv__inv_1_5v",
+                             "uctox_hv__nor2_1"],
                             capture_output=True, text=True, cwd=ROOT,
                             env=dict(os.environ, PYTHONPATH=str(ROOT / "src"), UCTOX_SPECS=str(specs),
                                      UCTOX_BUILD=str(tmp_path / "build")))
@@ -253,7 +306,8 @@ def test_a_library_step_passes_over_a_refused_spec_and_names_it(tmp_path):
     assert result.stderr.strip().splitlines() == [
         f"uctox skew: {specs / 'nor2_1.yaml'}: supply: 3.0 V is not one of 3.3 and 5.0"]
     bench = (tmp_path / "build" / "benches" / "skew_3v3.sp").read_text()
-    assert "uctox_hv__inv_1" in bench and "nor2_1" not in bench
+    assert re.search(r"\buctox_hv__inv_1\b", bench) and "nor2_1" not in bench and "_5v" not in bench
+    assert "uctox_hv__inv_1_5v" in (tmp_path / "build" / "benches" / "skew_5v.sp").read_text()
 
 
 def test_the_liberty_area_takes_the_drawn_boundary(tmp_path, monkeypatch):

@@ -108,17 +108,16 @@ def test_split_slots_only_where_the_function_allows():
     assert {len(slots) for slots in found} == {1}
 
 
-def test_unequal_neighbours_share_only_a_rail():
-    buffer = model.load("uctox_hv__buf_2")
-    found = placement.arrangements(buffer.transistors, 50, 10000, rails={"VGND", "VPWR"})
-    shared = [(slots[index][row], slots[index + 1][row]) for slots in found for index in range(len(slots) - 1)
-              for row in (0, 1) if slots[index][row] is not None and slots[index + 1][row] is not None]
-    steps = [(left, right) for left, right in shared if left.device.width != right.device.width]
-    assert steps and all(left.right in {"VGND", "VPWR"} for left, right in steps)
-    assert not [pair for slots in placement.arrangements(buffer.transistors, 50, 10000)
-                for index in range(len(slots) - 1) for row in (0, 1)
-                for pair in [(slots[index][row], slots[index + 1][row])]
-                if None not in pair and pair[0].device.width != pair[1].device.width]
+def test_a_tapered_stack_shares_its_inner_node_across_the_step():
+    nand = model.load("uctox_hv__nand2_1")
+    found = placement.arrangements(nand.transistors, 50, 10000)
+    steps = [(slots[index][0], slots[index + 1][0]) for slots in found for index in range(len(slots) - 1)
+             if None not in (slots[index][0], slots[index + 1][0])
+             and slots[index][0].device.width != slots[index + 1][0].device.width]
+    assert steps and all(left.right not in {"VGND", "VPWR", "Y"} for left, right in steps)
+    assert min(len(slots) for slots in found) == 4
+    drawn = layout.draw(nand)
+    assert drawn.width == 8 * nand.template.site_width
 
 
 def test_wiring_stops_when_its_budget_runs_out():

@@ -82,7 +82,10 @@ def many(step, cells):
         elif step == "signoff-cells":
             path = built(BUILD / "configuration" / configuration.FILE.name, configuration.text(loaded(step, cells)))
         else:
-            path = built(BUILD / "benches" / "skew_3v3.sp", skew.bench(loaded(step, cells), 3.3))
+            models = loaded(step, cells)
+            paths = [built(BUILD / "benches" / f"{name}.sp", skew.bench(models, supply))
+                     for supply, name in skew.NAMES.items()]
+            path = ", ".join(str(item) for item in paths)
     except ERRORS as error:
         print(f"uctox {step}: {error}", file=sys.stderr)
         return 1

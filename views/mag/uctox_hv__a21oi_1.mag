@@ -9,209 +9,211 @@ rect 0 303 1152 852
 << pwell >>
 rect 0 0 1152 303
 << mvnmos >>
-rect 94 107 194 217
-rect 250 107 350 217
-rect 406 107 506 217
-rect 718 107 818 217
-rect 874 107 974 217
+rect 94 107 194 195
+rect 259 107 359 217
+rect 415 107 515 217
+rect 727 107 827 217
+rect 892 107 992 195
 << mvpmos >>
-rect 94 461 194 751
-rect 250 461 350 751
-rect 406 461 506 751
-rect 562 461 662 751
-rect 718 461 818 751
-rect 874 461 974 751
+rect 94 493 194 751
+rect 259 493 359 751
+rect 415 493 515 751
+rect 571 493 671 751
+rect 727 493 827 751
+rect 892 493 992 751
 << mvndiff >>
-rect 37 179 94 217
-rect 37 145 49 179
-rect 83 145 94 179
-rect 37 107 94 145
-rect 194 107 250 217
-rect 350 179 406 217
-rect 350 145 361 179
-rect 395 145 406 179
-rect 350 107 406 145
-rect 506 179 563 217
-rect 506 145 517 179
-rect 551 145 563 179
-rect 506 107 563 145
-rect 661 179 718 217
-rect 661 145 673 179
-rect 707 145 718 179
-rect 661 107 718 145
-rect 818 107 874 217
-rect 974 179 1031 217
-rect 974 145 985 179
-rect 1019 145 1031 179
-rect 974 107 1031 145
+rect 209 195 259 217
+rect 37 168 94 195
+rect 37 134 49 168
+rect 83 134 94 168
+rect 37 107 94 134
+rect 194 107 259 195
+rect 359 179 415 217
+rect 359 145 370 179
+rect 404 145 415 179
+rect 359 107 415 145
+rect 515 179 572 217
+rect 515 145 526 179
+rect 560 145 572 179
+rect 515 107 572 145
+rect 670 179 727 217
+rect 670 145 682 179
+rect 716 145 727 179
+rect 670 107 727 145
+rect 827 195 877 217
+rect 827 107 892 195
+rect 992 168 1049 195
+rect 992 134 1003 168
+rect 1037 134 1049 168
+rect 992 107 1049 134
 << mvpdiff >>
-rect 37 725 94 751
-rect 37 691 49 725
-rect 83 691 94 725
-rect 37 657 94 691
-rect 37 623 49 657
-rect 83 623 94 657
-rect 37 589 94 623
-rect 37 555 49 589
-rect 83 555 94 589
-rect 37 521 94 555
-rect 37 487 49 521
-rect 83 487 94 521
-rect 37 461 94 487
-rect 194 725 250 751
-rect 194 691 205 725
-rect 239 691 250 725
-rect 194 657 250 691
-rect 194 623 205 657
-rect 239 623 250 657
-rect 194 589 250 623
-rect 194 555 205 589
-rect 239 555 250 589
-rect 194 521 250 555
-rect 194 487 205 521
-rect 239 487 250 521
-rect 194 461 250 487
-rect 350 725 406 751
-rect 350 691 361 725
-rect 395 691 406 725
-rect 350 657 406 691
-rect 350 623 361 657
-rect 395 623 406 657
-rect 350 589 406 623
-rect 350 555 361 589
-rect 395 555 406 589
-rect 350 521 406 555
-rect 350 487 361 521
-rect 395 487 406 521
-rect 350 461 406 487
-rect 506 725 562 751
-rect 506 691 517 725
-rect 551 691 562 725
-rect 506 657 562 691
-rect 506 623 517 657
-rect 551 623 562 657
-rect 506 589 562 623
-rect 506 555 517 589
-rect 551 555 562 589
-rect 506 521 562 555
-rect 506 487 517 521
-rect 551 487 562 521
-rect 506 461 562 487
-rect 662 725 718 751
-rect 662 691 673 725
-rect 707 691 718 725
-rect 662 657 718 691
-rect 662 623 673 657
-rect 707 623 718 657
-rect 662 589 718 623
-rect 662 555 673 589
-rect 707 555 718 589
-rect 662 521 718 555
-rect 662 487 673 521
-rect 707 487 718 521
-rect 662 461 718 487
-rect 818 725 874 751
-rect 818 691 829 725
-rect 863 691 874 725
-rect 818 657 874 691
-rect 818 623 829 657
-rect 863 623 874 657
-rect 818 589 874 623
-rect 818 555 829 589
-rect 863 555 874 589
-rect 818 521 874 555
-rect 818 487 829 521
-rect 863 487 874 521
-rect 818 461 874 487
-rect 974 725 1031 751
-rect 974 691 985 725
-rect 1019 691 1031 725
-rect 974 657 1031 691
-rect 974 623 985 657
-rect 1019 623 1031 657
-rect 974 589 1031 623
-rect 974 555 985 589
-rect 1019 555 1031 589
-rect 974 521 1031 555
-rect 974 487 985 521
-rect 1019 487 1031 521
-rect 974 461 1031 487
+rect 37 741 94 751
+rect 37 707 49 741
+rect 83 707 94 741
+rect 37 673 94 707
+rect 37 639 49 673
+rect 83 639 94 673
+rect 37 605 94 639
+rect 37 571 49 605
+rect 83 571 94 605
+rect 37 537 94 571
+rect 37 503 49 537
+rect 83 503 94 537
+rect 37 493 94 503
+rect 194 741 259 751
+rect 194 707 205 741
+rect 239 707 259 741
+rect 194 673 259 707
+rect 194 639 205 673
+rect 239 639 259 673
+rect 194 605 259 639
+rect 194 571 205 605
+rect 239 571 259 605
+rect 194 537 259 571
+rect 194 503 205 537
+rect 239 503 259 537
+rect 194 493 259 503
+rect 359 741 415 751
+rect 359 707 370 741
+rect 404 707 415 741
+rect 359 673 415 707
+rect 359 639 370 673
+rect 404 639 415 673
+rect 359 605 415 639
+rect 359 571 370 605
+rect 404 571 415 605
+rect 359 537 415 571
+rect 359 503 370 537
+rect 404 503 415 537
+rect 359 493 415 503
+rect 515 741 571 751
+rect 515 707 526 741
+rect 560 707 571 741
+rect 515 673 571 707
+rect 515 639 526 673
+rect 560 639 571 673
+rect 515 605 571 639
+rect 515 571 526 605
+rect 560 571 571 605
+rect 515 537 571 571
+rect 515 503 526 537
+rect 560 503 571 537
+rect 515 493 571 503
+rect 671 741 727 751
+rect 671 707 682 741
+rect 716 707 727 741
+rect 671 673 727 707
+rect 671 639 682 673
+rect 716 639 727 673
+rect 671 605 727 639
+rect 671 571 682 605
+rect 716 571 727 605
+rect 671 537 727 571
+rect 671 503 682 537
+rect 716 503 727 537
+rect 671 493 727 503
+rect 827 741 892 751
+rect 827 707 838 741
+rect 872 707 892 741
+rect 827 673 892 707
+rect 827 639 838 673
+rect 872 639 892 673
+rect 827 605 892 639
+rect 827 571 838 605
+rect 872 571 892 605
+rect 827 537 892 571
+rect 827 503 838 537
+rect 872 503 892 537
+rect 827 493 892 503
+rect 992 741 1049 751
+rect 992 707 1003 741
+rect 1037 707 1049 741
+rect 992 673 1049 707
+rect 992 639 1003 673
+rect 1037 639 1049 673
+rect 992 605 1049 639
+rect 992 571 1003 605
+rect 1037 571 1049 605
+rect 992 537 1049 571
+rect 992 503 1003 537
+rect 1037 503 1049 537
+rect 992 493 1049 503
 << mvndiffc >>
-rect 49 145 83 179
-rect 361 145 395 179
-rect 517 145 551 179
-rect 673 145 707 179
-rect 985 145 1019 179
+rect 49 134 83 168
+rect 370 145 404 179
+rect 526 145 560 179
+rect 682 145 716 179
+rect 1003 134 1037 168
 << mvpdiffc >>
-rect 49 691 83 725
-rect 49 623 83 657
-rect 49 555 83 589
-rect 49 487 83 521
-rect 205 691 239 725
-rect 205 623 239 657
-rect 205 555 239 589
-rect 205 487 239 521
-rect 361 691 395 725
-rect 361 623 395 657
-rect 361 555 395 589
-rect 361 487 395 521
-rect 517 691 551 725
-rect 517 623 551 657
-rect 517 555 551 589
-rect 517 487 551 521
-rect 673 691 707 725
-rect 673 623 707 657
-rect 673 555 707 589
-rect 673 487 707 521
-rect 829 691 863 725
-rect 829 623 863 657
-rect 829 555 863 589
-rect 829 487 863 521
-rect 985 691 1019 725
-rect 985 623 1019 657
-rect 985 555 1019 589
-rect 985 487 1019 521
+rect 49 707 83 741
+rect 49 639 83 673
+rect 49 571 83 605
+rect 49 503 83 537
+rect 205 707 239 741
+rect 205 639 239 673
+rect 205 571 239 605
+rect 205 503 239 537
+rect 370 707 404 741
+rect 370 639 404 673
+rect 370 571 404 605
+rect 370 503 404 537
+rect 526 707 560 741
+rect 526 639 560 673
+rect 526 571 560 605
+rect 526 503 560 537
+rect 682 707 716 741
+rect 682 639 716 673
+rect 682 571 716 605
+rect 682 503 716 537
+rect 838 707 872 741
+rect 838 639 872 673
+rect 838 571 872 605
+rect 838 503 872 537
+rect 1003 707 1037 741
+rect 1003 639 1037 673
+rect 1003 571 1037 605
+rect 1003 503 1037 537
 << poly >>
 rect 94 751 194 777
-rect 250 751 350 777
-rect 406 751 506 777
-rect 562 751 662 777
-rect 718 751 818 777
-rect 874 751 974 777
-rect 94 289 194 461
+rect 259 751 359 777
+rect 415 751 515 777
+rect 571 751 671 777
+rect 727 751 827 777
+rect 892 751 992 777
+rect 94 289 194 493
 rect 94 255 127 289
 rect 161 255 194 289
-rect 94 217 194 255
-rect 250 289 350 461
-rect 250 255 283 289
-rect 317 255 350 289
-rect 250 217 350 255
-rect 406 299 506 461
-rect 562 299 662 461
-rect 406 289 662 299
-rect 406 255 595 289
-rect 629 255 662 289
-rect 406 245 662 255
-rect 718 289 818 461
-rect 718 255 751 289
-rect 785 255 818 289
-rect 406 217 506 245
-rect 718 217 818 255
-rect 874 289 974 461
-rect 874 255 907 289
-rect 941 255 974 289
-rect 874 217 974 255
+rect 94 195 194 255
+rect 259 289 359 493
+rect 259 255 292 289
+rect 326 255 359 289
+rect 259 217 359 255
+rect 415 299 515 493
+rect 571 299 671 493
+rect 415 289 671 299
+rect 415 255 604 289
+rect 638 255 671 289
+rect 415 245 671 255
+rect 727 289 827 493
+rect 727 255 760 289
+rect 794 255 827 289
+rect 415 217 515 245
+rect 727 217 827 255
+rect 892 289 992 493
+rect 892 255 925 289
+rect 959 255 992 289
+rect 892 195 992 255
 rect 94 81 194 107
-rect 250 81 350 107
-rect 406 81 506 107
-rect 718 81 818 107
-rect 874 81 974 107
+rect 259 81 359 107
+rect 415 81 515 107
+rect 727 81 827 107
+rect 892 81 992 107
 << polycont >>
 rect 127 255 161 289
-rect 283 255 317 289
-rect 595 255 629 289
-rect 751 255 785 289
-rect 907 255 941 289
+rect 292 255 326 289
+rect 604 255 638 289
+rect 760 255 794 289
+rect 925 255 959 289
 << locali >>
 rect 0 797 31 831
 rect 65 797 127 831
@@ -226,69 +228,68 @@ rect 833 797 895 831
 rect 929 797 991 831
 rect 1025 797 1087 831
 rect 1121 797 1152 831
-rect 49 725 83 741
-rect 49 657 83 691
-rect 49 589 83 623
-rect 49 521 83 538
-rect 205 725 239 797
-rect 205 657 239 691
-rect 205 589 239 623
-rect 205 521 239 555
-rect 49 471 83 487
-rect 205 471 239 487
-rect 361 725 395 741
-rect 361 657 395 691
-rect 361 589 395 623
-rect 361 521 395 538
-rect 361 471 395 487
-rect 517 725 551 741
-rect 517 657 551 691
-rect 517 589 551 623
-rect 517 521 551 555
+rect 49 741 83 757
+rect 49 673 83 707
+rect 49 605 83 639
+rect 49 537 83 538
+rect 49 487 83 503
+rect 205 741 239 797
+rect 205 673 239 707
+rect 205 605 239 639
+rect 205 537 239 571
+rect 205 487 239 503
+rect 370 741 404 757
+rect 370 673 404 707
+rect 370 605 404 639
+rect 370 537 404 538
+rect 370 487 404 503
+rect 526 741 560 757
+rect 526 673 560 707
+rect 526 605 560 639
+rect 526 537 560 571
 rect 127 289 161 464
-rect 517 424 551 487
-rect 673 725 707 741
-rect 673 657 707 691
-rect 673 589 707 623
-rect 673 521 707 538
-rect 673 471 707 487
-rect 829 725 863 797
-rect 829 657 863 691
-rect 829 589 863 623
-rect 829 521 863 555
-rect 985 725 1019 741
-rect 985 657 1019 691
-rect 985 589 1019 623
-rect 985 521 1019 538
-rect 829 471 863 487
-rect 985 471 1019 487
-rect 361 390 707 424
+rect 526 424 560 503
+rect 682 741 716 757
+rect 682 673 716 707
+rect 682 605 716 639
+rect 682 537 716 538
+rect 682 487 716 503
+rect 838 741 872 797
+rect 838 673 872 707
+rect 838 605 872 639
+rect 838 537 872 571
+rect 838 487 872 503
+rect 1003 741 1037 757
+rect 1003 673 1037 707
+rect 1003 605 1037 639
+rect 1003 537 1037 538
+rect 1003 487 1037 503
 rect 127 239 161 255
-rect 283 289 317 306
-rect 49 179 83 195
-rect 49 17 83 145
-rect 283 128 317 255
-rect 361 276 395 390
-rect 511 276 545 350
-rect 595 289 629 306
-rect 361 242 449 276
-rect 511 255 595 276
-rect 511 242 629 255
-rect 361 179 395 242
-rect 595 239 629 242
-rect 361 129 395 145
-rect 517 179 551 195
-rect 517 17 551 145
-rect 673 179 707 390
-rect 673 129 707 145
-rect 751 289 785 306
-rect 907 289 941 464
-rect 785 255 833 276
-rect 751 242 833 255
-rect 751 128 785 242
-rect 907 239 941 255
-rect 985 179 1019 195
-rect 985 17 1019 145
+rect 292 289 326 390
+rect 292 239 326 255
+rect 370 390 716 424
+rect 370 276 404 390
+rect 604 289 638 306
+rect 370 242 449 276
+rect 638 255 641 276
+rect 49 168 83 184
+rect 49 17 83 134
+rect 370 179 404 242
+rect 604 239 641 255
+rect 370 129 404 145
+rect 526 179 560 195
+rect 607 168 641 239
+rect 682 179 716 390
+rect 760 289 794 390
+rect 925 289 959 464
+rect 794 255 833 276
+rect 760 242 833 255
+rect 760 239 794 242
+rect 925 239 959 255
+rect 526 17 560 145
+rect 682 129 716 145
+rect 1003 168 1037 184
+rect 1003 17 1037 134
 rect 0 -17 31 17
 rect 65 -17 127 17
 rect 161 -17 223 17
@@ -315,18 +316,18 @@ rect 799 797 833 831
 rect 895 797 929 831
 rect 991 797 1025 831
 rect 1087 797 1121 831
-rect 49 555 83 572
-rect 49 538 83 555
+rect 49 571 83 572
+rect 49 538 83 571
 rect 127 464 161 498
-rect 361 555 395 572
-rect 361 538 395 555
-rect 673 555 707 572
-rect 673 538 707 555
-rect 985 555 1019 572
-rect 985 538 1019 555
-rect 907 464 941 498
-rect 283 94 317 128
-rect 751 94 785 128
+rect 370 571 404 572
+rect 370 538 404 571
+rect 682 571 716 572
+rect 682 538 716 571
+rect 1003 571 1037 572
+rect 1003 538 1037 571
+rect 925 464 959 498
+rect 292 390 326 424
+rect 760 390 794 424
 rect 31 -17 65 17
 rect 127 -17 161 17
 rect 223 -17 257 17
@@ -355,26 +356,26 @@ rect 929 797 991 831
 rect 1025 797 1087 831
 rect 1121 797 1152 831
 rect 0 766 1152 797
-rect 37 572 407 578
+rect 37 572 416 578
 rect 37 538 49 572
-rect 83 538 361 572
-rect 395 538 407 572
-rect 37 532 407 538
-rect 661 572 1031 578
-rect 661 538 673 572
-rect 707 538 985 572
-rect 1019 538 1031 572
-rect 661 532 1031 538
-rect 115 498 953 504
+rect 83 538 370 572
+rect 404 538 416 572
+rect 37 532 416 538
+rect 670 572 1049 578
+rect 670 538 682 572
+rect 716 538 1003 572
+rect 1037 538 1049 572
+rect 670 532 1049 538
+rect 115 498 971 504
 rect 115 464 127 498
-rect 161 464 907 498
-rect 941 464 953 498
-rect 115 458 953 464
-rect 271 128 797 134
-rect 271 94 283 128
-rect 317 94 751 128
-rect 785 94 797 128
-rect 271 88 797 94
+rect 161 464 925 498
+rect 959 464 971 498
+rect 115 458 971 464
+rect 280 424 806 430
+rect 280 390 292 424
+rect 326 390 760 424
+rect 794 390 806 424
+rect 280 384 806 390
 rect 0 17 1152 48
 rect 0 -17 31 17
 rect 65 -17 127 17
@@ -403,7 +404,7 @@ flabel locali s 799 242 833 276 0 FreeSans 54 0 0 0 A1
 port 1 nsew signal input
 flabel locali s 127 242 161 276 0 FreeSans 54 0 0 0 A2
 port 2 nsew signal input
-flabel locali s 511 242 545 350 0 FreeSans 54 0 0 0 B1
+flabel locali s 607 168 641 276 0 FreeSans 54 0 0 0 B1
 port 3 nsew signal input
 flabel locali s 415 242 449 276 0 FreeSans 54 0 0 0 Y
 port 8 nsew signal output
@@ -412,8 +413,8 @@ string FIXED_BBOX 0 0 1152 814
 string LEFclass CORE
 string LEFsite uctox_hv_site
 string LEFsymmetry X Y
-string MASKHINTS_HVI 1068 70 1152 303 0 0 1152 70
-string MASKHINTS_HVNTM 0 254 1152 303 1068 70 1152 254
-string MASKHINTS_NSDM 0 242 1152 303 0 82 12 242 1056 82 1152 242 0 38 1152 82
-string MASKHINTS_PSDM 0 436 12 776 1056 436 1152 776 0 303 1152 436
+string MASKHINTS_HVI 1086 70 1152 303 0 0 1152 70
+string MASKHINTS_HVNTM 0 254 1152 303 0 232 172 254 914 232 1152 254 1086 70 1152 232
+string MASKHINTS_NSDM 0 242 1152 303 0 220 184 242 902 220 1152 242 0 82 12 220 1074 82 1152 220 0 38 1152 82
+string MASKHINTS_PSDM 0 468 12 776 1074 468 1152 776 0 303 1152 468
 << end >>

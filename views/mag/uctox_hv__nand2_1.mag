@@ -9,130 +9,132 @@ rect 0 303 768 852
 << pwell >>
 rect 0 0 768 303
 << mvnmos >>
-rect 94 107 194 217
-rect 250 107 350 217
-rect 406 107 506 217
-rect 562 107 662 217
+rect 90 107 190 195
+rect 255 107 355 217
+rect 411 107 511 217
+rect 576 107 676 195
 << mvpmos >>
-rect 94 513 194 751
-rect 250 513 350 751
-rect 406 513 506 751
-rect 562 513 662 751
+rect 90 545 190 751
+rect 255 545 355 751
+rect 411 545 511 751
+rect 576 545 676 751
 << mvndiff >>
-rect 37 179 94 217
-rect 37 145 49 179
-rect 83 145 94 179
-rect 37 107 94 145
-rect 194 107 250 217
-rect 350 179 406 217
-rect 350 145 361 179
-rect 395 145 406 179
-rect 350 107 406 145
-rect 506 107 562 217
-rect 662 179 719 217
-rect 662 145 673 179
-rect 707 145 719 179
-rect 662 107 719 145
+rect 205 195 255 217
+rect 37 168 90 195
+rect 37 134 45 168
+rect 79 134 90 168
+rect 37 107 90 134
+rect 190 107 255 195
+rect 355 179 411 217
+rect 355 145 366 179
+rect 400 145 411 179
+rect 355 107 411 145
+rect 511 195 561 217
+rect 511 107 576 195
+rect 676 168 729 195
+rect 676 134 687 168
+rect 721 134 729 168
+rect 676 107 729 134
 << mvpdiff >>
-rect 37 717 94 751
-rect 37 683 49 717
-rect 83 683 94 717
-rect 37 649 94 683
-rect 37 615 49 649
-rect 83 615 94 649
-rect 37 581 94 615
-rect 37 547 49 581
-rect 83 547 94 581
-rect 37 513 94 547
-rect 194 717 250 751
-rect 194 683 205 717
-rect 239 683 250 717
-rect 194 649 250 683
-rect 194 615 205 649
-rect 239 615 250 649
-rect 194 581 250 615
-rect 194 547 205 581
-rect 239 547 250 581
-rect 194 513 250 547
-rect 350 717 406 751
-rect 350 683 361 717
-rect 395 683 406 717
-rect 350 649 406 683
-rect 350 615 361 649
-rect 395 615 406 649
-rect 350 581 406 615
-rect 350 547 361 581
-rect 395 547 406 581
-rect 350 513 406 547
-rect 506 717 562 751
-rect 506 683 517 717
-rect 551 683 562 717
-rect 506 649 562 683
-rect 506 615 517 649
-rect 551 615 562 649
-rect 506 581 562 615
-rect 506 547 517 581
-rect 551 547 562 581
-rect 506 513 562 547
-rect 662 717 719 751
-rect 662 683 673 717
-rect 707 683 719 717
-rect 662 649 719 683
-rect 662 615 673 649
-rect 707 615 719 649
-rect 662 581 719 615
-rect 662 547 673 581
-rect 707 547 719 581
-rect 662 513 719 547
+rect 37 733 90 751
+rect 37 699 45 733
+rect 79 699 90 733
+rect 37 665 90 699
+rect 37 631 45 665
+rect 79 631 90 665
+rect 37 597 90 631
+rect 37 563 45 597
+rect 79 563 90 597
+rect 37 545 90 563
+rect 190 733 255 751
+rect 190 699 201 733
+rect 235 699 255 733
+rect 190 665 255 699
+rect 190 631 201 665
+rect 235 631 255 665
+rect 190 597 255 631
+rect 190 563 201 597
+rect 235 563 255 597
+rect 190 545 255 563
+rect 355 733 411 751
+rect 355 699 366 733
+rect 400 699 411 733
+rect 355 665 411 699
+rect 355 631 366 665
+rect 400 631 411 665
+rect 355 597 411 631
+rect 355 563 366 597
+rect 400 563 411 597
+rect 355 545 411 563
+rect 511 733 576 751
+rect 511 699 522 733
+rect 556 699 576 733
+rect 511 665 576 699
+rect 511 631 522 665
+rect 556 631 576 665
+rect 511 597 576 631
+rect 511 563 522 597
+rect 556 563 576 597
+rect 511 545 576 563
+rect 676 733 729 751
+rect 676 699 687 733
+rect 721 699 729 733
+rect 676 665 729 699
+rect 676 631 687 665
+rect 721 631 729 665
+rect 676 597 729 631
+rect 676 563 687 597
+rect 721 563 729 597
+rect 676 545 729 563
 << mvndiffc >>
-rect 49 145 83 179
-rect 361 145 395 179
-rect 673 145 707 179
+rect 45 134 79 168
+rect 366 145 400 179
+rect 687 134 721 168
 << mvpdiffc >>
-rect 49 683 83 717
-rect 49 615 83 649
-rect 49 547 83 581
-rect 205 683 239 717
-rect 205 615 239 649
-rect 205 547 239 581
-rect 361 683 395 717
-rect 361 615 395 649
-rect 361 547 395 581
-rect 517 683 551 717
-rect 517 615 551 649
-rect 517 547 551 581
-rect 673 683 707 717
-rect 673 615 707 649
-rect 673 547 707 581
+rect 45 699 79 733
+rect 45 631 79 665
+rect 45 563 79 597
+rect 201 699 235 733
+rect 201 631 235 665
+rect 201 563 235 597
+rect 366 699 400 733
+rect 366 631 400 665
+rect 366 563 400 597
+rect 522 699 556 733
+rect 522 631 556 665
+rect 522 563 556 597
+rect 687 699 721 733
+rect 687 631 721 665
+rect 687 563 721 597
 << poly >>
-rect 94 751 194 777
-rect 250 751 350 777
-rect 406 751 506 777
-rect 562 751 662 777
-rect 94 289 194 513
-rect 94 255 127 289
-rect 161 255 194 289
-rect 94 217 194 255
-rect 250 299 350 513
-rect 406 299 506 513
-rect 250 289 506 299
-rect 250 255 439 289
-rect 473 255 506 289
-rect 250 245 506 255
-rect 250 217 350 245
-rect 406 217 506 245
-rect 562 289 662 513
-rect 562 255 595 289
-rect 629 255 662 289
-rect 562 217 662 255
-rect 94 81 194 107
-rect 250 81 350 107
-rect 406 81 506 107
-rect 562 81 662 107
+rect 90 751 190 777
+rect 255 751 355 777
+rect 411 751 511 777
+rect 576 751 676 777
+rect 90 289 190 545
+rect 90 255 123 289
+rect 157 255 190 289
+rect 90 195 190 255
+rect 255 299 355 545
+rect 411 299 511 545
+rect 255 289 511 299
+rect 255 255 444 289
+rect 478 255 511 289
+rect 255 245 511 255
+rect 255 217 355 245
+rect 411 217 511 245
+rect 576 289 676 545
+rect 576 255 609 289
+rect 643 255 676 289
+rect 576 195 676 255
+rect 90 81 190 107
+rect 255 81 355 107
+rect 411 81 511 107
+rect 576 81 676 107
 << polycont >>
-rect 127 255 161 289
-rect 439 255 473 289
-rect 595 255 629 289
+rect 123 255 157 289
+rect 444 255 478 289
+rect 609 255 643 289
 << locali >>
 rect 0 797 31 831
 rect 65 797 127 831
@@ -143,45 +145,47 @@ rect 449 797 511 831
 rect 545 797 607 831
 rect 641 797 703 831
 rect 737 797 768 831
-rect 49 717 83 797
-rect 49 649 83 683
-rect 49 581 83 615
-rect 49 531 83 547
-rect 205 717 239 733
-rect 205 649 239 683
-rect 205 581 239 615
-rect 127 289 161 306
-rect 49 179 83 195
-rect 49 17 83 145
-rect 127 128 161 255
-rect 205 276 239 547
-rect 361 717 395 797
-rect 361 649 395 683
-rect 361 581 395 615
-rect 361 531 395 547
-rect 517 717 551 733
-rect 517 649 551 683
-rect 517 581 551 615
+rect 45 733 79 797
+rect 45 665 79 699
+rect 45 597 79 631
+rect 45 547 79 563
+rect 201 733 235 749
+rect 201 665 235 699
+rect 201 597 235 631
+rect 123 289 157 306
+rect 201 276 235 563
+rect 366 733 400 797
+rect 366 665 400 699
+rect 366 597 400 631
+rect 366 547 400 563
+rect 522 733 556 749
+rect 522 665 556 699
+rect 522 597 556 631
 rect 415 306 449 350
-rect 415 289 473 306
-rect 205 242 257 276
-rect 415 255 439 289
-rect 415 242 473 255
-rect 205 202 239 242
-rect 439 239 473 242
-rect 517 202 551 547
-rect 673 717 707 797
-rect 673 649 707 683
-rect 673 581 707 615
-rect 673 531 707 547
-rect 205 179 551 202
-rect 205 168 361 179
-rect 395 168 551 179
-rect 595 289 629 306
-rect 361 129 395 145
-rect 595 128 629 255
-rect 673 179 707 195
-rect 673 17 707 145
+rect 415 289 478 306
+rect 157 255 161 276
+rect 123 242 161 255
+rect 201 242 257 276
+rect 415 255 444 289
+rect 415 242 478 255
+rect 45 168 79 184
+rect 45 17 79 134
+rect 123 128 157 242
+rect 201 202 235 242
+rect 444 239 478 242
+rect 522 202 556 563
+rect 687 733 721 797
+rect 687 665 721 699
+rect 687 597 721 631
+rect 687 547 721 563
+rect 201 179 556 202
+rect 201 168 366 179
+rect 400 168 556 179
+rect 609 289 643 306
+rect 366 129 400 145
+rect 609 128 643 255
+rect 687 168 721 184
+rect 687 17 721 134
 rect 0 -17 31 17
 rect 65 -17 127 17
 rect 161 -17 223 17
@@ -200,8 +204,8 @@ rect 415 797 449 831
 rect 511 797 545 831
 rect 607 797 641 831
 rect 703 797 737 831
-rect 127 94 161 128
-rect 595 94 629 128
+rect 123 94 157 128
+rect 609 94 643 128
 rect 31 -17 65 17
 rect 127 -17 161 17
 rect 223 -17 257 17
@@ -222,11 +226,11 @@ rect 545 797 607 831
 rect 641 797 703 831
 rect 737 797 768 831
 rect 0 766 768 797
-rect 115 128 641 134
-rect 115 94 127 128
-rect 161 94 595 128
-rect 629 94 641 128
-rect 115 88 641 94
+rect 111 128 655 134
+rect 111 94 123 128
+rect 157 94 609 128
+rect 643 94 655 128
+rect 111 88 655 94
 rect 0 17 768 48
 rect 0 -17 31 17
 rect 65 -17 127 17
@@ -258,8 +262,8 @@ string FIXED_BBOX 0 0 768 814
 string LEFclass CORE
 string LEFsite uctox_hv_site
 string LEFsymmetry X Y
-string MASKHINTS_HVI 756 70 768 303 0 0 768 70
-string MASKHINTS_HVNTM 0 254 768 303 756 70 768 254
-string MASKHINTS_NSDM 0 242 768 303 0 82 12 242 744 82 768 242 0 38 768 82
-string MASKHINTS_PSDM 0 488 12 776 744 488 768 776 0 303 768 488
+string MASKHINTS_HVI 766 70 768 303 0 0 768 70
+string MASKHINTS_HVNTM 0 254 768 303 0 232 168 254 598 232 768 254 766 70 768 232
+string MASKHINTS_NSDM 0 242 768 303 0 220 180 242 586 220 768 242 0 82 12 220 754 82 768 220 0 38 768 82
+string MASKHINTS_PSDM 0 520 12 776 754 520 768 776 0 303 768 520
 << end >>

@@ -9,99 +9,105 @@ rect 0 303 768 852
 << pwell >>
 rect 0 0 768 303
 << mvnmos >>
-rect 94 107 194 217
-rect 250 107 350 217
+rect 90 107 190 217
+rect 255 107 355 217
 << mvpmos >>
-rect 94 531 194 751
-rect 250 531 350 751
-rect 406 531 506 751
-rect 562 531 662 751
+rect 90 555 190 751
+rect 255 497 355 751
+rect 411 497 511 751
+rect 576 555 676 751
 << mvndiff >>
-rect 37 179 94 217
-rect 37 145 49 179
-rect 83 145 94 179
-rect 37 107 94 145
-rect 194 179 250 217
-rect 194 145 205 179
-rect 239 145 250 179
-rect 194 107 250 145
-rect 350 179 407 217
-rect 350 145 361 179
-rect 395 145 407 179
-rect 350 107 407 145
+rect 37 179 90 217
+rect 37 145 45 179
+rect 79 145 90 179
+rect 37 107 90 145
+rect 190 179 255 217
+rect 190 145 201 179
+rect 235 145 255 179
+rect 190 107 255 145
+rect 355 179 408 217
+rect 355 145 366 179
+rect 400 145 408 179
+rect 355 107 408 145
 << mvpdiff >>
-rect 37 726 94 751
-rect 37 692 49 726
-rect 83 692 94 726
-rect 37 658 94 692
-rect 37 624 49 658
-rect 83 624 94 658
-rect 37 590 94 624
-rect 37 556 49 590
-rect 83 556 94 590
-rect 37 531 94 556
-rect 194 531 250 751
-rect 350 726 406 751
-rect 350 692 361 726
-rect 395 692 406 726
-rect 350 658 406 692
-rect 350 624 361 658
-rect 395 624 406 658
-rect 350 590 406 624
-rect 350 556 361 590
-rect 395 556 406 590
-rect 350 531 406 556
-rect 506 531 562 751
-rect 662 726 719 751
-rect 662 692 673 726
-rect 707 692 719 726
-rect 662 658 719 692
-rect 662 624 673 658
-rect 707 624 719 658
-rect 662 590 719 624
-rect 662 556 673 590
-rect 707 556 719 590
-rect 662 531 719 556
+rect 37 738 90 751
+rect 37 704 45 738
+rect 79 704 90 738
+rect 37 670 90 704
+rect 37 636 45 670
+rect 79 636 90 670
+rect 37 602 90 636
+rect 37 568 45 602
+rect 79 568 90 602
+rect 37 555 90 568
+rect 190 555 255 751
+rect 205 497 255 555
+rect 355 743 411 751
+rect 355 709 366 743
+rect 400 709 411 743
+rect 355 675 411 709
+rect 355 641 366 675
+rect 400 641 411 675
+rect 355 607 411 641
+rect 355 573 366 607
+rect 400 573 411 607
+rect 355 539 411 573
+rect 355 505 366 539
+rect 400 505 411 539
+rect 355 497 411 505
+rect 511 555 576 751
+rect 676 738 729 751
+rect 676 704 687 738
+rect 721 704 729 738
+rect 676 670 729 704
+rect 676 636 687 670
+rect 721 636 729 670
+rect 676 602 729 636
+rect 676 568 687 602
+rect 721 568 729 602
+rect 676 555 729 568
+rect 511 497 561 555
 << mvndiffc >>
-rect 49 145 83 179
-rect 205 145 239 179
-rect 361 145 395 179
+rect 45 145 79 179
+rect 201 145 235 179
+rect 366 145 400 179
 << mvpdiffc >>
-rect 49 692 83 726
-rect 49 624 83 658
-rect 49 556 83 590
-rect 361 692 395 726
-rect 361 624 395 658
-rect 361 556 395 590
-rect 673 692 707 726
-rect 673 624 707 658
-rect 673 556 707 590
+rect 45 704 79 738
+rect 45 636 79 670
+rect 45 568 79 602
+rect 366 709 400 743
+rect 366 641 400 675
+rect 366 573 400 607
+rect 366 505 400 539
+rect 687 704 721 738
+rect 687 636 721 670
+rect 687 568 721 602
 << poly >>
-rect 94 751 194 777
-rect 250 751 350 777
-rect 406 751 506 777
-rect 562 751 662 777
-rect 94 289 194 531
-rect 94 255 127 289
-rect 161 255 194 289
-rect 94 217 194 255
-rect 250 299 350 531
-rect 406 299 506 531
-rect 250 289 506 299
-rect 250 255 439 289
-rect 473 255 506 289
-rect 250 245 506 255
-rect 562 289 662 531
-rect 562 255 595 289
-rect 629 255 662 289
-rect 562 245 662 255
-rect 250 217 350 245
-rect 94 81 194 107
-rect 250 81 350 107
+rect 90 751 190 777
+rect 255 751 355 777
+rect 411 751 511 777
+rect 576 751 676 777
+rect 90 289 190 555
+rect 90 255 123 289
+rect 157 255 190 289
+rect 90 217 190 255
+rect 255 299 355 497
+rect 411 299 511 497
+rect 255 289 511 299
+rect 255 255 288 289
+rect 322 255 511 289
+rect 255 245 511 255
+rect 576 289 676 555
+rect 576 255 609 289
+rect 643 255 676 289
+rect 576 245 676 255
+rect 255 217 355 245
+rect 90 81 190 107
+rect 255 81 355 107
 << polycont >>
-rect 127 255 161 289
-rect 439 255 473 289
-rect 595 255 629 289
+rect 123 255 157 289
+rect 288 255 322 289
+rect 609 255 643 289
 << locali >>
 rect 0 797 31 831
 rect 65 797 127 831
@@ -112,34 +118,39 @@ rect 449 797 511 831
 rect 545 797 607 831
 rect 641 797 703 831
 rect 737 797 768 831
-rect 49 726 83 797
-rect 49 658 83 692
-rect 49 590 83 624
-rect 49 540 83 556
-rect 361 726 395 742
-rect 361 658 395 692
-rect 361 590 395 624
-rect 127 289 161 390
-rect 361 276 395 556
-rect 673 726 707 797
-rect 673 658 707 692
-rect 673 590 707 624
-rect 673 540 707 556
-rect 127 239 161 255
-rect 205 242 395 276
-rect 439 289 473 306
-rect 595 289 629 390
-rect 473 255 545 276
-rect 439 242 545 255
-rect 49 179 83 195
-rect 49 17 83 145
-rect 205 179 239 242
-rect 439 239 473 242
-rect 205 129 239 145
-rect 361 179 395 195
+rect 45 738 79 797
+rect 45 670 79 704
+rect 45 602 79 636
+rect 45 552 79 568
+rect 366 743 400 759
+rect 366 675 400 709
+rect 366 607 400 641
+rect 366 539 400 573
+rect 687 738 721 797
+rect 687 670 721 704
+rect 687 602 721 636
+rect 687 552 721 568
+rect 366 424 400 505
+rect 123 289 157 390
+rect 201 390 400 424
+rect 157 255 161 276
+rect 123 242 161 255
+rect 123 239 157 242
+rect 201 202 235 390
+rect 288 289 322 306
+rect 609 289 643 390
+rect 322 255 545 276
+rect 288 242 545 255
+rect 288 239 322 242
+rect 45 179 79 195
+rect 45 17 79 145
+rect 201 179 257 202
+rect 235 168 257 179
+rect 366 179 400 195
+rect 201 129 235 145
 rect 511 168 545 242
-rect 595 239 629 255
-rect 361 17 395 145
+rect 609 239 643 255
+rect 366 17 400 145
 rect 0 -17 31 17
 rect 65 -17 127 17
 rect 161 -17 223 17
@@ -158,8 +169,8 @@ rect 415 797 449 831
 rect 511 797 545 831
 rect 607 797 641 831
 rect 703 797 737 831
-rect 127 390 161 424
-rect 595 390 629 424
+rect 123 390 157 424
+rect 609 390 643 424
 rect 31 -17 65 17
 rect 127 -17 161 17
 rect 223 -17 257 17
@@ -180,11 +191,11 @@ rect 545 797 607 831
 rect 641 797 703 831
 rect 737 797 768 831
 rect 0 766 768 797
-rect 115 424 641 430
-rect 115 390 127 424
-rect 161 390 595 424
-rect 629 390 641 424
-rect 115 384 641 390
+rect 111 424 655 430
+rect 111 390 123 424
+rect 157 390 609 424
+rect 643 390 655 424
+rect 111 384 655 390
 rect 0 17 768 48
 rect 0 -17 31 17
 rect 65 -17 127 17
@@ -209,15 +220,15 @@ flabel locali s 511 168 545 276 0 FreeSans 54 0 0 0 A
 port 1 nsew signal input
 flabel locali s 127 242 161 276 0 FreeSans 54 0 0 0 B
 port 2 nsew signal input
-flabel locali s 223 242 257 276 0 FreeSans 54 0 0 0 Y
+flabel locali s 223 168 257 202 0 FreeSans 54 0 0 0 Y
 port 7 nsew signal output
 << properties >>
 string FIXED_BBOX 0 0 768 814
 string LEFclass CORE
 string LEFsite uctox_hv_site
 string LEFsymmetry X Y
-string MASKHINTS_HVI 444 70 768 303 0 0 768 70
-string MASKHINTS_HVNTM 0 254 768 303 444 70 768 254
-string MASKHINTS_NSDM 0 242 768 303 0 82 12 242 432 82 768 242 0 38 768 82
-string MASKHINTS_PSDM 0 506 12 776 744 506 768 776 0 303 768 506
+string MASKHINTS_HVI 445 70 768 303 0 0 768 70
+string MASKHINTS_HVNTM 0 254 768 303 445 70 768 254
+string MASKHINTS_NSDM 0 242 768 303 0 82 12 242 433 82 768 242 0 38 768 82
+string MASKHINTS_PSDM 0 530 12 776 754 530 768 776 0 472 180 530 586 472 768 530 0 303 768 472
 << end >>

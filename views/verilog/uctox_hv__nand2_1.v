@@ -28,8 +28,8 @@ module uctox_hv__nand2_1 (
 `endif
 
     specify
-        (A => Y) = (0.23040, 0.25114);
-        (B => Y) = (0.24401, 0.22358);
+        (A => Y) = (0.24894, 0.26228);
+        (B => Y) = (0.26154, 0.24938);
     endspecify
 endmodule
 `endcelldefine

@@ -28,8 +28,8 @@ module uctox_hv__nor2_1 (
 `endif
 
     specify
-        (A => Y) = (0.31790, 0.29267);
-        (B => Y) = (0.29958, 0.32713);
+        (A => Y) = (0.31789, 0.29830);
+        (B => Y) = (0.31386, 0.33405);
     endspecify
 endmodule
 `endcelldefine

@@ -4,7 +4,10 @@ from dataclasses import dataclass
 
 @dataclass(frozen=True)
 class Device:
+    """One device of a network. scale sets its width against what its stack
+    depth gives it, so that the positions of one stack can be tapered."""
     gate: str
+    scale: float = 1.0
 
 
 @dataclass(frozen=True)
@@ -116,13 +119,17 @@ FUNCTIONS = {
     # Networks list their series items from the output towards the rail. B1's
     # pfet sits at the output, so the pull-up inner node is cut off from Y
     # whenever B1 is high.
+    # The arcs of a stack differ by their input's place in it, by about 17
+    # points of skew at 3.3 V and 25 at 5 V, and the ratio moves them all
+    # together. A narrower rail-side nfet in a21oi and nand2 and a wider
+    # output-side pfet in nor2 bring them together (review row 62).
     "a21oi": Function(
         name="a21oi",
         inputs=("A1", "A2", "B1"),
         outputs=("Y",),
         expression={"Y": "!((A1&A2)|B1)"},
         pull_up=Series((Device("B1"), Parallel((Device("A1"), Device("A2"))))),
-        pull_down=Parallel((Series((Device("A1"), Device("A2"))), Device("B1"))),
+        pull_down=Parallel((Series((Device("A1"), Device("A2", 0.8))), Device("B1"))),
         lef_class="CORE",
     ),
     "nand2": Function(
@@ -131,7 +138,7 @@ FUNCTIONS = {
         outputs=("Y",),
         expression={"Y": "!(A&B)"},
         pull_up=Parallel((Device("A"), Device("B"))),
-        pull_down=Series((Device("A"), Device("B"))),
+        pull_down=Series((Device("A"), Device("B", 0.8))),
         lef_class="CORE",
     ),
     "nor2": Function(
@@ -139,7 +146,7 @@ FUNCTIONS = {
         inputs=("A", "B"),
         outputs=("Y",),
         expression={"Y": "!(A|B)"},
-        pull_up=Series((Device("A"), Device("B"))),
+        pull_up=Series((Device("A", 1.3), Device("B"))),
         pull_down=Parallel((Device("A"), Device("B"))),
         lef_class="CORE",
     ),

@@ -34,9 +34,14 @@ def devices_of(network):
     return [device for item in network.items for device in devices_of(item)]
 
 
+def device_width(network, above, unit):
+    """Total width (nm) of a device at its stack depth, with its taper."""
+    return round(unit * (above + 1) * network.scale)
+
+
 def fingers_needed(network, above, unit, band):
     if isinstance(network, Device):
-        return -(-unit * (above + 1) // band)
+        return -(-device_width(network, above, unit) // band)
     if isinstance(network, Parallel):
         return max(fingers_needed(item, above, unit, band) for item in network.items)
     total = longest_path(network)
@@ -125,7 +130,7 @@ class CellModel:
 
         def expand(kind, network, top, bottom, above, unit, share, path):
             if isinstance(network, Device):
-                width = unit * (above + 1) // share
+                width = device_width(network, above, unit) // share
                 count = -(-width // band[kind])
                 # no finger under the narrowest width that the models bin
                 finger = max(self.snap_width(width / count), self.template.w_min)

@@ -214,8 +214,8 @@ def draw_cell(model):
     for prefix in ((reference_order, ()) if reference_order else ((),)):
         try:
             candidates += [slots for slots in placement.arrangements(
-                model.transistors, ARRANGEMENTS, PLACEMENT_TRIES, set(RAILS.values()), model.function.split_gates,
-                prefix) if slots not in candidates]
+                model.transistors, ARRANGEMENTS, PLACEMENT_TRIES, model.function.split_gates, prefix)
+                if slots not in candidates]
         except placement.PlacementError as error:
             failure = error
     if not candidates:
@@ -497,8 +497,8 @@ def draw_arrangement(model, slots, n_band, p_band, reference, budget):
     slot_y, column_y = {}, {}
     ends = set()
 
-    # diffusion, stepped where neighbours of unequal width share a rail column;
-    # a stepped column takes its contacts in the narrower band
+    # diffusion, stepped where neighbours of unequal width share a column; a
+    # stepped column takes its contacts in the narrower band
     for index, kind in enumerate(("n", "p")):
         for first, last, x0, x1, height in diffusion_extent(model, slots, index, lefts, end):
             y = (n_low, n_low + height) if kind == "n" else (p_high - height, p_high)

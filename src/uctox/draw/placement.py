@@ -30,23 +30,22 @@ def gates_of(slot):
     return tuple(placed.device.gate if placed is not None else "-" for placed in slot)
 
 
-def choices(pool, devices, previous, rails):
+def choices(pool, devices, previous):
     """Each way to fill the next slot of one row, then None to leave it empty.
-    Neighbours of unequal width share only a rail column, which is drawn with a
-    step in its diffusion."""
+    Neighbours of unequal width share a column that is drawn with a step in its
+    diffusion, as at a tapered stack's inner node."""
     options = []
     for key, count in sorted(pool.items()):
         if not count:
             continue
         device = devices[key]
         for placed in orientations(device):
-            if previous is None or (placed.left == previous.right and
-                                    (device.width == previous.device.width or placed.left in rails)):
+            if previous is None or placed.left == previous.right:
                 options.append(placed)
     return options + [None]
 
 
-def arrangements(transistors, limit, tries, rails=(), split=False, prefix=()):
+def arrangements(transistors, limit, tries, split=False, prefix=()):
     """The arrangements with the fewest slots, at most limit of them, in a fixed
     order, from at most tries steps of the search. An empty slot in a row
     breaks that row's diffusion. With split, an n and a p gate of different
@@ -85,8 +84,8 @@ def arrangements(transistors, limit, tries, rails=(), split=False, prefix=()):
             return
         previous_n = slots[-1][0] if slots else None
         previous_p = slots[-1][1] if slots else None
-        pairs = [(n, p) for n in choices(left_n, devices["n"], previous_n, rails)
-                 for p in choices(left_p, devices["p"], previous_p, rails)]
+        pairs = [(n, p) for n in choices(left_n, devices["n"], previous_n)
+                 for p in choices(left_p, devices["p"], previous_p)]
         if len(slots) < len(prefix):
             wanted = prefix[len(slots)]
             pairs = [pair for pair in pairs if gates_of(pair) == wanted]

@@ -24,25 +24,37 @@ Everything is built into `build/`, and `make views` copies the views into
 `views/paths.md` says how each cell was drawn, and `doc/design_review.rst`
 keeps the design review.
 
-The first release's cells are built (ratios from `views/sizing.yaml`, skews
-from the skew bench of the `signoff run` of 2026-12-21 at tt_025C_3v30, where
-all nine logic cells are within the 10% goal, a skew yield of 100%):
+Every cell below is built. Ratios are from `views/sizing.yaml`, and skews from
+the skew benches of the `signoff run` of 2026-12-21 on this change, at the
+typical corner of each supply (tt_025C_3v30 and tt_025C_5v00). The skew goal
+is 10% at the cell's own supply. All nine logic cells aimed at 3.3 V meet it
+at tt_025C_3v30, and all nine aimed at 5 V at tt_025C_5v00, so both skew
+yields and both rise yields are 100%.
 
-| cell | function | P/N ratio | skew | sites |
-|---|---|---|---|---|
-| `uctox_hv__inv_1` | Y = !A | 2.764 | 0.02% | 3 |
-| `uctox_hv__inv_2` | Y = !A | 2.909 | -0.12% | 5 |
-| `uctox_hv__inv_4` | Y = !A | 3.000 | 0.07% | 8 |
-| `uctox_hv__inv_8` | Y = !A | 3.109 | -0.14% | 15 |
-| `uctox_hv__buf_2` | X = A, two stages, the first a quarter of the second at inv_1's ratio | 2.091 | -0.08% | 7 |
-| `uctox_hv__buf_4` | X = A, as buf_2 | 2.218 | 0.20% | 10 |
-| `uctox_hv__nand2_1` | Y = !(A & B) | 4.327 | 8.74% | 8 |
-| `uctox_hv__nor2_1` | Y = !(A \| B) | 2.000 | -8.79% | 8 |
-| `uctox_hv__a21oi_1` | Y = !((A1 & A2) \| B1) | 2.636 | -8.57% | 12 |
-| `uctox_hv__conb_1` | HI = 1, LO = 0 | 2.6 (not sized) | none | 5 |
-| `uctox_hv__decap_4`, `_8`, `_12` | tie pairs with long gates and no port, named by their width in sites (CORE SPACER) | not sized | none | 4, 8, 12 |
-| `uctox_hv__fill_1`, `_2`, `_3`, `_4`, `_8` | rails, well, marker and implant bands only (CORE SPACER) | none | none | 1, 2, 3, 4, 8 |
-| `uctox_hv__tapvpwrvgnd_1` | ties nwell to VPWR and the substrate to VGND, placed with `tapcell -distance` 28 sites and at both row ends | none | none | 2 |
+| cell | function | supply | P/N ratio | skew at 3.3 V | skew at 5 V | sites |
+|---|---|---|---|---|---|---|
+| `uctox_hv__inv_1` | Y = !A | 3.3 V | 2.764 | 0.02% | -13.27% | 3 |
+| `uctox_hv__inv_2` | Y = !A | 3.3 V | 2.909 | -0.12% | -18.40% | 5 |
+| `uctox_hv__inv_4` | Y = !A | 3.3 V | 3.000 | 0.07% | -23.49% | 8 |
+| `uctox_hv__inv_8` | Y = !A | 3.3 V | 3.109 | -0.14% | -31.57% | 15 |
+| `uctox_hv__buf_2` | X = A, two stages, the first a quarter of the second at inv_1's ratio | 3.3 V | 2.091 | -0.08% | 4.31% | 7 |
+| `uctox_hv__buf_4` | X = A, as buf_2 | 3.3 V | 2.218 | 0.20% | 5.78% | 10 |
+| `uctox_hv__nand2_1` | Y = !(A & B), the rail-side nfet (B) at 0.8 | 3.3 V | 3.745 | -5.22% | -14.04% | 8 |
+| `uctox_hv__nor2_1` | Y = !(A \| B), the output-side pfet (A) at 1.3 | 3.3 V | 1.782 | 6.36% | -26.95% | 8 |
+| `uctox_hv__a21oi_1` | Y = !((A1 & A2) \| B1), the rail-side nfet (A2) at 0.8 | 3.3 V | 2.345 | 5.21% | -21.55% | 12 |
+| `uctox_hv__inv_1_5v` | as inv_1 | 5 V | 2.400 | 8.69% | -0.25% | 3 |
+| `uctox_hv__inv_2_5v` | as inv_2 | 5 V | 2.473 | 10.67% | -0.27% | 5 |
+| `uctox_hv__inv_4_5v` | as inv_4 | 5 V | 2.455 | 15.31% | 0.02% | 8 |
+| `uctox_hv__inv_8_5v` | as inv_8 | 5 V | 2.491 | 18.46% | -0.36% | 15 |
+| `uctox_hv__buf_2_5v` | X = A, as buf_2, the first stage at inv_1_5v's ratio | 5 V | 1.855 | -1.76% | -0.17% | 7 |
+| `uctox_hv__buf_4_5v` | X = A, as buf_2_5v | 5 V | 1.982 | -2.92% | 0.17% | 10 |
+| `uctox_hv__nand2_1_5v` | as nand2_1 | 5 V | 3.400 | 13.92% | 6.88% | 8 |
+| `uctox_hv__nor2_1_5v` | as nor2_1 | 5 V | 1.473 | 19.29% | 8.73% | 8 |
+| `uctox_hv__a21oi_1_5v` | as a21oi_1 | 5 V | 2.036 | 16.98% | -6.64% | 12 |
+| `uctox_hv__conb_1` | HI = 1, LO = 0 | | 2.6 (not sized) | none | none | 5 |
+| `uctox_hv__decap_4`, `_8`, `_12` | tie pairs with long gates and no port, named by their width in sites (CORE SPACER) | | not sized | none | none | 4, 8, 12 |
+| `uctox_hv__fill_1`, `_2`, `_3`, `_4`, `_8` | rails, well, marker and implant bands only (CORE SPACER) | | none | none | none | 1, 2, 3, 4, 8 |
+| `uctox_hv__tapvpwrvgnd_1` | ties nwell to VPWR and the substrate to VGND, placed with `tapcell -distance` 28 sites and at both row ends | | none | none | none | 2 |
 
 The ratio of a buffer is its output stage's. A decap holds an n gate under a p
 gate in every slot, with gates of 1.0 um or longer, and its bench holds it to
@@ -51,6 +63,16 @@ worked by hand from its gate area asks a little more of decap_8 and
 decap_12). fill_1 draws its marker and nwell 0.33 um past each side and its
 tip implant 0.11 um past, so that they merge with its neighbours', as the
 kit's thick-oxide fill_1 does.
+
+A cell aimed at 5 V carries the suffix `_5v` and is sized at tt_025C_5v00,
+where the pfets need less width (inv_1_5v at 2.400 against inv_1's 2.764).
+Each cell is off by up to 32% at the other supply's typical corner, as the
+table shows. The arcs of one stack differ by their input's place in it, by
+about 17 points at 3.3 V and 25 at 5 V, and the ratio moves them all
+together. So the function table tapers each stack: nand2's rail-side nfet and
+the rail-side nfet of a21oi's A1/A2 stack are drawn at 0.8 of their width, and
+nor2's output-side pfet at 1.3 (review row 62). Without the taper,
+nand2_1_5v, nor2_1_5v and a21oi_1_5v settled at 11% to 14%.
 
 Each cell has a one-page datasheet in `views/datasheet/` with its pins,
 devices, middle-point timing at the four corners, a picture of its layout and,
@@ -90,11 +112,11 @@ six of the nine tracks free.
 
 | cell | access points | blocked tracks |
 |---|---|---|
-| inv_1, inv_2, inv_4, inv_8 | A 2, Y 8 | 0 |
-| buf_2, buf_4 | A 2, X 8 | 0 |
+| inv_1, inv_2, inv_4, inv_8 and their `_5v` twins | A 2, Y 8 | 0 |
+| buf_2, buf_4 and their `_5v` twins | A 2, X 8 | 0 |
 | nand2_1 | A 2, B 2, Y 8 | 1 |
-| nor2_1 | A 2, B 2, Y 7 | 1 |
-| a21oi_1 | A1 2, A2 3, B1 2, Y 7 | 3 |
+| nand2_1_5v, nor2_1, nor2_1_5v | A 2, B 2, Y 7 | 1 |
+| a21oi_1, a21oi_1_5v | A1 2, A2 3, B1 2, Y 6 | 3 |
 | conb_1 | HI 7, LO 2 | 0 |
 
 The band-split study (`python -m uctox band-split`, 2026-12-21) drew the
@@ -104,9 +126,10 @@ nine logic cells at their recorded ratios with the nwell edge one step of
 The edge stays where it is.
 
 `tests/test_drive_grid.py` draws every logic function at drives 1 to 8 and
-ratios 2.0 and 5.0. 51 of the 80 are drawn on drive 1's pin columns with two
-access points a pin, and 29 fail within the engine's counts of tries (listed
-in `signoff/pending`).
+ratios 2.0 and 5.0. 47 of the 80 are drawn on drive 1's pin columns with two
+access points a pin, and 33 fail within the engine's counts of tries (listed
+in `signoff/pending`). Four of them (nand2_4 and nand2_7 at 2.0, nor2_5 at
+both ratios) fail since the stacks were tapered.
 
 ## Platform and block
 
@@ -190,6 +213,7 @@ the reason, and `make -k` builds every other cell.
 | `make block` | builds the platform into `build/platform/`, runs the flow on the control block into `build/block/`, checks that it holds every row cell, and times it at every corner |
 | `python -m uctox.draw.pin_access LEF...` | counts each signal pin's access points and the met1 tracks that each cell blocks, and fails a pin under two points or a cell that blocks more than four of the nine inner tracks |
 | `python -m uctox band-split CELL...` | draws the logic cells with the nwell edge one step either side and prints the total sites at each edge |
+| `make drawn-a21oi`, `make drawn-5v` | draws only the cells of one function or one supply again, for a change that touches only them (the planted faults use it) |
 | `make views` | copies `build/views/` (datasheets included) over the committed `views/`, the skew bench into `benches/`, the generated platform files into `platform/uctox_hv/` and the block's timing into `reports/` |
 
 Both `make` and `make check` set up their own Python environment in `.venv`

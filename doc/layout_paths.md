@@ -69,7 +69,8 @@ track (y = 0.185 + 0.37 k, the same cell y in either row orientation).
 Every logic function is drawn by one engine in `src/uctox/draw/layout.py`, from the
 devices that the cell model lists. The model multiplies each device of the
 function table's networks by the drive and by the depth of its series stack,
-splits a device wider than its band into equal fingers in parallel (never one
+and by the device's own taper where the table gives one (nand2's rail-side
+nfet at 0.8, nor2's output-side pfet at 1.3, review row 62), splits a device wider than its band into equal fingers in parallel (never one
 under 0.42 um, the narrowest width that the models bin), and repeats a series
 stack that holds a fingered device as whole stacks, each with its own inner
 nodes. The CDL writes exactly that list, so netgen only has to merge parallel

@@ -8,9 +8,9 @@ The block has no register, so a 10 ns virtual clock times it from port to port.
 
 | corner | RC | setup slack (ns) | hold slack (ns) | arrival (ns) | critical path |
 |---|---|---|---|---|---|
-| tt_025C_3v30 | nom | 4.844 | 4.465 | 3.156 | en_n > u_en (inv_1) > u_and1 (nand2_1) > u_pass1 (inv_2) > u_gate1 (nor2_1) > u_drive1 (inv_8) > pad_d1 |
-| ss_100C_3v00 | max | 4.368 | 4.652 | 3.632 | en_n > u_en (inv_1) > u_and1 (nand2_1) > u_pass1 (inv_2) > u_gate1 (nor2_1) > u_drive1 (inv_8) > pad_d1 |
-| tt_025C_5v00 | nom | 5.138 | 4.336 | 2.862 | en_n > u_en (inv_1) > u_and1 (nand2_1) > u_pass1 (inv_2) > u_gate1 (nor2_1) > u_drive1 (inv_8) > pad_d1 |
-| ss_100C_4v50 | max | 4.852 | 4.451 | 3.148 | en_n > u_en (inv_1) > u_and1 (nand2_1) > u_pass1 (inv_2) > u_gate1 (nor2_1) > u_drive1 (inv_8) > pad_d1 |
+| tt_025C_3v30 | nom | 4.825 | 4.474 | 3.175 | en_n > u_en (inv_1) > u_and1 (nand2_1) > u_pass1 (inv_2) > u_gate1 (nor2_1) > u_drive1 (inv_8) > pad_d1 |
+| ss_100C_3v00 | max | 4.334 | 4.657 | 3.666 | en_n > u_en (inv_1) > u_and1 (nand2_1) > u_pass1 (inv_2) > u_gate1 (nor2_1) > u_drive1 (inv_8) > pad_d1 |
+| tt_025C_5v00 | nom | 5.126 | 4.351 | 2.874 | en_n > u_en (inv_1) > u_and1 (nand2_1) > u_pass1 (inv_2) > u_gate1 (nor2_1) > u_drive1 (inv_8) > pad_d1 |
+| ss_100C_4v50 | max | 4.833 | 4.466 | 3.167 | en_n > u_en (inv_1) > u_and1 (nand2_1) > u_pass1 (inv_2) > u_gate1 (nor2_1) > u_drive1 (inv_8) > pad_d1 |
 
-The least setup slack is 4.368 ns at ss_100C_3v00, and the least hold slack 4.336 ns at tt_025C_5v00. Arrival times include the 2 ns input delay.
+The least setup slack is 4.334 ns at ss_100C_3v00, and the least hold slack 4.351 ns at tt_025C_5v00. Arrival times include the 2 ns input delay.

@@ -17,9 +17,9 @@ The x position is the centre of the mcon-sized access square that each signal pi
 
 | pin | direction | layer | x (um) | C at tt_025C_3v30 (fF) | C at ss_100C_3v00 (fF) | C at tt_025C_5v00 (fF) | C at ss_100C_4v50 (fF) |
 |---|---|---|---|---|---|---|---|
-| A1 | input | li1 | 4.080 | 8.487 | 8.341 | 8.838 | 8.686 |
-| A2 | input | li1 | 0.720 | 8.688 | 8.542 | 9.089 | 8.934 |
-| B1 | input | li1 | 2.640 | 7.055 | 6.932 | 7.328 | 7.202 |
+| A1 | input | li1 | 4.080 | 8.117 | 7.982 | 8.433 | 8.292 |
+| A2 | input | li1 | 0.720 | 7.985 | 7.86 | 8.338 | 8.204 |
+| B1 | input | li1 | 3.120 | 6.599 | 6.486 | 6.842 | 6.727 |
 | VGND | inout | met1 |  |  |  |  |  |
 | VNB | inout | pwell |  |  |  |  |  |
 | VPB | inout | nwell |  |  |  |  |  |
@@ -38,18 +38,18 @@ The x position is the centre of the mcon-sized access square that each signal pi
 
 | figure | value |
 |---|---|
-| P/N ratio | 2.636, recorded by make size in the sizing record (views/sizing.yaml) |
+| P/N ratio | 2.345, recorded by make size in the sizing record (views/sizing.yaml) |
 | drawing path | gdstk |
 | reason | c4m-flexcell 0.4.7 reached our widths only at its canvas minimum, drew the rails on li1 inside the cell with no met1, put the pins off the 0.48 um grid and failed the kit's DRC at a 4.07 um row (doc/layout_paths.md), so every logic function is drawn by our gdstk engine from its networks |
 
 | device | gate | fingers | W per finger (um) | total W (um) | L (um) |
 |---|---|---|---|---|---|
 | sky130_fd_pr__nfet_g5v0d10v5 | A1 | 2 | 0.550 | 1.100 | 0.500 |
-| sky130_fd_pr__nfet_g5v0d10v5 | A2 | 2 | 0.550 | 1.100 | 0.500 |
+| sky130_fd_pr__nfet_g5v0d10v5 | A2 | 2 | 0.440 | 0.880 | 0.500 |
 | sky130_fd_pr__nfet_g5v0d10v5 | B1 | 1 | 0.550 | 0.550 | 0.500 |
-| sky130_fd_pr__pfet_g5v0d10v5 | B1 | 2 | 1.450 | 2.900 | 0.500 |
-| sky130_fd_pr__pfet_g5v0d10v5 | A1 | 2 | 1.450 | 2.900 | 0.500 |
-| sky130_fd_pr__pfet_g5v0d10v5 | A2 | 2 | 1.450 | 2.900 | 0.500 |
+| sky130_fd_pr__pfet_g5v0d10v5 | B1 | 2 | 1.290 | 2.580 | 0.500 |
+| sky130_fd_pr__pfet_g5v0d10v5 | A1 | 2 | 1.290 | 2.580 | 0.500 |
+| sky130_fd_pr__pfet_g5v0d10v5 | A2 | 2 | 1.290 | 2.580 | 0.500 |
 
 ## Timing and power
 
@@ -57,27 +57,27 @@ Every figure is the value printed in the corner's Liberty at the middle point, 0
 
 | corner | arc | rise delay (ns) | fall delay (ns) | rise transition (ns) | fall transition (ns) | rise energy (pJ) | fall energy (pJ) |
 |---|---|---|---|---|---|---|---|
-| tt_025C_3v30 | A1 -> Y | 0.28310 | 0.30844 | 0.24824 | 0.26901 | 0.121432 | 0.00203481 |
-| tt_025C_3v30 | A2 -> Y | 0.30377 | 0.28122 | 0.26342 | 0.26173 | 0.143298 | -0.00199284 |
-| tt_025C_3v30 | B1 -> Y | 0.29605 | 0.31782 | 0.27525 | 0.27469 | 0.0987933 | -0.0181036 |
-| ss_100C_3v00 | A1 -> Y | 0.36844 | 0.42094 | 0.32325 | 0.37051 | 0.0969972 | 0.000597544 |
-| ss_100C_3v00 | A2 -> Y | 0.39474 | 0.40739 | 0.34500 | 0.37068 | 0.115107 | -0.00250035 |
-| ss_100C_3v00 | B1 -> Y | 0.36571 | 0.40478 | 0.35129 | 0.36181 | 0.0784356 | -0.0166673 |
-| tt_025C_5v00 | A1 -> Y | 0.18682 | 0.24618 | 0.20773 | 0.24081 | 0.372065 | 0.0707384 |
-| tt_025C_5v00 | A2 -> Y | 0.20397 | 0.21192 | 0.22112 | 0.23413 | 0.429579 | 0.0659795 |
-| tt_025C_5v00 | B1 -> Y | 0.20542 | 0.27185 | 0.23451 | 0.23687 | 0.299068 | 0.0080385 |
-| ss_100C_4v50 | A1 -> Y | 0.23654 | 0.31714 | 0.24939 | 0.29871 | 0.260967 | 0.0271328 |
-| ss_100C_4v50 | A2 -> Y | 0.25533 | 0.28651 | 0.26519 | 0.29545 | 0.303463 | 0.0203932 |
-| ss_100C_4v50 | B1 -> Y | 0.25244 | 0.33230 | 0.27780 | 0.29056 | 0.209613 | -0.0170597 |
+| tt_025C_3v30 | A1 -> Y | 0.30381 | 0.31945 | 0.26926 | 0.28708 | 0.113298 | 0.00163522 |
+| tt_025C_3v30 | A2 -> Y | 0.32355 | 0.30714 | 0.28663 | 0.28140 | 0.132809 | -0.00198871 |
+| tt_025C_3v30 | B1 -> Y | 0.31680 | 0.31449 | 0.29633 | 0.27445 | 0.0934931 | -0.0157675 |
+| ss_100C_3v00 | A1 -> Y | 0.39616 | 0.44341 | 0.35481 | 0.40433 | 0.0908016 | 0.000429214 |
+| ss_100C_3v00 | A2 -> Y | 0.42200 | 0.44446 | 0.37982 | 0.40378 | 0.107061 | -0.00219807 |
+| ss_100C_3v00 | B1 -> Y | 0.39278 | 0.40102 | 0.38403 | 0.36075 | 0.0744128 | -0.0146495 |
+| tt_025C_5v00 | A1 -> Y | 0.20251 | 0.25141 | 0.22123 | 0.25396 | 0.343307 | 0.0628304 |
+| tt_025C_5v00 | A2 -> Y | 0.21592 | 0.23541 | 0.23595 | 0.24772 | 0.388724 | 0.0527359 |
+| tt_025C_5v00 | B1 -> Y | 0.22503 | 0.26638 | 0.24603 | 0.23877 | 0.279936 | 0.0103 |
+| ss_100C_4v50 | A1 -> Y | 0.25717 | 0.32810 | 0.26806 | 0.31978 | 0.242036 | 0.0236984 |
+| ss_100C_4v50 | A2 -> Y | 0.27341 | 0.31675 | 0.28669 | 0.31573 | 0.277754 | 0.0150853 |
+| ss_100C_4v50 | B1 -> Y | 0.27504 | 0.32742 | 0.29665 | 0.29111 | 0.197635 | -0.013808 |
 
 Leakage is the Liberty's cell_leakage_power, the mean over the input states.
 
 | corner | leakage (nW) |
 |---|---|
-| tt_025C_3v30 | 0.00973843 |
-| ss_100C_3v00 | 0.116148 |
-| tt_025C_5v00 | 0.025754 |
-| ss_100C_4v50 | 0.262231 |
+| tt_025C_3v30 | 0.00980092 |
+| ss_100C_3v00 | 0.113482 |
+| tt_025C_5v00 | 0.0258865 |
+| ss_100C_4v50 | 0.256522 |
 
 ## Skew
 
@@ -85,8 +85,8 @@ Skew is |tplh - tphl| over their mean, worst over the arcs, with tplh and tphl r
 
 | corner | worst arc | tplh (ns) | tphl (ns) | skew (%) |
 |---|---|---|---|---|
-| tt_025C_3v30 | A1 -> Y | 0.28310 | 0.30844 | 8.57 |
-| tt_025C_5v00 | B1 -> Y | 0.20542 | 0.27185 | 27.84 |
+| tt_025C_3v30 | A2 -> Y | 0.32355 | 0.30714 | 5.20 |
+| tt_025C_5v00 | A1 -> Y | 0.20251 | 0.25141 | 21.55 |
 
 ## Layout
 
@@ -102,12 +102,12 @@ Its delays are taken at the table point nearest by ratio to our middle point, th
 | figure | sky130_fd_sc_hd__a21oi_1 | uctox_hv__a21oi_1 at tt_025C_3v30 |
 |---|---|---|
 | area (um²) | 5.0048 | 23.4432 |
-| A1 capacitance (fF) | 2.352 | 8.487 |
-| A2 capacitance (fF) | 2.321 | 8.688 |
-| B1 capacitance (fF) | 2.323 | 7.055 |
-| A1 -> Y rise delay (ns) | 0.3681443 | 0.28310 |
-| A1 -> Y fall delay (ns) | 0.1917197 | 0.30844 |
-| A2 -> Y rise delay (ns) | 0.3835416 | 0.30377 |
-| A2 -> Y fall delay (ns) | 0.1894455 | 0.28122 |
-| B1 -> Y rise delay (ns) | 0.3628583 | 0.29605 |
-| B1 -> Y fall delay (ns) | 0.1487252 | 0.31782 |
+| A1 capacitance (fF) | 2.352 | 8.117 |
+| A2 capacitance (fF) | 2.321 | 7.985 |
+| B1 capacitance (fF) | 2.323 | 6.599 |
+| A1 -> Y rise delay (ns) | 0.3681443 | 0.30381 |
+| A1 -> Y fall delay (ns) | 0.1917197 | 0.31945 |
+| A2 -> Y rise delay (ns) | 0.3835416 | 0.32355 |
+| A2 -> Y fall delay (ns) | 0.1894455 | 0.30714 |
+| B1 -> Y rise delay (ns) | 0.3628583 | 0.31680 |
+| B1 -> Y fall delay (ns) | 0.1487252 | 0.31449 |

@@ -17,8 +17,8 @@ The x position is the centre of the mcon-sized access square that each signal pi
 
 | pin | direction | layer | x (um) | C at tt_025C_3v30 (fF) | C at ss_100C_3v00 (fF) | C at tt_025C_5v00 (fF) | C at ss_100C_4v50 (fF) |
 |---|---|---|---|---|---|---|---|
-| A | input | li1 | 2.160 | 7.293 | 7.161 | 7.537 | 7.403 |
-| B | input | li1 | 0.720 | 7.783 | 7.652 | 8.044 | 7.909 |
+| A | input | li1 | 2.160 | 6.824 | 6.703 | 7.038 | 6.916 |
+| B | input | li1 | 0.720 | 6.969 | 6.859 | 7.188 | 7.076 |
 | VGND | inout | met1 |  |  |  |  |  |
 | VNB | inout | pwell |  |  |  |  |  |
 | VPB | inout | nwell |  |  |  |  |  |
@@ -37,16 +37,16 @@ The x position is the centre of the mcon-sized access square that each signal pi
 
 | figure | value |
 |---|---|
-| P/N ratio | 4.327, recorded by make size in the sizing record (views/sizing.yaml) |
+| P/N ratio | 3.745, recorded by make size in the sizing record (views/sizing.yaml) |
 | drawing path | gdstk |
 | reason | c4m-flexcell 0.4.7 reached our widths only at its canvas minimum, drew the rails on li1 inside the cell with no met1, put the pins off the 0.48 um grid and failed the kit's DRC at a 4.07 um row (doc/layout_paths.md), so every logic function is drawn by our gdstk engine from its networks |
 
 | device | gate | fingers | W per finger (um) | total W (um) | L (um) |
 |---|---|---|---|---|---|
 | sky130_fd_pr__nfet_g5v0d10v5 | A | 2 | 0.550 | 1.100 | 0.500 |
-| sky130_fd_pr__nfet_g5v0d10v5 | B | 2 | 0.550 | 1.100 | 0.500 |
-| sky130_fd_pr__pfet_g5v0d10v5 | A | 2 | 1.190 | 2.380 | 0.500 |
-| sky130_fd_pr__pfet_g5v0d10v5 | B | 2 | 1.190 | 2.380 | 0.500 |
+| sky130_fd_pr__nfet_g5v0d10v5 | B | 2 | 0.440 | 0.880 | 0.500 |
+| sky130_fd_pr__pfet_g5v0d10v5 | A | 2 | 1.030 | 2.060 | 0.500 |
+| sky130_fd_pr__pfet_g5v0d10v5 | B | 2 | 1.030 | 2.060 | 0.500 |
 
 ## Timing and power
 
@@ -54,23 +54,23 @@ Every figure is the value printed in the corner's Liberty at the middle point, 0
 
 | corner | arc | rise delay (ns) | fall delay (ns) | rise transition (ns) | fall transition (ns) | rise energy (pJ) | fall energy (pJ) |
 |---|---|---|---|---|---|---|---|
-| tt_025C_3v30 | A -> Y | 0.23040 | 0.25114 | 0.19302 | 0.23571 | 0.0822045 | -0.00802791 |
-| tt_025C_3v30 | B -> Y | 0.24401 | 0.22358 | 0.20105 | 0.22406 | 0.0995616 | -0.0100258 |
-| ss_100C_3v00 | A -> Y | 0.28030 | 0.34317 | 0.22901 | 0.31207 | 0.0623472 | -0.0101231 |
-| ss_100C_3v00 | B -> Y | 0.29526 | 0.32436 | 0.24022 | 0.30654 | 0.0762036 | -0.0116191 |
-| tt_025C_5v00 | A -> Y | 0.16326 | 0.20264 | 0.17250 | 0.20107 | 0.284699 | 0.0588938 |
-| tt_025C_5v00 | B -> Y | 0.17842 | 0.17145 | 0.18264 | 0.19259 | 0.336067 | 0.0604621 |
-| ss_100C_4v50 | A -> Y | 0.19575 | 0.25904 | 0.19735 | 0.24828 | 0.184949 | 0.00981422 |
-| ss_100C_4v50 | B -> Y | 0.20998 | 0.22798 | 0.20840 | 0.24125 | 0.220869 | 0.00756962 |
+| tt_025C_3v30 | A -> Y | 0.24894 | 0.26228 | 0.20627 | 0.25180 | 0.0757418 | -0.00647282 |
+| tt_025C_3v30 | B -> Y | 0.26154 | 0.24938 | 0.21637 | 0.24289 | 0.0912611 | -0.00883898 |
+| ss_100C_3v00 | A -> Y | 0.30327 | 0.36236 | 0.24891 | 0.34174 | 0.0577611 | -0.0083106 |
+| ss_100C_3v00 | B -> Y | 0.31751 | 0.35981 | 0.26334 | 0.33709 | 0.0704598 | -0.00990402 |
+| tt_025C_5v00 | A -> Y | 0.18032 | 0.20755 | 0.18232 | 0.21460 | 0.257827 | 0.0531918 |
+| tt_025C_5v00 | B -> Y | 0.19146 | 0.19333 | 0.19442 | 0.20800 | 0.297184 | 0.0464777 |
+| ss_100C_4v50 | A -> Y | 0.21564 | 0.26919 | 0.21110 | 0.26746 | 0.16879 | 0.00935614 |
+| ss_100C_4v50 | B -> Y | 0.22695 | 0.25702 | 0.22462 | 0.26108 | 0.198108 | 0.00316358 |
 
 Leakage is the Liberty's cell_leakage_power, the mean over the input states.
 
 | corner | leakage (nW) |
 |---|---|
-| tt_025C_3v30 | 0.0109614 |
-| ss_100C_3v00 | 0.131835 |
-| tt_025C_5v00 | 0.0281513 |
-| ss_100C_4v50 | 0.292211 |
+| tt_025C_3v30 | 0.0110868 |
+| ss_100C_3v00 | 0.126616 |
+| tt_025C_5v00 | 0.0285251 |
+| ss_100C_4v50 | 0.281767 |
 
 ## Skew
 
@@ -78,8 +78,8 @@ Skew is |tplh - tphl| over their mean, worst over the arcs, with tplh and tphl r
 
 | corner | worst arc | tplh (ns) | tphl (ns) | skew (%) |
 |---|---|---|---|---|
-| tt_025C_3v30 | B -> Y | 0.24401 | 0.22358 | 8.74 |
-| tt_025C_5v00 | A -> Y | 0.16326 | 0.20264 | 21.53 |
+| tt_025C_3v30 | A -> Y | 0.24894 | 0.26228 | 5.22 |
+| tt_025C_5v00 | A -> Y | 0.18032 | 0.20755 | 14.04 |
 
 ## Layout
 
@@ -95,9 +95,9 @@ Its delays are taken at the table point nearest by ratio to our middle point, th
 | figure | sky130_fd_sc_hd__nand2_1 | uctox_hv__nand2_1 at tt_025C_3v30 |
 |---|---|---|
 | area (um²) | 3.7536 | 15.6288 |
-| A capacitance (fF) | 2.315 | 7.293 |
-| B capacitance (fF) | 2.324 | 7.783 |
-| A -> Y rise delay (ns) | 0.2916911 | 0.23040 |
-| A -> Y fall delay (ns) | 0.237011 | 0.25114 |
-| B -> Y rise delay (ns) | 0.299358 | 0.24401 |
-| B -> Y fall delay (ns) | 0.2319962 | 0.22358 |
+| A capacitance (fF) | 2.315 | 6.824 |
+| B capacitance (fF) | 2.324 | 6.969 |
+| A -> Y rise delay (ns) | 0.2916911 | 0.24894 |
+| A -> Y fall delay (ns) | 0.237011 | 0.26228 |
+| B -> Y rise delay (ns) | 0.299358 | 0.26154 |
+| B -> Y fall delay (ns) | 0.2319962 | 0.24938 |

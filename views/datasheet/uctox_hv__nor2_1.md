@@ -17,8 +17,8 @@ The x position is the centre of the mcon-sized access square that each signal pi
 
 | pin | direction | layer | x (um) | C at tt_025C_3v30 (fF) | C at ss_100C_3v00 (fF) | C at tt_025C_5v00 (fF) | C at ss_100C_4v50 (fF) |
 |---|---|---|---|---|---|---|---|
-| A | input | li1 | 2.640 | 5.866 | 5.767 | 6.074 | 5.973 |
-| B | input | li1 | 0.720 | 5.865 | 5.772 | 6.111 | 6.012 |
+| A | input | li1 | 2.640 | 6.338 | 6.227 | 6.578 | 6.464 |
+| B | input | li1 | 0.720 | 5.615 | 5.528 | 5.835 | 5.744 |
 | VGND | inout | met1 |  |  |  |  |  |
 | VNB | inout | pwell |  |  |  |  |  |
 | VPB | inout | nwell |  |  |  |  |  |
@@ -37,7 +37,7 @@ The x position is the centre of the mcon-sized access square that each signal pi
 
 | figure | value |
 |---|---|
-| P/N ratio | 2, recorded by make size in the sizing record (views/sizing.yaml) |
+| P/N ratio | 1.782, recorded by make size in the sizing record (views/sizing.yaml) |
 | drawing path | gdstk |
 | reason | c4m-flexcell 0.4.7 reached our widths only at its canvas minimum, drew the rails on li1 inside the cell with no met1, put the pins off the 0.48 um grid and failed the kit's DRC at a 4.07 um row (doc/layout_paths.md), so every logic function is drawn by our gdstk engine from its networks |
 
@@ -45,8 +45,8 @@ The x position is the centre of the mcon-sized access square that each signal pi
 |---|---|---|---|---|---|
 | sky130_fd_pr__nfet_g5v0d10v5 | A | 1 | 0.550 | 0.550 | 0.500 |
 | sky130_fd_pr__nfet_g5v0d10v5 | B | 1 | 0.550 | 0.550 | 0.500 |
-| sky130_fd_pr__pfet_g5v0d10v5 | A | 2 | 1.100 | 2.200 | 0.500 |
-| sky130_fd_pr__pfet_g5v0d10v5 | B | 2 | 1.100 | 2.200 | 0.500 |
+| sky130_fd_pr__pfet_g5v0d10v5 | A | 2 | 1.270 | 2.540 | 0.500 |
+| sky130_fd_pr__pfet_g5v0d10v5 | B | 2 | 0.980 | 1.960 | 0.500 |
 
 ## Timing and power
 
@@ -54,23 +54,23 @@ Every figure is the value printed in the corner's Liberty at the middle point, 0
 
 | corner | arc | rise delay (ns) | fall delay (ns) | rise transition (ns) | fall transition (ns) | rise energy (pJ) | fall energy (pJ) |
 |---|---|---|---|---|---|---|---|
-| tt_025C_3v30 | A -> Y | 0.31790 | 0.29267 | 0.30175 | 0.24311 | 0.0604603 | -0.0133133 |
-| tt_025C_3v30 | B -> Y | 0.29958 | 0.32713 | 0.29403 | 0.27032 | 0.0832069 | -0.00882813 |
-| ss_100C_3v00 | A -> Y | 0.39489 | 0.37745 | 0.39389 | 0.31246 | 0.0468282 | -0.0125834 |
-| ss_100C_3v00 | B -> Y | 0.39138 | 0.42197 | 0.39127 | 0.35531 | 0.0659179 | -0.00829447 |
-| tt_025C_5v00 | A -> Y | 0.23052 | 0.24104 | 0.24476 | 0.21648 | 0.19702 | 0.0127044 |
-| tt_025C_5v00 | B -> Y | 0.19786 | 0.27325 | 0.23744 | 0.24274 | 0.257291 | 0.0228898 |
-| ss_100C_4v50 | A -> Y | 0.27958 | 0.29966 | 0.29893 | 0.25676 | 0.131793 | -0.0104494 |
-| ss_100C_4v50 | B -> Y | 0.25283 | 0.33535 | 0.29201 | 0.29418 | 0.178399 | -0.00224049 |
+| tt_025C_3v30 | A -> Y | 0.31789 | 0.29830 | 0.30816 | 0.24310 | 0.066173 | -0.0148982 |
+| tt_025C_3v30 | B -> Y | 0.31386 | 0.33405 | 0.30087 | 0.27521 | 0.083972 | -0.00411589 |
+| ss_100C_3v00 | A -> Y | 0.39676 | 0.38455 | 0.40431 | 0.31385 | 0.0514867 | -0.0137418 |
+| ss_100C_3v00 | B -> Y | 0.40766 | 0.43215 | 0.40095 | 0.36320 | 0.0667898 | -0.00406417 |
+| tt_025C_5v00 | A -> Y | 0.22794 | 0.24694 | 0.25012 | 0.21496 | 0.213075 | 0.00972948 |
+| tt_025C_5v00 | B -> Y | 0.21160 | 0.27752 | 0.24262 | 0.24748 | 0.256246 | 0.0310387 |
+| ss_100C_4v50 | A -> Y | 0.27773 | 0.30645 | 0.30576 | 0.25632 | 0.143565 | -0.0128799 |
+| ss_100C_4v50 | B -> Y | 0.26824 | 0.34174 | 0.29857 | 0.30084 | 0.179076 | 0.00601282 |
 
 Leakage is the Liberty's cell_leakage_power, the mean over the input states.
 
 | corner | leakage (nW) |
 |---|---|
-| tt_025C_3v30 | 0.00568761 |
-| ss_100C_3v00 | 0.066671 |
-| tt_025C_5v00 | 0.0157998 |
-| ss_100C_4v50 | 0.154022 |
+| tt_025C_3v30 | 0.00568794 |
+| ss_100C_3v00 | 0.0668024 |
+| tt_025C_5v00 | 0.0158252 |
+| ss_100C_4v50 | 0.154287 |
 
 ## Skew
 
@@ -78,8 +78,8 @@ Skew is |tplh - tphl| over their mean, worst over the arcs, with tplh and tphl r
 
 | corner | worst arc | tplh (ns) | tphl (ns) | skew (%) |
 |---|---|---|---|---|
-| tt_025C_3v30 | B -> Y | 0.29958 | 0.32713 | 8.79 |
-| tt_025C_5v00 | B -> Y | 0.19786 | 0.27325 | 32.01 |
+| tt_025C_3v30 | A -> Y | 0.31789 | 0.29830 | 6.36 |
+| tt_025C_5v00 | B -> Y | 0.21160 | 0.27752 | 26.95 |
 
 ## Layout
 
@@ -95,9 +95,9 @@ Its delays are taken at the table point nearest by ratio to our middle point, th
 | figure | sky130_fd_sc_hd__nor2_1 | uctox_hv__nor2_1 at tt_025C_3v30 |
 |---|---|---|
 | area (um²) | 3.7536 | 15.6288 |
-| A capacitance (fF) | 2.373 | 5.866 |
-| B capacitance (fF) | 2.353 | 5.865 |
-| A -> Y rise delay (ns) | 0.3391497 | 0.31790 |
-| A -> Y fall delay (ns) | 0.162165 | 0.29267 |
-| B -> Y rise delay (ns) | 0.3299288 | 0.29958 |
-| B -> Y fall delay (ns) | 0.1550372 | 0.32713 |
+| A capacitance (fF) | 2.373 | 6.338 |
+| B capacitance (fF) | 2.353 | 5.615 |
+| A -> Y rise delay (ns) | 0.3391497 | 0.31789 |
+| A -> Y fall delay (ns) | 0.162165 | 0.29830 |
+| B -> Y rise delay (ns) | 0.3299288 | 0.31386 |
+| B -> Y fall delay (ns) | 0.1550372 | 0.33405 |
