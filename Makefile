@@ -22,7 +22,8 @@ GDS := $(CELLS:%=build/gds/%.gds)
 MAG := $(CELLS:%=build/views/mag/%.mag)
 LEF := $(CELLS:%=build/views/lef/%.lef) build/views/lef/uctox_hv_site.lef build/views/lef/uctox_hv.tlef
 EXTRACTED := $(TIMED:%=build/extracted/%.spice)
-LIB := $(foreach corner,$(CORNERS),$(TIMED:%=build/views/lib/$(corner)/%.lib))
+# cell by cell, so that make -j starts a21oi's long workers first
+LIB := $(foreach cell,$(TIMED),$(CORNERS:%=build/views/lib/%/$(cell).lib))
 VERILOG := $(TIMED:%=build/views/verilog/%.v)
 BENCHES := build/benches/skew_3v3.sp build/benches/skew_5v.sp
 DATASHEETS := $(CELLS:%=build/views/datasheet/%.md)
@@ -34,20 +35,22 @@ PLATFORM_VIEWS := build/platform/uctox_hv_cells.lef build/platform/setRC.tcl bui
 FLOW_HOME ?= /opt/orfs/flow
 BLOCK_RESULTS := build/block/work/results/uctox_hv/uctox_hv_ctl/base
 
-.PHONY: all library drawn views check test test-nwell test-contacts test-signoff-figures signoff size sizing-check signoff-cells \
+.PHONY: all library drawn cell-views views check test test-nwell test-contacts test-signoff-figures signoff size sizing-check signoff-cells \
 	flexcell-trial clean platform block block-run
 .DELETE_ON_ERROR:
 .SECONDEXPANSION:
 
 all: library
 
-drawn: $(CDL) $(GDS) $(MAG) $(LEF) build/views/paths.md
+drawn: cell-views build/views/paths.md
 
-# The cells of one function or one supply alone (make drawn-a21oi, make drawn-5v),
-# for a change that draws only them again
+cell-views: $(CDL) $(GDS) $(MAG) $(LEF)
+
+# The views of the cells of one function or one supply alone (make drawn-a21oi,
+# make drawn-5v), for a change that draws only them again
 drawn-%: $(VENV)/.installed
 	$(if $(filter uctox_hv__$*_% %_$*,$(LIBRARY_CELLS)),,$(error no cell of specs/ is a $* cell))
-	$(MAKE) drawn CELLS="$(filter uctox_hv__$*_% %_$*,$(LIBRARY_CELLS))"
+	$(MAKE) cell-views CELLS="$(filter uctox_hv__$*_% %_$*,$(LIBRARY_CELLS))"
 
 library: drawn $(LIB) $(VERILOG) $(BENCHES) $(DATASHEETS) build/configuration/benches.ok
 
@@ -128,7 +131,9 @@ size: signoff-cells
 	$(PY) -m uctox size $(TIMED)
 
 # Sweeps each logic cell once around its recorded ratio; writes build/views/sizing.yaml
-sizing-check: $(EXTRACTED)
+sizing-check: build/views/sizing.yaml
+
+build/views/sizing.yaml: $(EXTRACTED) views/sizing.yaml
 	$(PY) -m uctox sizing-check $(TIMED)
 
 # Retry the flexcell path on the inverter, in an environment of its own
