@@ -734,3 +734,19 @@ still pending (see ``signoff/pending``).
      - Every figure of record comes from ``make size`` and the benches on the
        drawn cells. nor2_1_5v, the closest, is at 8.73%.
      - Now: ``sizing-check`` and the skew benches.
+   * - 65
+     - With the cells aimed at 5 V the clean-clone CI of eef1c10 took 3796 s,
+       over the hour. The characterise stage grew from 639 s to 1496 s (76
+       cells and corners instead of 40), ``make check`` swept the sizing a
+       second time, and the clipped_hv_marker fault drew all 28 cells again
+       for a patch that reaches inv_4 alone, 11 minutes of its faults check.
+     - high
+     - ``make sizing-check`` is a file target, the fault builds draw only the
+       views of the cells that their patch reaches (``make drawn-inv``,
+       ``drawn-a21oi``, ``drawn-5v``), and the tests run on two pytest
+       workers. The run of a326c34 took 3149 s, still over the 45 minutes
+       planned, with 1563 s of characterisation. Scaling the settling part
+       of the hold to each corner's transitions moved nor2_1 and a21oi_1 by
+       up to 0.13% at tt_025C_3v30, past the 0.1% agreement, and stopped
+       ngspice at tt_025C_5v00, so it was not taken.
+     - Pending: ``library:budget:characterisation``.

@@ -246,29 +246,40 @@ cells and the tie cell, runs `make sizing-check`, builds the platform and the
 routed block, runs `make check`, and prints each stage's time and
 `signoff/pending`. CI must end within 60 minutes on a two-core machine, and we
 plan for 45. The figures below come from `.ci/run` on clean clones under
-`taskset -c 0,1` with an empty HOME: the first release's run of 2026-12-20,
-the run of f797ce9 (leakage in its own deck) and the run of b81bc3d (the
-kit's continuous models only) of 2026-12-21. The last one's check stage
-shared the machine with the two characterisation runs below.
+`taskset -c 0,1` with an empty HOME, all of 2026-12-21 but the first: the
+first release's run of 2026-12-20, the run of b81bc3d (the kit's continuous
+models only), the run of 511ce2a (the last before the cells aimed at 5 V),
+and the runs of eef1c10 and a326c34 with the 5 V cells.
 
-| stage | 2026-12-20 | f797ce9 | b81bc3d |
-|---|---|---|---|
-| install (apt, Python environment) | 17 s | 35 s | 48 s |
-| draw (CDL, GDS, .mag, LEF, technology LEF, paths) | 61 s | 59 s | 94 s |
-| characterise (extraction, four corners, Verilog, skew bench, datasheets) | 1456 s | 852 s | 879 s |
-| sizing-check | 62 s | 81 s | 31 s |
-| block (platform, place and route, masters and gap check, timing at four corners) | 45 s | 92 s | 115 s |
-| check (tests, `signoff run`, agreement test) | 453 s | 1288 s | 1864 s |
-| total | 2094 s | 2407 s | 3031 s |
+| stage | 2026-12-20 | b81bc3d | 511ce2a | eef1c10 | a326c34 |
+|---|---|---|---|---|---|
+| install (apt, Python environment) | 17 s | 48 s | 36 s | 48 s | 50 s |
+| draw (CDL, GDS, .mag, LEF, technology LEF, paths) | 61 s | 94 s | 79 s | 172 s | 187 s |
+| characterise (extraction, four corners, Verilog, skew benches, datasheets) | 1456 s | 879 s | 639 s | 1496 s | 1563 s |
+| sizing-check | 62 s | 31 s | 22 s | 65 s | 67 s |
+| block (platform, place and route, masters and gap check, timing at four corners) | 45 s | 115 s | 74 s | 131 s | 126 s |
+| check (tests, `signoff run`, agreement test) | 453 s | 1864 s | 1453 s | 1884 s | 1156 s |
+| total | 2094 s | 3031 s | 2304 s | 3796 s | 3149 s |
+
+The cells aimed at 5 V took CI past the 45 minutes that we plan for. The run
+of a326c34 took 3149 s (52.5 minutes) against 2304 s for 511ce2a, and the
+characterise stage grew most, by 924 s. It now times 76 cells and corners
+instead of 40, at 41 core-seconds each (39 in the run of eef1c10). The draw
+stage grew by 108 s for 28 cells instead of 19. eef1c10 went over the hour
+(3796 s), because `make check` swept the sizing again and the
+clipped_hv_marker fault drew every cell again for a patch that reaches
+inv_4 alone (11 minutes of its faults check). In a326c34 the fault builds
+draw only the views of the cells that their patch reaches, and the check
+stage took 1156 s, of which the tests took 509 s on two pytest workers and
+`signoff`'s faults check 470 s.
 
 The machine's speed varies from run to run (the same draw stage took 59 s and
-94 s), so the characterisation change was also measured side by side. The
-characterise stage (`make -j2 library` after `make drawn`) of e07e9d5 and of
-this change ran at the same time on clean clones, on cores 2 and 3 and on
-cores 4 and 5. It took 1151 s before and 813 s after, which is 57.6 and 40.7
-core-seconds for each of the 40 timed cells and corners. The run of b81bc3d
-gives 44 core-seconds (879 s on two cores). The plan's budget is 20, so the
-row `library:budget:characterisation` stays in `signoff/pending`. What is
-left is the transients themselves (review row 57). a21oi_1 alone takes about
-130 s a corner on one core, and the drive grid takes about 360 s of the check
-stage.
+94 s before this change). The plan's characterisation budget is 20
+core-seconds a cell and corner, so the row `library:budget:characterisation`
+stays in `signoff/pending`. What is left is the transients themselves
+(review row 57). a21oi_1 alone takes about 130 s a corner on one core. The
+settling part of the hold scaled to each corner's transitions (0.75 of
+today's at tt_025C_3v30) moved nor2_1's and a21oi_1's delays by up to
+0.24 ps (0.13%), past the agreement bound of 0.1%, and at 0.56 ngspice
+stopped nor2_1 and a21oi_1 at tt_025C_5v00 with "timestep too small", so the
+hold stays as it is (review row 65).
