@@ -35,7 +35,7 @@ PLATFORM_VIEWS := build/platform/uctox_hv_cells.lef build/platform/setRC.tcl bui
 FLOW_HOME ?= /opt/orfs/flow
 BLOCK_RESULTS := build/block/work/results/uctox_hv/uctox_hv_ctl/base
 
-.PHONY: all library drawn cell-views views check test test-nwell test-contacts test-signoff-figures signoff size sizing-check signoff-cells \
+.PHONY: all library drawn cell-views views check test test-nwell test-contacts test-signoff-figures signoff size sizing-check signoff-cells char-study \
 	flexcell-trial clean platform block block-run
 .DELETE_ON_ERROR:
 .SECONDEXPANSION:
@@ -109,6 +109,21 @@ build/views/lib/$(1)/%.lib: build/extracted/%.spice $(SOURCES)
 endef
 $(foreach corner,$(CORNERS),$(eval $(call characterise,$(corner))))
 
+# Design step: the table rule against its reference at a quarter of the step and
+# twice the hold, for three cells at three corners
+STUDY_CELLS := uctox_hv__inv_1 uctox_hv__nand2_1 uctox_hv__a21oi_1
+STUDY_CORNERS := tt_025C_3v30 ss_100C_3v00 ff_n40C_5v50
+define reference
+build/char-reference/$(1)/%/results.json: build/extracted/%.spice $(SOURCES)
+	$(PY) -m uctox char-reference $$* $(1)
+endef
+$(foreach corner,$(STUDY_CORNERS),$(eval $(call reference,$(corner))))
+
+char-study: $(foreach cell,$(STUDY_CELLS),$(foreach corner,$(STUDY_CORNERS),build/char-reference/$(corner)/$(cell)/results.json \
+		build/views/lib/$(corner)/$(cell).lib))
+	mkdir -p reports
+	$(PY) -m uctox char-study; status=$$?; cp build/reports/char_study.md reports/; exit $$status
+
 build/views/verilog/%.v: $$(foreach corner,$(CORNERS),build/views/lib/$$(corner)/%.lib)
 	$(PY) -m uctox verilog $*
 
@@ -176,7 +191,7 @@ block-run:
 	rm -rf build/block
 	mkdir -p build/block
 	$(MAKE) -j1 -f $(FLOW_HOME)/Makefile DESIGN_CONFIG=$(CURDIR)/block/config.mk UCTOX_ROOT=$(CURDIR) \
-		WORK_HOME=$(CURDIR)/build/block/work FLOW_HOME=$(FLOW_HOME) NUM_CORES=2 > build/block/orfs.log 2>&1 \
+		WORK_HOME=$(CURDIR)/build/block/work FLOW_HOME=$(FLOW_HOME) NUM_CORES=$(shell nproc) > build/block/orfs.log 2>&1 \
 		|| { tail -40 build/block/orfs.log; exit 1; }
 	for kind in odb def gds v sdc; do cp $(BLOCK_RESULTS)/6_final.$$kind build/block/; done
 	$(PY) -m uctox block-masters build/block/6_final.def build/platform/uctox_hv_cells.lef

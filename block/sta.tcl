@@ -15,16 +15,28 @@ read_db $root/build/block/6_final.odb
 read_sdc $root/build/block/6_final.sdc
 
 # Extraction
-# The kit's rules at nominal RC time the typical corners, and at maximum RC
-# the slow ones.
-foreach rc {nom max} {
+# Typical corners take the kit's nominal RC rules, slow corners the maximum, and
+# fast corners the minimum, which is where hold is tightest. A corner of any
+# other process stops the run before extraction instead of taking nominal.
+proc rc_of { corner } {
+  switch -glob -- $corner {
+    tt_* { return nom }
+    ss_* { return max }
+    ff_* { return min }
+    default { error "corner $corner: no RC for its process" }
+  }
+}
+
+foreach corner $corners {
+  set spef($corner) $root/build/block/uctox_hv_ctl.[rc_of $corner].spef
+}
+foreach rc {nom max min} {
   define_process_corner -ext_model_index 0 X
   extract_parasitics -ext_model_file $rcx.$rc.calibre
   write_spef $root/build/block/uctox_hv_ctl.$rc.spef
 }
 foreach corner $corners {
-  set rc [expr {[string match ss_* $corner] ? "max" : "nom"}]
-  read_spef -corner $corner $root/build/block/uctox_hv_ctl.$rc.spef
+  read_spef -corner $corner $spef($corner)
 }
 
 # Cells with no Liberty

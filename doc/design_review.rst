@@ -18,7 +18,9 @@ user's path, the house and the characterisation budget, with the faults
 that a design review of their plan showed (rows 52, 58 and 59), and row 60
 from the abutment sample that the new cell order drew. Rows 61 to 65 come
 from the cells aimed at 5 V, rows 63 and 64 from a design review of their
-tapered stacks. The last
+tapered stacks. Rows 66 to 75 come from the fast corners and the
+characterisation budget, with the study of the table rule against its
+reference (``make char-study``). The last
 column says which test or run covers each row today and which coverage is
 still pending (see ``signoff/pending``).
 
@@ -750,3 +752,117 @@ still pending (see ``signoff/pending``).
        up to 0.13% at tt_025C_3v30, past the 0.1% agreement, and stopped
        ngspice at tt_025C_5v00, so it was not taken.
      - Pending: ``library:budget:characterisation``.
+   * - 66
+     - ``char-agree`` compared only delays and transitions, so a change of the
+       step could move an energy, a pin capacitance or a leakage unseen.
+     - high
+     - It compares every figure of two runs: a delay or transition within
+       0.1% or 0.1 ps, an energy within 0.1% or 0.1 fJ (an energy near zero is
+       a difference of supply integrals, so it needs a floor in its own unit),
+       a pin capacitance within 0.1% or 0.01 fF and a leakage within 0.1% or
+       1e-6 nW. A tie cell is compared by its leakage alone.
+     - Now: ``tests/test_agreement.py``, one step inside and past each bound
+       in both orders, and missing or garbled runs.
+   * - 67
+     - With both edges in one transient, a stacked cell's second edge never
+       settles. a21oi_1's A1 to Y rise at ss_100C_3v00 (0.2 ns, 0.5 fF) moved
+       by 0.9% for each doubling of the hold, up to 4.1% at 64 times, because
+       its pull-up node creeps below a threshold in the subthreshold region,
+       and nor2_1's B to Y rise by 0.6%. The deck of before was 0.89% off a
+       reference with twice its hold there, and no hold could meet a bar of
+       0.1%.
+     - high
+     - Each edge is a copy of its own that starts from its operating point,
+       the slowest history the input can have. The same a21oi_1 rise is
+       171.5 ps where the deck of before gave 159.6 ps, and the
+       Liberty of every stacked cell moved with it.
+     - Now: ``tests/test_char.py`` (one edge a copy, each at its own
+       level) and the study in ``reports/char_study.md``.
+   * - 68
+     - The largest internal step bounded by the expected output edge alone
+       (the first trial of the plan) stepped over the cell's answer to a
+       quick ramp at a large load. nand2_1's A to Y rise at 0.1 ns and
+       0.16 pF came out 0.05% quick, and in the whole deck up to 0.18%.
+     - high
+     - The ramp is cut into 20 straight pieces, whose corners are
+       breakpoints at which ngspice restarts with a tenth of a step. With 10
+       pieces the same point was 0.004% off, with 20 pieces 0.001%.
+     - Now: ``tests/test_char.py`` (the pieces lie on the ramp) and the
+       study.
+   * - 69
+     - The table rule's hold and expected edge. The hold follows the arc's
+       pull (the drive over the depth of its deepest path) and the corner
+       (inv_1's transition per fF there), for as many time constants as take
+       the load's C V^2 to 0.05 fJ. The expected edge follows the drive
+       alone, because with the deepest path's pull nand2_1's rise
+       transitions, through one pfet as quick as inv_1's, moved by up to
+       0.22% at ff_n40C_5v50. Without the buffer's first stage in the hold,
+       buf_4's output had not reached 80% at the end of some windows.
+     - high
+     - The rule of ``stimulus.table_timing``, with 4 fF of inv_1 input for
+       each stage before the output stage at its share of the drive, and the
+       largest step at 60 points of the expected edge (with 40 points and
+       10 pieces inv_1's fall energy at ff_n40C_5v50, 1.5 ns and 0.5 pF, was
+       0.18% off).
+     - Now: ``tests/test_char.py`` (the hold grows with load, depth and the
+       slow corner, a missing corner fails) and the study.
+   * - 70
+     - Energies from a measure's integral of each supply current over the
+       printed points strayed by up to 0.44% (nand2_1's B to Y rise at
+       ss_100C_3v00, 1.5 ns and 0.5 pF) in the deck of before, where the
+       internal energy is the small difference of the supply's energy and the
+       load's C V^2.
+     - high
+     - A current-controlled source charges a 1 pF capacitor with each
+       supply's current, so ngspice integrates it as it integrates the load.
+       A first cut of it lost the steady current into its 1 TOhm resistor
+       (a 3.3 uA source gave -7e-21 C for -16.5 fC by hand), which each
+       window now adds back.
+     - Now: ``tests/test_char.py``, charges of known area and a steady
+       current against a hand calculation.
+   * - 71
+     - The energy and the pin capacitance of a stacked cell grow with the log
+       of the window, because the inner node's creep draws charge long after
+       the edge. nand2_1's B to Y rise energy at 0.5 fF grew by about
+       0.2 fJ from one window to twice it, and a21oi_1's A2 to Y fall energy
+       by about 1 fJ at ff_n40C_5v50. A reference with twice the hold can't
+       be met by any step there, and the deck of before failed it the same
+       way.
+     - medium
+     - None in the deck. The bar stays, and the misses are listed.
+     - Pending: ``library:study:stack_creep``.
+   * - 72
+     - A stop time half a step past a single edge stopped an inv_1 reference
+       deck with "timestep too small" at the stop (a whole number of steps
+       had stopped a nand2 deck before).
+     - low
+     - The stop lies 1.618 largest steps past the hold.
+     - Now: every worker of the build.
+   * - 73
+     - Other savings tried. A largest step of a fiftieth of the window with
+       a tight charge tolerance (``chgtol`` 1e-17 or 1e-18, ``trtol`` 1)
+       left transitions off by 1.3% to 3.1%. No cell of the library has side
+       states equal by symmetry (a21oi_1's B1 states differ by which of the
+       tapered, ordered A nfets conducts), so no copy can be shared.
+     - low
+     - Not taken.
+     - The study's trial runs, in this row.
+   * - 74
+     - A draw of one-token mutants over ``timing/`` found ``terms[1:]`` changed
+       to ``terms[2:]`` in the skew measures, which drops the middle one of
+       three side states. ``tests/test_skew.py`` put the slowest state first
+       or last only and passed.
+     - medium
+     - The test puts the slowest state of each edge in each of the three
+       places, the slowest rise and fall in different places.
+     - Now: ``tests/test_skew.py``, which fails on that mutant.
+   * - 75
+     - The fast corners ff_n40C_3v60 and ff_n40C_5v50 entered the locked
+       limits, where hold is timed with minimum RC.
+     - high
+     - Every timed cell is characterised at the six corners with every
+       view. ``block/sta.tcl`` extracts minimum RC for the fast corners,
+       maximum for the slow and nominal for the typical, and a corner of
+       another process stops the timing.
+     - Now: ``signoff``'s liberty and arcs checks at six corners,
+       ``tests/test_block.py`` and ``reports/block_timing.md``.

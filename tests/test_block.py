@@ -6,7 +6,9 @@ import pytest
 from uctox.block import block
 
 CASES = Path(__file__).parent / "cases" / "block"
-CORNERS = ["tt_025C_3v30", "ss_100C_3v00", "tt_025C_5v00", "ss_100C_4v50"]
+CORNERS = ["tt_025C_3v30", "ss_100C_3v00", "tt_025C_5v00", "ss_100C_4v50", "ff_n40C_3v60", "ff_n40C_5v50"]
+# The committed run predates the fast corners.
+COMMITTED = CORNERS[:4]
 ROW = ["uctox_hv__inv_1", "uctox_hv__a21oi_1"]
 
 
@@ -156,9 +158,34 @@ def summary(corner, setup="1.0000", hold="0.5000", unconstrained=0, unlinked=0, 
             f"unlinked={unlinked} endpoints={endpoints}\n")
 
 
+def run_of(holds):
+    """A run of every corner with the committed setup path at tt_025C_3v30 and the given hold slacks."""
+    section = block.corner_sections((CASES / "sta_report.txt").read_text())["tt_025C_3v30"]
+    path = section[:section.index("uctox_sta ")]
+    return "".join(f"=== corner {corner}\n{path}{summary(corner, hold=f'{hold:.4f}')}"
+                   for corner, hold in holds.items())
+
+
+def table_rows(text):
+    return [line.strip("| ").split(" | ") for line in text.splitlines()
+            if line.startswith("| ") and not line.startswith("| corner ")]
+
+
 def test_summary_of_the_committed_run_parses():
-    figures = block.parse_summary((CASES / "sta_report.txt").read_text(), CORNERS)
-    assert sorted(figures) == sorted(CORNERS)
+    figures = block.parse_summary((CASES / "sta_report.txt").read_text(), COMMITTED)
+    assert sorted(figures) == sorted(COMMITTED)
+    assert block.timing_faults(figures) == []
+
+
+def test_committed_run_lacks_the_fast_corners():
+    with pytest.raises(block.BlockError, match="no timing for corner ff_n40C_3v60"):
+        block.parse_summary((CASES / "sta_report.txt").read_text(), CORNERS)
+
+
+def test_summary_of_every_corner_parses():
+    text = run_of({corner: 0.5 for corner in CORNERS})
+    figures = block.parse_summary(text, CORNERS)
+    assert list(figures) == CORNERS
     assert block.timing_faults(figures) == []
 
 
@@ -208,3 +235,47 @@ def test_report_without_a_path_fails():
     figures = block.parse_summary(summary("tt"), ["tt"])
     with pytest.raises(block.BlockError, match="no setup path"):
         block.report(figures, "=== corner tt\n" + summary("tt"), "a test")
+
+
+# Parasitics and report
+
+@pytest.mark.parametrize("corner, rc", list(zip(CORNERS, ["nom", "max", "nom", "max", "min", "min"])))
+def test_rc_of_every_corner(corner, rc):
+    assert block.rc_of(corner) == rc
+
+
+def test_fast_corners_take_minimum_rc():
+    assert [block.rc_of(corner) for corner in CORNERS if corner.startswith("ff_")] == ["min", "min"]
+
+
+def test_corner_of_another_process_fails():
+    with pytest.raises(block.BlockError, match="xx_025C_3v30: no RC for process xx"):
+        block.rc_of("xx_025C_3v30")
+    text = run_of({"tt_025C_3v30": 0.5, "xx_025C_3v30": 0.5})
+    figures = block.parse_summary(text, ["tt_025C_3v30", "xx_025C_3v30"])
+    with pytest.raises(block.BlockError, match="xx_025C_3v30: no RC for process xx"):
+        block.report(figures, text, "a test")
+
+
+def test_report_has_a_row_of_every_corner_with_its_rc():
+    text = run_of({corner: 0.5 for corner in CORNERS})
+    made = block.report(block.parse_summary(text, CORNERS), text, "a test")
+    rows = table_rows(made)
+    assert [row[0] for row in rows] == CORNERS
+    assert [row[1] for row in rows] == [block.rc_of(corner) for corner in CORNERS]
+    assert [row[1] for row in rows] == ["nom", "max", "nom", "max", "min", "min"]
+    assert all(row[2] == "1.000" and row[3] == "0.500" for row in rows)
+    assert all(row[5].startswith("en_n > u_en (inv_1)") for row in rows)
+    assert "the fast ones minimum RC" in made
+
+
+@pytest.mark.parametrize("least", ["ff_n40C_5v50", "tt_025C_5v00"])
+@pytest.mark.parametrize("order", [1, -1])
+def test_report_names_the_least_hold_of_every_corner(least, order):
+    holds = {corner: 4.0 + index / 10 for index, corner in enumerate(CORNERS)}
+    holds[least] = 0.25
+    holds = dict(list(holds.items())[::order])
+    text = run_of(holds)
+    made = block.report(block.parse_summary(text, CORNERS), text, "a test")
+    assert f"the least hold slack 0.250 ns at {least}." in made
+    assert "The least setup slack is 1.000 ns at" in made

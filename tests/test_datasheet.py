@@ -206,7 +206,7 @@ def test_a21oi_page_names_the_worst_arc(build):
     assert table_row(timing, "ss_100C_4v50", "A2 -> Y")[2:] == ["0.30000", "0.31000", "0.25000", "0.24000",
                                                                 "0.0312", "-0.0021"]
     pins = section(text, "Pins")
-    assert table_row(pins, "B1")[4:] == ["5.3"] * 4
+    assert table_row(pins, "B1")[4:] == ["5.3"] * len(corners.load())
     assert len({table_row(pins, name)[3] for name in ("A1", "A2", "B1", "Y")}) == 4
     hd = section(text, "Nearest sky130_fd_sc_hd cell")
     assert len([line for line in hd.splitlines() if " delay (ns) |" in line]) == 6

@@ -53,6 +53,20 @@ def test_worst_arc_takes_the_slowest_state_in_either_order(b1_states, tmp_path):
     assert figures["skew_uctox_hv__probe_1_pct"] == pytest.approx(100.0)
 
 
+# B1 has three side states, so the slowest of each edge is tried in each place
+@pytest.mark.parametrize("slowest", [0, 1, 2])
+def test_worst_arc_takes_the_slowest_state_in_any_place(slowest, tmp_path):
+    rises = [110, 120, 130]
+    falls = [140, 150, 160]
+    rises.insert(slowest, 300)
+    falls.insert((slowest + 1) % 3, 200)
+    b1_states = list(zip(rises[:3], falls[:3]))
+    figures = measured(probe_model(), [(100, 100), (100, 102)] + b1_states, tmp_path)
+    assert figures["d_rise_probe_1_b1_y"] == pytest.approx(300e-12)
+    assert figures["d_fall_probe_1_b1_y"] == pytest.approx(200e-12)
+    assert figures["skew_uctox_hv__probe_1_pct"] == pytest.approx(200 * 100 / 500)
+
+
 @pytest.mark.parametrize("a1,a2", [((100, 120), (100, 102)), ((100, 102), (100, 120))])
 def test_worst_arc_keeps_its_sign(a1, a2, tmp_path):
     figures = measured(probe_model(), [a1, a2] + [(100, 100)] * 3, tmp_path)

@@ -1,4 +1,3 @@
-import json
 import os
 import re
 import shutil
@@ -16,7 +15,7 @@ from uctox.block import block
 from uctox.cell import corners, model, record, spec
 from uctox.cell.corners import by_name
 from uctox.draw import cdl, layout, steps
-from uctox.timing import agreement, configuration, sizing, skew, spice
+from uctox.timing import configuration, sizing, skew, spice
 
 ROOT = Path(__file__).resolve().parents[1]
 
@@ -224,7 +223,7 @@ def test_the_widths_in_the_paths_view_are_the_schematic_ones(cell):
     assert reported and reported == schematic
 
 
-# characterisation models and agreement
+# characterisation models
 
 def test_the_models_are_the_continuous_part_of_the_corner_section():
     lines = spice.models(by_name("ss_100C_3v00"))
@@ -257,38 +256,6 @@ def test_models_fail_for_a_section_without_continuous_models(tmp_path, monkeypat
     fake_kit(tmp_path, monkeypatch, ".lib tt\n.param x=1\n.include corners/tt.spice\n.endl tt\n")
     with pytest.raises(spice.SpiceError, match="includes no continuous models"):
         spice.models(Corner)
-
-
-def results(value):
-    table = [[value, 0.2], [0.3, 0.4]]
-    return {"arcs": [{"pin": "A", "output": "Y", "cell_rise": table, "cell_fall": table,
-                      "rise_transition": table, "fall_transition": table}]}
-
-
-@pytest.mark.parametrize("old,new,agrees", [
-    (1.0, 1.00099, True), (1.0, 1.00101, False), (1.00101, 1.0, False),
-    (0.05, 0.05009, True), (0.05, 0.05011, False), (0.05011, 0.05, False)])
-def test_agreement_is_within_a_tenth_of_a_percent_or_a_tenth_of_a_picosecond(old, new, agrees):
-    disagree, largest = agreement.compare(results(old), results(new))
-    assert (not disagree) == agrees
-    assert largest == pytest.approx(abs(new - old))
-
-
-def test_agreement_fails_on_a_garbled_or_missing_file(tmp_path):
-    garbled = tmp_path / "garbled.json"
-    garbled.write_text('{"arcs": [')
-    with pytest.raises(agreement.AgreementError, match="is not JSON"):
-        agreement.load(garbled)
-    with pytest.raises(agreement.AgreementError, match="cannot be read"):
-        agreement.load(tmp_path / "missing.json")
-    empty = tmp_path / "empty.json"
-    empty.write_text(json.dumps({"arcs": []}))
-    with pytest.raises(agreement.AgreementError, match="holds no arcs"):
-        agreement.load(empty)
-    broken = results(1.0)
-    broken["arcs"][0]["cell_rise"][0][0] = "x"
-    with pytest.raises(agreement.AgreementError, match="is not a number"):
-        agreement.compare(results(1.0), broken)
 
 
 def test_a_library_step_passes_over_a_refused_spec_and_names_it(tmp_path):

@@ -8,7 +8,7 @@ from .cell import corners, model, spec, template
 from .draw import layout, lef, magic
 from .draw.steps import built, drawn_width, step_cdl, step_gds, step_lef, step_mag
 from .paths import BUILD, ROOT
-from .timing import agreement, char, configuration, liberty, sizing, skew
+from .timing import agreement, char, configuration, liberty, sizing, skew, study
 from .views import datasheet, verilog
 
 
@@ -38,7 +38,8 @@ STEPS = {"cdl": step_cdl, "gds": step_gds, "mag": step_mag, "mag-gds": step_mag_
 ERRORS = (spec.SpecError, layout.LayoutError, magic.MagicError, lef.LefError, sizing.SizingError,
           char.CharError, liberty.LibertyError, verilog.VerilogError, corners.CornerError,
           skew.SkewError, datasheet.DatasheetError, model.ModelError)
-USAGE = ("usage: python -m uctox {" + "|".join(STEPS) + "} CELL, python -m uctox char CELL CORNER, "
+USAGE = ("usage: python -m uctox {" + "|".join(STEPS) + "} CELL, python -m uctox {char|char-reference} CELL CORNER, "
+         "python -m uctox char-agree OLD NEW, python -m uctox char-study, "
          "python -m uctox {paths|size|sizing-check|skew|hd-context|signoff-cells} CELL..., or python -m uctox {site|techlef|platform}")
 
 
@@ -150,9 +151,13 @@ def main(argv):
         except agreement.AgreementError as error:
             print(f"uctox char-agree: {error}", file=sys.stderr)
             return 1
-        faults = [f"{arc} {table}[{i}][{j}]: {old:.6g} ns against {new:.6g} ns"
-                  for arc, table, i, j, old, new in disagree]
-        return verdict("char-agree", faults, f"every delay and transition agrees, within {largest * 1e3:.3g} ps")
+        faults = [f"{point.place}: {point.old:.6g} {point.unit} against {point.new:.6g} {point.unit}"
+                  for point in disagree]
+        return verdict("char-agree", faults,
+                       f"every figure agrees: delays and transitions within {largest['timing'] * 1e3:.3g} ps, "
+                       f"energies within {largest['energy'] * 1e3:.3g} fJ, "
+                       f"pin capacitances within {largest['capacitance'] * 1e3:.3g} fF, "
+                       f"leakages within {largest['leakage']:.3g} nW")
     if argv and argv[0] == "bench-cells":
         try:
             decks = {f"benches/{name}.sp": (ROOT / "benches" / f"{name}.sp").read_text() for name in
@@ -195,6 +200,26 @@ def main(argv):
     if argv == ["site"]:
         path = built(BUILD / "views" / "lef" / "uctox_hv_site.lef", lef.site(template.load()))
         print(f"uctox site: wrote {path}")
+        return 0
+    if argv == ["char-study"]:
+        try:
+            entries = study.run()
+            made_by = f"build/char and build/char-reference of `make char-study` on {datetime.date.today().isoformat()}"
+            path = built(BUILD / "reports" / "char_study.md", study.report(entries, made_by))
+        except study.StudyError as error:
+            print(f"uctox char-study: {error}", file=sys.stderr)
+            return 1
+        faults = [f"{row['cell']} at {row['corner']}: {point.place}: {point.old:.6g} {point.unit} in the reference, "
+                  f"{point.new:.6g} {point.unit} in the table deck" for row in entries for point in row["over"]]
+        print(f"uctox char-study: wrote {path}")
+        return verdict("char-study", faults, "every figure agrees with its reference")
+    if len(argv) == 3 and argv[0] == "char-reference":
+        try:
+            found = char.characterise(model.load(argv[1]), corners.by_name(argv[2]), "char-reference")
+        except ERRORS as error:
+            print(f"uctox char-reference {argv[1]}: {error}", file=sys.stderr)
+            return 1
+        print(f"uctox char-reference {argv[1]}: wrote the results of {found['corner']['name']}")
         return 0
     if len(argv) == 3 and argv[0] == "char":
         step, cell, corner_name = argv

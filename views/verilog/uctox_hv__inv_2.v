@@ -27,7 +27,7 @@ module uctox_hv__inv_2 (
 `endif
 
     specify
-        (A => Y) = (0.22010, 0.22036);
+        (A => Y) = (0.22009, 0.22035);
     endspecify
 endmodule
 `endcelldefine

@@ -27,7 +27,7 @@ module uctox_hv__inv_8 (
 `endif
 
     specify
-        (A => Y) = (0.15498, 0.15521);
+        (A => Y) = (0.15498, 0.15520);
     endspecify
 endmodule
 `endcelldefine

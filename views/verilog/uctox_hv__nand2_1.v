@@ -29,7 +29,7 @@ module uctox_hv__nand2_1 (
 
     specify
         (A => Y) = (0.24894, 0.26228);
-        (B => Y) = (0.26154, 0.24938);
+        (B => Y) = (0.26153, 0.24938);
     endspecify
 endmodule
 `endcelldefine

@@ -28,7 +28,7 @@ module uctox_hv__nand2_1_5v (
 `endif
 
     specify
-        (A => Y) = (0.18442, 0.19721);
+        (A => Y) = (0.18441, 0.19721);
         (B => Y) = (0.19674, 0.18365);
     endspecify
 endmodule

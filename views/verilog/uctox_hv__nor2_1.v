@@ -29,7 +29,7 @@ module uctox_hv__nor2_1 (
 
     specify
         (A => Y) = (0.31789, 0.29830);
-        (B => Y) = (0.31386, 0.33405);
+        (B => Y) = (0.31580, 0.33405);
     endspecify
 endmodule
 `endcelldefine

@@ -28,8 +28,8 @@ module uctox_hv__nor2_1_5v (
 `endif
 
     specify
-        (A => Y) = (0.25982, 0.23809);
-        (B => Y) = (0.24242, 0.26307);
+        (A => Y) = (0.25983, 0.23808);
+        (B => Y) = (0.24269, 0.26307);
     endspecify
 endmodule
 `endcelldefine

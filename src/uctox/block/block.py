@@ -260,8 +260,16 @@ def critical_path(section):
     }
 
 
+# The kit's OpenRCX rules for each process. Fast corners take minimum RC because hold is tightest there.
+RC = {"tt": "nom", "ss": "max", "ff": "min"}
+
+
 def rc_of(corner):
-    return "max" if corner.startswith("ss_") else "nom"
+    """The OpenRCX rules of a corner, from the process at the head of its name."""
+    process = corner.split("_")[0]
+    if process not in RC:
+        raise BlockError(f"{corner}: no RC for process {process}")
+    return RC[process]
 
 
 def report(figures, text, made_by):
@@ -272,17 +280,19 @@ def report(figures, text, made_by):
         "",
         "The control block (block/uctox_hv_ctl.v) was placed and routed by `make block` and timed by",
         "block/sta.tcl in OpenSTA, with each corner's Liberty and the parasitics that OpenRCX extracted from the",
-        "routed wires with the kit's rules (nominal RC at the typical corners, maximum RC at the slow ones).",
+        "routed wires with the kit's rules. The typical corners take nominal RC, the slow ones maximum RC, and",
+        "the fast ones minimum RC, where hold is tightest.",
         "The block has no register, so a 10 ns virtual clock times it from port to port.",
         "",
         "| corner | RC | setup slack (ns) | hold slack (ns) | arrival (ns) | critical path |",
         "|---|---|---|---|---|---|",
     ]
     for corner, figure in figures.items():
+        rc = rc_of(corner)
         path = critical_path(sections.get(corner, ""))
         cells = " > ".join(f"{instance} ({master.removeprefix('uctox_hv__')})" for instance, master in path["cells"])
         lines.append(
-            f"| {corner} | {rc_of(corner)} | {figure['setup']:.3f} | {figure['hold']:.3f} | "
+            f"| {corner} | {rc} | {figure['setup']:.3f} | {figure['hold']:.3f} | "
             f"{path['arrival']:.3f} | {path['start']} > {cells} > {path['end']} |"
         )
     setup_corner, setup = worst(figures, "setup")

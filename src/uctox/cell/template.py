@@ -70,6 +70,7 @@ class Template:
         self.delay_threshold = float(table["delay_threshold"])
         self.slew_low = float(table["slew_low"])
         self.slew_high = float(table["slew_high"])
+        self.unit_transition_ps_per_ff = {name: float(value) for name, value in table["unit_transition_ps_per_ff"].items()}
         skew = data["skew"]
         self.skew_limit_pct = float(skew["limit_pct"])
         self.rise_ratio = float(skew["rise_ratio"])

@@ -1,5 +1,6 @@
 """Characterisation of one cell at one corner, in one ngspice session."""
 import json
+import resource
 
 from ..cell import logic
 from ..paths import BUILD
@@ -64,10 +65,13 @@ def leakage_deck(model, corner, netlist):
     return "\n".join(lines) + "\n", leak_names
 
 
-def deck(model, corner, netlist):
-    """The transients of every table point, or None for a cell with no arc (the tie cell)."""
+def deck(model, corner, netlist, rule=None):
+    """The transients of every table point, or None for a cell with no arc (the tie cell).
+    rule gives the timing of each point from its slew and load, the table rule
+    unless another is named."""
     template = model.template
-    made = stimulus.copies(model, own_supplies=True)
+    rule = rule or rules(model, corner)["char"]
+    made = stimulus.copies(model, own_supplies=True, pieces=stimulus.RAMP_PIECES, split=True)
     if not made:
         return None, made
     slews, loads = template.slews_ns, template.loads_pf(model.drive)
@@ -83,14 +87,14 @@ def deck(model, corner, netlist):
     lines += [".control", f"option gmin={DEFAULT_GMIN:g}"]
     for i, slew in enumerate(slews):
         for j, load in enumerate(loads):
-            values = stimulus.timing(template, slew, load, model.drive)
+            values = rule(slew, load)
             lines += [
                 f"echo uctox point {i}_{j}",
-                f"alterparam ramp={values['ramp'] * 1e-9:.6g}",
-                f"alterparam hold={values['hold'] * 1e-9:.6g}",
+                f"alterparam ramp={values['ramp'] * 1e-9:.9g}",
+                f"alterparam hold={values['hold'] * 1e-9:.9g}",
                 f"alterparam load={load * 1e-12:.6g}",
                 "reset",
-                f"tran {values['step'] * 1e-9:.4g} {values['stop'] * 1e-9:.6g}",
+                f"tran {values['step'] * 1e-9:.4g} {values['stop'] * 1e-9:.9g} 0 {values['largest'] * 1e-9:.4g}",
             ]
     lines += ["quit", ".endc", ".end"]
     return "\n".join(lines) + "\n", made
@@ -114,11 +118,9 @@ def leakage(points, leak_names, vdd):
     return power
 
 
-def table_point(values, made, model, corner, slew, load, leak_power):
+def table_point(values, made, model, corner, timing, load, leak_power):
     """One table point of every arc: the slowest side state of each output edge,
     with that state's transition and energy."""
-    template = model.template
-    timing = stimulus.timing(template, slew, load, model.drive)
     window = (timing["ramp"] + timing["hold"]) * 1e-9
     vdd = corner.vdd
     supplies = stimulus.supplied(model)
@@ -128,13 +130,11 @@ def table_point(values, made, model, corner, slew, load, leak_power):
         for copy in made:
             if copy.arc != arc:
                 continue
-            first = stimulus.edges(arc, copy.state, model.function)
-            for edge in ("rise", "fall"):
-                window_name = "in_rise" if edge == first else "in_fall"
+            for input_edge, edge in copy.edges:
                 names = [f"d_{edge}_{copy.tag}", f"t_{edge}_{copy.tag}"]
-                names += [f"q_{window_name}_v{copy.tag}_{port.lower()}" for port in supplies]
+                names += [f"q_in_{input_edge}_v{copy.tag}_{port}" for port in (port.lower() for port in supplies)]
                 delay, transition, *charges = spice.require(values, [name.lower() for name in names], copy.tag)
-                after = dict(copy.state, **{arc.pin: 1 if window_name == "in_rise" else 0})
+                after = dict(copy.state, **{arc.pin: 1 if input_edge == "rise" else 0})
                 vector = tuple((name, after[name]) for name in model.function.inputs)
                 energy = -vdd * sum(charges) - leak_power[vector] * 1e-9 * window
                 if edge == "rise":
@@ -150,10 +150,14 @@ def pin_capacitance(values, made, model, vdd):
     """Input capacitance (pF) as the charge over the swing at one table point."""
     capacitance = {}
     for pin in model.function.inputs:
-        copy = next(copy for copy in made if copy.arc.pin == pin)
-        source = f"v{copy.tag}_{pin.lower()}"
-        rise, fall = spice.require(values, [f"q_in_rise_{source}", f"q_in_fall_{source}"], copy.tag)
-        capacitance[pin] = {"rise": -rise / vdd * 1e12, "fall": fall / vdd * 1e12}
+        state = next(copy.state for copy in made if copy.arc.pin == pin)
+        for copy in made:
+            if copy.arc.pin != pin or copy.state != state:
+                continue
+            source = f"v{copy.tag}_{pin.lower()}"
+            for input_edge, _ in copy.edges:
+                charge = spice.require(values, [f"q_in_{input_edge}_{source}"], copy.tag)[0]
+                capacitance.setdefault(pin, {})[input_edge] = (-charge if input_edge == "rise" else charge) / vdd * 1e12
     return capacitance
 
 
@@ -178,8 +182,9 @@ def constant_outputs(function):
     return [output for output in function.outputs if not logic.Expression(function.expression[output]).inputs]
 
 
-def results(model, corner, printout, made, leak_names):
+def results(model, corner, printout, made, leak_names, rule=None):
     template = model.template
+    rule = rule or rules(model, corner)["char"]
     slews, loads = template.slews_ns, template.loads_pf(model.drive)
     points = spice.figures(printout)
     leak_power = leakage(points, leak_names, corner.vdd)
@@ -191,7 +196,7 @@ def results(model, corner, printout, made, leak_names):
             if values is None:
                 raise CharError(f"{model.name} at {corner.name}: ngspice printed nothing for point {i}_{j}")
             for (arc, edge), (delay, transition, energy) in table_point(
-                    values, made, model, corner, slew, load, leak_power).items():
+                    values, made, model, corner, rule(slew, load), load, leak_power).items():
                 entry = tables.setdefault(arc, {})
                 for key, value in ((f"cell_{edge}", delay * 1e9), (f"{edge}_transition", transition * 1e9),
                                    (f"{edge}_power", energy)):
@@ -230,18 +235,36 @@ def results(model, corner, printout, made, leak_names):
     }
 
 
-def characterise(model, corner):
-    """Run the worker in build/char/CORNER/CELL and return its results."""
+def rules(model, corner):
+    """Timing of each table point by the table rule, and by the reference that
+    the rule is held to."""
+    template = model.template
+    depth = stimulus.depth(model) if logic.arcs(model.function) else 1
+    inner = stimulus.inner_load(model)
+    return {
+        "char": lambda slew, load: stimulus.table_timing(template, slew, load, model.drive, depth, corner, inner),
+        "char-reference": lambda slew, load: stimulus.reference(template, slew, load, model.drive, depth, corner,
+                                                                 inner),
+    }
+
+
+def characterise(model, corner, kind="char"):
+    """Run the worker in build/KIND/CORNER/CELL and return its results."""
     netlist = extracted(model.name)
-    folder = BUILD / "char" / corner.name / model.name
+    folder = BUILD / kind / corner.name / model.name
+    rule = rules(model, corner)[kind]
+    before = resource.getrusage(resource.RUSAGE_CHILDREN)
     try:
         leak_text, leak_names = leakage_deck(model, corner, netlist)
-        text, made = deck(model, corner, netlist)
+        text, made = deck(model, corner, netlist, rule)
         printout = spice.run(leak_text, folder, "leakage")
         if text is not None:
             printout += spice.run(text, folder)
-        found = results(model, corner, printout, made, leak_names)
-    except spice.SpiceError as error:
+        found = results(model, corner, printout, made, leak_names, rule)
+    except (spice.SpiceError, stimulus.StimulusError) as error:
         raise CharError(f"{model.name} at {corner.name}: {error}") from None
+    # CPU time of the runs for the study of the table rule, never read by a view
+    after = resource.getrusage(resource.RUSAGE_CHILDREN)
+    found["ngspice_seconds"] = round(after.ru_utime + after.ru_stime - before.ru_utime - before.ru_stime, 2)
     (folder / "results.json").write_text(json.dumps(found, indent=1) + "\n")
     return found

@@ -75,7 +75,7 @@ nor2's output-side pfet at 1.3 (review row 62). Without the taper,
 nand2_1_5v, nor2_1_5v and a21oi_1_5v settled at 11% to 14%.
 
 Each cell has a one-page datasheet in `views/datasheet/` with its pins,
-devices, middle-point timing at the four corners, a picture of its layout and,
+devices, middle-point timing at the six corners, a picture of its layout and,
 for context, the nearest sky130_fd_sc_hd cell's figures at 1.8 V.
 `doc/layout_paths.md` explains the drawing engine.
 
@@ -138,7 +138,8 @@ technology LEF (`views/lef/uctox_hv.tlef`) is written from
 `template/stack.yaml`, which names the kit's rule behind every width, spacing
 and enclosure and carries the kit's typical RC values. `block/` holds a small
 output control block of every row cell, which `make block` places and routes
-with the platform and times at the four corners. The routed block passes the
+with the platform and times at the six corners, for hold at the fast ones with
+minimum RC. The routed block passes the
 DRC and LVS of signoff's routed check, and `reports/block_timing.md` gives its
 slack. `doc/platform.md` describes both. Filler placement uses fill_8 down
 to fill_1, and `make block` fails when any site of a row is left uncovered.
@@ -208,7 +209,8 @@ the reason, and `make -k` builds every other cell.
 | `make check` | builds, runs the tests and `make sizing-check`, then `signoff run signoff/uctox_hv.toml`, then the tests that read its figures |
 | `make size` | solves each logic cell's P/N ratio into `views/sizing.yaml` (a design step, never run in CI); `CELLS="..."` narrows it to those cells and the buffers that read them, and keeps every other record |
 | `make signoff-cells` | writes the cell list of the signoff configuration, `signoff/uctox_hv.cells.toml`, from `specs/` (a design step) |
-| `python -m uctox char-agree OLD NEW` | compares two characterisation results (`build/char/CORNER/CELL/results.json`) point by point and fails where a delay or transition differs by more than 0.1% and 0.1 ps |
+| `python -m uctox char-agree OLD NEW` | compares two characterisation results (`build/char/CORNER/CELL/results.json`) figure by figure and fails where a delay or transition differs by more than 0.1% and 0.1 ps, an energy by more than 0.1% and 0.1 fJ, a pin capacitance by more than 0.1% and 0.01 fF or a leakage by more than 0.1% and 1e-6 nW |
+| `make char-study` | characterises inv_1, nand2_1 and a21oi_1 at tt_025C_3v30, ss_100C_3v00 and ff_n40C_5v50 with the table rule and with its reference (`python -m uctox char-reference CELL CORNER`, a quarter of the step and twice the hold), and writes `reports/char_study.md` (a design step, never run in CI) |
 | `make sizing-check` | sweeps each logic cell around its recorded ratio and fails when the best lies more than one grid step away |
 | `make block` | builds the platform into `build/platform/`, runs the flow on the control block into `build/block/`, checks that it holds every row cell, and times it at every corner |
 | `python -m uctox.draw.pin_access LEF...` | counts each signal pin's access points and the met1 tracks that each cell blocks, and fails a pin under two points or a cell that blocks more than four of the nine inner tracks |

@@ -16,21 +16,104 @@ skew bench, so the three see the cell the same way.
 
 ## Stimulus
 
-A cell is simulated as a set of copies, one for each timing arc and each side
-state that lets the arc through. An inverter has one copy. An a21oi will have five
-(A1, A2, and B1 under three states of A1 and A2). All copies sit in one deck and
-run in one transient. Each copy's input ramps up at 0.2 ns, holds, and ramps back
-down, so one transient gives both output edges. The ramp is straight, and its
-20% to 80% time is the table's input transition.
+A cell is simulated as a set of copies, one for each timing arc, each side
+state that lets the arc through and each input edge. An inverter has two
+copies, one whose input rises and one whose input falls. An a21oi has ten (A1,
+A2, and B1 under three states of A1 and A2, each edge of each). All copies sit
+in one deck and run in one transient. Each copy starts from its own operating
+point, so the input has been at its first level for as long as it takes to
+settle, and its only edge starts at 0.2 ns. The ramp is straight, and its 20%
+to 80% time is the table's input transition.
 
-The hold after each edge allows the ramp, 1 ns, and 100 ps for each fF of load
-per unit of drive, which is more than eight time constants of a drive-1 cell at
-ss_100C_3v00. The time step resolves the faster of the input ramp and the
-quickest expected output edge by 40 points. We set it this way because ngspice's
-truncation-error control alone put a 0.5 fF output edge off by 10 ps with a
-50 ps step. Each transient stops half a step past its last window,
-because at a stop time that was an exact multiple of the step ngspice stopped
-a nand2 deck with "timestep too small".
+Each edge starts from its operating point because a stack's inner node never
+settles after an edge. With both edges in one transient, a21oi_1's A1 to Y
+rise at ss_100C_3v00 (0.2 ns, 0.5 fF) came out 1.1% quicker with half the
+hold and 0.9%, 1.7%, 3.0% and 4.1% slower with 2, 4, 16 and 64 times the
+hold, because the pull-up node between B1's pfet and the A pfets creeps
+down below a threshold of Y in the subthreshold region. From its operating
+point the same edge takes 171.5 ps against 159.6 ps. That is the slowest
+history the input can have, so the table holds the slower figure.
+
+### Table rule
+
+The time of each table point follows the cell and the corner.
+
+| quantity | rule |
+|---|---|
+| output time constant | inv_1's slower output transition per fF of load at the corner (template, `unit_transition_ps_per_ff`), over ln 4 |
+| load | the table's load plus 3 fF a unit of drive for the output's own drains |
+| hold after the edge | the ramp, then as many time constants as take the load's C V^2 down to 0.05 fJ, at the arc's pull (the drive over the depth of its deepest path), plus 4 fF of inv_1 input for each stage before the output stage at its share of the drive |
+| expected output edge | the transition at the drive alone, or a twentieth of the ramp if longer |
+| print step | the quicker of the ramp and the expected edge over 40, at least 0.5 ps |
+| largest internal step | the expected edge over 60, at least the print step |
+| input ramp | cut into 20 straight pieces |
+| stop | 1.618 largest steps past the hold |
+
+The hold follows the deepest path because a stacked cell pulls through it
+at a share of its drive, and the expected edge follows the drive alone
+because nand2_1's rise through one pfet is as quick as inv_1's. With the
+edge at the deepest path's pull, nand2_1's rise transitions moved by up to
+0.22% at ff_n40C_5v50.
+
+The largest internal step follows the output edge, and so grows far past
+the ramp at a large load. The corners of a PWL source are breakpoints, after
+which ngspice restarts with a tenth of a step, so the ramp's 20 pieces hold
+the steps inside the ramp to a share of it. With the largest step at the
+output edge and an unbroken ramp, nand2_1's A to Y rise at 0.1 ns and
+0.16 pF came out 0.05% quick, because the cell's answer to the ramp itself
+(the gate's kick through its drain) was stepped over. With
+10 pieces it was 0.004% off and with 20 pieces 0.001%.
+
+The charge of each supply and of the switching input is read from a
+capacitor of 1 pF that a current-controlled source charges with that
+source's current, so ngspice integrates it the way it integrates the load.
+A measure's own integral of the current over the printed points strayed by
+up to 0.4% of an energy at the largest loads, where the internal energy is
+the small difference of the supply's energy and the load's C V^2. The
+capacitor's 1 TOhm resistor carries the steady current of the operating
+point, which each window adds back to the charge.
+
+A stop time half a step past a single edge stopped an inv_1 deck with
+"timestep too small" at the stop, as a whole number of steps did for nand2
+before, so the stop lies an awkward 1.618 largest steps past the hold.
+
+### Reference
+
+Every change of the table rule is held to a reference deck (`python -m uctox
+char-reference CELL CORNER`), which starts each edge from its operating point
+as the table rule does, at a quarter of the sizing rule's print step for both
+the print step and the largest step, and with twice the longer of the two
+rules' holds. `python -m uctox char-agree OLD NEW` compares two runs figure by
+figure.
+
+| figure | agrees within |
+|---|---|
+| delay, transition | 0.1% or 0.1 ps |
+| energy | 0.1% or 0.1 fJ |
+| pin capacitance | 0.1% or 0.01 fF |
+| leakage | 0.1% or 1e-6 nW |
+
+Energies near zero are differences of supply integrals, so their bar needs a
+floor in their own unit. `make char-study` runs both decks for inv_1, nand2_1
+and a21oi_1 at tt_025C_3v30, ss_100C_3v00 and ff_n40C_5v50 and writes
+`reports/char_study.md`, with ngspice's seconds for each deck and the worst
+point of each kind.
+
+Every delay and transition of the study lies within its bar. The energies
+and pin capacitances of the stacked cells do not, and no step can bring them
+there. A stack's inner node creeps on after its edge, and the charge that it
+draws grows with the log of the window, so each doubling of the window adds
+about the same energy. nand2_1's B to Y rise energy at 0.5 fF grew by about
+0.2 fJ from one window to twice it, on the bar's floor of 0.1 fJ, and in
+the two-edge deck of before it failed against its own reference the same
+way. The misses are listed in `signoff/pending` as
+`library:study:stack_creep`.
+
+The sizing sweep and the skew bench still take both edges in one transient
+(`stimulus.timing`), because they only read delays at the middle point and
+`signoff` runs the bench at every corner. At the middle point a21oi_1's A1
+rise creeps by 0.27% for each doubling of the hold at ss_100C_3v00. The
+difference from the tables is listed as `library:stimulus:bench_second_edge`.
 
 ## Tables
 
@@ -175,7 +258,12 @@ tt_025C_5v00), and each cell's skew is a stretch row.
 | sizing loop, cycle rule, round limit | `tests/test_sizing.py`, with stand-in sweeps |
 | `make size` of some cells keeps the other records, sizes the buffers after inv_1, stops only a refused spec's cell and draws every cell again at its record | `tests/test_user_path.py`, with stand-in sweeps |
 | the continuous models of a corner's section, and a kit without the section or without continuous models | `tests/test_user_path.py` |
-| agreement of two characterisations within 0.1% or 0.1 ps, just inside and past both bounds, and garbled results | `tests/test_user_path.py` |
+| agreement of two characterisations, every kind of figure just inside and past both bounds in both orders, and missing or garbled runs | `tests/test_agreement.py` |
+| one edge a copy from its own operating point, the ramp's pieces on the straight ramp | `tests/test_char.py` |
+| charges of the integrators, of known area and of a steady current, against a hand calculation | `tests/test_char.py`, through ngspice |
+| the table rule's hold against load, depth and corner, a corner the template lacks, and the reference's hold | `tests/test_char.py` |
+| the table rule against the reference at inv_1's slowest and quickest points, a second simulation | `tests/test_char.py`, through ngspice |
+| the study's worst points of each kind, in either order, and a missing or garbled run | `tests/test_study.py` |
 | sizing check at one step and just past it, both directions | `tests/test_sizing.py` |
 | missing and garbled sizing records | `tests/test_sizing.py`, cases in `tests/cases/sizing/` |
 | slowest side state and energy by hand | `tests/test_char.py` |
@@ -185,7 +273,7 @@ tt_025C_5v00), and each cell's skew is a stretch row.
 | buf_2 and a21oi_1 at one slew and two loads, on netlists made from their CDL | `tests/test_char.py`, netlists from `tests/netlists.py` |
 | tie cell Liberty and Verilog from a results case, and garbled results | `tests/test_liberty.py`, `tests/test_verilog.py`, case in `tests/cases/char/` |
 | size, sizing-check and skew pass over cells that are not logic | `tests/test_sizing.py`, `tests/test_skew.py` |
-| bench limits just past 10% and 1.1, and the worst arc in either order | `tests/test_skew.py`, through ngspice |
+| bench limits just past 10% and 1.1, the worst arc in either order, and the slowest of three side states in each place | `tests/test_skew.py`, through ngspice |
 | each supply's bench holds only the cells aimed at it, and a supply without a logic cell fails | `tests/test_skew.py` |
 | each skew bench has its two yield rows at its own supply's typical corner, and a `_5v` cell is drawn at its own record, never its twin's | `tests/test_user_path.py` |
 | max_capacitance against a second simulation | `tests/test_built_views.py`, with a deck of its own |

@@ -34,10 +34,12 @@ substrate and fringe for each layer, and the resistance of each cut.
 neighbours, which is 9% to 11% under the kit's OpenRCX rules for an isolated
 wire on met1 and met2. The flow uses these values only for its estimates.
 
-The block's sign-off timing uses OpenRCX with the kit's own rules instead,
-nominal for the typical corners and maximum for the slow ones, on the routed
-wires. OpenRCX's `-lef_rc` option would not take our LEF values: alone it
-stops for want of a model file, and with one it ignores the LEF.
+The block's sign-off timing uses OpenRCX with the kit's own rules instead, on
+the routed wires. The typical corners take nominal RC and the slow ones maximum
+RC. The fast corners take minimum RC, since hold is tightest there, and a
+corner of any other process stops the timing run. OpenRCX's `-lef_rc` option
+would not take our LEF values: alone it stops for want of a model file, and
+with one it ignores the LEF.
 
 ## Block
 
@@ -69,8 +71,8 @@ because a dont_touch instance takes no new connection, and then marks every
 instance dont_touch, because the flow would otherwise remove the buffer,
 resize gates and buffer the ports. `make block` runs the flow into
 `build/block/` with OR_SEED 1, fails if the final DEF lacks any row cell or
-has a gap in a row, and times the block with `block/sta.tcl` at the four
-corners.
+has a gap in a row, and times the block with `block/sta.tcl` for setup and
+hold at all six corners.
 `reports/block_timing.md` keeps the figures of the last run. The block has no
 register, so a 10 ns virtual clock times it from port to port with 2 ns input
 and output delays, a buf_2 driving every input and 50 fF on every output.

@@ -3,14 +3,17 @@
 
 The control block (block/uctox_hv_ctl.v) was placed and routed by `make block` and timed by
 block/sta.tcl in OpenSTA, with each corner's Liberty and the parasitics that OpenRCX extracted from the
-routed wires with the kit's rules (nominal RC at the typical corners, maximum RC at the slow ones).
+routed wires with the kit's rules. The typical corners take nominal RC, the slow ones maximum RC, and
+the fast ones minimum RC, where hold is tightest.
 The block has no register, so a 10 ns virtual clock times it from port to port.
 
 | corner | RC | setup slack (ns) | hold slack (ns) | arrival (ns) | critical path |
 |---|---|---|---|---|---|
-| tt_025C_3v30 | nom | 4.825 | 4.474 | 3.175 | en_n > u_en (inv_1) > u_and1 (nand2_1) > u_pass1 (inv_2) > u_gate1 (nor2_1) > u_drive1 (inv_8) > pad_d1 |
-| ss_100C_3v00 | max | 4.334 | 4.657 | 3.666 | en_n > u_en (inv_1) > u_and1 (nand2_1) > u_pass1 (inv_2) > u_gate1 (nor2_1) > u_drive1 (inv_8) > pad_d1 |
+| tt_025C_3v30 | nom | 4.824 | 4.474 | 3.176 | en_n > u_en (inv_1) > u_and1 (nand2_1) > u_pass1 (inv_2) > u_gate1 (nor2_1) > u_drive1 (inv_8) > pad_d1 |
+| ss_100C_3v00 | max | 4.332 | 4.657 | 3.668 | en_n > u_en (inv_1) > u_and1 (nand2_1) > u_pass1 (inv_2) > u_gate1 (nor2_1) > u_drive1 (inv_8) > pad_d1 |
 | tt_025C_5v00 | nom | 5.126 | 4.351 | 2.874 | en_n > u_en (inv_1) > u_and1 (nand2_1) > u_pass1 (inv_2) > u_gate1 (nor2_1) > u_drive1 (inv_8) > pad_d1 |
-| ss_100C_4v50 | max | 4.833 | 4.466 | 3.167 | en_n > u_en (inv_1) > u_and1 (nand2_1) > u_pass1 (inv_2) > u_gate1 (nor2_1) > u_drive1 (inv_8) > pad_d1 |
+| ss_100C_4v50 | max | 4.832 | 4.466 | 3.168 | en_n > u_en (inv_1) > u_and1 (nand2_1) > u_pass1 (inv_2) > u_gate1 (nor2_1) > u_drive1 (inv_8) > pad_d1 |
+| ff_n40C_3v60 | min | 5.128 | 4.358 | 2.872 | en_n > u_en (inv_1) > u_and1 (nand2_1) > u_pass1 (inv_2) > u_gate1 (nor2_1) > u_drive1 (inv_8) > pad_d1 |
+| ff_n40C_5v50 | min | 5.313 | 4.271 | 2.687 | en_n > u_en (inv_1) > u_and1 (nand2_1) > u_pass1 (inv_2) > u_gate1 (nor2_1) > u_drive1 (inv_8) > pad_d1 |
 
-The least setup slack is 4.334 ns at ss_100C_3v00, and the least hold slack 4.351 ns at tt_025C_5v00. Arrival times include the 2 ns input delay.
+The least setup slack is 4.332 ns at ss_100C_3v00, and the least hold slack 4.271 ns at ff_n40C_5v50. Arrival times include the 2 ns input delay.

@@ -15,14 +15,14 @@ Function `buf` at drive 2, aimed at 3.3 V.
 
 The x position is the centre of the mcon-sized access square that each signal pin holds on the pin grid, read from the pin shapes of the layout. Direction and layer are read from the LEF, and capacitance is the Liberty pin capacitance at each corner.
 
-| pin | direction | layer | x (um) | C at tt_025C_3v30 (fF) | C at ss_100C_3v00 (fF) | C at tt_025C_5v00 (fF) | C at ss_100C_4v50 (fF) |
-|---|---|---|---|---|---|---|---|
-| A | input | li1 | 0.720 | 3.588 | 3.529 | 3.702 | 3.642 |
-| VGND | inout | met1 |  |  |  |  |  |
-| VNB | inout | pwell |  |  |  |  |  |
-| VPB | inout | nwell |  |  |  |  |  |
-| VPWR | inout | met1 |  |  |  |  |  |
-| X | output | li1 | 2.160 |  |  |  |  |
+| pin | direction | layer | x (um) | C at tt_025C_3v30 (fF) | C at ss_100C_3v00 (fF) | C at tt_025C_5v00 (fF) | C at ss_100C_4v50 (fF) | C at ff_n40C_3v60 (fF) | C at ff_n40C_5v50 (fF) |
+|---|---|---|---|---|---|---|---|---|---|
+| A | input | li1 | 0.720 | 3.588 | 3.53 | 3.702 | 3.643 | 3.656 | 3.768 |
+| VGND | inout | met1 |  |  |  |  |  |  |  |
+| VNB | inout | pwell |  |  |  |  |  |  |  |
+| VPB | inout | nwell |  |  |  |  |  |  |  |
+| VPWR | inout | met1 |  |  |  |  |  |  |  |
+| X | output | li1 | 2.160 |  |  |  |  |  |  |
 
 ## Size
 
@@ -53,10 +53,12 @@ Every figure is the value printed in the corner's Liberty at the middle point, 0
 
 | corner | arc | rise delay (ns) | fall delay (ns) | rise transition (ns) | fall transition (ns) | rise energy (pJ) | fall energy (pJ) |
 |---|---|---|---|---|---|---|---|
-| tt_025C_3v30 | A -> X | 0.37429 | 0.37459 | 0.18556 | 0.15600 | 0.0581982 | 0.0955428 |
-| ss_100C_3v00 | A -> X | 0.50576 | 0.48186 | 0.25326 | 0.21846 | 0.0443627 | 0.0746582 |
-| tt_025C_5v00 | A -> X | 0.29295 | 0.28058 | 0.13700 | 0.12662 | 0.211094 | 0.296292 |
-| ss_100C_4v50 | A -> X | 0.37254 | 0.34784 | 0.18009 | 0.16732 | 0.137115 | 0.204602 |
+| tt_025C_3v30 | A -> X | 0.37429 | 0.37459 | 0.18559 | 0.15602 | 0.0582018 | 0.0955511 |
+| ss_100C_3v00 | A -> X | 0.50576 | 0.48187 | 0.25329 | 0.21851 | 0.0443659 | 0.0746665 |
+| tt_025C_5v00 | A -> X | 0.29295 | 0.28058 | 0.13702 | 0.12665 | 0.211099 | 0.296311 |
+| ss_100C_4v50 | A -> X | 0.37255 | 0.34785 | 0.18012 | 0.16734 | 0.137125 | 0.20462 |
+| ff_n40C_3v60 | A -> X | 0.28621 | 0.30135 | 0.13846 | 0.11930 | 0.0809685 | 0.126372 |
+| ff_n40C_5v50 | A -> X | 0.24598 | 0.23480 | 0.10677 | 0.10232 | 0.333077 | 0.437579 |
 
 Leakage is the Liberty's cell_leakage_power, the mean over the input states.
 
@@ -66,6 +68,8 @@ Leakage is the Liberty's cell_leakage_power, the mean over the input states.
 | ss_100C_3v00 | 0.191244 |
 | tt_025C_5v00 | 0.0465852 |
 | ss_100C_4v50 | 0.441823 |
+| ff_n40C_3v60 | 0.000686413 |
+| ff_n40C_5v50 | 0.00957157 |
 
 ## Skew
 

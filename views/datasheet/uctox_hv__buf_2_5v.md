@@ -15,14 +15,14 @@ Function `buf` at drive 2, aimed at 5 V.
 
 The x position is the centre of the mcon-sized access square that each signal pin holds on the pin grid, read from the pin shapes of the layout. Direction and layer are read from the LEF, and capacitance is the Liberty pin capacitance at each corner.
 
-| pin | direction | layer | x (um) | C at tt_025C_3v30 (fF) | C at ss_100C_3v00 (fF) | C at tt_025C_5v00 (fF) | C at ss_100C_4v50 (fF) |
-|---|---|---|---|---|---|---|---|
-| A | input | li1 | 0.720 | 3.394 | 3.34 | 3.494 | 3.44 |
-| VGND | inout | met1 |  |  |  |  |  |
-| VNB | inout | pwell |  |  |  |  |  |
-| VPB | inout | nwell |  |  |  |  |  |
-| VPWR | inout | met1 |  |  |  |  |  |
-| X | output | li1 | 2.160 |  |  |  |  |
+| pin | direction | layer | x (um) | C at tt_025C_3v30 (fF) | C at ss_100C_3v00 (fF) | C at tt_025C_5v00 (fF) | C at ss_100C_4v50 (fF) | C at ff_n40C_3v60 (fF) | C at ff_n40C_5v50 (fF) |
+|---|---|---|---|---|---|---|---|---|---|
+| A | input | li1 | 0.720 | 3.394 | 3.341 | 3.494 | 3.44 | 3.456 | 3.554 |
+| VGND | inout | met1 |  |  |  |  |  |  |  |
+| VNB | inout | pwell |  |  |  |  |  |  |  |
+| VPB | inout | nwell |  |  |  |  |  |  |  |
+| VPWR | inout | met1 |  |  |  |  |  |  |  |
+| X | output | li1 | 2.160 |  |  |  |  |  |  |
 
 ## Size
 
@@ -53,10 +53,12 @@ Every figure is the value printed in the corner's Liberty at the middle point, 0
 
 | corner | arc | rise delay (ns) | fall delay (ns) | rise transition (ns) | fall transition (ns) | rise energy (pJ) | fall energy (pJ) |
 |---|---|---|---|---|---|---|---|
-| tt_025C_3v30 | A -> X | 0.37947 | 0.38620 | 0.20344 | 0.15778 | 0.0546279 | 0.0912456 |
-| ss_100C_3v00 | A -> X | 0.51590 | 0.49692 | 0.27889 | 0.22118 | 0.0417636 | 0.071281 |
-| tt_025C_5v00 | A -> X | 0.29246 | 0.29294 | 0.14967 | 0.12813 | 0.196846 | 0.281191 |
-| ss_100C_4v50 | A -> X | 0.37563 | 0.36155 | 0.19748 | 0.16921 | 0.127802 | 0.194796 |
+| tt_025C_3v30 | A -> X | 0.37947 | 0.38620 | 0.20346 | 0.15780 | 0.0546304 | 0.0912537 |
+| ss_100C_3v00 | A -> X | 0.51591 | 0.49692 | 0.27890 | 0.22123 | 0.0417666 | 0.0712882 |
+| tt_025C_5v00 | A -> X | 0.29247 | 0.29294 | 0.14968 | 0.12816 | 0.196858 | 0.28121 |
+| ss_100C_4v50 | A -> X | 0.37564 | 0.36155 | 0.19750 | 0.16924 | 0.127811 | 0.194815 |
+| ff_n40C_3v60 | A -> X | 0.28778 | 0.31122 | 0.15103 | 0.12073 | 0.075925 | 0.120643 |
+| ff_n40C_5v50 | A -> X | 0.24283 | 0.24698 | 0.11627 | 0.10341 | 0.312715 | 0.415798 |
 
 Leakage is the Liberty's cell_leakage_power, the mean over the input states.
 
@@ -66,6 +68,8 @@ Leakage is the Liberty's cell_leakage_power, the mean over the input states.
 | ss_100C_3v00 | 0.191367 |
 | tt_025C_5v00 | 0.0466085 |
 | ss_100C_4v50 | 0.442166 |
+| ff_n40C_3v60 | 0.000686757 |
+| ff_n40C_5v50 | 0.0084954 |
 
 ## Skew
 
@@ -74,7 +78,7 @@ Skew is |tplh - tphl| over their mean, worst over the arcs, with tplh and tphl r
 | corner | worst arc | tplh (ns) | tphl (ns) | skew (%) |
 |---|---|---|---|---|
 | tt_025C_3v30 | A -> X | 0.37947 | 0.38620 | 1.76 |
-| tt_025C_5v00 | A -> X | 0.29246 | 0.29294 | 0.16 |
+| tt_025C_5v00 | A -> X | 0.29247 | 0.29294 | 0.16 |
 
 ## Layout
 
@@ -91,5 +95,5 @@ Its delays are taken at the table point nearest by ratio to our middle point, th
 |---|---|---|
 | area (um²) | 5.0048 | 13.6752 |
 | A capacitance (fF) | 1.727 | 3.494 |
-| A -> X rise delay (ns) | 0.2787439 | 0.29246 |
+| A -> X rise delay (ns) | 0.2787439 | 0.29247 |
 | A -> X fall delay (ns) | 0.2912927 | 0.29294 |

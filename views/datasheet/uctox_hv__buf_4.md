@@ -15,14 +15,14 @@ Function `buf` at drive 4, aimed at 3.3 V.
 
 The x position is the centre of the mcon-sized access square that each signal pin holds on the pin grid, read from the pin shapes of the layout. Direction and layer are read from the LEF, and capacitance is the Liberty pin capacitance at each corner.
 
-| pin | direction | layer | x (um) | C at tt_025C_3v30 (fF) | C at ss_100C_3v00 (fF) | C at tt_025C_5v00 (fF) | C at ss_100C_4v50 (fF) |
-|---|---|---|---|---|---|---|---|
-| A | input | li1 | 0.720 | 4.279 | 4.201 | 4.431 | 4.352 |
-| VGND | inout | met1 |  |  |  |  |  |
-| VNB | inout | pwell |  |  |  |  |  |
-| VPB | inout | nwell |  |  |  |  |  |
-| VPWR | inout | met1 |  |  |  |  |  |
-| X | output | li1 | 2.160 |  |  |  |  |
+| pin | direction | layer | x (um) | C at tt_025C_3v30 (fF) | C at ss_100C_3v00 (fF) | C at tt_025C_5v00 (fF) | C at ss_100C_4v50 (fF) | C at ff_n40C_3v60 (fF) | C at ff_n40C_5v50 (fF) |
+|---|---|---|---|---|---|---|---|---|---|
+| A | input | li1 | 0.720 | 4.279 | 4.201 | 4.431 | 4.352 | 4.368 | 4.518 |
+| VGND | inout | met1 |  |  |  |  |  |  |  |
+| VNB | inout | pwell |  |  |  |  |  |  |  |
+| VPB | inout | nwell |  |  |  |  |  |  |  |
+| VPWR | inout | met1 |  |  |  |  |  |  |  |
+| X | output | li1 | 2.160 |  |  |  |  |  |  |
 
 ## Size
 
@@ -53,10 +53,12 @@ Every figure is the value printed in the corner's Liberty at the middle point, 0
 
 | corner | arc | rise delay (ns) | fall delay (ns) | rise transition (ns) | fall transition (ns) | rise energy (pJ) | fall energy (pJ) |
 |---|---|---|---|---|---|---|---|
-| tt_025C_3v30 | A -> X | 0.39833 | 0.39755 | 0.15252 | 0.13439 | 0.122088 | 0.163428 |
-| ss_100C_3v00 | A -> X | 0.52406 | 0.50511 | 0.20825 | 0.18705 | 0.0938846 | 0.128027 |
-| tt_025C_5v00 | A -> X | 0.31417 | 0.29652 | 0.11642 | 0.11027 | 0.447052 | 0.516162 |
-| ss_100C_4v50 | A -> X | 0.39135 | 0.36600 | 0.14977 | 0.14319 | 0.293609 | 0.356615 |
+| tt_025C_3v30 | A -> X | 0.39833 | 0.39755 | 0.15253 | 0.13441 | 0.122094 | 0.163436 |
+| ss_100C_3v00 | A -> X | 0.52406 | 0.50511 | 0.20828 | 0.18707 | 0.0938893 | 0.128035 |
+| tt_025C_5v00 | A -> X | 0.31418 | 0.29652 | 0.11644 | 0.11029 | 0.447083 | 0.51618 |
+| ss_100C_4v50 | A -> X | 0.39135 | 0.36600 | 0.14979 | 0.14322 | 0.29362 | 0.356641 |
+| ff_n40C_3v60 | A -> X | 0.31372 | 0.32190 | 0.11563 | 0.10421 | 0.16582 | 0.213832 |
+| ff_n40C_5v50 | A -> X | 0.26963 | 0.25159 | 0.09078 | 0.08937 | 0.651355 | 0.745031 |
 
 Leakage is the Liberty's cell_leakage_power, the mean over the input states.
 
@@ -66,6 +68,8 @@ Leakage is the Liberty's cell_leakage_power, the mean over the input states.
 | ss_100C_3v00 | 0.32729 |
 | tt_025C_5v00 | 0.0761132 |
 | ss_100C_4v50 | 0.756908 |
+| ff_n40C_3v60 | 0.00105128 |
+| ff_n40C_5v50 | 0.0195944 |
 
 ## Skew
 
@@ -74,7 +78,7 @@ Skew is |tplh - tphl| over their mean, worst over the arcs, with tplh and tphl r
 | corner | worst arc | tplh (ns) | tphl (ns) | skew (%) |
 |---|---|---|---|---|
 | tt_025C_3v30 | A -> X | 0.39833 | 0.39755 | 0.20 |
-| tt_025C_5v00 | A -> X | 0.31417 | 0.29652 | 5.78 |
+| tt_025C_5v00 | A -> X | 0.31418 | 0.29652 | 5.78 |
 
 ## Layout
 

@@ -15,14 +15,14 @@ Function `buf` at drive 4, aimed at 5 V.
 
 The x position is the centre of the mcon-sized access square that each signal pin holds on the pin grid, read from the pin shapes of the layout. Direction and layer are read from the LEF, and capacitance is the Liberty pin capacitance at each corner.
 
-| pin | direction | layer | x (um) | C at tt_025C_3v30 (fF) | C at ss_100C_3v00 (fF) | C at tt_025C_5v00 (fF) | C at ss_100C_4v50 (fF) |
-|---|---|---|---|---|---|---|---|
-| A | input | li1 | 0.720 | 4.019 | 3.948 | 4.153 | 4.081 |
-| VGND | inout | met1 |  |  |  |  |  |
-| VNB | inout | pwell |  |  |  |  |  |
-| VPB | inout | nwell |  |  |  |  |  |
-| VPWR | inout | met1 |  |  |  |  |  |
-| X | output | li1 | 2.160 |  |  |  |  |
+| pin | direction | layer | x (um) | C at tt_025C_3v30 (fF) | C at ss_100C_3v00 (fF) | C at tt_025C_5v00 (fF) | C at ss_100C_4v50 (fF) | C at ff_n40C_3v60 (fF) | C at ff_n40C_5v50 (fF) |
+|---|---|---|---|---|---|---|---|---|---|
+| A | input | li1 | 0.720 | 4.02 | 3.949 | 4.153 | 4.082 | 4.101 | 4.232 |
+| VGND | inout | met1 |  |  |  |  |  |  |  |
+| VNB | inout | pwell |  |  |  |  |  |  |  |
+| VPB | inout | nwell |  |  |  |  |  |  |  |
+| VPWR | inout | met1 |  |  |  |  |  |  |  |
+| X | output | li1 | 2.160 |  |  |  |  |  |  |
 
 ## Size
 
@@ -53,10 +53,12 @@ Every figure is the value printed in the corner's Liberty at the middle point, 0
 
 | corner | arc | rise delay (ns) | fall delay (ns) | rise transition (ns) | fall transition (ns) | rise energy (pJ) | fall energy (pJ) |
 |---|---|---|---|---|---|---|---|
-| tt_025C_3v30 | A -> X | 0.39798 | 0.40975 | 0.16252 | 0.13690 | 0.113228 | 0.15548 |
-| ss_100C_3v00 | A -> X | 0.52583 | 0.52125 | 0.22197 | 0.19109 | 0.0874587 | 0.121704 |
-| tt_025C_5v00 | A -> X | 0.31065 | 0.31012 | 0.12206 | 0.11234 | 0.40438 | 0.486265 |
-| ss_100C_4v50 | A -> X | 0.38948 | 0.38006 | 0.15877 | 0.14580 | 0.268449 | 0.338665 |
+| tt_025C_3v30 | A -> X | 0.39798 | 0.40975 | 0.16254 | 0.13692 | 0.113234 | 0.155491 |
+| ss_100C_3v00 | A -> X | 0.52583 | 0.52125 | 0.22199 | 0.19111 | 0.0874662 | 0.121714 |
+| tt_025C_5v00 | A -> X | 0.31066 | 0.31012 | 0.12206 | 0.11236 | 0.404395 | 0.486284 |
+| ss_100C_4v50 | A -> X | 0.38948 | 0.38007 | 0.15880 | 0.14582 | 0.268463 | 0.338689 |
+| ff_n40C_3v60 | A -> X | 0.31114 | 0.33211 | 0.12279 | 0.10615 | 0.153588 | 0.203745 |
+| ff_n40C_5v50 | A -> X | 0.26355 | 0.26346 | 0.09555 | 0.09117 | 0.604145 | 0.708189 |
 
 Leakage is the Liberty's cell_leakage_power, the mean over the input states.
 
@@ -66,6 +68,8 @@ Leakage is the Liberty's cell_leakage_power, the mean over the input states.
 | ss_100C_3v00 | 0.3272 |
 | tt_025C_5v00 | 0.075953 |
 | ss_100C_4v50 | 0.755126 |
+| ff_n40C_3v60 | 0.00105135 |
+| ff_n40C_5v50 | 0.016798 |
 
 ## Skew
 
@@ -74,7 +78,7 @@ Skew is |tplh - tphl| over their mean, worst over the arcs, with tplh and tphl r
 | corner | worst arc | tplh (ns) | tphl (ns) | skew (%) |
 |---|---|---|---|---|
 | tt_025C_3v30 | A -> X | 0.39798 | 0.40975 | 2.91 |
-| tt_025C_5v00 | A -> X | 0.31065 | 0.31012 | 0.17 |
+| tt_025C_5v00 | A -> X | 0.31066 | 0.31012 | 0.17 |
 
 ## Layout
 
@@ -91,5 +95,5 @@ Its delays are taken at the table point nearest by ratio to our middle point, th
 |---|---|---|
 | area (um²) | 7.5072 | 19.536 |
 | A capacitance (fF) | 2.4 | 4.153 |
-| A -> X rise delay (ns) | 0.2658182 | 0.31065 |
+| A -> X rise delay (ns) | 0.2658182 | 0.31066 |
 | A -> X fall delay (ns) | 0.297685 | 0.31012 |

@@ -58,6 +58,8 @@ Leakage is the Liberty's cell_leakage_power.
 | ss_100C_3v00 | 0 |
 | tt_025C_5v00 | 0 |
 | ss_100C_4v50 | 0 |
+| ff_n40C_3v60 | 0 |
+| ff_n40C_5v50 | 0 |
 
 ## Layout
 

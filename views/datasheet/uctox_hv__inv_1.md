@@ -15,14 +15,14 @@ Function `inv` at drive 1, aimed at 3.3 V.
 
 The x position is the centre of the mcon-sized access square that each signal pin holds on the pin grid, read from the pin shapes of the layout. Direction and layer are read from the LEF, and capacitance is the Liberty pin capacitance at each corner.
 
-| pin | direction | layer | x (um) | C at tt_025C_3v30 (fF) | C at ss_100C_3v00 (fF) | C at tt_025C_5v00 (fF) | C at ss_100C_4v50 (fF) |
-|---|---|---|---|---|---|---|---|
-| A | input | li1 | 0.720 | 4.058 | 3.98 | 4.211 | 4.132 |
-| VGND | inout | met1 |  |  |  |  |  |
-| VNB | inout | pwell |  |  |  |  |  |
-| VPB | inout | nwell |  |  |  |  |  |
-| VPWR | inout | met1 |  |  |  |  |  |
-| Y | output | li1 | 1.200 |  |  |  |  |
+| pin | direction | layer | x (um) | C at tt_025C_3v30 (fF) | C at ss_100C_3v00 (fF) | C at tt_025C_5v00 (fF) | C at ss_100C_4v50 (fF) | C at ff_n40C_3v60 (fF) | C at ff_n40C_5v50 (fF) |
+|---|---|---|---|---|---|---|---|---|---|
+| A | input | li1 | 0.720 | 4.059 | 3.981 | 4.211 | 4.132 | 4.148 | 4.298 |
+| VGND | inout | met1 |  |  |  |  |  |  |  |
+| VNB | inout | pwell |  |  |  |  |  |  |  |
+| VPB | inout | nwell |  |  |  |  |  |  |  |
+| VPWR | inout | met1 |  |  |  |  |  |  |  |
+| Y | output | li1 | 1.200 |  |  |  |  |  |  |
 
 ## Size
 
@@ -51,10 +51,12 @@ Every figure is the value printed in the corner's Liberty at the middle point, 0
 
 | corner | arc | rise delay (ns) | fall delay (ns) | rise transition (ns) | fall transition (ns) | rise energy (pJ) | fall energy (pJ) |
 |---|---|---|---|---|---|---|---|
-| tt_025C_3v30 | A -> Y | 0.27848 | 0.27841 | 0.23414 | 0.24515 | 0.0435543 | -0.00553469 |
-| ss_100C_3v00 | A -> Y | 0.33468 | 0.35996 | 0.28758 | 0.31286 | 0.0330047 | -0.00634222 |
-| tt_025C_5v00 | A -> Y | 0.20095 | 0.22950 | 0.20442 | 0.21754 | 0.163887 | 0.0328251 |
-| ss_100C_4v50 | A -> Y | 0.23970 | 0.28489 | 0.23581 | 0.25854 | 0.101865 | 0.00467191 |
+| tt_025C_3v30 | A -> Y | 0.27847 | 0.27841 | 0.23419 | 0.24518 | 0.0435618 | -0.00553427 |
+| ss_100C_3v00 | A -> Y | 0.33467 | 0.35995 | 0.28763 | 0.31291 | 0.0330117 | -0.00634015 |
+| tt_025C_5v00 | A -> Y | 0.20094 | 0.22950 | 0.20447 | 0.21758 | 0.163888 | 0.032829 |
+| ss_100C_4v50 | A -> Y | 0.23969 | 0.28488 | 0.23586 | 0.25855 | 0.101875 | 0.00467478 |
+| ff_n40C_3v60 | A -> Y | 0.23152 | 0.22154 | 0.19603 | 0.20928 | 0.0616897 | 0.000135832 |
+| ff_n40C_5v50 | A -> Y | 0.17414 | 0.19730 | 0.17671 | 0.19130 | 0.255167 | 0.0933835 |
 
 Leakage is the Liberty's cell_leakage_power, the mean over the input states.
 
@@ -64,6 +66,8 @@ Leakage is the Liberty's cell_leakage_power, the mean over the input states.
 | ss_100C_3v00 | 0.0660147 |
 | tt_025C_5v00 | 0.0153213 |
 | ss_100C_4v50 | 0.152431 |
+| ff_n40C_3v60 | 0.000211475 |
+| ff_n40C_5v50 | 0.00437784 |
 
 ## Skew
 
@@ -71,8 +75,8 @@ Skew is |tplh - tphl| over their mean, worst over the arcs, with tplh and tphl r
 
 | corner | worst arc | tplh (ns) | tphl (ns) | skew (%) |
 |---|---|---|---|---|
-| tt_025C_3v30 | A -> Y | 0.27848 | 0.27841 | 0.03 |
-| tt_025C_5v00 | A -> Y | 0.20095 | 0.22950 | 13.27 |
+| tt_025C_3v30 | A -> Y | 0.27847 | 0.27841 | 0.02 |
+| tt_025C_5v00 | A -> Y | 0.20094 | 0.22950 | 13.27 |
 
 ## Layout
 
@@ -88,6 +92,6 @@ Its delays are taken at the table point nearest by ratio to our middle point, th
 | figure | sky130_fd_sc_hd__inv_1 | uctox_hv__inv_1 at tt_025C_3v30 |
 |---|---|---|
 | area (um²) | 3.7536 | 5.8608 |
-| A capacitance (fF) | 2.302 | 4.058 |
-| A -> Y rise delay (ns) | 0.2799442 | 0.27848 |
+| A capacitance (fF) | 2.302 | 4.059 |
+| A -> Y rise delay (ns) | 0.2799442 | 0.27847 |
 | A -> Y fall delay (ns) | 0.2024078 | 0.27841 |

@@ -15,14 +15,14 @@ Function `inv` at drive 1, aimed at 5 V.
 
 The x position is the centre of the mcon-sized access square that each signal pin holds on the pin grid, read from the pin shapes of the layout. Direction and layer are read from the LEF, and capacitance is the Liberty pin capacitance at each corner.
 
-| pin | direction | layer | x (um) | C at tt_025C_3v30 (fF) | C at ss_100C_3v00 (fF) | C at tt_025C_5v00 (fF) | C at ss_100C_4v50 (fF) |
-|---|---|---|---|---|---|---|---|
-| A | input | li1 | 0.720 | 3.787 | 3.717 | 3.921 | 3.849 |
-| VGND | inout | met1 |  |  |  |  |  |
-| VNB | inout | pwell |  |  |  |  |  |
-| VPB | inout | nwell |  |  |  |  |  |
-| VPWR | inout | met1 |  |  |  |  |  |
-| Y | output | li1 | 1.200 |  |  |  |  |
+| pin | direction | layer | x (um) | C at tt_025C_3v30 (fF) | C at ss_100C_3v00 (fF) | C at tt_025C_5v00 (fF) | C at ss_100C_4v50 (fF) | C at ff_n40C_3v60 (fF) | C at ff_n40C_5v50 (fF) |
+|---|---|---|---|---|---|---|---|---|---|
+| A | input | li1 | 0.720 | 3.788 | 3.717 | 3.922 | 3.85 | 3.869 | 4 |
+| VGND | inout | met1 |  |  |  |  |  |  |  |
+| VNB | inout | pwell |  |  |  |  |  |  |  |
+| VPB | inout | nwell |  |  |  |  |  |  |  |
+| VPWR | inout | met1 |  |  |  |  |  |  |  |
+| Y | output | li1 | 1.200 |  |  |  |  |  |  |
 
 ## Size
 
@@ -51,10 +51,12 @@ Every figure is the value printed in the corner's Liberty at the middle point, 0
 
 | corner | arc | rise delay (ns) | fall delay (ns) | rise transition (ns) | fall transition (ns) | rise energy (pJ) | fall energy (pJ) |
 |---|---|---|---|---|---|---|---|
-| tt_025C_3v30 | A -> Y | 0.30049 | 0.27547 | 0.25428 | 0.24543 | 0.0401162 | -0.00464359 |
-| ss_100C_3v00 | A -> Y | 0.36068 | 0.35700 | 0.31840 | 0.31220 | 0.0304743 | -0.00546107 |
-| tt_025C_5v00 | A -> Y | 0.22329 | 0.22385 | 0.21539 | 0.22010 | 0.147919 | 0.0309908 |
-| ss_100C_4v50 | A -> Y | 0.26385 | 0.28013 | 0.25288 | 0.25989 | 0.0930343 | 0.00490746 |
+| tt_025C_3v30 | A -> Y | 0.30048 | 0.27546 | 0.25430 | 0.24546 | 0.0401229 | -0.00464199 |
+| ss_100C_3v00 | A -> Y | 0.36067 | 0.35699 | 0.31842 | 0.31222 | 0.0304801 | -0.00545984 |
+| tt_025C_5v00 | A -> Y | 0.22328 | 0.22385 | 0.21542 | 0.22012 | 0.147927 | 0.0309942 |
+| ss_100C_4v50 | A -> Y | 0.26384 | 0.28012 | 0.25291 | 0.25993 | 0.0930462 | 0.00491143 |
+| ff_n40C_3v60 | A -> Y | 0.25027 | 0.21811 | 0.20947 | 0.21035 | 0.0569154 | 0.000679385 |
+| ff_n40C_5v50 | A -> Y | 0.19373 | 0.19052 | 0.18589 | 0.19499 | 0.236432 | 0.0875801 |
 
 Leakage is the Liberty's cell_leakage_power, the mean over the input states.
 
@@ -64,6 +66,8 @@ Leakage is the Liberty's cell_leakage_power, the mean over the input states.
 | ss_100C_3v00 | 0.0660002 |
 | tt_025C_5v00 | 0.0152834 |
 | ss_100C_4v50 | 0.152083 |
+| ff_n40C_3v60 | 0.000211412 |
+| ff_n40C_5v50 | 0.00366306 |
 
 ## Skew
 
@@ -71,8 +75,8 @@ Skew is |tplh - tphl| over their mean, worst over the arcs, with tplh and tphl r
 
 | corner | worst arc | tplh (ns) | tphl (ns) | skew (%) |
 |---|---|---|---|---|
-| tt_025C_3v30 | A -> Y | 0.30049 | 0.27547 | 8.69 |
-| tt_025C_5v00 | A -> Y | 0.22329 | 0.22385 | 0.25 |
+| tt_025C_3v30 | A -> Y | 0.30048 | 0.27546 | 8.69 |
+| tt_025C_5v00 | A -> Y | 0.22328 | 0.22385 | 0.25 |
 
 ## Layout
 
@@ -88,6 +92,6 @@ Its delays are taken at the table point nearest by ratio to our middle point, th
 | figure | sky130_fd_sc_hd__inv_1 | uctox_hv__inv_1_5v at tt_025C_5v00 |
 |---|---|---|
 | area (um²) | 3.7536 | 5.8608 |
-| A capacitance (fF) | 2.302 | 3.921 |
-| A -> Y rise delay (ns) | 0.2799442 | 0.22329 |
+| A capacitance (fF) | 2.302 | 3.922 |
+| A -> Y rise delay (ns) | 0.2799442 | 0.22328 |
 | A -> Y fall delay (ns) | 0.2024078 | 0.22385 |

@@ -15,14 +15,14 @@ Function `inv` at drive 2, aimed at 3.3 V.
 
 The x position is the centre of the mcon-sized access square that each signal pin holds on the pin grid, read from the pin shapes of the layout. Direction and layer are read from the LEF, and capacitance is the Liberty pin capacitance at each corner.
 
-| pin | direction | layer | x (um) | C at tt_025C_3v30 (fF) | C at ss_100C_3v00 (fF) | C at tt_025C_5v00 (fF) | C at ss_100C_4v50 (fF) |
-|---|---|---|---|---|---|---|---|
-| A | input | li1 | 0.720 | 8.21 | 8.048 | 8.529 | 8.365 |
-| VGND | inout | met1 |  |  |  |  |  |
-| VNB | inout | pwell |  |  |  |  |  |
-| VPB | inout | nwell |  |  |  |  |  |
-| VPWR | inout | met1 |  |  |  |  |  |
-| Y | output | li1 | 1.200 |  |  |  |  |
+| pin | direction | layer | x (um) | C at tt_025C_3v30 (fF) | C at ss_100C_3v00 (fF) | C at tt_025C_5v00 (fF) | C at ss_100C_4v50 (fF) | C at ff_n40C_3v60 (fF) | C at ff_n40C_5v50 (fF) |
+|---|---|---|---|---|---|---|---|---|---|
+| A | input | li1 | 0.720 | 8.21 | 8.049 | 8.529 | 8.366 | 8.396 | 8.709 |
+| VGND | inout | met1 |  |  |  |  |  |  |  |
+| VNB | inout | pwell |  |  |  |  |  |  |  |
+| VPB | inout | nwell |  |  |  |  |  |  |  |
+| VPWR | inout | met1 |  |  |  |  |  |  |  |
+| Y | output | li1 | 1.200 |  |  |  |  |  |  |
 
 ## Size
 
@@ -51,10 +51,12 @@ Every figure is the value printed in the corner's Liberty at the middle point, 0
 
 | corner | arc | rise delay (ns) | fall delay (ns) | rise transition (ns) | fall transition (ns) | rise energy (pJ) | fall energy (pJ) |
 |---|---|---|---|---|---|---|---|
-| tt_025C_3v30 | A -> Y | 0.22010 | 0.22036 | 0.18619 | 0.19802 | 0.0867214 | -0.016499 |
-| ss_100C_3v00 | A -> Y | 0.26533 | 0.29030 | 0.22019 | 0.24010 | 0.0636848 | -0.0190556 |
-| tt_025C_5v00 | A -> Y | 0.15402 | 0.18522 | 0.16861 | 0.17679 | 0.347654 | 0.0705196 |
-| ss_100C_4v50 | A -> Y | 0.18402 | 0.22851 | 0.19008 | 0.20689 | 0.209955 | 0.00543785 |
+| tt_025C_3v30 | A -> Y | 0.22009 | 0.22035 | 0.18623 | 0.19804 | 0.0867291 | -0.0164965 |
+| ss_100C_3v00 | A -> Y | 0.26532 | 0.29029 | 0.22025 | 0.24015 | 0.0636937 | -0.0190532 |
+| tt_025C_5v00 | A -> Y | 0.15401 | 0.18522 | 0.16864 | 0.17680 | 0.347661 | 0.0705273 |
+| ss_100C_4v50 | A -> Y | 0.18400 | 0.22850 | 0.19012 | 0.20691 | 0.209968 | 0.00544204 |
+| ff_n40C_3v60 | A -> Y | 0.18390 | 0.17350 | 0.15614 | 0.16933 | 0.126639 | -0.00234966 |
+| ff_n40C_5v50 | A -> Y | 0.13351 | 0.16175 | 0.14754 | 0.15760 | 0.539621 | 0.205482 |
 
 Leakage is the Liberty's cell_leakage_power, the mean over the input states.
 
@@ -64,6 +66,8 @@ Leakage is the Liberty's cell_leakage_power, the mean over the input states.
 | ss_100C_3v00 | 0.131131 |
 | tt_025C_5v00 | 0.0306794 |
 | ss_100C_4v50 | 0.303928 |
+| ff_n40C_3v60 | 0.000423005 |
+| ff_n40C_5v50 | 0.00937991 |
 
 ## Skew
 
@@ -71,8 +75,8 @@ Skew is |tplh - tphl| over their mean, worst over the arcs, with tplh and tphl r
 
 | corner | worst arc | tplh (ns) | tphl (ns) | skew (%) |
 |---|---|---|---|---|
-| tt_025C_3v30 | A -> Y | 0.22010 | 0.22036 | 0.12 |
-| tt_025C_5v00 | A -> Y | 0.15402 | 0.18522 | 18.39 |
+| tt_025C_3v30 | A -> Y | 0.22009 | 0.22035 | 0.12 |
+| tt_025C_5v00 | A -> Y | 0.15401 | 0.18522 | 18.40 |
 
 ## Layout
 
@@ -89,5 +93,5 @@ Its delays are taken at the table point nearest by ratio to our middle point, th
 |---|---|---|
 | area (um²) | 3.7536 | 9.768 |
 | A capacitance (fF) | 4.459 | 8.21 |
-| A -> Y rise delay (ns) | 0.1673453 | 0.22010 |
-| A -> Y fall delay (ns) | 0.0961932 | 0.22036 |
+| A -> Y rise delay (ns) | 0.1673453 | 0.22009 |
+| A -> Y fall delay (ns) | 0.0961932 | 0.22035 |

@@ -15,14 +15,14 @@ Function `inv` at drive 2, aimed at 5 V.
 
 The x position is the centre of the mcon-sized access square that each signal pin holds on the pin grid, read from the pin shapes of the layout. Direction and layer are read from the LEF, and capacitance is the Liberty pin capacitance at each corner.
 
-| pin | direction | layer | x (um) | C at tt_025C_3v30 (fF) | C at ss_100C_3v00 (fF) | C at tt_025C_5v00 (fF) | C at ss_100C_4v50 (fF) |
-|---|---|---|---|---|---|---|---|
-| A | input | li1 | 0.720 | 7.54 | 7.395 | 7.815 | 7.669 |
-| VGND | inout | met1 |  |  |  |  |  |
-| VNB | inout | pwell |  |  |  |  |  |
-| VPB | inout | nwell |  |  |  |  |  |
-| VPWR | inout | met1 |  |  |  |  |  |
-| Y | output | li1 | 1.200 |  |  |  |  |
+| pin | direction | layer | x (um) | C at tt_025C_3v30 (fF) | C at ss_100C_3v00 (fF) | C at tt_025C_5v00 (fF) | C at ss_100C_4v50 (fF) | C at ff_n40C_3v60 (fF) | C at ff_n40C_5v50 (fF) |
+|---|---|---|---|---|---|---|---|---|---|
+| A | input | li1 | 0.720 | 7.541 | 7.396 | 7.815 | 7.669 | 7.706 | 7.976 |
+| VGND | inout | met1 |  |  |  |  |  |  |  |
+| VNB | inout | pwell |  |  |  |  |  |  |  |
+| VPB | inout | nwell |  |  |  |  |  |  |  |
+| VPWR | inout | met1 |  |  |  |  |  |  |  |
+| Y | output | li1 | 1.200 |  |  |  |  |  |  |
 
 ## Size
 
@@ -51,10 +51,12 @@ Every figure is the value printed in the corner's Liberty at the middle point, 0
 
 | corner | arc | rise delay (ns) | fall delay (ns) | rise transition (ns) | fall transition (ns) | rise energy (pJ) | fall energy (pJ) |
 |---|---|---|---|---|---|---|---|
-| tt_025C_3v30 | A -> Y | 0.24096 | 0.21653 | 0.20088 | 0.19892 | 0.0781229 | -0.0137073 |
-| ss_100C_3v00 | A -> Y | 0.28985 | 0.28677 | 0.24052 | 0.24019 | 0.0574376 | -0.0162315 |
-| tt_025C_5v00 | A -> Y | 0.17715 | 0.17762 | 0.17487 | 0.18043 | 0.30643 | 0.0673627 |
-| ss_100C_4v50 | A -> Y | 0.20736 | 0.22216 | 0.20297 | 0.20945 | 0.187337 | 0.00705472 |
+| tt_025C_3v30 | A -> Y | 0.24094 | 0.21653 | 0.20091 | 0.19895 | 0.0781299 | -0.0137039 |
+| ss_100C_3v00 | A -> Y | 0.28984 | 0.28676 | 0.24056 | 0.24022 | 0.0574451 | -0.016228 |
+| tt_025C_5v00 | A -> Y | 0.17714 | 0.17762 | 0.17489 | 0.18045 | 0.306441 | 0.0673677 |
+| ss_100C_4v50 | A -> Y | 0.20735 | 0.22216 | 0.20300 | 0.20949 | 0.187352 | 0.00706035 |
+| ff_n40C_3v60 | A -> Y | 0.20157 | 0.16892 | 0.16748 | 0.17108 | 0.114762 | -0.000444671 |
+| ff_n40C_5v50 | A -> Y | 0.15405 | 0.15274 | 0.15429 | 0.16257 | 0.493558 | 0.193618 |
 
 Leakage is the Liberty's cell_leakage_power, the mean over the input states.
 
@@ -64,6 +66,8 @@ Leakage is the Liberty's cell_leakage_power, the mean over the input states.
 | ss_100C_3v00 | 0.131089 |
 | tt_025C_5v00 | 0.0305789 |
 | ss_100C_4v50 | 0.302887 |
+| ff_n40C_3v60 | 0.000422949 |
+| ff_n40C_5v50 | 0.00759603 |
 
 ## Skew
 
@@ -71,8 +75,8 @@ Skew is |tplh - tphl| over their mean, worst over the arcs, with tplh and tphl r
 
 | corner | worst arc | tplh (ns) | tphl (ns) | skew (%) |
 |---|---|---|---|---|
-| tt_025C_3v30 | A -> Y | 0.24096 | 0.21653 | 10.68 |
-| tt_025C_5v00 | A -> Y | 0.17715 | 0.17762 | 0.26 |
+| tt_025C_3v30 | A -> Y | 0.24094 | 0.21653 | 10.67 |
+| tt_025C_5v00 | A -> Y | 0.17714 | 0.17762 | 0.27 |
 
 ## Layout
 
@@ -89,5 +93,5 @@ Its delays are taken at the table point nearest by ratio to our middle point, th
 |---|---|---|
 | area (um²) | 3.7536 | 9.768 |
 | A capacitance (fF) | 4.459 | 7.815 |
-| A -> Y rise delay (ns) | 0.1673453 | 0.17715 |
+| A -> Y rise delay (ns) | 0.1673453 | 0.17714 |
 | A -> Y fall delay (ns) | 0.0961932 | 0.17762 |

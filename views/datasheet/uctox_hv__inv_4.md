@@ -15,14 +15,14 @@ Function `inv` at drive 4, aimed at 3.3 V.
 
 The x position is the centre of the mcon-sized access square that each signal pin holds on the pin grid, read from the pin shapes of the layout. Direction and layer are read from the LEF, and capacitance is the Liberty pin capacitance at each corner.
 
-| pin | direction | layer | x (um) | C at tt_025C_3v30 (fF) | C at ss_100C_3v00 (fF) | C at tt_025C_5v00 (fF) | C at ss_100C_4v50 (fF) |
-|---|---|---|---|---|---|---|---|
-| A | input | li1 | 0.720 | 16.778 | 16.448 | 17.435 | 17.101 |
-| VGND | inout | met1 |  |  |  |  |  |
-| VNB | inout | pwell |  |  |  |  |  |
-| VPB | inout | nwell |  |  |  |  |  |
-| VPWR | inout | met1 |  |  |  |  |  |
-| Y | output | li1 | 1.200 |  |  |  |  |
+| pin | direction | layer | x (um) | C at tt_025C_3v30 (fF) | C at ss_100C_3v00 (fF) | C at tt_025C_5v00 (fF) | C at ss_100C_4v50 (fF) | C at ff_n40C_3v60 (fF) | C at ff_n40C_5v50 (fF) |
+|---|---|---|---|---|---|---|---|---|---|
+| A | input | li1 | 0.720 | 16.78 | 16.449 | 17.436 | 17.102 | 17.159 | 17.803 |
+| VGND | inout | met1 |  |  |  |  |  |  |  |
+| VNB | inout | pwell |  |  |  |  |  |  |  |
+| VPB | inout | nwell |  |  |  |  |  |  |  |
+| VPWR | inout | met1 |  |  |  |  |  |  |  |
+| Y | output | li1 | 1.200 |  |  |  |  |  |  |
 
 ## Size
 
@@ -51,10 +51,12 @@ Every figure is the value printed in the corner's Liberty at the middle point, 0
 
 | corner | arc | rise delay (ns) | fall delay (ns) | rise transition (ns) | fall transition (ns) | rise energy (pJ) | fall energy (pJ) |
 |---|---|---|---|---|---|---|---|
-| tt_025C_3v30 | A -> Y | 0.18567 | 0.18553 | 0.15841 | 0.16941 | 0.182077 | -0.0308152 |
-| ss_100C_3v00 | A -> Y | 0.22382 | 0.24792 | 0.18878 | 0.20460 | 0.132138 | -0.0384336 |
-| tt_025C_5v00 | A -> Y | 0.12595 | 0.15947 | 0.14956 | 0.15309 | 0.742407 | 0.167545 |
-| ss_100C_4v50 | A -> Y | 0.15141 | 0.19604 | 0.16477 | 0.17700 | 0.446611 | 0.0234079 |
+| tt_025C_3v30 | A -> Y | 0.18566 | 0.18552 | 0.15843 | 0.16943 | 0.182095 | -0.0308094 |
+| ss_100C_3v00 | A -> Y | 0.22381 | 0.24791 | 0.18882 | 0.20465 | 0.132156 | -0.0384283 |
+| tt_025C_5v00 | A -> Y | 0.12594 | 0.15947 | 0.14957 | 0.15310 | 0.742422 | 0.167564 |
+| ss_100C_4v50 | A -> Y | 0.15140 | 0.19603 | 0.16480 | 0.17702 | 0.446628 | 0.0234259 |
+| ff_n40C_3v60 | A -> Y | 0.15617 | 0.14527 | 0.13361 | 0.14500 | 0.267706 | 0.00222627 |
+| ff_n40C_5v50 | A -> Y | 0.10885 | 0.14067 | 0.13017 | 0.13798 | 1.14028 | 0.456591 |
 
 Leakage is the Liberty's cell_leakage_power, the mean over the input states.
 
@@ -64,6 +66,8 @@ Leakage is the Liberty's cell_leakage_power, the mean over the input states.
 | ss_100C_3v00 | 0.262301 |
 | tt_025C_5v00 | 0.0614087 |
 | ss_100C_4v50 | 0.60852 |
+| ff_n40C_3v60 | 0.000846273 |
+| ff_n40C_5v50 | 0.019569 |
 
 ## Skew
 
@@ -71,8 +75,8 @@ Skew is |tplh - tphl| over their mean, worst over the arcs, with tplh and tphl r
 
 | corner | worst arc | tplh (ns) | tphl (ns) | skew (%) |
 |---|---|---|---|---|
-| tt_025C_3v30 | A -> Y | 0.18567 | 0.18553 | 0.08 |
-| tt_025C_5v00 | A -> Y | 0.12595 | 0.15947 | 23.49 |
+| tt_025C_3v30 | A -> Y | 0.18566 | 0.18552 | 0.08 |
+| tt_025C_5v00 | A -> Y | 0.12594 | 0.15947 | 23.50 |
 
 ## Layout
 
@@ -88,6 +92,6 @@ Its delays are taken at the table point nearest by ratio to our middle point, th
 | figure | sky130_fd_sc_hd__inv_4 | uctox_hv__inv_4 at tt_025C_3v30 |
 |---|---|---|
 | area (um²) | 6.256 | 15.6288 |
-| A capacitance (fF) | 9.004 | 16.778 |
-| A -> Y rise delay (ns) | 0.2433978 | 0.18567 |
-| A -> Y fall delay (ns) | 0.1427411 | 0.18553 |
+| A capacitance (fF) | 9.004 | 16.78 |
+| A -> Y rise delay (ns) | 0.2433978 | 0.18566 |
+| A -> Y fall delay (ns) | 0.1427411 | 0.18552 |

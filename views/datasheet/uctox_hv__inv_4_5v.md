@@ -15,14 +15,14 @@ Function `inv` at drive 4, aimed at 5 V.
 
 The x position is the centre of the mcon-sized access square that each signal pin holds on the pin grid, read from the pin shapes of the layout. Direction and layer are read from the LEF, and capacitance is the Liberty pin capacitance at each corner.
 
-| pin | direction | layer | x (um) | C at tt_025C_3v30 (fF) | C at ss_100C_3v00 (fF) | C at tt_025C_5v00 (fF) | C at ss_100C_4v50 (fF) |
-|---|---|---|---|---|---|---|---|
-| A | input | li1 | 0.720 | 14.575 | 14.283 | 15.127 | 14.834 |
-| VGND | inout | met1 |  |  |  |  |  |
-| VNB | inout | pwell |  |  |  |  |  |
-| VPB | inout | nwell |  |  |  |  |  |
-| VPWR | inout | met1 |  |  |  |  |  |
-| Y | output | li1 | 1.200 |  |  |  |  |
+| pin | direction | layer | x (um) | C at tt_025C_3v30 (fF) | C at ss_100C_3v00 (fF) | C at tt_025C_5v00 (fF) | C at ss_100C_4v50 (fF) | C at ff_n40C_3v60 (fF) | C at ff_n40C_5v50 (fF) |
+|---|---|---|---|---|---|---|---|---|---|
+| A | input | li1 | 0.720 | 14.576 | 14.285 | 15.128 | 14.834 | 14.908 | 15.449 |
+| VGND | inout | met1 |  |  |  |  |  |  |  |
+| VNB | inout | pwell |  |  |  |  |  |  |  |
+| VPB | inout | nwell |  |  |  |  |  |  |  |
+| VPWR | inout | met1 |  |  |  |  |  |  |  |
+| Y | output | li1 | 1.200 |  |  |  |  |  |  |
 
 ## Size
 
@@ -51,10 +51,12 @@ Every figure is the value printed in the corner's Liberty at the middle point, 0
 
 | corner | arc | rise delay (ns) | fall delay (ns) | rise transition (ns) | fall transition (ns) | rise energy (pJ) | fall energy (pJ) |
 |---|---|---|---|---|---|---|---|
-| tt_025C_3v30 | A -> Y | 0.20976 | 0.17993 | 0.17359 | 0.17116 | 0.155617 | -0.0191388 |
-| ss_100C_3v00 | A -> Y | 0.25155 | 0.24311 | 0.20608 | 0.20581 | 0.112389 | -0.0267259 |
-| tt_025C_5v00 | A -> Y | 0.14862 | 0.14858 | 0.16098 | 0.15787 | 0.665269 | 0.169102 |
-| ss_100C_4v50 | A -> Y | 0.17596 | 0.18723 | 0.17802 | 0.18054 | 0.39045 | 0.0367882 |
+| tt_025C_3v30 | A -> Y | 0.20975 | 0.17992 | 0.17361 | 0.17118 | 0.155626 | -0.0191321 |
+| ss_100C_3v00 | A -> Y | 0.25154 | 0.24311 | 0.20612 | 0.20584 | 0.112405 | -0.0267231 |
+| tt_025C_5v00 | A -> Y | 0.14861 | 0.14858 | 0.16099 | 0.15787 | 0.66527 | 0.169114 |
+| ss_100C_4v50 | A -> Y | 0.17595 | 0.18722 | 0.17805 | 0.18055 | 0.390462 | 0.0367998 |
+| ff_n40C_3v60 | A -> Y | 0.17816 | 0.13812 | 0.14436 | 0.14765 | 0.229083 | 0.0109836 |
+| ff_n40C_5v50 | A -> Y | 0.13458 | 0.12762 | 0.13676 | 0.14401 | 1.00003 | 0.433721 |
 
 Leakage is the Liberty's cell_leakage_power, the mean over the input states.
 
@@ -64,6 +66,8 @@ Leakage is the Liberty's cell_leakage_power, the mean over the input states.
 | ss_100C_3v00 | 0.261413 |
 | tt_025C_5v00 | 0.0609264 |
 | ss_100C_4v50 | 0.606558 |
+| ff_n40C_3v60 | 0.000839454 |
+| ff_n40C_5v50 | 0.0173794 |
 
 ## Skew
 
@@ -71,8 +75,8 @@ Skew is |tplh - tphl| over their mean, worst over the arcs, with tplh and tphl r
 
 | corner | worst arc | tplh (ns) | tphl (ns) | skew (%) |
 |---|---|---|---|---|
-| tt_025C_3v30 | A -> Y | 0.20976 | 0.17993 | 15.31 |
-| tt_025C_5v00 | A -> Y | 0.14862 | 0.14858 | 0.03 |
+| tt_025C_3v30 | A -> Y | 0.20975 | 0.17992 | 15.31 |
+| tt_025C_5v00 | A -> Y | 0.14861 | 0.14858 | 0.02 |
 
 ## Layout
 
@@ -88,6 +92,6 @@ Its delays are taken at the table point nearest by ratio to our middle point, th
 | figure | sky130_fd_sc_hd__inv_4 | uctox_hv__inv_4_5v at tt_025C_5v00 |
 |---|---|---|
 | area (um²) | 6.256 | 15.6288 |
-| A capacitance (fF) | 9.004 | 15.127 |
-| A -> Y rise delay (ns) | 0.2433978 | 0.14862 |
+| A capacitance (fF) | 9.004 | 15.128 |
+| A -> Y rise delay (ns) | 0.2433978 | 0.14861 |
 | A -> Y fall delay (ns) | 0.1427411 | 0.14858 |

@@ -15,14 +15,14 @@ Function `inv` at drive 8, aimed at 3.3 V.
 
 The x position is the centre of the mcon-sized access square that each signal pin holds on the pin grid, read from the pin shapes of the layout. Direction and layer are read from the LEF, and capacitance is the Liberty pin capacitance at each corner.
 
-| pin | direction | layer | x (um) | C at tt_025C_3v30 (fF) | C at ss_100C_3v00 (fF) | C at tt_025C_5v00 (fF) | C at ss_100C_4v50 (fF) |
-|---|---|---|---|---|---|---|---|
-| A | input | li1 | 0.720 | 34.286 | 33.607 | 35.643 | 34.957 |
-| VGND | inout | met1 |  |  |  |  |  |
-| VNB | inout | pwell |  |  |  |  |  |
-| VPB | inout | nwell |  |  |  |  |  |
-| VPWR | inout | met1 |  |  |  |  |  |
-| Y | output | li1 | 1.200 |  |  |  |  |
+| pin | direction | layer | x (um) | C at tt_025C_3v30 (fF) | C at ss_100C_3v00 (fF) | C at tt_025C_5v00 (fF) | C at ss_100C_4v50 (fF) | C at ff_n40C_3v60 (fF) | C at ff_n40C_5v50 (fF) |
+|---|---|---|---|---|---|---|---|---|---|
+| A | input | li1 | 0.720 | 34.288 | 33.611 | 35.645 | 34.959 | 35.067 | 36.399 |
+| VGND | inout | met1 |  |  |  |  |  |  |  |
+| VNB | inout | pwell |  |  |  |  |  |  |  |
+| VPB | inout | nwell |  |  |  |  |  |  |  |
+| VPWR | inout | met1 |  |  |  |  |  |  |  |
+| Y | output | li1 | 1.200 |  |  |  |  |  |  |
 
 ## Size
 
@@ -51,10 +51,12 @@ Every figure is the value printed in the corner's Liberty at the middle point, 0
 
 | corner | arc | rise delay (ns) | fall delay (ns) | rise transition (ns) | fall transition (ns) | rise energy (pJ) | fall energy (pJ) |
 |---|---|---|---|---|---|---|---|
-| tt_025C_3v30 | A -> Y | 0.15498 | 0.15521 | 0.13434 | 0.14383 | 0.382785 | -0.0577524 |
-| ss_100C_3v00 | A -> Y | 0.18607 | 0.20996 | 0.15959 | 0.17437 | 0.274582 | -0.0780347 |
-| tt_025C_5v00 | A -> Y | 0.10000 | 0.13748 | 0.13323 | 0.13290 | 1.58376 | 0.387363 |
-| ss_100C_4v50 | A -> Y | 0.12163 | 0.16842 | 0.14402 | 0.15116 | 0.95044 | 0.0709045 |
+| tt_025C_3v30 | A -> Y | 0.15498 | 0.15520 | 0.13435 | 0.14385 | 0.382813 | -0.0577391 |
+| ss_100C_3v00 | A -> Y | 0.18606 | 0.20996 | 0.15962 | 0.17440 | 0.274619 | -0.0780302 |
+| tt_025C_5v00 | A -> Y | 0.10000 | 0.13748 | 0.13324 | 0.13292 | 1.58377 | 0.387376 |
+| ss_100C_4v50 | A -> Y | 0.12162 | 0.16841 | 0.14406 | 0.15117 | 0.950467 | 0.0709223 |
+| ff_n40C_3v60 | A -> Y | 0.13117 | 0.12111 | 0.11485 | 0.12379 | 0.565573 | 0.0175785 |
+| ff_n40C_5v50 | A -> Y | 0.08600 | 0.12270 | 0.11429 | 0.12057 | 2.40311 | 0.999157 |
 
 Leakage is the Liberty's cell_leakage_power, the mean over the input states.
 
@@ -64,6 +66,8 @@ Leakage is the Liberty's cell_leakage_power, the mean over the input states.
 | ss_100C_3v00 | 0.524713 |
 | tt_025C_5v00 | 0.122936 |
 | ss_100C_4v50 | 1.21885 |
+| ff_n40C_3v60 | 0.00168812 |
+| ff_n40C_5v50 | 0.0411404 |
 
 ## Skew
 
@@ -71,7 +75,7 @@ Skew is |tplh - tphl| over their mean, worst over the arcs, with tplh and tphl r
 
 | corner | worst arc | tplh (ns) | tphl (ns) | skew (%) |
 |---|---|---|---|---|
-| tt_025C_3v30 | A -> Y | 0.15498 | 0.15521 | 0.15 |
+| tt_025C_3v30 | A -> Y | 0.15498 | 0.15520 | 0.14 |
 | tt_025C_5v00 | A -> Y | 0.10000 | 0.13748 | 31.56 |
 
 ## Layout
@@ -88,6 +92,6 @@ Its delays are taken at the table point nearest by ratio to our middle point, th
 | figure | sky130_fd_sc_hd__inv_8 | uctox_hv__inv_8 at tt_025C_3v30 |
 |---|---|---|
 | area (um²) | 11.2608 | 29.304 |
-| A capacitance (fF) | 17.653 | 34.286 |
+| A capacitance (fF) | 17.653 | 34.288 |
 | A -> Y rise delay (ns) | 0.2291143 | 0.15498 |
-| A -> Y fall delay (ns) | 0.1231077 | 0.15521 |
+| A -> Y fall delay (ns) | 0.1231077 | 0.15520 |

@@ -15,14 +15,14 @@ Function `inv` at drive 8, aimed at 5 V.
 
 The x position is the centre of the mcon-sized access square that each signal pin holds on the pin grid, read from the pin shapes of the layout. Direction and layer are read from the LEF, and capacitance is the Liberty pin capacitance at each corner.
 
-| pin | direction | layer | x (um) | C at tt_025C_3v30 (fF) | C at ss_100C_3v00 (fF) | C at tt_025C_5v00 (fF) | C at ss_100C_4v50 (fF) |
-|---|---|---|---|---|---|---|---|
-| A | input | li1 | 0.720 | 29.396 | 28.807 | 30.518 | 29.925 |
-| VGND | inout | met1 |  |  |  |  |  |
-| VNB | inout | pwell |  |  |  |  |  |
-| VPB | inout | nwell |  |  |  |  |  |
-| VPWR | inout | met1 |  |  |  |  |  |
-| Y | output | li1 | 1.200 |  |  |  |  |
+| pin | direction | layer | x (um) | C at tt_025C_3v30 (fF) | C at ss_100C_3v00 (fF) | C at tt_025C_5v00 (fF) | C at ss_100C_4v50 (fF) | C at ff_n40C_3v60 (fF) | C at ff_n40C_5v50 (fF) |
+|---|---|---|---|---|---|---|---|---|---|
+| A | input | li1 | 0.720 | 29.399 | 28.81 | 30.519 | 29.926 | 30.071 | 31.169 |
+| VGND | inout | met1 |  |  |  |  |  |  |  |
+| VNB | inout | pwell |  |  |  |  |  |  |  |
+| VPB | inout | nwell |  |  |  |  |  |  |  |
+| VPWR | inout | met1 |  |  |  |  |  |  |  |
+| Y | output | li1 | 1.200 |  |  |  |  |  |  |
 
 ## Size
 
@@ -51,10 +51,12 @@ Every figure is the value printed in the corner's Liberty at the middle point, 0
 
 | corner | arc | rise delay (ns) | fall delay (ns) | rise transition (ns) | fall transition (ns) | rise energy (pJ) | fall energy (pJ) |
 |---|---|---|---|---|---|---|---|
-| tt_025C_3v30 | A -> Y | 0.17634 | 0.14654 | 0.14572 | 0.14487 | 0.322421 | -0.0399285 |
-| ss_100C_3v00 | A -> Y | 0.21044 | 0.20170 | 0.17421 | 0.17420 | 0.229642 | -0.059366 |
-| tt_025C_5v00 | A -> Y | 0.12269 | 0.12313 | 0.14201 | 0.13759 | 1.39987 | 0.378655 |
-| ss_100C_4v50 | A -> Y | 0.14516 | 0.15589 | 0.15328 | 0.15437 | 0.8203 | 0.0864244 |
+| tt_025C_3v30 | A -> Y | 0.17634 | 0.14654 | 0.14574 | 0.14488 | 0.32244 | -0.0399228 |
+| ss_100C_3v00 | A -> Y | 0.21043 | 0.20170 | 0.17423 | 0.17423 | 0.22967 | -0.0593696 |
+| tt_025C_5v00 | A -> Y | 0.12268 | 0.12313 | 0.14202 | 0.13760 | 1.39986 | 0.378674 |
+| ss_100C_4v50 | A -> Y | 0.14515 | 0.15589 | 0.15332 | 0.15438 | 0.820314 | 0.0864397 |
+| ff_n40C_3v60 | A -> Y | 0.15167 | 0.11105 | 0.12206 | 0.12605 | 0.478206 | 0.0288697 |
+| ff_n40C_5v50 | A -> Y | 0.11163 | 0.10645 | 0.11957 | 0.12641 | 2.09028 | 0.936909 |
 
 Leakage is the Liberty's cell_leakage_power, the mean over the input states.
 
@@ -64,6 +66,8 @@ Leakage is the Liberty's cell_leakage_power, the mean over the input states.
 | ss_100C_3v00 | 0.522779 |
 | tt_025C_5v00 | 0.121898 |
 | ss_100C_4v50 | 1.21383 |
+| ff_n40C_3v60 | 0.0016781 |
+| ff_n40C_5v50 | 0.0355622 |
 
 ## Skew
 
@@ -72,7 +76,7 @@ Skew is |tplh - tphl| over their mean, worst over the arcs, with tplh and tphl r
 | corner | worst arc | tplh (ns) | tphl (ns) | skew (%) |
 |---|---|---|---|---|
 | tt_025C_3v30 | A -> Y | 0.17634 | 0.14654 | 18.46 |
-| tt_025C_5v00 | A -> Y | 0.12269 | 0.12313 | 0.36 |
+| tt_025C_5v00 | A -> Y | 0.12268 | 0.12313 | 0.37 |
 
 ## Layout
 
@@ -88,6 +92,6 @@ Its delays are taken at the table point nearest by ratio to our middle point, th
 | figure | sky130_fd_sc_hd__inv_8 | uctox_hv__inv_8_5v at tt_025C_5v00 |
 |---|---|---|
 | area (um²) | 11.2608 | 29.304 |
-| A capacitance (fF) | 17.653 | 30.518 |
-| A -> Y rise delay (ns) | 0.2291143 | 0.12269 |
+| A capacitance (fF) | 17.653 | 30.519 |
+| A -> Y rise delay (ns) | 0.2291143 | 0.12268 |
 | A -> Y fall delay (ns) | 0.1231077 | 0.12313 |

@@ -15,15 +15,15 @@ Function `nand2` at drive 1, aimed at 3.3 V.
 
 The x position is the centre of the mcon-sized access square that each signal pin holds on the pin grid, read from the pin shapes of the layout. Direction and layer are read from the LEF, and capacitance is the Liberty pin capacitance at each corner.
 
-| pin | direction | layer | x (um) | C at tt_025C_3v30 (fF) | C at ss_100C_3v00 (fF) | C at tt_025C_5v00 (fF) | C at ss_100C_4v50 (fF) |
-|---|---|---|---|---|---|---|---|
-| A | input | li1 | 2.160 | 6.824 | 6.703 | 7.038 | 6.916 |
-| B | input | li1 | 0.720 | 6.969 | 6.859 | 7.188 | 7.076 |
-| VGND | inout | met1 |  |  |  |  |  |
-| VNB | inout | pwell |  |  |  |  |  |
-| VPB | inout | nwell |  |  |  |  |  |
-| VPWR | inout | met1 |  |  |  |  |  |
-| Y | output | li1 | 1.200 |  |  |  |  |
+| pin | direction | layer | x (um) | C at tt_025C_3v30 (fF) | C at ss_100C_3v00 (fF) | C at tt_025C_5v00 (fF) | C at ss_100C_4v50 (fF) | C at ff_n40C_3v60 (fF) | C at ff_n40C_5v50 (fF) |
+|---|---|---|---|---|---|---|---|---|---|
+| A | input | li1 | 2.160 | 6.825 | 6.704 | 7.039 | 6.917 | 6.963 | 7.173 |
+| B | input | li1 | 0.720 | 6.97 | 6.861 | 7.189 | 7.077 | 7.094 | 7.312 |
+| VGND | inout | met1 |  |  |  |  |  |  |  |
+| VNB | inout | pwell |  |  |  |  |  |  |  |
+| VPB | inout | nwell |  |  |  |  |  |  |  |
+| VPWR | inout | met1 |  |  |  |  |  |  |  |
+| Y | output | li1 | 1.200 |  |  |  |  |  |  |
 
 ## Size
 
@@ -54,14 +54,18 @@ Every figure is the value printed in the corner's Liberty at the middle point, 0
 
 | corner | arc | rise delay (ns) | fall delay (ns) | rise transition (ns) | fall transition (ns) | rise energy (pJ) | fall energy (pJ) |
 |---|---|---|---|---|---|---|---|
-| tt_025C_3v30 | A -> Y | 0.24894 | 0.26228 | 0.20627 | 0.25180 | 0.0757418 | -0.00647282 |
-| tt_025C_3v30 | B -> Y | 0.26154 | 0.24938 | 0.21637 | 0.24289 | 0.0912611 | -0.00883898 |
-| ss_100C_3v00 | A -> Y | 0.30327 | 0.36236 | 0.24891 | 0.34174 | 0.0577611 | -0.0083106 |
-| ss_100C_3v00 | B -> Y | 0.31751 | 0.35981 | 0.26334 | 0.33709 | 0.0704598 | -0.00990402 |
-| tt_025C_5v00 | A -> Y | 0.18032 | 0.20755 | 0.18232 | 0.21460 | 0.257827 | 0.0531918 |
-| tt_025C_5v00 | B -> Y | 0.19146 | 0.19333 | 0.19442 | 0.20800 | 0.297184 | 0.0464777 |
-| ss_100C_4v50 | A -> Y | 0.21564 | 0.26919 | 0.21110 | 0.26746 | 0.16879 | 0.00935614 |
-| ss_100C_4v50 | B -> Y | 0.22695 | 0.25702 | 0.22462 | 0.26108 | 0.198108 | 0.00316358 |
+| tt_025C_3v30 | A -> Y | 0.24894 | 0.26228 | 0.20632 | 0.25183 | 0.0757524 | -0.00647147 |
+| tt_025C_3v30 | B -> Y | 0.26153 | 0.24938 | 0.21641 | 0.24290 | 0.0912703 | -0.00883809 |
+| ss_100C_3v00 | A -> Y | 0.30326 | 0.36237 | 0.24897 | 0.34177 | 0.057771 | -0.0083092 |
+| ss_100C_3v00 | B -> Y | 0.31750 | 0.35981 | 0.26342 | 0.33714 | 0.0705479 | -0.00990355 |
+| tt_025C_5v00 | A -> Y | 0.18032 | 0.20755 | 0.18233 | 0.21462 | 0.257848 | 0.0531941 |
+| tt_025C_5v00 | B -> Y | 0.19146 | 0.19332 | 0.19445 | 0.20800 | 0.297165 | 0.0464808 |
+| ss_100C_4v50 | A -> Y | 0.21563 | 0.26918 | 0.21116 | 0.26749 | 0.168811 | 0.00935924 |
+| ss_100C_4v50 | B -> Y | 0.22695 | 0.25702 | 0.22465 | 0.26112 | 0.198174 | 0.00316429 |
+| ff_n40C_3v60 | A -> Y | 0.20499 | 0.19783 | 0.17325 | 0.20240 | 0.105635 | 0.00328488 |
+| ff_n40C_3v60 | B -> Y | 0.21639 | 0.18306 | 0.18205 | 0.19348 | 0.124878 | 0.000768852 |
+| ff_n40C_5v50 | A -> Y | 0.15225 | 0.17376 | 0.16413 | 0.18229 | 0.404125 | 0.146455 |
+| ff_n40C_5v50 | B -> Y | 0.16411 | 0.15983 | 0.17537 | 0.17805 | 0.45872 | 0.139117 |
 
 Leakage is the Liberty's cell_leakage_power, the mean over the input states.
 
@@ -71,6 +75,8 @@ Leakage is the Liberty's cell_leakage_power, the mean over the input states.
 | ss_100C_3v00 | 0.126616 |
 | tt_025C_5v00 | 0.0285251 |
 | ss_100C_4v50 | 0.281767 |
+| ff_n40C_3v60 | 0.000451514 |
+| ff_n40C_5v50 | 0.00563659 |
 
 ## Skew
 
@@ -95,9 +101,9 @@ Its delays are taken at the table point nearest by ratio to our middle point, th
 | figure | sky130_fd_sc_hd__nand2_1 | uctox_hv__nand2_1 at tt_025C_3v30 |
 |---|---|---|
 | area (um²) | 3.7536 | 15.6288 |
-| A capacitance (fF) | 2.315 | 6.824 |
-| B capacitance (fF) | 2.324 | 6.969 |
+| A capacitance (fF) | 2.315 | 6.825 |
+| B capacitance (fF) | 2.324 | 6.97 |
 | A -> Y rise delay (ns) | 0.2916911 | 0.24894 |
 | A -> Y fall delay (ns) | 0.237011 | 0.26228 |
-| B -> Y rise delay (ns) | 0.299358 | 0.26154 |
+| B -> Y rise delay (ns) | 0.299358 | 0.26153 |
 | B -> Y fall delay (ns) | 0.2319962 | 0.24938 |

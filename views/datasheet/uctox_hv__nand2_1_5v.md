@@ -15,15 +15,15 @@ Function `nand2` at drive 1, aimed at 5 V.
 
 The x position is the centre of the mcon-sized access square that each signal pin holds on the pin grid, read from the pin shapes of the layout. Direction and layer are read from the LEF, and capacitance is the Liberty pin capacitance at each corner.
 
-| pin | direction | layer | x (um) | C at tt_025C_3v30 (fF) | C at ss_100C_3v00 (fF) | C at tt_025C_5v00 (fF) | C at ss_100C_4v50 (fF) |
-|---|---|---|---|---|---|---|---|
-| A | input | li1 | 2.640 | 6.028 | 5.911 | 6.231 | 6.113 |
-| B | input | li1 | 0.720 | 5.853 | 5.747 | 6.061 | 5.954 |
-| VGND | inout | met1 |  |  |  |  |  |
-| VNB | inout | pwell |  |  |  |  |  |
-| VPB | inout | nwell |  |  |  |  |  |
-| VPWR | inout | met1 |  |  |  |  |  |
-| Y | output | li1 | 1.200 |  |  |  |  |
+| pin | direction | layer | x (um) | C at tt_025C_3v30 (fF) | C at ss_100C_3v00 (fF) | C at tt_025C_5v00 (fF) | C at ss_100C_4v50 (fF) | C at ff_n40C_3v60 (fF) | C at ff_n40C_5v50 (fF) |
+|---|---|---|---|---|---|---|---|---|---|
+| A | input | li1 | 2.640 | 6.029 | 5.912 | 6.232 | 6.114 | 6.163 | 6.361 |
+| B | input | li1 | 0.720 | 5.854 | 5.749 | 6.062 | 5.955 | 5.973 | 6.179 |
+| VGND | inout | met1 |  |  |  |  |  |  |  |
+| VNB | inout | pwell |  |  |  |  |  |  |  |
+| VPB | inout | nwell |  |  |  |  |  |  |  |
+| VPWR | inout | met1 |  |  |  |  |  |  |  |
+| Y | output | li1 | 1.200 |  |  |  |  |  |  |
 
 ## Size
 
@@ -54,14 +54,18 @@ Every figure is the value printed in the corner's Liberty at the middle point, 0
 
 | corner | arc | rise delay (ns) | fall delay (ns) | rise transition (ns) | fall transition (ns) | rise energy (pJ) | fall energy (pJ) |
 |---|---|---|---|---|---|---|---|
-| tt_025C_3v30 | A -> Y | 0.26250 | 0.25239 | 0.21215 | 0.24778 | 0.0644855 | -0.00516057 |
-| tt_025C_3v30 | B -> Y | 0.27616 | 0.24023 | 0.22354 | 0.23817 | 0.0809558 | -0.0082072 |
-| ss_100C_3v00 | A -> Y | 0.31564 | 0.35048 | 0.25504 | 0.33381 | 0.0487376 | -0.00692735 |
-| ss_100C_3v00 | B -> Y | 0.33095 | 0.34825 | 0.27098 | 0.32829 | 0.0622616 | -0.00908075 |
-| tt_025C_5v00 | A -> Y | 0.18442 | 0.19721 | 0.19588 | 0.21176 | 0.245762 | 0.0525089 |
-| tt_025C_5v00 | B -> Y | 0.19674 | 0.18365 | 0.20861 | 0.20504 | 0.28676 | 0.0438601 |
-| ss_100C_4v50 | A -> Y | 0.22245 | 0.25846 | 0.21749 | 0.26293 | 0.151704 | 0.011435 |
-| ss_100C_4v50 | B -> Y | 0.23473 | 0.24690 | 0.23112 | 0.25596 | 0.182362 | 0.00384099 |
+| tt_025C_3v30 | A -> Y | 0.26250 | 0.25239 | 0.21219 | 0.24781 | 0.0644942 | -0.00515965 |
+| tt_025C_3v30 | B -> Y | 0.27616 | 0.24023 | 0.22358 | 0.23819 | 0.0809635 | -0.00820449 |
+| ss_100C_3v00 | A -> Y | 0.31563 | 0.35049 | 0.25511 | 0.33387 | 0.0487458 | -0.00692609 |
+| ss_100C_3v00 | B -> Y | 0.33094 | 0.34825 | 0.27105 | 0.32834 | 0.0623493 | -0.00907919 |
+| tt_025C_5v00 | A -> Y | 0.18441 | 0.19721 | 0.19591 | 0.21179 | 0.24578 | 0.0525109 |
+| tt_025C_5v00 | B -> Y | 0.19674 | 0.18365 | 0.20864 | 0.20505 | 0.286743 | 0.0438655 |
+| ss_100C_4v50 | A -> Y | 0.22245 | 0.25846 | 0.21753 | 0.26298 | 0.151717 | 0.0114364 |
+| ss_100C_4v50 | B -> Y | 0.23473 | 0.24690 | 0.23119 | 0.25602 | 0.182425 | 0.00384499 |
+| ff_n40C_3v60 | A -> Y | 0.22053 | 0.18830 | 0.17797 | 0.19959 | 0.0896782 | 0.00356794 |
+| ff_n40C_3v60 | B -> Y | 0.23277 | 0.17434 | 0.18742 | 0.19052 | 0.109948 | 0.000125136 |
+| ff_n40C_5v50 | A -> Y | 0.16717 | 0.16248 | 0.16495 | 0.18134 | 0.357189 | 0.138852 |
+| ff_n40C_5v50 | B -> Y | 0.17945 | 0.14915 | 0.17629 | 0.17694 | 0.413196 | 0.128809 |
 
 Leakage is the Liberty's cell_leakage_power, the mean over the input states.
 
@@ -71,6 +75,8 @@ Leakage is the Liberty's cell_leakage_power, the mean over the input states.
 | ss_100C_3v00 | 0.125565 |
 | tt_025C_5v00 | 0.0281409 |
 | ss_100C_4v50 | 0.280199 |
+| ff_n40C_3v60 | 0.000444157 |
+| ff_n40C_5v50 | 0.00662644 |
 
 ## Skew
 
@@ -95,9 +101,9 @@ Its delays are taken at the table point nearest by ratio to our middle point, th
 | figure | sky130_fd_sc_hd__nand2_1 | uctox_hv__nand2_1_5v at tt_025C_5v00 |
 |---|---|---|
 | area (um²) | 3.7536 | 15.6288 |
-| A capacitance (fF) | 2.315 | 6.231 |
-| B capacitance (fF) | 2.324 | 6.061 |
-| A -> Y rise delay (ns) | 0.2916911 | 0.18442 |
+| A capacitance (fF) | 2.315 | 6.232 |
+| B capacitance (fF) | 2.324 | 6.062 |
+| A -> Y rise delay (ns) | 0.2916911 | 0.18441 |
 | A -> Y fall delay (ns) | 0.237011 | 0.19721 |
 | B -> Y rise delay (ns) | 0.299358 | 0.19674 |
 | B -> Y fall delay (ns) | 0.2319962 | 0.18365 |

@@ -15,15 +15,15 @@ Function `nor2` at drive 1, aimed at 3.3 V.
 
 The x position is the centre of the mcon-sized access square that each signal pin holds on the pin grid, read from the pin shapes of the layout. Direction and layer are read from the LEF, and capacitance is the Liberty pin capacitance at each corner.
 
-| pin | direction | layer | x (um) | C at tt_025C_3v30 (fF) | C at ss_100C_3v00 (fF) | C at tt_025C_5v00 (fF) | C at ss_100C_4v50 (fF) |
-|---|---|---|---|---|---|---|---|
-| A | input | li1 | 2.640 | 6.338 | 6.227 | 6.578 | 6.464 |
-| B | input | li1 | 0.720 | 5.615 | 5.528 | 5.835 | 5.744 |
-| VGND | inout | met1 |  |  |  |  |  |
-| VNB | inout | pwell |  |  |  |  |  |
-| VPB | inout | nwell |  |  |  |  |  |
-| VPWR | inout | met1 |  |  |  |  |  |
-| Y | output | li1 | 1.200 |  |  |  |  |
+| pin | direction | layer | x (um) | C at tt_025C_3v30 (fF) | C at ss_100C_3v00 (fF) | C at tt_025C_5v00 (fF) | C at ss_100C_4v50 (fF) | C at ff_n40C_3v60 (fF) | C at ff_n40C_5v50 (fF) |
+|---|---|---|---|---|---|---|---|---|---|
+| A | input | li1 | 2.640 | 6.339 | 6.228 | 6.579 | 6.465 | 6.468 | 6.704 |
+| B | input | li1 | 0.720 | 5.632 | 5.552 | 5.845 | 5.758 | 5.73 | 5.945 |
+| VGND | inout | met1 |  |  |  |  |  |  |  |
+| VNB | inout | pwell |  |  |  |  |  |  |  |
+| VPB | inout | nwell |  |  |  |  |  |  |  |
+| VPWR | inout | met1 |  |  |  |  |  |  |  |
+| Y | output | li1 | 1.200 |  |  |  |  |  |  |
 
 ## Size
 
@@ -54,14 +54,18 @@ Every figure is the value printed in the corner's Liberty at the middle point, 0
 
 | corner | arc | rise delay (ns) | fall delay (ns) | rise transition (ns) | fall transition (ns) | rise energy (pJ) | fall energy (pJ) |
 |---|---|---|---|---|---|---|---|
-| tt_025C_3v30 | A -> Y | 0.31789 | 0.29830 | 0.30816 | 0.24310 | 0.066173 | -0.0148982 |
-| tt_025C_3v30 | B -> Y | 0.31386 | 0.33405 | 0.30087 | 0.27521 | 0.083972 | -0.00411589 |
-| ss_100C_3v00 | A -> Y | 0.39676 | 0.38455 | 0.40431 | 0.31385 | 0.0514867 | -0.0137418 |
-| ss_100C_3v00 | B -> Y | 0.40766 | 0.43215 | 0.40095 | 0.36320 | 0.0667898 | -0.00406417 |
-| tt_025C_5v00 | A -> Y | 0.22794 | 0.24694 | 0.25012 | 0.21496 | 0.213075 | 0.00972948 |
-| tt_025C_5v00 | B -> Y | 0.21160 | 0.27752 | 0.24262 | 0.24748 | 0.256246 | 0.0310387 |
-| ss_100C_4v50 | A -> Y | 0.27773 | 0.30645 | 0.30576 | 0.25632 | 0.143565 | -0.0128799 |
-| ss_100C_4v50 | B -> Y | 0.26824 | 0.34174 | 0.29857 | 0.30084 | 0.179076 | 0.00601282 |
+| tt_025C_3v30 | A -> Y | 0.31789 | 0.29830 | 0.30819 | 0.24313 | 0.0661845 | -0.0148952 |
+| tt_025C_3v30 | B -> Y | 0.31580 | 0.33405 | 0.30012 | 0.27525 | 0.084491 | -0.00411635 |
+| ss_100C_3v00 | A -> Y | 0.39677 | 0.38454 | 0.40437 | 0.31388 | 0.051495 | -0.0137399 |
+| ss_100C_3v00 | B -> Y | 0.41226 | 0.43214 | 0.39973 | 0.36327 | 0.0676965 | -0.004016 |
+| tt_025C_5v00 | A -> Y | 0.22794 | 0.24694 | 0.25015 | 0.21498 | 0.213097 | 0.00973357 |
+| tt_025C_5v00 | B -> Y | 0.21192 | 0.27751 | 0.24235 | 0.24749 | 0.256163 | 0.0310195 |
+| ss_100C_4v50 | A -> Y | 0.27774 | 0.30645 | 0.30580 | 0.25634 | 0.143584 | -0.0128761 |
+| ss_100C_4v50 | B -> Y | 0.26932 | 0.34174 | 0.29796 | 0.30087 | 0.1794 | 0.00603986 |
+| ff_n40C_3v60 | A -> Y | 0.25633 | 0.23881 | 0.24288 | 0.20719 | 0.0893154 | -0.0114645 |
+| ff_n40C_3v60 | B -> Y | 0.24334 | 0.27079 | 0.23314 | 0.23065 | 0.109943 | 0.000340452 |
+| ff_n40C_5v50 | A -> Y | 0.19210 | 0.21116 | 0.20950 | 0.19062 | 0.32116 | 0.0629025 |
+| ff_n40C_5v50 | B -> Y | 0.17095 | 0.23887 | 0.20453 | 0.21864 | 0.379128 | 0.0883619 |
 
 Leakage is the Liberty's cell_leakage_power, the mean over the input states.
 
@@ -71,6 +75,8 @@ Leakage is the Liberty's cell_leakage_power, the mean over the input states.
 | ss_100C_3v00 | 0.0668024 |
 | tt_025C_5v00 | 0.0158252 |
 | ss_100C_4v50 | 0.154287 |
+| ff_n40C_3v60 | 0.000234953 |
+| ff_n40C_5v50 | 0.006286 |
 
 ## Skew
 
@@ -79,7 +85,7 @@ Skew is |tplh - tphl| over their mean, worst over the arcs, with tplh and tphl r
 | corner | worst arc | tplh (ns) | tphl (ns) | skew (%) |
 |---|---|---|---|---|
 | tt_025C_3v30 | A -> Y | 0.31789 | 0.29830 | 6.36 |
-| tt_025C_5v00 | B -> Y | 0.21160 | 0.27752 | 26.95 |
+| tt_025C_5v00 | B -> Y | 0.21192 | 0.27751 | 26.80 |
 
 ## Layout
 
@@ -95,9 +101,9 @@ Its delays are taken at the table point nearest by ratio to our middle point, th
 | figure | sky130_fd_sc_hd__nor2_1 | uctox_hv__nor2_1 at tt_025C_3v30 |
 |---|---|---|
 | area (um²) | 3.7536 | 15.6288 |
-| A capacitance (fF) | 2.373 | 6.338 |
-| B capacitance (fF) | 2.353 | 5.615 |
+| A capacitance (fF) | 2.373 | 6.339 |
+| B capacitance (fF) | 2.353 | 5.632 |
 | A -> Y rise delay (ns) | 0.3391497 | 0.31789 |
 | A -> Y fall delay (ns) | 0.162165 | 0.29830 |
-| B -> Y rise delay (ns) | 0.3299288 | 0.31386 |
+| B -> Y rise delay (ns) | 0.3299288 | 0.31580 |
 | B -> Y fall delay (ns) | 0.1550372 | 0.33405 |

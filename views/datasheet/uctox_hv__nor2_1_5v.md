@@ -15,15 +15,15 @@ Function `nor2` at drive 1, aimed at 5 V.
 
 The x position is the centre of the mcon-sized access square that each signal pin holds on the pin grid, read from the pin shapes of the layout. Direction and layer are read from the LEF, and capacitance is the Liberty pin capacitance at each corner.
 
-| pin | direction | layer | x (um) | C at tt_025C_3v30 (fF) | C at ss_100C_3v00 (fF) | C at tt_025C_5v00 (fF) | C at ss_100C_4v50 (fF) |
-|---|---|---|---|---|---|---|---|
-| A | input | li1 | 2.640 | 5.718 | 5.623 | 5.917 | 5.82 |
-| B | input | li1 | 0.720 | 5.16 | 5.084 | 5.344 | 5.264 |
-| VGND | inout | met1 |  |  |  |  |  |
-| VNB | inout | pwell |  |  |  |  |  |
-| VPB | inout | nwell |  |  |  |  |  |
-| VPWR | inout | met1 |  |  |  |  |  |
-| Y | output | li1 | 1.200 |  |  |  |  |
+| pin | direction | layer | x (um) | C at tt_025C_3v30 (fF) | C at ss_100C_3v00 (fF) | C at tt_025C_5v00 (fF) | C at ss_100C_4v50 (fF) | C at ff_n40C_3v60 (fF) | C at ff_n40C_5v50 (fF) |
+|---|---|---|---|---|---|---|---|---|---|
+| A | input | li1 | 2.640 | 5.719 | 5.624 | 5.918 | 5.821 | 5.829 | 6.026 |
+| B | input | li1 | 0.720 | 5.174 | 5.103 | 5.353 | 5.276 | 5.26 | 5.439 |
+| VGND | inout | met1 |  |  |  |  |  |  |  |
+| VNB | inout | pwell |  |  |  |  |  |  |  |
+| VPB | inout | nwell |  |  |  |  |  |  |  |
+| VPWR | inout | met1 |  |  |  |  |  |  |  |
+| Y | output | li1 | 1.200 |  |  |  |  |  |  |
 
 ## Size
 
@@ -54,14 +54,18 @@ Every figure is the value printed in the corner's Liberty at the middle point, 0
 
 | corner | arc | rise delay (ns) | fall delay (ns) | rise transition (ns) | fall transition (ns) | rise energy (pJ) | fall energy (pJ) |
 |---|---|---|---|---|---|---|---|
-| tt_025C_3v30 | A -> Y | 0.35520 | 0.29272 | 0.35199 | 0.24318 | 0.0589023 | -0.0121829 |
-| tt_025C_3v30 | B -> Y | 0.35226 | 0.32189 | 0.34765 | 0.27046 | 0.0736641 | -0.00387519 |
-| ss_100C_3v00 | A -> Y | 0.45203 | 0.37835 | 0.47639 | 0.31236 | 0.0458779 | -0.0113566 |
-| ss_100C_3v00 | B -> Y | 0.46406 | 0.41622 | 0.47553 | 0.35404 | 0.0586337 | -0.00385913 |
-| tt_025C_5v00 | A -> Y | 0.25982 | 0.23809 | 0.27312 | 0.21844 | 0.18858 | 0.011182 |
-| tt_025C_5v00 | B -> Y | 0.24242 | 0.26307 | 0.26830 | 0.24661 | 0.225386 | 0.0271702 |
-| ss_100C_4v50 | A -> Y | 0.31868 | 0.29837 | 0.34623 | 0.25767 | 0.127161 | -0.00959428 |
-| ss_100C_4v50 | B -> Y | 0.30904 | 0.32700 | 0.34199 | 0.29548 | 0.156647 | 0.00464184 |
+| tt_025C_3v30 | A -> Y | 0.35521 | 0.29271 | 0.35200 | 0.24319 | 0.0589122 | -0.0121798 |
+| tt_025C_3v30 | B -> Y | 0.35402 | 0.32188 | 0.34705 | 0.27048 | 0.0740506 | -0.00387503 |
+| ss_100C_3v00 | A -> Y | 0.45203 | 0.37835 | 0.47642 | 0.31241 | 0.0458855 | -0.0113542 |
+| ss_100C_3v00 | B -> Y | 0.46863 | 0.41621 | 0.47459 | 0.35406 | 0.0593528 | -0.00381797 |
+| tt_025C_5v00 | A -> Y | 0.25983 | 0.23808 | 0.27312 | 0.21846 | 0.1886 | 0.011185 |
+| tt_025C_5v00 | B -> Y | 0.24269 | 0.26307 | 0.26812 | 0.24664 | 0.225242 | 0.0271553 |
+| ss_100C_4v50 | A -> Y | 0.31868 | 0.29837 | 0.34624 | 0.25772 | 0.12718 | -0.00959212 |
+| ss_100C_4v50 | B -> Y | 0.31003 | 0.32700 | 0.34156 | 0.29548 | 0.156837 | 0.00466434 |
+| ff_n40C_3v60 | A -> Y | 0.28515 | 0.23288 | 0.26928 | 0.20840 | 0.0796721 | -0.00881179 |
+| ff_n40C_3v60 | B -> Y | 0.27114 | 0.25916 | 0.26166 | 0.22863 | 0.0966821 | 0.000286524 |
+| ff_n40C_5v50 | A -> Y | 0.21877 | 0.20125 | 0.22669 | 0.19537 | 0.288358 | 0.0604386 |
+| ff_n40C_5v50 | B -> Y | 0.19700 | 0.22447 | 0.22167 | 0.22071 | 0.337097 | 0.0800597 |
 
 Leakage is the Liberty's cell_leakage_power, the mean over the input states.
 
@@ -71,6 +75,8 @@ Leakage is the Liberty's cell_leakage_power, the mean over the input states.
 | ss_100C_3v00 | 0.0671775 |
 | tt_025C_5v00 | 0.015807 |
 | ss_100C_4v50 | 0.15479 |
+| ff_n40C_3v60 | 0.000235132 |
+| ff_n40C_5v50 | 0.00501064 |
 
 ## Skew
 
@@ -78,8 +84,8 @@ Skew is |tplh - tphl| over their mean, worst over the arcs, with tplh and tphl r
 
 | corner | worst arc | tplh (ns) | tphl (ns) | skew (%) |
 |---|---|---|---|---|
-| tt_025C_3v30 | A -> Y | 0.35520 | 0.29272 | 19.29 |
-| tt_025C_5v00 | A -> Y | 0.25982 | 0.23809 | 8.73 |
+| tt_025C_3v30 | A -> Y | 0.35521 | 0.29271 | 19.29 |
+| tt_025C_5v00 | A -> Y | 0.25983 | 0.23808 | 8.74 |
 
 ## Layout
 
@@ -95,9 +101,9 @@ Its delays are taken at the table point nearest by ratio to our middle point, th
 | figure | sky130_fd_sc_hd__nor2_1 | uctox_hv__nor2_1_5v at tt_025C_5v00 |
 |---|---|---|
 | area (um²) | 3.7536 | 15.6288 |
-| A capacitance (fF) | 2.373 | 5.917 |
-| B capacitance (fF) | 2.353 | 5.344 |
-| A -> Y rise delay (ns) | 0.3391497 | 0.25982 |
-| A -> Y fall delay (ns) | 0.162165 | 0.23809 |
-| B -> Y rise delay (ns) | 0.3299288 | 0.24242 |
+| A capacitance (fF) | 2.373 | 5.918 |
+| B capacitance (fF) | 2.353 | 5.353 |
+| A -> Y rise delay (ns) | 0.3391497 | 0.25983 |
+| A -> Y fall delay (ns) | 0.162165 | 0.23808 |
+| B -> Y rise delay (ns) | 0.3299288 | 0.24269 |
 | B -> Y fall delay (ns) | 0.1550372 | 0.26307 |
