@@ -18,7 +18,7 @@ user's path, the house and the characterisation budget, with the faults
 that a design review of their plan showed (rows 52, 58 and 59), and row 60
 from the abutment sample that the new cell order drew. Rows 61 to 65 come
 from the cells aimed at 5 V, rows 63 and 64 from a design review of their
-tapered stacks. Rows 66 to 75 come from the fast corners and the
+tapered stacks. Rows 66 to 76 come from the fast corners and the
 characterisation budget, with the study of the table rule against its
 reference (``make char-study``). The last
 column says which test or run covers each row today and which coverage is
@@ -751,7 +751,7 @@ still pending (see ``signoff/pending``).
        of the hold to each corner's transitions moved nor2_1 and a21oi_1 by
        up to 0.13% at tt_025C_3v30, past the 0.1% agreement, and stopped
        ngspice at tt_025C_5v00, so it was not taken.
-     - Pending: ``library:budget:characterisation``.
+     - Met in row 76.
    * - 66
      - ``char-agree`` compared only delays and transitions, so a change of the
        step could move an energy, a pin capacitance or a leakage unseen.
@@ -823,11 +823,11 @@ still pending (see ``signoff/pending``).
    * - 71
      - The energy and the pin capacitance of a stacked cell grow with the log
        of the window, because the inner node's creep draws charge long after
-       the edge. nand2_1's B to Y rise energy at 0.5 fF grew by about
-       0.2 fJ from one window to twice it, and a21oi_1's A2 to Y fall energy
-       by about 1 fJ at ff_n40C_5v50. A reference with twice the hold can't
-       be met by any step there, and the deck of before failed it the same
-       way.
+       the edge. Against the reference with twice the hold, nand2_1's B to
+       Y rise energy at 0.05 ns and 0.5 fF was 0.44 fJ low at tt_025C_3v30,
+       and a21oi_1's A2 to Y fall energy 1.34 fJ low at ff_n40C_5v50
+       (``make char-study`` at ffa6ed2). No step can meet a reference with
+       twice the hold there, and the deck of before failed it the same way.
      - medium
      - None in the deck. The bar stays, and the misses are listed.
      - Pending: ``library:study:stack_creep``.
@@ -866,3 +866,15 @@ still pending (see ``signoff/pending``).
        another process stops the timing.
      - Now: ``signoff``'s liberty and arcs checks at six corners,
        ``tests/test_block.py`` and ``reports/block_timing.md``.
+   * - 76
+     - The characterisation budget of 15 core-seconds a cell and corner
+       (Uctox architecture, Budgets), over which the clean-clone run of
+       91c61f4 took 31.7 and that of a326c34 41.
+     - high
+     - The table rule of rows 67 to 69. The clean-clone ``.ci/run`` of
+       ffa6ed2 under ``taskset -c 0,1`` with an empty HOME characterised the
+       114 timed cells and corners in 624 s on two cores, 10.9 core-seconds
+       each, and took 1300 s in all. The flip-flops need about 6 before they
+       land, or a committed Liberty reused (Uctox architecture, Budgets),
+       which this row does not reach.
+     - Now: the characterise stage's time, which ``.ci/run`` prints.

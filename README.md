@@ -95,7 +95,7 @@ second review measured, take 7 and 10 sites and 2.7 fF and 4.6 fF.
 | buf_4 | 16 | 10 | 10.99 fF | 4.28 fF | 321 ps | 398 ps | 3.53 ns fF | 1.70 ns fF |
 
 The decaps give these capacitances a site across the supply in the `decap`
-bench of the `signoff run` of 2026-12-21 (the least of the four corners in
+bench of the `signoff run` of 2026-12-21 (the least of the six corners in
 brackets).
 
 | cell | fF a site at tt_025C_3v30 |
@@ -130,6 +130,62 @@ ratios 2.0 and 5.0. 47 of the 80 are drawn on drive 1's pin columns with two
 access points a pin, and 33 fail within the engine's counts of tries (listed
 in `signoff/pending`). Four of them (nand2_4 and nand2_7 at 2.0, nor2_5 at
 both ratios) fail since the stacks were tapered.
+
+## Characterisation and the fast corners
+
+Every timed cell is characterised at the six corners of the specification,
+the fast ones ff_n40C_3v60 and ff_n40C_5v50 among them. Each edge of a
+table point now starts from its own operating point, and its hold, print
+step and largest internal step follow the arc's pull and the corner
+(doc/characterisation.md, Table rule). On this machine's full build of
+2026-12-21, ngspice took 1086 core-seconds for the 114 timed cells and
+corners (9.5 a cell and corner), where the decks of 91c61f4 took 1837 (16.1)
+with the same six corners. a21oi_1 took 37 s a corner where it took 60.
+
+The tables moved with the operating point. The delays of the inverters and
+buffers moved by at most 0.17%; those of the stacked cells grew, a21oi_1's
+A1 to Y rise by up to 7.4% (ss_100C_3v00, 0.2 ns, 0.5 fF) and nor2_1's by up
+to 5.0%. The deck of before took each arc's second edge after a hold in which
+the stack's inner node had crept on, and the operating point is the slowest
+history that an input can have (review row 67). `make char-study` holds the table decks to a
+reference deck at a quarter of the step and twice the hold for inv_1,
+nand2_1 and a21oi_1 at tt_025C_3v30, ss_100C_3v00 and ff_n40C_5v50
+(`reports/char_study.md`, run at ffa6ed2). Every delay and transition lies
+within 0.1% or 0.1 ps, the worst at 0.60 of the bar. The stacked cells'
+energies and pin capacitances do not, because the inner node's creep draws
+charge for as long as the window lasts; they are listed as
+`library:study:stack_creep`.
+
+The skew of each logic cell at the typical corners and the fast corners, from
+the skew bench in the `signoff run` of 2026-12-21 at ffa6ed2 (the difference of the rise
+and fall delays over their mean, of the arc where it is largest, at the
+middle point). The goal of 10% binds at the
+typical corner of each cell's own supply (review row 1); each miss at a fast
+corner stands in `signoff/pending` in a row of its own.
+
+| cell | tt_025C_3v30 | tt_025C_5v00 | ff_n40C_3v60 | ff_n40C_5v50 |
+|---|---|---|---|---|
+| inv_1 | +0.0% | -13.3% | +4.4% | -12.5% |
+| inv_2 | -0.1% | -18.4% | +5.8% | -19.1% |
+| inv_4 | +0.1% | -23.5% | +7.2% | -25.5% |
+| inv_8 | -0.1% | -31.6% | +8.0% | -35.2% |
+| buf_2 | -0.1% | +4.3% | -5.2% | +4.6% |
+| buf_4 | +0.2% | +5.8% | -2.6% | +6.9% |
+| nand2_1 | -5.2% | -14.0% | +16.7% | -13.2% |
+| nor2_1 | +6.4% | -27.0% | -11.0% | -33.2% |
+| a21oi_1 | +5.2% | -21.5% | +9.5% | -24.6% |
+| inv_1_5v | +8.7% | -0.3% | +13.7% | +1.7% |
+| inv_2_5v | +10.7% | -0.3% | +17.6% | +0.9% |
+| inv_4_5v | +15.3% | +0.0% | +25.3% | +5.3% |
+| inv_8_5v | +18.5% | -0.4% | +30.9% | +4.7% |
+| buf_2_5v | -1.8% | -0.2% | -7.8% | -1.7% |
+| buf_4_5v | -2.9% | +0.2% | -6.5% | +0.0% |
+| nand2_1_5v | +13.9% | +6.9% | +28.7% | +18.4% |
+| nor2_1_5v | +19.3% | +8.7% | +20.2% | -13.1% |
+| a21oi_1_5v | +17.0% | -6.6% | +21.6% | +8.2% |
+
+The routed block's least hold slack is 4.358 ns at ff_n40C_3v60 and 4.271 ns
+at ff_n40C_5v50, with minimum RC (`reports/block_timing.md`).
 
 ## Platform and block
 
@@ -246,42 +302,41 @@ empty.
 `.ci/run` installs what it uses, draws every cell, characterises the logic
 cells and the tie cell, runs `make sizing-check`, builds the platform and the
 routed block, runs `make check`, and prints each stage's time and
-`signoff/pending`. CI must end within 60 minutes on a two-core machine, and we
-plan for 45. The figures below come from `.ci/run` on clean clones under
-`taskset -c 0,1` with an empty HOME, all of 2026-12-21 but the first: the
-first release's run of 2026-12-20, the run of b81bc3d (the kit's continuous
-models only), the run of 511ce2a (the last before the cells aimed at 5 V),
-and the runs of eef1c10 and a326c34 with the 5 V cells.
+`signoff/pending`. It runs make with as many jobs as the machine has cores
+(`nproc`), and `make check` with as many pytest workers. CI must end within
+60 minutes on a two-core machine, and we plan for 45. The figures below come
+from `.ci/run` on clean clones under `taskset -c 0,1` with an empty HOME, all
+of 2026-12-21 but the first: the first release's run of 2026-12-20, the run
+of b81bc3d (the kit's continuous models only), the run of 511ce2a (the last
+before the cells aimed at 5 V), the runs of eef1c10 and a326c34 with the 5 V
+cells, and the run of ffa6ed2 with the six corners and the table rule.
 
-| stage | 2026-12-20 | b81bc3d | 511ce2a | eef1c10 | a326c34 |
-|---|---|---|---|---|---|
-| install (apt, Python environment) | 17 s | 48 s | 36 s | 48 s | 50 s |
-| draw (CDL, GDS, .mag, LEF, technology LEF, paths) | 61 s | 94 s | 79 s | 172 s | 187 s |
-| characterise (extraction, four corners, Verilog, skew benches, datasheets) | 1456 s | 879 s | 639 s | 1496 s | 1563 s |
-| sizing-check | 62 s | 31 s | 22 s | 65 s | 67 s |
-| block (platform, place and route, masters and gap check, timing at four corners) | 45 s | 115 s | 74 s | 131 s | 126 s |
-| check (tests, `signoff run`, agreement test) | 453 s | 1864 s | 1453 s | 1884 s | 1156 s |
-| total | 2094 s | 3031 s | 2304 s | 3796 s | 3149 s |
+| stage | 2026-12-20 | b81bc3d | 511ce2a | eef1c10 | a326c34 | ffa6ed2 |
+|---|---|---|---|---|---|---|
+| install (apt, Python environment) | 17 s | 48 s | 36 s | 48 s | 50 s | 23 s |
+| draw (CDL, GDS, .mag, LEF, technology LEF, paths) | 61 s | 94 s | 79 s | 172 s | 187 s | 75 s |
+| characterise (extraction, every corner, Verilog, skew benches, datasheets) | 1456 s | 879 s | 639 s | 1496 s | 1563 s | 624 s |
+| sizing-check | 62 s | 31 s | 22 s | 65 s | 67 s | 29 s |
+| block (platform, place and route, masters and gap check, timing at every corner) | 45 s | 115 s | 74 s | 131 s | 126 s | 55 s |
+| check (tests, `signoff run`, agreement test) | 453 s | 1864 s | 1453 s | 1884 s | 1156 s | 494 s |
+| total | 2094 s | 3031 s | 2304 s | 3796 s | 3149 s | 1300 s |
 
-The cells aimed at 5 V took CI past the 45 minutes that we plan for. The run
-of a326c34 took 3149 s (52.5 minutes) against 2304 s for 511ce2a, and the
-characterise stage grew most, by 924 s. It now times 76 cells and corners
-instead of 40, at 41 core-seconds each (39 in the run of eef1c10). The draw
-stage grew by 108 s for 28 cells instead of 19. eef1c10 went over the hour
-(3796 s), because `make check` swept the sizing again and the
-clipped_hv_marker fault drew every cell again for a patch that reaches
-inv_4 alone (11 minutes of its faults check). In a326c34 the fault builds
-draw only the views of the cells that their patch reaches, and the check
-stage took 1156 s, of which the tests took 509 s on two pytest workers and
-`signoff`'s faults check 470 s.
+The runs up to a326c34 time four corners, ffa6ed2 six. The characterise
+stage of ffa6ed2 took 624 s on two cores for 114 timed cells and corners,
+10.9 core-seconds each, within the plan's 15 (Uctox architecture, Budgets,
+says why). In a326c34 it took 1563 s for 76, 41 core-seconds each, and in
+the clean-clone run of 91c61f4 that the issue of the fast corners names,
+1204 s for 76, 31.7 each. The table rule (doc/characterisation.md, Table
+rule) made the saving: each edge a copy of its own, the hold and the largest
+internal step sized to the arc's pull and the corner, the ramp in 20 pieces.
+On this machine's eight cores, the ngspice seconds of the 114 decks fell
+from 1837 at 91c61f4's rule to 1086.
 
-The machine's speed varies from run to run (the same draw stage took 59 s and
-94 s before this change). The plan's characterisation budget is 20
-core-seconds a cell and corner, so the row `library:budget:characterisation`
-stays in `signoff/pending`. What is left is the transients themselves
-(review row 57). a21oi_1 alone takes about 130 s a corner on one core. The
-settling part of the hold scaled to each corner's transitions (0.75 of
-today's at tt_025C_3v30) moved nor2_1's and a21oi_1's delays by up to
-0.24 ps (0.13%), past the agreement bound of 0.1%, and at 0.56 ngspice
-stopped nor2_1 and a21oi_1 at tt_025C_5v00 with "timestep too small", so the
-hold stays as it is (review row 65).
+The machine's speed varies from run to run. The draw stage of ffa6ed2 took
+75 s where a326c34's took 187 s for the same cells, so part of the fall of
+every stage may be the machine's. In a326c34 the check stage took 1156 s, of
+which the tests took 509 s on two pytest workers and `signoff`'s faults
+check 470 s; in ffa6ed2 the tests took 158 s on two workers, and the faults
+check, the last to end, ended 217 s into `signoff run`. The cells aimed at
+5 V had taken eef1c10 over the hour (3796 s), because `make check` swept the
+sizing again and a fault drew every cell again (review row 65).

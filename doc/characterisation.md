@@ -99,14 +99,19 @@ and a21oi_1 at tt_025C_3v30, ss_100C_3v00 and ff_n40C_5v50 and writes
 `reports/char_study.md`, with ngspice's seconds for each deck and the worst
 point of each kind.
 
-Every delay and transition of the study lies within its bar. The energies
+Every delay and transition of the study lies within its bar, the worst at
+0.60 of it (nand2_1's B to Y rise transition at ff_n40C_5v50). The energies
 and pin capacitances of the stacked cells do not, and no step can bring them
 there. A stack's inner node creeps on after its edge, and the charge that it
 draws grows with the log of the window, so each doubling of the window adds
-about the same energy. nand2_1's B to Y rise energy at 0.5 fF grew by about
-0.2 fJ from one window to twice it, on the bar's floor of 0.1 fJ, and in
-the two-edge deck of before it failed against its own reference the same
-way. The misses are listed in `signoff/pending` as
+about the same energy. In the study of 2026-12-21 (`make char-study` at
+ffa6ed2), nand2_1's B to Y rise energy at 0.05 ns and 0.5 fF was 81.46 fJ
+against the reference's 81.91 fJ at tt_025C_3v30, 4.4 times the bar's floor,
+and a21oi_1's A2 to Y fall energy there -26.74 fJ against -25.40 fJ at
+ff_n40C_5v50; a21oi_1's A2 rise capacitance at ss_100C_3v00 was 7.879 fF
+against 7.891 fF, 1.2 times the bar. inv_1 met every bar at the three
+corners, its worst energy at 0.57 of the bar. The deck of before failed its
+own reference the same way. The misses are listed in `signoff/pending` as
 `library:study:stack_creep`.
 
 The sizing sweep and the skew bench still take both edges in one transient
