@@ -35,7 +35,7 @@ PLATFORM_VIEWS := build/platform/uctox_hv_cells.lef build/platform/setRC.tcl bui
 FLOW_HOME ?= /opt/orfs/flow
 BLOCK_RESULTS := build/block/work/results/uctox_hv/uctox_hv_ctl/base
 
-.PHONY: all library drawn cell-views views check test test-nwell test-contacts test-signoff-figures signoff size sizing-check signoff-cells char-study \
+.PHONY: resistance-study all library drawn cell-views views check test test-nwell test-contacts test-signoff-figures signoff size sizing-check signoff-cells char-study \
 	flexcell-trial clean platform block block-run
 .DELETE_ON_ERROR:
 .SECONDEXPANSION:
@@ -123,6 +123,16 @@ char-study: $(foreach cell,$(STUDY_CELLS),$(foreach corner,$(STUDY_CORNERS),buil
 		build/views/lib/$(corner)/$(cell).lib))
 	mkdir -p reports
 	$(PY) -m uctox char-study; status=$$?; cp build/reports/char_study.md reports/; exit $$status
+
+# Design step: the delay that wire resistance adds to the widest inverters, on Magic's
+# resistive extraction against signoff's C-only netlist
+RESISTANCE_CELLS := uctox_hv__inv_4 uctox_hv__inv_8
+
+resistance-study: $(foreach cell,$(RESISTANCE_CELLS),build/extracted/$(cell).spice build/views/lib/tt_025C_3v30/$(cell).lib)
+	mkdir -p reports
+	for cell in $(RESISTANCE_CELLS); do \
+		$(PY) -m uctox resistance-study $$cell && cp build/reports/resistance_$$cell.md reports/ || exit 1; \
+	done
 
 build/views/verilog/%.v: $$(foreach corner,$(CORNERS),build/views/lib/$$(corner)/%.lib)
 	$(PY) -m uctox verilog $*

@@ -20,7 +20,8 @@ from the abutment sample that the new cell order drew. Rows 61 to 65 come
 from the cells aimed at 5 V, rows 63 and 64 from a design review of their
 tapered stacks. Rows 66 to 76 come from the fast corners and the
 characterisation budget, with the study of the table rule against its
-reference (``make char-study``). The last
+reference (``make char-study``), and rows 77 to 82 from the pins on the grid
+and the gate contacts. The last
 column says which test or run covers each row today and which coverage is
 still pending (see ``signoff/pending``).
 
@@ -878,3 +879,83 @@ still pending (see ``signoff/pending``).
        land, or a committed Liberty reused (Uctox architecture, Budgets),
        which this row does not reach.
      - Now: the characterise stage's time, which ``.ci/run`` prints.
+   * - 77
+     - A router reaches a pin where a grid line (x = 0.24 + 0.48 k) crosses
+       a met1 track. Counted on those crossings, the committed LEFs of
+       9e2557b gave one point to Y of inv_1, inv_2, inv_4 and inv_8 (one per
+       line), X of buf_2 and buf_4, HI of conb_1, B of nand2_1 and nor2_1
+       and A1 and Y of a21oi_1, while the pin access check credited any mcon
+       position on the 5 nm grid with seven or eight.
+     - high
+     - The check counts only the crossings, and a pin needs two on one grid
+       line. The engine's pins are held to the same count; a bar on the pin's
+       column grows sideways to meet the net's own li1 where it would
+       otherwise leave a notch, and room for the via pad is kept on both of
+       its tracks. Every pin of the build of 2026-12-22 offers two or more,
+       the cells' sites are unchanged, and inv_4, inv_8 and buf_4 block one
+       or two tracks more (README, Repairs from the second review).
+     - Now: ``tests/test_pin_access.py`` (a pin 5 nm off its grid line,
+       points on two lines that don't add up, one point and one track past
+       each limit) and ``tests/test_wiring.py`` (the grown bar).
+   * - 78
+     - Wide gates were fed from one end. inv_8's farthest finger lay 11.72
+       squares of poly from its only licon (worked by hand on the build of
+       9e2557b, 10 of its 16 fingers over four), inv_8_5v's 12.00, inv_4's
+       5.54 and buf_4's output stage 4.58. The C-only extraction that
+       ``signoff`` simulates can't see it.
+     - high
+     - A poly-tied group takes a contact for every two stripes, and a
+       check on the drawn poly (``draw/gate_contacts.py``) holds every cell
+       to four squares as it is drawn. inv_8 is at 2.37 squares with four
+       contacts tied by a met1 strap, because an li1 tie would cross the
+       output's columns.
+     - Now: ``tests/test_gate_contacts.py`` (just inside and past the limit,
+       the worst of two fingers in either order, garbled shapes, inv_8 by
+       hand, every inverter drive) and the check in every ``make``.
+   * - 79
+     - What the gate contacts buy. ``make resistance-study`` extracts inv_8
+       and inv_4 again with Magic's ``extresist`` and times A to Y at the
+       middle point of tt_025C_3v30. With one contact the input's resistance
+       added 9.2 ps (5.9%) to inv_8 and 3.5 ps (1.9%) to inv_4, and
+       resistance on every net 17.0 ps (10.9%) and 9.6 ps (5.2%). Magic also
+       adds each coupling capacitor of a resistive net to the substrate and
+       still writes the coupling one (8.7 fF too much on inv_8), so the
+       study takes its capacitors from a C-only run.
+     - medium
+     - With a contact for every two fingers the input adds 2.5 ps (1.6%) to
+       inv_8 and 1.9 ps (1.0%) to inv_4, and every net 9.0 ps (5.7%) and
+       8.1 ps (4.3%). The C-only delays grew by 0.9% and 0.3% from the
+       straps and contacts. ``signoff extract`` stays C-only, so the
+       Liberty still leaves out the rest, mostly the output's own resistance.
+     - Now: ``reports/resistance_uctox_hv__inv_8.md`` and ``_inv_4.md``
+       (build of 2026-12-22), ``tests/test_resistance.py``.
+   * - 80
+     - The new pins and contacts cost the engine's search. The drive grid
+       fell from 47 of 80 cells drawn to 33, because a group of contacts
+       multiplied the pad choices (64 combinations were tried in full) and a
+       later net's met1 strap could take a pin's second track.
+     - medium
+     - Pad choices are enumerated in full up to 8 combinations and taken
+       index by index beyond, and each pin keeps room on every track of its
+       bar. The grid draws 46 of 80. nand2_3, buf_6 and nor2_6 at ratio 2.0,
+       drawn before, now fail within the counts of tries and are listed,
+       and nand2_7 and nor2_5 at 2.0, listed before, are drawn. buf_4 and
+       buf_4_5v moved two grid steps from their recorded ratio and were
+       sized again.
+     - Pending: ``library:test:drive_grid``.
+   * - 81
+     - Our LEFs carry no ANTENNAGATEAREA or ANTENNADIFFAREA. OpenROAD's
+       repair needs them together with the antenna ratios in the technology
+       LEF and a diode cell.
+     - medium
+     - The three come as one step after the real block.
+     - Pending: ``library:view:antenna``.
+   * - 82
+     - With the pins on the grid, the reversed_ratio fault's build stopped at
+       inv_8_5v, whose reversed nfets can't be wired within the counts, so
+       the fault failed as an unbuilt copy instead of being caught.
+     - medium
+     - The fault draws again only the inverters aimed at 3.3 V, the cells
+       that ``rise_yield_3v3`` counts. Four reversed inverters of the nine
+       cells take the yield under its 80, and the faults check catches it.
+     - Now: ``signoff``'s faults check.

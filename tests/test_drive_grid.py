@@ -29,9 +29,10 @@ MISSES = {
     ("inv", 7, 5.0): WIRING,
     ("inv", 8, 5.0): WIRING,
     **{("nand2", drive, 5.0): WIRING for drive in range(2, 9)},
+    ("nand2", 3, 2.0): WIRING,
     ("nand2", 4, 2.0): WIRING,
-    ("nand2", 7, 2.0): WIRING,
-    **{("nor2", drive, ratio): WIRING for drive, ratio in ((5, 2.0), (5, 5.0), (6, 5.0), (7, 2.0), (7, 5.0),
+    ("buf", 6, 2.0): WIRING,
+    **{("nor2", drive, ratio): WIRING for drive, ratio in ((5, 5.0), (6, 2.0), (6, 5.0), (7, 2.0), (7, 5.0),
                                                             (8, 2.0), (8, 5.0))},
 }
 

@@ -21,8 +21,8 @@ PAD_RIGHT = 805 + RULES.m1_encloses_mcon_end
 PAD_TOP = 1380 + RULES.m1_encloses_mcon
 
 
-def access(obstacles, pin=SQUARE):
-    return pin_access.access_tracks(pin, obstacles, TRACKS, RULES, GRID)
+def access(obstacles, pin=SQUARE, columns=(240, 720, 1200)):
+    return [y for _, y in pin_access.access_points(pin, obstacles, TRACKS, list(columns), RULES)]
 
 
 def blocked(obstructions, tracks=TRACKS):
@@ -33,19 +33,46 @@ def blocked(obstructions, tracks=TRACKS):
 
 def test_two_access_points_and_four_blocked_tracks_pass():
     figures = pin_access.check_lef(CASES / "limit_pass.lef")
-    assert figures.access == {"A": [1295, 1665]}
+    assert figures.access == {"A": [(720, 1295), (720, 1665)]}
     assert figures.blocked == [2405, 2775, 3145, 3515]
     assert figures.faults == []
 
 
 def test_one_access_point_fails():
     figures = pin_access.check_lef(CASES / "short_pin.lef")
-    assert figures.faults == ["short_pin: pin A offers 1 access point, under 2"]
+    assert figures.faults == ["short_pin: pin A offers 1 access point on a grid line, under 2"]
 
 
 def test_five_blocked_tracks_fail():
     figures = pin_access.check_lef(CASES / "blocked_five.lef")
     assert figures.faults == ["blocked_five: met1 blocks 5 of 9 inner tracks, over 4"]
+
+
+def test_pin_5nm_off_its_grid_line_offers_nothing():
+    text = (CASES / "limit_pass.lef").read_text()
+    for shifted in ("0.640 1.210 0.810 1.750", "0.630 1.210 0.800 1.750"):
+        figures = pin_access.check(pin_access.read_lef(text.replace("0.635 1.210 0.805 1.750", shifted)))
+        assert figures.access == {"A": []}
+        assert figures.faults == ["limit_pass: pin A offers 0 access points on a grid line, under 2"]
+
+
+def test_points_on_two_grid_lines_do_not_add_up():
+    # an L of li1: one point on x = 720 at track 1295, one on x = 1200 at 1665
+    pin = "RECT 0.635 1.210 0.805 1.380 ;\n        RECT 0.635 1.210 1.285 1.380 ;\n        RECT 1.115 1.210 1.285 1.750 ;"
+    text = (CASES / "limit_pass.lef").read_text().replace("RECT 0.635 1.210 0.805 1.750 ;", pin)
+    figures = pin_access.check(pin_access.read_lef(text))
+    assert figures.access == {"A": [(720, 1295), (1200, 1295), (1200, 1665)]}
+    assert figures.faults == []
+    lone = text.replace("RECT 1.115 1.210 1.285 1.750 ;", "RECT 1.115 1.210 1.285 1.380 ;")
+    figures = pin_access.check(pin_access.read_lef(lone))
+    assert figures.faults == ["limit_pass: pin A offers 1 access point on a grid line, under 2"]
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_the_fullest_grid_line_counts_in_either_order(order):
+    points = [(240, 555), (720, 925), (720, 1295), (1200, 1665)][::order]
+    assert pin_access.on_one_line(points) == 2
+    assert pin_access.on_one_line([]) == 0
 
 
 def test_limits_come_from_the_template():
@@ -70,7 +97,7 @@ def test_pad_clearance_is_euclidean():
 
 def test_rails_are_obstacles():
     wide_rail = (CASES / "limit_pass.lef").read_text().replace("1.440 0.240", "1.440 1.100")
-    assert pin_access.check(pin_access.read_lef(wide_rail)).access == {"A": [1665]}
+    assert pin_access.check(pin_access.read_lef(wide_rail)).access == {"A": [(720, 1665)]}
 
 
 # blocking interval
@@ -142,7 +169,7 @@ def test_command_line(capsys):
     assert pin_access.main([str(CASES / "short_pin.lef"), str(CASES / "limit_pass.lef")]) == 1
     printed = capsys.readouterr()
     assert "limit_pass: blocked 4 of 9, access A 2" in printed.out
-    assert "short_pin: pin A offers 1 access point, under 2" in printed.err
+    assert "short_pin: pin A offers 1 access point on a grid line, under 2" in printed.err
     assert pin_access.main([str(CASES / "nothing.lef")]) == 1
 
 
@@ -150,13 +177,14 @@ def test_command_line(capsys):
 
 def test_committed_inverter_by_hand():
     # A is li1 x 635..805 over y 1195..1750 (its gate pad and the bar over two
-    # tracks), so the 170 nm mcon band y +- 85 fits on tracks 1295 and 1665
-    # (925 needs y down to 840, 2035 up to 2120). Y is one column x 1025..1195
-    # over y 645..3670, which holds tracks 925 to 3515 (555 needs y down to
-    # 470). The pads end at least 200 nm from the rails and there is no met1
-    # OBS, so nothing is lost and nothing is blocked.
+    # tracks), centred on the grid line x = 720, so the 170 nm mcon band
+    # y +- 85 fits on tracks 1295 and 1665 (925 needs y down to 840, 2035 up
+    # to 2120). Y's column x 1025..1195 stops 5 nm short of the mcon on the
+    # grid line x = 1200 (1115..1285), so Y carries a bar x 1115..1285 over
+    # y 1210..1750, which holds tracks 1295 and 1665 there. No met1 OBS, so
+    # nothing is lost and nothing is blocked.
     figures = pin_access.check_lef(ROOT / "views" / "lef" / "uctox_hv__inv_1.lef")
-    assert figures.access == {"A": [1295, 1665], "Y": [925, 1295, 1665, 2035, 2405, 2775, 3145, 3515]}
+    assert figures.access == {"A": [(720, 1295), (720, 1665)], "Y": [(1200, 1295), (1200, 1665)]}
     assert figures.blocked == []
     assert figures.faults == []
 

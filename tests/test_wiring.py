@@ -134,3 +134,17 @@ def test_wiring_stops_when_its_budget_runs_out():
 
     assert route(2) is not None
     assert route(1) is None
+
+
+def test_a_piece_within_its_own_column_height_grows_to_meet_it():
+    # the output column ends 40 nm short of the bar on the pin's grid line,
+    # which a bar of its own would leave as a notch
+    column = (1990, 645, 2160, 3775)
+    bar = (2200, 1210, 2370, 1750)
+    assert wiring.join("X", [column], [Shape("X", column)], SPACES, bar, 85) == ((1990, 1210, 2370, 1750),)
+
+
+def test_a_piece_past_its_own_column_height_does_not_grow():
+    column = (1990, 1300, 2160, 3775)
+    bar = (2200, 1210, 2370, 1750)
+    assert wiring.join("X", [column], [Shape("X", column)], SPACES, bar, 85) is None

@@ -9,7 +9,7 @@ from .draw import layout, lef, magic
 from .draw.steps import built, drawn_width, step_cdl, step_gds, step_lef, step_mag
 from .paths import BUILD, ROOT
 from .timing import agreement, char, configuration, liberty, sizing, skew, study
-from .views import datasheet, verilog
+from .views import datasheet, resistance, verilog
 
 
 def step_mag_gds(cell_model):
@@ -39,7 +39,7 @@ ERRORS = (spec.SpecError, layout.LayoutError, magic.MagicError, lef.LefError, si
           char.CharError, liberty.LibertyError, verilog.VerilogError, corners.CornerError,
           skew.SkewError, datasheet.DatasheetError, model.ModelError)
 USAGE = ("usage: python -m uctox {" + "|".join(STEPS) + "} CELL, python -m uctox {char|char-reference} CELL CORNER, "
-         "python -m uctox char-agree OLD NEW, python -m uctox char-study, "
+         "python -m uctox char-agree OLD NEW, python -m uctox char-study, python -m uctox resistance-study CELL [OUT], "
          "python -m uctox {paths|size|sizing-check|skew|hd-context|signoff-cells} CELL..., or python -m uctox {site|techlef|platform}")
 
 
@@ -116,11 +116,29 @@ def band_split(cells):
     return 0
 
 
+def resistance_study(cell, out=None):
+    """Delays at the table's middle point with wire resistance and without, and the report of them."""
+    try:
+        found = resistance.study(model.load(cell))
+        made_by = f"build/resistance/{cell} on {datetime.date.today().isoformat()}"
+        path = Path(out) if out else BUILD / "reports" / f"resistance_{cell}.md"
+        built(path, resistance.report(found, made_by))
+    except ERRORS + (resistance.ResistanceError,) as error:
+        print(f"uctox resistance-study {cell}: {error}", file=sys.stderr)
+        return 1
+    for line in resistance.summary(found):
+        print(f"uctox resistance-study {cell}: {line}")
+    print(f"uctox resistance-study {cell}: wrote {path}")
+    return 0
+
+
 def main(argv):
     if argv and argv[0] in ("paths", "size", "sizing-check", "skew", "hd-context", "signoff-cells"):
         return many(argv[0], argv[1:])
     if argv and argv[0] == "band-split":
         return band_split(argv[1:])
+    if argv and argv[0] == "resistance-study" and len(argv) in (2, 3):
+        return resistance_study(*argv[1:])
     if argv == ["techlef"]:
         try:
             path = built(BUILD / "views" / "lef" / "uctox_hv.tlef", techlef.write(template.load()))

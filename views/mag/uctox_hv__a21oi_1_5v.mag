@@ -225,31 +225,32 @@ rect 838 538 872 554
 rect 1003 724 1037 740
 rect 1003 656 1037 690
 rect 1003 588 1037 622
-rect 127 239 161 255
-rect 292 289 326 390
-rect 292 239 326 255
 rect 370 390 716 424
-rect 370 276 404 390
-rect 604 289 638 306
-rect 370 242 449 276
-rect 638 255 641 276
+rect 127 239 161 255
+rect 292 289 326 306
 rect 49 168 83 184
 rect 49 17 83 134
+rect 292 128 326 255
+rect 370 276 404 390
+rect 607 306 641 350
+rect 604 289 641 306
+rect 370 242 449 276
+rect 638 255 641 289
+rect 604 242 641 255
 rect 370 179 404 242
-rect 604 239 641 255
+rect 604 239 638 242
 rect 370 129 404 145
 rect 526 179 560 195
-rect 607 168 641 239
+rect 526 17 560 145
 rect 682 179 716 390
-rect 760 289 794 390
+rect 682 129 716 145
+rect 760 289 794 306
 rect 925 289 959 464
 rect 794 255 833 276
-rect 760 242 833 255
-rect 760 239 794 242
+rect 760 168 833 255
 rect 925 239 959 255
-rect 526 17 560 145
-rect 682 129 716 145
 rect 1003 168 1037 184
+rect 760 128 794 168
 rect 1003 17 1037 134
 rect 0 -17 31 17
 rect 65 -17 127 17
@@ -287,8 +288,8 @@ rect 682 538 716 554
 rect 1003 554 1037 572
 rect 1003 538 1037 554
 rect 925 464 959 498
-rect 292 390 326 424
-rect 760 390 794 424
+rect 292 94 326 128
+rect 760 94 794 128
 rect 31 -17 65 17
 rect 127 -17 161 17
 rect 223 -17 257 17
@@ -332,11 +333,11 @@ rect 115 464 127 498
 rect 161 464 925 498
 rect 959 464 971 498
 rect 115 458 971 464
-rect 280 424 806 430
-rect 280 390 292 424
-rect 326 390 760 424
-rect 794 390 806 424
-rect 280 384 806 390
+rect 280 128 806 134
+rect 280 94 292 128
+rect 326 94 760 128
+rect 794 94 806 128
+rect 280 88 806 94
 rect 0 17 1152 48
 rect 0 -17 31 17
 rect 65 -17 127 17
@@ -361,11 +362,11 @@ flabel nwell s 0 303 1152 814 0 FreeSans 1344 0 0 0 VPB
 port 6 nsew power bidirectional
 flabel pwell s 0 0 1152 303 0 FreeSans 1600 0 0 0 VNB
 port 5 nsew ground bidirectional
-flabel locali s 799 242 833 276 0 FreeSans 54 0 0 0 A1
+flabel locali s 799 168 833 276 0 FreeSans 54 0 0 0 A1
 port 1 nsew signal input
 flabel locali s 127 242 161 276 0 FreeSans 54 0 0 0 A2
 port 2 nsew signal input
-flabel locali s 607 168 641 276 0 FreeSans 54 0 0 0 B1
+flabel locali s 607 242 641 350 0 FreeSans 54 0 0 0 B1
 port 3 nsew signal input
 flabel locali s 415 242 449 276 0 FreeSans 54 0 0 0 Y
 port 8 nsew signal output

@@ -142,12 +142,12 @@ rect 127 289 161 350
 rect 127 239 161 255
 rect 292 289 326 390
 rect 292 239 326 255
-rect 370 276 404 551
+rect 370 350 404 551
 rect 526 721 560 797
 rect 526 653 560 687
 rect 526 585 560 619
 rect 526 535 560 551
-rect 370 242 449 276
+rect 370 242 449 350
 rect 49 116 83 132
 rect 205 166 239 182
 rect 205 17 239 132
@@ -210,7 +210,7 @@ flabel pwell s 0 0 672 303 0 FreeSans 1600 0 0 0 VNB
 port 3 nsew ground bidirectional
 flabel locali s 127 239 161 350 0 FreeSans 54 0 0 0 A
 port 1 nsew signal input
-flabel locali s 415 242 449 276 0 FreeSans 54 0 0 0 X
+flabel locali s 415 242 449 350 0 FreeSans 54 0 0 0 X
 port 6 nsew signal output
 << properties >>
 string FIXED_BBOX 0 0 672 814

@@ -16,9 +16,9 @@ rect 571 107 671 217
 rect 727 107 827 217
 << mvpmos >>
 rect 94 447 194 751
-rect 259 425 359 751
-rect 415 425 515 751
-rect 571 425 671 751
+rect 259 417 359 751
+rect 415 417 515 751
+rect 571 417 671 751
 << mvndiff >>
 rect 37 179 94 217
 rect 37 145 49 179
@@ -71,55 +71,55 @@ rect 194 514 259 548
 rect 194 480 205 514
 rect 239 480 259 514
 rect 194 447 259 480
-rect 209 425 259 447
-rect 359 741 415 751
-rect 359 707 370 741
-rect 404 707 415 741
-rect 359 673 415 707
-rect 359 639 370 673
-rect 404 639 415 673
-rect 359 605 415 639
-rect 359 571 370 605
-rect 404 571 415 605
-rect 359 537 415 571
-rect 359 503 370 537
-rect 404 503 415 537
-rect 359 469 415 503
-rect 359 435 370 469
-rect 404 435 415 469
-rect 359 425 415 435
-rect 515 741 571 751
-rect 515 707 526 741
-rect 560 707 571 741
-rect 515 673 571 707
-rect 515 639 526 673
-rect 560 639 571 673
-rect 515 605 571 639
-rect 515 571 526 605
-rect 560 571 571 605
-rect 515 537 571 571
-rect 515 503 526 537
-rect 560 503 571 537
-rect 515 469 571 503
-rect 515 435 526 469
-rect 560 435 571 469
-rect 515 425 571 435
-rect 671 741 728 751
-rect 671 707 682 741
-rect 716 707 728 741
-rect 671 673 728 707
-rect 671 639 682 673
-rect 716 639 728 673
-rect 671 605 728 639
-rect 671 571 682 605
-rect 716 571 728 605
-rect 671 537 728 571
-rect 671 503 682 537
-rect 716 503 728 537
-rect 671 469 728 503
-rect 671 435 682 469
-rect 716 435 728 469
-rect 671 425 728 435
+rect 209 417 259 447
+rect 359 737 415 751
+rect 359 703 370 737
+rect 404 703 415 737
+rect 359 669 415 703
+rect 359 635 370 669
+rect 404 635 415 669
+rect 359 601 415 635
+rect 359 567 370 601
+rect 404 567 415 601
+rect 359 533 415 567
+rect 359 499 370 533
+rect 404 499 415 533
+rect 359 465 415 499
+rect 359 431 370 465
+rect 404 431 415 465
+rect 359 417 415 431
+rect 515 737 571 751
+rect 515 703 526 737
+rect 560 703 571 737
+rect 515 669 571 703
+rect 515 635 526 669
+rect 560 635 571 669
+rect 515 601 571 635
+rect 515 567 526 601
+rect 560 567 571 601
+rect 515 533 571 567
+rect 515 499 526 533
+rect 560 499 571 533
+rect 515 465 571 499
+rect 515 431 526 465
+rect 560 431 571 465
+rect 515 417 571 431
+rect 671 737 728 751
+rect 671 703 682 737
+rect 716 703 728 737
+rect 671 669 728 703
+rect 671 635 682 669
+rect 716 635 728 669
+rect 671 601 728 635
+rect 671 567 682 601
+rect 716 567 728 601
+rect 671 533 728 567
+rect 671 499 682 533
+rect 716 499 728 533
+rect 671 465 728 499
+rect 671 431 682 465
+rect 716 431 728 465
+rect 671 417 728 431
 << mvndiffc >>
 rect 49 145 83 179
 rect 205 145 239 179
@@ -136,21 +136,21 @@ rect 205 684 239 718
 rect 205 616 239 650
 rect 205 548 239 582
 rect 205 480 239 514
-rect 370 707 404 741
-rect 370 639 404 673
-rect 370 571 404 605
-rect 370 503 404 537
-rect 370 435 404 469
-rect 526 707 560 741
-rect 526 639 560 673
-rect 526 571 560 605
-rect 526 503 560 537
-rect 526 435 560 469
-rect 682 707 716 741
-rect 682 639 716 673
-rect 682 571 716 605
-rect 682 503 716 537
-rect 682 435 716 469
+rect 370 703 404 737
+rect 370 635 404 669
+rect 370 567 404 601
+rect 370 499 404 533
+rect 370 431 404 465
+rect 526 703 560 737
+rect 526 635 560 669
+rect 526 567 560 601
+rect 526 499 560 533
+rect 526 431 560 465
+rect 682 703 716 737
+rect 682 635 716 669
+rect 682 567 716 601
+rect 682 499 716 533
+rect 682 431 716 465
 << poly >>
 rect 94 751 194 777
 rect 259 751 359 777
@@ -160,12 +160,13 @@ rect 94 289 194 447
 rect 94 255 127 289
 rect 161 255 194 289
 rect 94 217 194 255
-rect 259 299 359 425
-rect 415 299 515 425
-rect 571 299 671 425
+rect 259 299 359 417
+rect 415 299 515 417
+rect 571 299 671 417
 rect 259 289 827 299
 rect 259 255 292 289
-rect 326 255 827 289
+rect 326 255 760 289
+rect 794 255 827 289
 rect 259 245 827 255
 rect 259 217 359 245
 rect 415 217 515 245
@@ -179,6 +180,7 @@ rect 727 81 827 107
 << polycont >>
 rect 127 255 161 289
 rect 292 255 326 289
+rect 760 255 794 289
 << locali >>
 rect 0 797 31 831
 rect 65 797 127 831
@@ -195,46 +197,48 @@ rect 49 718 83 734
 rect 49 650 83 684
 rect 49 582 83 616
 rect 49 514 83 548
-rect 49 424 83 480
+rect 49 179 83 480
 rect 205 718 239 797
 rect 205 650 239 684
 rect 205 582 239 616
 rect 205 514 239 548
 rect 205 464 239 480
-rect 370 741 404 757
-rect 370 673 404 707
-rect 370 605 404 639
-rect 370 537 404 571
-rect 370 469 404 503
-rect 49 390 326 424
-rect 49 179 83 390
+rect 370 737 404 753
+rect 370 669 404 703
+rect 370 601 404 635
+rect 370 533 404 567
+rect 370 465 404 499
+rect 370 350 404 431
+rect 526 737 560 797
+rect 526 669 560 703
+rect 526 601 560 635
+rect 526 533 560 567
+rect 526 465 560 499
+rect 526 415 560 431
+rect 682 737 716 753
+rect 682 669 716 703
+rect 682 601 716 635
+rect 682 533 716 567
+rect 682 465 716 499
 rect 127 289 161 350
+rect 370 316 449 350
 rect 127 239 161 255
-rect 292 289 326 390
-rect 292 239 326 255
-rect 370 276 404 435
-rect 526 741 560 797
-rect 526 673 560 707
-rect 526 605 560 639
-rect 526 537 560 571
-rect 526 469 560 503
-rect 526 419 560 435
-rect 682 741 716 757
-rect 682 673 716 707
-rect 682 605 716 639
-rect 682 537 716 571
-rect 682 469 716 503
-rect 682 276 716 435
-rect 370 242 716 276
-rect 49 129 83 145
+rect 292 289 326 306
+rect 49 128 83 145
 rect 205 179 239 195
 rect 205 17 239 145
+rect 292 128 326 255
+rect 370 276 404 316
+rect 682 276 716 431
+rect 370 242 716 276
 rect 370 179 404 242
 rect 370 129 404 145
 rect 526 179 560 195
 rect 526 17 560 145
 rect 682 179 716 242
 rect 682 129 716 145
+rect 760 289 794 306
+rect 760 128 794 255
 rect 838 179 872 195
 rect 838 17 872 145
 rect 0 -17 31 17
@@ -259,6 +263,9 @@ rect 607 797 641 831
 rect 703 797 737 831
 rect 799 797 833 831
 rect 895 797 929 831
+rect 49 94 83 128
+rect 292 94 326 128
+rect 760 94 794 128
 rect 31 -17 65 17
 rect 127 -17 161 17
 rect 223 -17 257 17
@@ -283,6 +290,12 @@ rect 737 797 799 831
 rect 833 797 895 831
 rect 929 797 960 831
 rect 0 766 960 797
+rect 37 128 806 134
+rect 37 94 49 128
+rect 83 94 292 128
+rect 326 94 760 128
+rect 794 94 806 128
+rect 37 88 806 94
 rect 0 17 960 48
 rect 0 -17 31 17
 rect 65 -17 127 17
@@ -307,7 +320,7 @@ flabel pwell s 0 0 960 303 0 FreeSans 1600 0 0 0 VNB
 port 3 nsew ground bidirectional
 flabel locali s 127 239 161 350 0 FreeSans 54 0 0 0 A
 port 1 nsew signal input
-flabel locali s 415 242 449 276 0 FreeSans 54 0 0 0 X
+flabel locali s 415 316 449 350 0 FreeSans 54 0 0 0 X
 port 6 nsew signal output
 << properties >>
 string FIXED_BBOX 0 0 960 814
@@ -317,5 +330,5 @@ string LEFsymmetry X Y
 string MASKHINTS_HVI 921 70 960 303 0 0 960 70
 string MASKHINTS_HVNTM 0 254 960 303 921 70 960 254
 string MASKHINTS_NSDM 0 242 960 303 0 82 12 242 909 82 960 242 0 38 960 82
-string MASKHINTS_PSDM 0 422 12 776 0 400 184 422 753 400 960 776 0 303 960 400
+string MASKHINTS_PSDM 0 422 12 776 0 392 184 422 753 392 960 776 0 303 960 392
 << end >>

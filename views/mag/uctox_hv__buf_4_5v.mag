@@ -16,9 +16,9 @@ rect 571 107 671 217
 rect 727 107 827 217
 << mvpmos >>
 rect 94 487 194 751
-rect 259 461 359 751
-rect 415 461 515 751
-rect 571 461 671 751
+rect 259 457 359 751
+rect 415 457 515 751
+rect 571 457 671 751
 << mvndiff >>
 rect 37 179 94 217
 rect 37 145 49 179
@@ -71,46 +71,46 @@ rect 194 534 259 568
 rect 194 500 205 534
 rect 239 500 259 534
 rect 194 487 259 500
-rect 209 461 259 487
-rect 359 725 415 751
-rect 359 691 370 725
-rect 404 691 415 725
-rect 359 657 415 691
-rect 359 623 370 657
-rect 404 623 415 657
-rect 359 589 415 623
-rect 359 555 370 589
-rect 404 555 415 589
-rect 359 521 415 555
-rect 359 487 370 521
-rect 404 487 415 521
-rect 359 461 415 487
-rect 515 725 571 751
-rect 515 691 526 725
-rect 560 691 571 725
-rect 515 657 571 691
-rect 515 623 526 657
-rect 560 623 571 657
-rect 515 589 571 623
-rect 515 555 526 589
-rect 560 555 571 589
-rect 515 521 571 555
-rect 515 487 526 521
-rect 560 487 571 521
-rect 515 461 571 487
-rect 671 725 728 751
-rect 671 691 682 725
-rect 716 691 728 725
-rect 671 657 728 691
-rect 671 623 682 657
-rect 716 623 728 657
-rect 671 589 728 623
-rect 671 555 682 589
-rect 716 555 728 589
-rect 671 521 728 555
-rect 671 487 682 521
-rect 716 487 728 521
-rect 671 461 728 487
+rect 209 457 259 487
+rect 359 723 415 751
+rect 359 689 370 723
+rect 404 689 415 723
+rect 359 655 415 689
+rect 359 621 370 655
+rect 404 621 415 655
+rect 359 587 415 621
+rect 359 553 370 587
+rect 404 553 415 587
+rect 359 519 415 553
+rect 359 485 370 519
+rect 404 485 415 519
+rect 359 457 415 485
+rect 515 723 571 751
+rect 515 689 526 723
+rect 560 689 571 723
+rect 515 655 571 689
+rect 515 621 526 655
+rect 560 621 571 655
+rect 515 587 571 621
+rect 515 553 526 587
+rect 560 553 571 587
+rect 515 519 571 553
+rect 515 485 526 519
+rect 560 485 571 519
+rect 515 457 571 485
+rect 671 723 728 751
+rect 671 689 682 723
+rect 716 689 728 723
+rect 671 655 728 689
+rect 671 621 682 655
+rect 716 621 728 655
+rect 671 587 728 621
+rect 671 553 682 587
+rect 716 553 728 587
+rect 671 519 728 553
+rect 671 485 682 519
+rect 716 485 728 519
+rect 671 457 728 485
 << mvndiffc >>
 rect 49 145 83 179
 rect 205 145 239 179
@@ -127,18 +127,18 @@ rect 205 704 239 738
 rect 205 636 239 670
 rect 205 568 239 602
 rect 205 500 239 534
-rect 370 691 404 725
-rect 370 623 404 657
-rect 370 555 404 589
-rect 370 487 404 521
-rect 526 691 560 725
-rect 526 623 560 657
-rect 526 555 560 589
-rect 526 487 560 521
-rect 682 691 716 725
-rect 682 623 716 657
-rect 682 555 716 589
-rect 682 487 716 521
+rect 370 689 404 723
+rect 370 621 404 655
+rect 370 553 404 587
+rect 370 485 404 519
+rect 526 689 560 723
+rect 526 621 560 655
+rect 526 553 560 587
+rect 526 485 560 519
+rect 682 689 716 723
+rect 682 621 716 655
+rect 682 553 716 587
+rect 682 485 716 519
 << poly >>
 rect 94 751 194 777
 rect 259 751 359 777
@@ -148,12 +148,13 @@ rect 94 289 194 487
 rect 94 255 127 289
 rect 161 255 194 289
 rect 94 217 194 255
-rect 259 299 359 461
-rect 415 299 515 461
-rect 571 299 671 461
+rect 259 299 359 457
+rect 415 299 515 457
+rect 571 299 671 457
 rect 259 289 827 299
 rect 259 255 292 289
-rect 326 255 827 289
+rect 326 255 760 289
+rect 794 255 827 289
 rect 259 245 827 255
 rect 259 217 359 245
 rect 415 217 515 245
@@ -167,6 +168,7 @@ rect 727 81 827 107
 << polycont >>
 rect 127 255 161 289
 rect 292 255 326 289
+rect 760 255 794 289
 << locali >>
 rect 0 797 31 831
 rect 65 797 127 831
@@ -183,43 +185,45 @@ rect 49 738 83 754
 rect 49 670 83 704
 rect 49 602 83 636
 rect 49 534 83 568
-rect 49 424 83 500
+rect 49 179 83 500
 rect 205 738 239 797
 rect 205 670 239 704
 rect 205 602 239 636
 rect 205 534 239 568
 rect 205 484 239 500
-rect 370 725 404 741
-rect 370 657 404 691
-rect 370 589 404 623
-rect 370 521 404 555
-rect 49 390 326 424
-rect 49 179 83 390
+rect 370 723 404 739
+rect 370 655 404 689
+rect 370 587 404 621
+rect 370 519 404 553
+rect 370 350 404 485
+rect 526 723 560 797
+rect 526 655 560 689
+rect 526 587 560 621
+rect 526 519 560 553
+rect 526 469 560 485
+rect 682 723 716 739
+rect 682 655 716 689
+rect 682 587 716 621
+rect 682 519 716 553
 rect 127 289 161 350
+rect 370 316 449 350
 rect 127 239 161 255
-rect 292 289 326 390
-rect 292 239 326 255
-rect 370 276 404 487
-rect 526 725 560 797
-rect 526 657 560 691
-rect 526 589 560 623
-rect 526 521 560 555
-rect 526 471 560 487
-rect 682 725 716 741
-rect 682 657 716 691
-rect 682 589 716 623
-rect 682 521 716 555
-rect 682 276 716 487
-rect 370 242 716 276
-rect 49 129 83 145
+rect 292 289 326 306
+rect 49 128 83 145
 rect 205 179 239 195
 rect 205 17 239 145
+rect 292 128 326 255
+rect 370 276 404 316
+rect 682 276 716 485
+rect 370 242 716 276
 rect 370 179 404 242
 rect 370 129 404 145
 rect 526 179 560 195
 rect 526 17 560 145
 rect 682 179 716 242
 rect 682 129 716 145
+rect 760 289 794 306
+rect 760 128 794 255
 rect 838 179 872 195
 rect 838 17 872 145
 rect 0 -17 31 17
@@ -244,6 +248,9 @@ rect 607 797 641 831
 rect 703 797 737 831
 rect 799 797 833 831
 rect 895 797 929 831
+rect 49 94 83 128
+rect 292 94 326 128
+rect 760 94 794 128
 rect 31 -17 65 17
 rect 127 -17 161 17
 rect 223 -17 257 17
@@ -268,6 +275,12 @@ rect 737 797 799 831
 rect 833 797 895 831
 rect 929 797 960 831
 rect 0 766 960 797
+rect 37 128 806 134
+rect 37 94 49 128
+rect 83 94 292 128
+rect 326 94 760 128
+rect 794 94 806 128
+rect 37 88 806 94
 rect 0 17 960 48
 rect 0 -17 31 17
 rect 65 -17 127 17
@@ -292,7 +305,7 @@ flabel pwell s 0 0 960 303 0 FreeSans 1600 0 0 0 VNB
 port 3 nsew ground bidirectional
 flabel locali s 127 239 161 350 0 FreeSans 54 0 0 0 A
 port 1 nsew signal input
-flabel locali s 415 242 449 276 0 FreeSans 54 0 0 0 X
+flabel locali s 415 316 449 350 0 FreeSans 54 0 0 0 X
 port 6 nsew signal output
 << properties >>
 string FIXED_BBOX 0 0 960 814
@@ -302,5 +315,5 @@ string LEFsymmetry X Y
 string MASKHINTS_HVI 921 70 960 303 0 0 960 70
 string MASKHINTS_HVNTM 0 254 960 303 921 70 960 254
 string MASKHINTS_NSDM 0 242 960 303 0 82 12 242 909 82 960 242 0 38 960 82
-string MASKHINTS_PSDM 0 462 12 776 0 436 184 462 753 436 960 776 0 303 960 436
+string MASKHINTS_PSDM 0 462 12 776 0 432 184 462 753 432 960 776 0 303 960 432
 << end >>

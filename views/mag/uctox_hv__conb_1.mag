@@ -90,9 +90,11 @@ rect 205 727 239 743
 rect 205 659 239 693
 rect 205 591 239 625
 rect 205 523 239 557
+rect 205 424 239 489
+rect 205 390 257 424
 rect 127 289 161 306
 rect 127 202 161 255
-rect 205 276 239 489
+rect 205 276 239 390
 rect 283 289 317 306
 rect 205 255 283 276
 rect 205 242 317 255
@@ -145,7 +147,7 @@ flabel nwell s 0 303 480 814 0 FreeSans 1344 0 0 0 VPB
 port 3 nsew power bidirectional
 flabel pwell s 0 0 480 303 0 FreeSans 1600 0 0 0 VNB
 port 2 nsew ground bidirectional
-flabel locali s 223 242 257 276 0 FreeSans 54 0 0 0 HI
+flabel locali s 223 390 257 424 0 FreeSans 54 0 0 0 HI
 port 5 nsew signal output
 flabel locali s 127 242 161 276 0 FreeSans 54 0 0 0 LO
 port 6 nsew signal output

@@ -83,10 +83,10 @@ rect 205 738 239 754
 rect 205 670 239 704
 rect 205 602 239 636
 rect 205 534 239 568
+rect 205 350 239 500
 rect 127 289 161 350
 rect 127 239 161 255
-rect 205 276 239 500
-rect 205 242 257 276
+rect 205 242 257 350
 rect 49 179 83 195
 rect 49 17 83 145
 rect 205 179 239 242
@@ -126,7 +126,7 @@ flabel pwell s 0 0 288 303 0 FreeSans 1600 0 0 0 VNB
 port 3 nsew ground bidirectional
 flabel locali s 127 239 161 350 0 FreeSans 54 0 0 0 A
 port 1 nsew signal input
-flabel locali s 223 242 257 276 0 FreeSans 54 0 0 0 Y
+flabel locali s 223 242 257 350 0 FreeSans 54 0 0 0 Y
 port 6 nsew signal output
 << properties >>
 string FIXED_BBOX 0 0 288 814

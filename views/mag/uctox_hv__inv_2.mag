@@ -115,15 +115,15 @@ rect 205 710 239 726
 rect 205 642 239 676
 rect 205 574 239 608
 rect 205 506 239 540
-rect 127 289 161 350
-rect 127 239 161 255
-rect 205 276 239 472
+rect 205 350 239 472
 rect 361 710 395 797
 rect 361 642 395 676
 rect 361 574 395 608
 rect 361 506 395 540
 rect 361 456 395 472
-rect 205 242 257 276
+rect 127 289 161 350
+rect 127 239 161 255
+rect 205 242 257 350
 rect 49 179 83 195
 rect 49 17 83 145
 rect 205 179 239 242
@@ -175,7 +175,7 @@ flabel pwell s 0 0 480 303 0 FreeSans 1600 0 0 0 VNB
 port 3 nsew ground bidirectional
 flabel locali s 127 239 161 350 0 FreeSans 54 0 0 0 A
 port 1 nsew signal input
-flabel locali s 223 242 257 276 0 FreeSans 54 0 0 0 Y
+flabel locali s 223 242 257 350 0 FreeSans 54 0 0 0 Y
 port 6 nsew signal output
 << properties >>
 string FIXED_BBOX 0 0 480 814

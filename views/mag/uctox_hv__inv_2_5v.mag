@@ -115,15 +115,15 @@ rect 205 734 239 750
 rect 205 666 239 700
 rect 205 598 239 632
 rect 205 530 239 564
-rect 127 289 161 350
-rect 127 239 161 255
-rect 205 276 239 496
+rect 205 350 239 496
 rect 361 734 395 797
 rect 361 666 395 700
 rect 361 598 395 632
 rect 361 530 395 564
 rect 361 480 395 496
-rect 205 242 257 276
+rect 127 289 161 350
+rect 127 239 161 255
+rect 205 242 257 350
 rect 49 179 83 195
 rect 49 17 83 145
 rect 205 179 239 242
@@ -175,7 +175,7 @@ flabel pwell s 0 0 480 303 0 FreeSans 1600 0 0 0 VNB
 port 3 nsew ground bidirectional
 flabel locali s 127 239 161 350 0 FreeSans 54 0 0 0 A
 port 1 nsew signal input
-flabel locali s 223 242 257 276 0 FreeSans 54 0 0 0 Y
+flabel locali s 223 242 257 350 0 FreeSans 54 0 0 0 Y
 port 6 nsew signal output
 << properties >>
 string FIXED_BBOX 0 0 480 814

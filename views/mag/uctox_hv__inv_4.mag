@@ -163,7 +163,8 @@ rect 406 299 506 421
 rect 562 299 662 421
 rect 94 289 662 299
 rect 94 255 127 289
-rect 161 255 662 289
+rect 161 255 595 289
+rect 629 255 662 289
 rect 94 245 662 255
 rect 94 217 194 245
 rect 250 217 350 245
@@ -175,6 +176,7 @@ rect 406 81 506 107
 rect 562 81 662 107
 << polycont >>
 rect 127 255 161 289
+rect 595 255 629 289
 << locali >>
 rect 0 797 31 831
 rect 65 797 127 831
@@ -196,9 +198,7 @@ rect 205 671 239 705
 rect 205 603 239 637
 rect 205 535 239 569
 rect 205 467 239 501
-rect 127 289 161 350
-rect 127 239 161 255
-rect 205 276 239 433
+rect 205 350 239 433
 rect 361 739 395 797
 rect 361 671 395 705
 rect 361 603 395 637
@@ -210,6 +210,11 @@ rect 517 671 551 705
 rect 517 603 551 637
 rect 517 535 551 569
 rect 517 467 551 501
+rect 127 289 161 350
+rect 127 202 161 255
+rect 49 179 83 195
+rect 205 316 257 350
+rect 205 276 239 316
 rect 517 276 551 433
 rect 673 739 707 797
 rect 673 671 707 705
@@ -218,15 +223,16 @@ rect 673 535 707 569
 rect 673 467 707 501
 rect 673 417 707 433
 rect 205 242 551 276
-rect 49 179 83 195
-rect 49 17 83 145
 rect 205 179 239 242
+rect 49 17 83 145
 rect 205 129 239 145
 rect 361 179 395 195
 rect 361 17 395 145
 rect 517 179 551 242
-rect 517 129 551 145
+rect 595 289 629 306
+rect 595 202 629 255
 rect 673 179 707 195
+rect 517 129 551 145
 rect 673 17 707 145
 rect 0 -17 31 17
 rect 65 -17 127 17
@@ -246,6 +252,8 @@ rect 415 797 449 831
 rect 511 797 545 831
 rect 607 797 641 831
 rect 703 797 737 831
+rect 127 168 161 202
+rect 595 168 629 202
 rect 31 -17 65 17
 rect 127 -17 161 17
 rect 223 -17 257 17
@@ -266,6 +274,11 @@ rect 545 797 607 831
 rect 641 797 703 831
 rect 737 797 768 831
 rect 0 766 768 797
+rect 115 202 641 208
+rect 115 168 127 202
+rect 161 168 595 202
+rect 629 168 641 202
+rect 115 162 641 168
 rect 0 17 768 48
 rect 0 -17 31 17
 rect 65 -17 127 17
@@ -288,7 +301,7 @@ flabel pwell s 0 0 768 303 0 FreeSans 1600 0 0 0 VNB
 port 3 nsew ground bidirectional
 flabel locali s 127 239 161 350 0 FreeSans 54 0 0 0 A
 port 1 nsew signal input
-flabel locali s 223 242 257 276 0 FreeSans 54 0 0 0 Y
+flabel locali s 223 316 257 350 0 FreeSans 54 0 0 0 Y
 port 6 nsew signal output
 << properties >>
 string FIXED_BBOX 0 0 768 814

@@ -235,7 +235,10 @@ rect 718 299 818 385
 rect 874 299 974 385
 rect 94 289 1286 299
 rect 94 255 127 289
-rect 161 255 1286 289
+rect 161 255 439 289
+rect 473 255 751 289
+rect 785 255 1063 289
+rect 1097 255 1286 289
 rect 94 245 1286 255
 rect 94 217 194 245
 rect 250 217 350 245
@@ -255,6 +258,9 @@ rect 1030 81 1130 107
 rect 1186 81 1286 107
 << polycont >>
 rect 127 255 161 289
+rect 439 255 473 289
+rect 751 255 785 289
+rect 1063 255 1097 289
 << locali >>
 rect 0 797 31 831
 rect 65 797 127 831
@@ -277,26 +283,35 @@ rect 49 653 83 687
 rect 49 585 83 619
 rect 49 517 83 551
 rect 49 449 83 483
-rect 49 399 83 415
 rect 205 721 239 737
 rect 205 653 239 687
 rect 205 585 239 619
 rect 205 517 239 551
 rect 205 449 239 483
-rect 127 289 161 350
-rect 127 239 161 255
-rect 205 276 239 415
+rect 49 399 83 415
+rect 127 289 161 424
+rect 127 202 161 255
+rect 49 179 83 195
 rect 361 721 395 797
 rect 361 653 395 687
 rect 361 585 395 619
 rect 361 517 395 551
 rect 361 449 395 483
+rect 239 415 257 424
+rect 205 316 257 415
 rect 361 399 395 415
 rect 517 721 551 737
 rect 517 653 551 687
 rect 517 585 551 619
 rect 517 517 551 551
 rect 517 449 551 483
+rect 205 276 239 316
+rect 205 179 239 242
+rect 439 289 473 306
+rect 439 202 473 255
+rect 49 17 83 145
+rect 205 129 239 145
+rect 361 179 395 195
 rect 517 276 551 415
 rect 673 721 707 797
 rect 673 653 707 687
@@ -309,6 +324,12 @@ rect 829 653 863 687
 rect 829 585 863 619
 rect 829 517 863 551
 rect 829 449 863 483
+rect 517 179 551 242
+rect 751 289 785 306
+rect 751 202 785 255
+rect 361 17 395 145
+rect 517 129 551 145
+rect 673 179 707 195
 rect 829 276 863 415
 rect 985 721 1019 797
 rect 985 653 1019 687
@@ -316,22 +337,14 @@ rect 985 585 1019 619
 rect 985 517 1019 551
 rect 985 449 1019 483
 rect 985 399 1019 415
-rect 205 242 1175 276
-rect 49 179 83 195
-rect 49 17 83 145
-rect 205 179 239 242
-rect 205 129 239 145
-rect 361 179 395 195
-rect 361 17 395 145
-rect 517 179 551 242
-rect 517 129 551 145
-rect 673 179 707 195
-rect 673 17 707 145
 rect 829 179 863 242
+rect 1063 289 1097 306
+rect 1063 202 1097 255
+rect 673 17 707 145
 rect 829 129 863 145
 rect 985 179 1019 195
-rect 985 17 1019 145
 rect 1141 179 1175 242
+rect 985 17 1019 145
 rect 1141 129 1175 145
 rect 1297 179 1331 195
 rect 1297 17 1331 145
@@ -367,6 +380,14 @@ rect 1087 797 1121 831
 rect 1183 797 1217 831
 rect 1279 797 1313 831
 rect 1375 797 1409 831
+rect 127 168 161 202
+rect 205 242 239 276
+rect 439 168 473 202
+rect 517 242 551 276
+rect 751 168 785 202
+rect 829 242 863 276
+rect 1063 168 1097 202
+rect 1141 242 1175 276
 rect 31 -17 65 17
 rect 127 -17 161 17
 rect 223 -17 257 17
@@ -401,6 +422,20 @@ rect 1217 797 1279 831
 rect 1313 797 1375 831
 rect 1409 797 1440 831
 rect 0 766 1440 797
+rect 193 276 1187 282
+rect 193 242 205 276
+rect 239 242 517 276
+rect 551 242 829 276
+rect 863 242 1141 276
+rect 1175 242 1187 276
+rect 193 236 1187 242
+rect 115 202 1109 208
+rect 115 168 127 202
+rect 161 168 439 202
+rect 473 168 751 202
+rect 785 168 1063 202
+rect 1097 168 1109 202
+rect 115 162 1109 168
 rect 0 17 1440 48
 rect 0 -17 31 17
 rect 65 -17 127 17
@@ -428,9 +463,9 @@ flabel nwell s 0 303 1440 814 0 FreeSans 1344 0 0 0 VPB
 port 4 nsew power bidirectional
 flabel pwell s 0 0 1440 303 0 FreeSans 1600 0 0 0 VNB
 port 3 nsew ground bidirectional
-flabel locali s 127 239 161 350 0 FreeSans 54 0 0 0 A
+flabel locali s 127 239 161 424 0 FreeSans 54 0 0 0 A
 port 1 nsew signal input
-flabel locali s 223 242 257 276 0 FreeSans 54 0 0 0 Y
+flabel locali s 223 316 257 424 0 FreeSans 54 0 0 0 Y
 port 6 nsew signal output
 << properties >>
 string FIXED_BBOX 0 0 1440 814

@@ -152,7 +152,10 @@ rect 45 547 79 563
 rect 201 733 235 749
 rect 201 665 235 699
 rect 201 597 235 631
-rect 123 289 157 306
+rect 127 306 161 350
+rect 123 289 161 306
+rect 157 255 161 289
+rect 123 242 161 255
 rect 201 276 235 563
 rect 366 733 400 797
 rect 366 665 400 699
@@ -163,8 +166,6 @@ rect 522 665 556 699
 rect 522 597 556 631
 rect 415 306 449 350
 rect 415 289 478 306
-rect 157 255 161 276
-rect 123 242 161 255
 rect 201 242 257 276
 rect 415 255 444 289
 rect 415 242 478 255
@@ -253,7 +254,7 @@ flabel pwell s 0 0 768 303 0 FreeSans 1600 0 0 0 VNB
 port 4 nsew ground bidirectional
 flabel locali s 415 242 449 350 0 FreeSans 54 0 0 0 A
 port 1 nsew signal input
-flabel locali s 127 242 161 276 0 FreeSans 54 0 0 0 B
+flabel locali s 127 242 161 350 0 FreeSans 54 0 0 0 B
 port 2 nsew signal input
 flabel locali s 223 242 257 276 0 FreeSans 54 0 0 0 Y
 port 7 nsew signal output

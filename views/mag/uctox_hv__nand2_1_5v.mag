@@ -149,8 +149,9 @@ rect 201 581 235 615
 rect 201 513 235 547
 rect 201 445 235 479
 rect 45 395 79 411
-rect 123 289 157 390
-rect 157 255 161 276
+rect 123 350 157 390
+rect 123 289 161 350
+rect 157 255 161 289
 rect 123 242 161 255
 rect 123 239 157 242
 rect 201 202 235 411
@@ -169,6 +170,7 @@ rect 45 168 79 184
 rect 201 179 400 202
 rect 201 168 366 179
 rect 45 17 79 134
+rect 223 94 257 168
 rect 511 168 545 242
 rect 609 239 643 255
 rect 687 168 721 184
@@ -241,9 +243,9 @@ flabel pwell s 0 0 768 303 0 FreeSans 1600 0 0 0 VNB
 port 4 nsew ground bidirectional
 flabel locali s 511 168 545 276 0 FreeSans 54 0 0 0 A
 port 1 nsew signal input
-flabel locali s 127 242 161 276 0 FreeSans 54 0 0 0 B
+flabel locali s 127 242 161 350 0 FreeSans 54 0 0 0 B
 port 2 nsew signal input
-flabel locali s 223 168 257 202 0 FreeSans 54 0 0 0 Y
+flabel locali s 223 94 257 202 0 FreeSans 54 0 0 0 Y
 port 7 nsew signal output
 << properties >>
 string FIXED_BBOX 0 0 768 814

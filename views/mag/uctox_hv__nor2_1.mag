@@ -131,9 +131,10 @@ rect 687 670 721 704
 rect 687 602 721 636
 rect 687 552 721 568
 rect 366 424 400 505
-rect 123 289 157 390
+rect 123 350 157 390
 rect 201 390 400 424
-rect 157 255 161 276
+rect 123 289 161 350
+rect 157 255 161 289
 rect 123 242 161 255
 rect 123 239 157 242
 rect 201 202 235 390
@@ -145,9 +146,10 @@ rect 288 239 322 242
 rect 45 179 79 195
 rect 45 17 79 145
 rect 201 179 257 202
-rect 235 168 257 179
+rect 235 145 257 179
+rect 201 129 257 145
+rect 223 94 257 129
 rect 366 179 400 195
-rect 201 129 235 145
 rect 511 168 545 242
 rect 609 239 643 255
 rect 366 17 400 145
@@ -218,9 +220,9 @@ flabel pwell s 0 0 768 303 0 FreeSans 1600 0 0 0 VNB
 port 4 nsew ground bidirectional
 flabel locali s 511 168 545 276 0 FreeSans 54 0 0 0 A
 port 1 nsew signal input
-flabel locali s 127 242 161 276 0 FreeSans 54 0 0 0 B
+flabel locali s 127 242 161 350 0 FreeSans 54 0 0 0 B
 port 2 nsew signal input
-flabel locali s 223 168 257 202 0 FreeSans 54 0 0 0 Y
+flabel locali s 223 94 257 202 0 FreeSans 54 0 0 0 Y
 port 7 nsew signal output
 << properties >>
 string FIXED_BBOX 0 0 768 814

@@ -27,7 +27,7 @@ module uctox_hv__buf_2 (
 `endif
 
     specify
-        (A => X) = (0.37429, 0.37459);
+        (A => X) = (0.37445, 0.37474);
     endspecify
 endmodule
 `endcelldefine

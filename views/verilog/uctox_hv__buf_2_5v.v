@@ -27,7 +27,7 @@ module uctox_hv__buf_2_5v (
 `endif
 
     specify
-        (A => X) = (0.29247, 0.29294);
+        (A => X) = (0.29259, 0.29306);
     endspecify
 endmodule
 `endcelldefine

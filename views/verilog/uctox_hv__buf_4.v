@@ -27,7 +27,7 @@ module uctox_hv__buf_4 (
 `endif
 
     specify
-        (A => X) = (0.39833, 0.39755);
+        (A => X) = (0.40611, 0.40673);
     endspecify
 endmodule
 `endcelldefine

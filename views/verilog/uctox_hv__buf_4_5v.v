@@ -27,7 +27,7 @@ module uctox_hv__buf_4_5v (
 `endif
 
     specify
-        (A => X) = (0.31066, 0.31012);
+        (A => X) = (0.31714, 0.31700);
     endspecify
 endmodule
 `endcelldefine

@@ -27,7 +27,7 @@ module uctox_hv__inv_1 (
 `endif
 
     specify
-        (A => Y) = (0.27847, 0.27841);
+        (A => Y) = (0.27850, 0.27844);
     endspecify
 endmodule
 `endcelldefine

@@ -27,7 +27,7 @@ module uctox_hv__inv_1_5v (
 `endif
 
     specify
-        (A => Y) = (0.22328, 0.22385);
+        (A => Y) = (0.22330, 0.22387);
     endspecify
 endmodule
 `endcelldefine

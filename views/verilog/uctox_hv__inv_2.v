@@ -27,7 +27,7 @@ module uctox_hv__inv_2 (
 `endif
 
     specify
-        (A => Y) = (0.22009, 0.22035);
+        (A => Y) = (0.22011, 0.22038);
     endspecify
 endmodule
 `endcelldefine

@@ -27,7 +27,7 @@ module uctox_hv__inv_2_5v (
 `endif
 
     specify
-        (A => Y) = (0.17714, 0.17762);
+        (A => Y) = (0.17716, 0.17764);
     endspecify
 endmodule
 `endcelldefine

@@ -27,7 +27,7 @@ module uctox_hv__inv_4 (
 `endif
 
     specify
-        (A => Y) = (0.18566, 0.18552);
+        (A => Y) = (0.18619, 0.18618);
     endspecify
 endmodule
 `endcelldefine

@@ -27,7 +27,7 @@ module uctox_hv__inv_4_5v (
 `endif
 
     specify
-        (A => Y) = (0.14861, 0.14858);
+        (A => Y) = (0.14903, 0.14907);
     endspecify
 endmodule
 `endcelldefine

@@ -27,7 +27,7 @@ module uctox_hv__inv_8 (
 `endif
 
     specify
-        (A => Y) = (0.15498, 0.15520);
+        (A => Y) = (0.15644, 0.15697);
     endspecify
 endmodule
 `endcelldefine

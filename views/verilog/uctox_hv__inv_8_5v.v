@@ -27,7 +27,7 @@ module uctox_hv__inv_8_5v (
 `endif
 
     specify
-        (A => Y) = (0.12268, 0.12313);
+        (A => Y) = (0.12387, 0.12450);
     endspecify
 endmodule
 `endcelldefine

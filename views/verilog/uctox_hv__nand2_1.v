@@ -28,8 +28,8 @@ module uctox_hv__nand2_1 (
 `endif
 
     specify
-        (A => Y) = (0.24894, 0.26228);
-        (B => Y) = (0.26153, 0.24938);
+        (A => Y) = (0.24898, 0.26234);
+        (B => Y) = (0.26167, 0.24955);
     endspecify
 endmodule
 `endcelldefine

@@ -28,8 +28,8 @@ module uctox_hv__nand2_1_5v (
 `endif
 
     specify
-        (A => Y) = (0.18441, 0.19721);
-        (B => Y) = (0.19674, 0.18365);
+        (A => Y) = (0.18467, 0.19753);
+        (B => Y) = (0.19694, 0.18391);
     endspecify
 endmodule
 `endcelldefine

@@ -28,8 +28,8 @@ module uctox_hv__nor2_1 (
 `endif
 
     specify
-        (A => Y) = (0.31789, 0.29830);
-        (B => Y) = (0.31580, 0.33405);
+        (A => Y) = (0.31824, 0.29862);
+        (B => Y) = (0.31614, 0.33434);
     endspecify
 endmodule
 `endcelldefine

@@ -28,8 +28,8 @@ module uctox_hv__nor2_1_5v (
 `endif
 
     specify
-        (A => Y) = (0.25983, 0.23808);
-        (B => Y) = (0.24269, 0.26307);
+        (A => Y) = (0.26010, 0.23835);
+        (B => Y) = (0.24295, 0.26331);
     endspecify
 endmodule
 `endcelldefine

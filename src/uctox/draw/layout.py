@@ -9,7 +9,7 @@ import gdstk
 from ..cell import model as cell_model
 from ..cell import spec as spec_loader
 from ..cell.planning import LayoutError, bands, require, side_clearance
-from . import contact_fill, pin_access, placement, wiring
+from . import contact_fill, gate_contacts, pin_access, placement, wiring
 
 LAYERS = {
     "nwell": (64, 20),
@@ -410,9 +410,9 @@ def gate_pads(model, slots, lefts, slot_y, contact_bottom):
                 stripes.append((lefts[group[-1]] + length // 2, bar[0], x, bar[1]))
                 group.append(slot)
                 continue
-        if group:
+        for part in contact_groups(group):
             pads = []
-            for member in group:
+            for member in part:
                 x = lefts[member] + length // 2
                 pads.append((member, (x - half, pad_bottom, x + half, pad_top),
                              (x - half, contact_bottom, x + half, contact_top)))
@@ -424,6 +424,13 @@ def gate_pads(model, slots, lefts, slot_y, contact_bottom):
             stripes += stripes_split
             terminals += split_terminals
     return stripes, terminals
+
+
+def contact_groups(group):
+    """The slots of a poly-tied group taken two by two, each pair with one
+    contact on either of its slots. A contact reaches its own finger and its
+    neighbours within four squares of poly, but not a finger two slots away."""
+    return [group[start:start + 2] for start in range(0, len(group), 2)]
 
 
 def split_gate(model, slot_pair, left, slot_y, slot, contact_bottom, pad_span):
@@ -581,7 +588,8 @@ def draw_arrangement(model, slots, n_band, p_band, reference, budget):
     most_blocked = len(inner) - t.free_met1_tracks
 
     def enough(rects, met1):
-        return len(pin_access.access_tracks(rects, met1 + rails, inner, r, t.grid)) >= t.access_points
+        points = pin_access.access_points(rects, met1 + rails, inner, pin_columns, r)
+        return pin_access.on_one_line(points) >= t.access_points
 
     def pins_of(net, placed, pins):
         if net not in port_order:
@@ -592,9 +600,12 @@ def draw_arrangement(model, slots, n_band, p_band, reference, budget):
                                 nearest(placed), t.access_points, enough)
         for pin in itertools.islice(offered, PIN_CHOICES):
             x, y = (pin[2][0] + pin[2][2]) // 2, (pin[2][1] + pin[2][3]) // 2
-            room = wiring.Shape(net, (x - landing[0], y - landing[1], x + landing[0], y + landing[1]), "met1",
-                                drawn=False)
-            yield dict(pins, **{net: pin}), [wiring.Shape(net, rect) for rect in pin[1]] + [room]
+            # Room is kept on every track of the bar that the pin adds, so that
+            # a later net's strap can't take its second access point.
+            added = {track for _, track in pin_access.access_points(list(pin[1]), [], inner, [x], r)} | {y}
+            rooms = [wiring.Shape(net, (x - landing[0], track - landing[1], x + landing[0], track + landing[1]),
+                                  "met1", drawn=False) for track in sorted(added)]
+            yield dict(pins, **{net: pin}), [wiring.Shape(net, rect) for rect in pin[1]] + rooms
 
     def finish(placed, pins):
         met1 = [shape.rect for shape in placed if shape.layer == "met1" and shape.drawn]
@@ -714,7 +725,9 @@ def draw(model):
         drawn = drawer(model)
         if drawn.shapes.get("diff") or drawn.shapes.get("tap"):
             contact_fill.check(drawn, model)
-    except (LayoutError, contact_fill.ContactFillError) as error:
+        if drawn.shapes.get("poly"):
+            gate_contacts.check(drawn.shapes)
+    except (LayoutError, contact_fill.ContactFillError, gate_contacts.GateContactError) as error:
         path = spec_loader.spec_path(model.name)
         shown = path.relative_to(spec_loader.ROOT) if path.is_relative_to(spec_loader.ROOT) else path
         raise LayoutError(f"{shown}: {error}") from None
@@ -725,7 +738,7 @@ def describe(model, drawn):
     """Gate order, contact columns and fingers of one drawn cell, in words."""
     plan = drawn.plan
     if plan is None:
-        return "", "", "", ""
+        return "", "", "", "", "", ""
     orders = []
     for index, kind in enumerate(("n", "p")):
         gates = [slot[index].device.gate if slot[index] is not None else "-" for slot in plan.slots]
@@ -737,7 +750,23 @@ def describe(model, drawn):
     fingers = ", ".join(f"{kind}fet {gate} {count} x {finger / 1000:g} um"
                         for kind, gate, _, count, finger in model.logical_devices())
     blocked = f"{len(plan.blocked)} of {len(model.template.inner_tracks())}"
-    return "<br>".join(orders), "<br>".join(contacted), fingers, blocked
+    squares = f"{gate_contacts.worst(drawn.shapes):.2f}"
+    return "<br>".join(orders), "<br>".join(contacted), fingers, blocked, squares, on_grid(model, drawn)
+
+
+def on_grid(model, drawn):
+    """Access points of each signal pin where a grid line crosses a met1 track."""
+    t, r = model.template, model.rules
+    li1 = drawn.shapes.get("li1", [])
+    counts = []
+    for pin in drawn.pins:
+        if pin.name not in model.function.inputs + model.function.outputs:
+            continue
+        shape = wiring.connected(li1, pin.rect)
+        points = pin_access.access_points(shape, drawn.shapes.get("met1", []), t.inner_tracks(),
+                                          pin_access.grid_lines(t, drawn.width), r)
+        counts.append(f"{pin.name} {len(points)}")
+    return ", ".join(counts)
 
 
 def band_split(cells, steps, load):
@@ -776,19 +805,21 @@ def paths_table(models, refused=None):
         "right, a dash is a slot without a gate in that row, and contact columns are numbered from the left "
         "edge of the slots.",
         "",
-        "| cell | path | gate order | contacted columns | fingers | blocked met1 tracks | reason |",
-        "|---|---|---|---|---|---|---|",
+        "| cell | path | gate order | contacted columns | fingers | blocked met1 tracks | poly squares to the farthest "
+        "finger | access points on the grid | reason |",
+        "|---|---|---|---|---|---|---|---|---|",
     ]
     for model in models:
         path, reason = path_of(model.function.name)
         try:
-            order, contacted, fingers, blocked = describe(model, draw(model))
+            order, contacted, fingers, blocked, squares, access = describe(model, draw(model))
         except LayoutError as error:
             if refused is None:
                 raise
             refused.append(str(error))
             continue
-        lines.append(f"| {model.name} | {path} | {order} | {contacted} | {fingers} | {blocked} | {reason} |")
+        lines.append(f"| {model.name} | {path} | {order} | {contacted} | {fingers} | {blocked} | {squares} | {access} "
+                     f"| {reason} |")
     return "\n".join(lines) + "\n"
 
 

@@ -71,23 +71,35 @@ def clear(rect, obstacles, space):
     return all(distance_squared(rect, obstacle) >= space * space for obstacle in obstacles)
 
 
-def access_tracks(pin_rects, obstacles, tracks, rules, grid):
-    """Tracks on which an mcon fits on the pin's li1 with its met1 pad clear of
-    every obstacle, trying every mcon centre x on the grid."""
+def access_points(pin_rects, obstacles, tracks, columns, rules):
+    """(x, y) of every crossing of a grid line x with a met1 track y where an
+    mcon centred there lies on the pin's li1 and its met1 pad keeps m1.2 to
+    every obstacle."""
     size = rules.mcon_size
     half = size // 2
     end, side = rules.m1_encloses_mcon_end, rules.m1_encloses_mcon
     found = []
     for y in tracks:
-        bottom = y - half
-        for left, right in covered_spans(pin_rects, bottom, bottom + size):
-            start = -(-(left + half) // grid) * grid
-            xs = range(start, right - size + half + 1, grid)
-            if any(clear((x - half - end, bottom - side, x - half + size + end, bottom + size + side),
-                         obstacles, rules.m1_space) for x in xs):
-                found.append(y)
-                break
-    return found
+        spans = covered_spans(pin_rects, y - half, y + half)
+        for x in columns:
+            if not any(left <= x - half and x + half <= right for left, right in spans):
+                continue
+            pad = (x - half - end, y - half - side, x + half + end, y + half + side)
+            if clear(pad, obstacles, rules.m1_space):
+                found.append((x, y))
+    return sorted(found)
+
+
+def on_one_line(points):
+    """The most access points that one grid line offers."""
+    counts = {}
+    for x, _ in points:
+        counts[x] = counts.get(x, 0) + 1
+    return max(counts.values(), default=0)
+
+
+def grid_lines(template, width):
+    return [template.pin_x(column) for column in range(width // template.site_width)]
 
 
 def blocked_tracks(met1_rects, tracks, cell_width, rules):
@@ -211,18 +223,20 @@ def check(macro, template=None, rules=None):
              for rect in pin.rects.get("met1", [])]
 
     blocked = blocked_tracks(obstructions, tracks, macro.width, rules)
+    columns = grid_lines(template, macro.width)
     access = {}
     for name, pin in sorted(macro.pins.items()):
         if pin.use == "SIGNAL":
-            access[name] = access_tracks(pin.rects.get("li1", []), obstructions + rails, tracks, rules,
-                                         template.grid)
+            access[name] = access_points(pin.rects.get("li1", []), obstructions + rails, tracks, columns, rules)
 
     faults = []
     needed = template.access_points
     for name, found in access.items():
-        if len(found) < needed:
-            plural = "" if len(found) == 1 else "s"
-            faults.append(f"{macro.name}: pin {name} offers {len(found)} access point{plural}, under {needed}")
+        most = on_one_line(found)
+        if most < needed:
+            plural = "" if most == 1 else "s"
+            faults.append(f"{macro.name}: pin {name} offers {most} access point{plural} on a grid line, "
+                          f"under {needed}")
     allowed = len(tracks) - template.free_met1_tracks
     if len(blocked) > allowed:
         faults.append(f"{macro.name}: met1 blocks {len(blocked)} of {len(tracks)} inner tracks, over {allowed}")

@@ -6,7 +6,7 @@ from dataclasses import dataclass, field
 
 # Pad choices tried for one net: every combination up to this count, beyond it
 # the same pad index in every gate group.
-PAD_COMBINATIONS = 64
+PAD_COMBINATIONS = 8
 
 
 @dataclass(frozen=True)
@@ -265,7 +265,8 @@ def access(placed, port, taken, columns, tracks, half, spaces, landing, order_x,
             bar = (x - half, low - half, x + half, low + (points - 1) * pitch + half)
             joined = join(port, own, li1, spaces, bar, half)
             if joined is not None:
-                yield joined[0], joined, (x - half, low - half, x + half, low + half)
+                strip = joined[0] if (joined[0][0], joined[0][2]) == (bar[0], bar[2]) else bar
+                yield strip, joined, (x - half, low - half, x + half, low + half)
 
 
 def join(port, own, shapes, spaces, piece, half):
@@ -275,6 +276,8 @@ def join(port, own, shapes, spaces, piece, half):
     for rect in own:
         if touching(piece, rect):
             ways = [(piece,)]
+        elif rect[1] <= piece[1] and piece[3] <= rect[3]:
+            ways = [((min(rect[0], piece[0]), piece[1], max(rect[2], piece[2]), piece[3]),)]
         elif rect[0] <= piece[0] and piece[2] <= rect[2]:
             ways = [((piece[0], min(rect[1], piece[1]), piece[2], max(rect[3], piece[3])),)]
         else:

@@ -105,19 +105,55 @@ brackets).
 | decap_12 | 2.91 (2.88) |
 
 `python -m uctox.draw.pin_access build/views/lef/uctox_hv__*.lef` counts, from each
-LEF of the same build, the met1 tracks on which an mcon fits on each signal
-pin with m1.2 to the cell's met1, and the inner tracks that the cell's met1
-blocks. Every pin offers at least two points and every cell leaves at least
-six of the nine tracks free.
+LEF, the access points of each signal pin where a grid line (x = 0.24 + 0.48 k)
+crosses a met1 track (y = 0.185 + 0.37 j), with an mcon on the pin's li1 there
+and m1.2 from its met1 pad to the cell's met1, and the inner tracks that the
+cell's met1 blocks. Every pin must offer two points on one grid line, and
+every cell must leave five of the nine tracks free. The figures below are of
+the build of 2026-12-22 (after) and of the committed LEFs of 9e2557b
+(before), which counted any mcon position on the 5 nm grid. The number in
+brackets is the most that one grid line offers.
 
-| cell | access points | blocked tracks |
-|---|---|---|
-| inv_1, inv_2, inv_4, inv_8 and their `_5v` twins | A 2, Y 8 | 0 |
-| buf_2, buf_4 and their `_5v` twins | A 2, X 8 | 0 |
-| nand2_1 | A 2, B 2, Y 8 | 1 |
-| nand2_1_5v, nor2_1, nor2_1_5v | A 2, B 2, Y 7 | 1 |
-| a21oi_1, a21oi_1_5v | A1 2, A2 3, B1 2, Y 6 | 3 |
-| conb_1 | HI 7, LO 2 | 0 |
+| cell | points before | points after | blocked tracks after |
+|---|---|---|---|
+| inv_1, inv_2 and their `_5v` twins | A 2 (2), Y 1 (1) | A 2 (2), Y 2 (2) | 0 |
+| inv_4, inv_4_5v | A 2 (2), Y 4 (1) | A 2 (2), Y 5 (2) | 1 |
+| inv_8, inv_8_5v | A 2 (2), Y 10 (1) | A 2 (2), Y 2 (2) | 2 |
+| buf_2, buf_2_5v | A 2 (2), X 1 (1) | A 2 (2), X 2 (2) | 0 |
+| buf_4, buf_4_5v | A 2 (2), X 3 (1) | A 2 (2), X 4 (2) | 1 |
+| nand2_1 | A 2 (2), B 1 (1), Y 5 (2) | A 2 (2), B 2 (2), Y 5 (2) | 1 |
+| nand2_1_5v | A 4 (2), B 1 (1), Y 2 (1) | A 4 (2), B 2 (2), Y 3 (2) | 1 |
+| nor2_1, nor2_1_5v | A 4 (2), B 1 (1), Y 1 (1) | A 4 (2), B 2 (2), Y 2 (2) | 1 |
+| a21oi_1, a21oi_1_5v | A1 1 (1), A2 3 (3), B1 2 (2), Y 1 (1) | A1 2 (2), A2 3 (3), B1 2 (2), Y 4 (2) | 3 |
+| conb_1 | HI 1 (1), LO 2 (2) | HI 2 (2), LO 2 (2) | 0 |
+
+A wide gate is contacted for every two of its fingers, so that no finger
+lies more than four squares of poly from a licon, and the contacts of one
+input are tied on li1 or, where li1 would cross the output's columns, on a
+met1 strap. `src/uctox/draw/gate_contacts.py` counts the squares on the drawn
+poly of every cell as it is drawn (doc/layout_paths.md). The farthest finger
+of each wide inverter, before (the build of 9e2557b) and after (the build of
+2026-12-22):
+
+| cell | poly squares before | after | gate contacts of the wide input before | after |
+|---|---|---|---|---|
+| inv_4 | 5.54 | 2.48 | 1 | 2 |
+| inv_4_5v | 4.79 | 2.42 | 1 | 2 |
+| inv_8 | 11.72 | 2.37 | 1 | 4 |
+| inv_8_5v | 12.00 | 2.16 | 1 | 4 |
+| buf_4 (A_N, the output stage) | 4.58 | 2.68 | 1 | 2 |
+
+`make resistance-study` extracts inv_4 and inv_8 again with Magic's
+`extresist` and times A to Y at the middle point of tt_025C_3v30 on that
+netlist against `signoff extract`'s C-only one, with every net resistive and
+with the input alone (`reports/resistance_uctox_hv__inv_8.md`). With one gate
+contact, the input's resistance added 9.2 ps (5.9%) to inv_8's rise (155.0 ps
+C-only) and 3.5 ps (1.9%) to inv_4's. With a contact for every two fingers it
+adds 2.5 ps (1.6%) to inv_8 and 1.9 ps (1.0%) to inv_4, and Magic's path from
+the pin to the farthest gate fell from 663 to 425 ohm. The C-only delays
+grew by 0.9% (inv_8) and 0.3% (inv_4), from the straps and contacts, and
+buf_4 and buf_4_5v were sized again (ratio 2.273 and 2.000, from 2.218 and
+1.982). The cells' sites are unchanged.
 
 The band-split study (`python -m uctox band-split`, 2026-12-21) drew the
 nine logic cells at their recorded ratios with the nwell edge one step of
@@ -126,10 +162,12 @@ nine logic cells at their recorded ratios with the nwell edge one step of
 The edge stays where it is.
 
 `tests/test_drive_grid.py` draws every logic function at drives 1 to 8 and
-ratios 2.0 and 5.0. 47 of the 80 are drawn on drive 1's pin columns with two
-access points a pin, and 33 fail within the engine's counts of tries (listed
-in `signoff/pending`). Four of them (nand2_4 and nand2_7 at 2.0, nor2_5 at
-both ratios) fail since the stacks were tapered.
+ratios 2.0 and 5.0. 46 of the 80 are drawn on drive 1's pin columns with two
+access points on one grid line a pin and every finger within four squares of
+a gate contact, and 34 fail within the engine's counts of tries (listed in
+`signoff/pending`). nand2_3, buf_6 and nor2_6 at 2.0 fail since the pins
+moved onto the grid and wide gates took a contact for every two fingers,
+and nand2_7 and nor2_5 at 2.0 are drawn since (review row 80).
 
 ## Characterisation and the fast corners
 
@@ -217,9 +255,9 @@ later stage, an import circle or an import inside a function.
 | package | flow steps | modules |
 |---|---|---|
 | `cell/` | spec | `spec`, `template`, `rules`, `functions`, `logic`, `corners`, `planning`, `record`, `model` |
-| `draw/` | schematic, layout, abstract | `cdl`, `layout`, `placement`, `wiring`, `contact_fill`, `pin_access`, `magic` (Magic scripts in `tcl/`), `lef`, `steps` |
+| `draw/` | schematic, layout, abstract | `cdl`, `layout`, `placement`, `wiring`, `contact_fill`, `gate_contacts`, `pin_access`, `magic` (Magic scripts in `tcl/`), `lef`, `steps` |
 | `timing/` | characterisation, sizing, skew bench, signoff cell list | `spice`, `stimulus`, `char`, `agreement`, `sizing`, `skew`, `configuration`, `liberty` |
-| `views/` | model, datasheet | `verilog`, `datasheet` |
+| `views/` | model, datasheet, resistance study | `verilog`, `datasheet`, `resistance` |
 | `block/` | platform, block, block timing | `techlef`, `block` |
 
 ## Adding a cell
@@ -267,6 +305,7 @@ the reason, and `make -k` builds every other cell.
 | `make signoff-cells` | writes the cell list of the signoff configuration, `signoff/uctox_hv.cells.toml`, from `specs/` (a design step) |
 | `python -m uctox char-agree OLD NEW` | compares two characterisation results (`build/char/CORNER/CELL/results.json`) figure by figure and fails where a delay or transition differs by more than 0.1% and 0.1 ps, an energy by more than 0.1% and 0.1 fJ, a pin capacitance by more than 0.1% and 0.01 fF or a leakage by more than 0.1% and 1e-6 nW |
 | `make char-study` | characterises inv_1, nand2_1 and a21oi_1 at tt_025C_3v30, ss_100C_3v00 and ff_n40C_5v50 with the table rule and with its reference (`python -m uctox char-reference CELL CORNER`, a quarter of the step and twice the hold), and writes `reports/char_study.md` (a design step, never run in CI) |
+| `make resistance-study` | extracts inv_4 and inv_8 again with Magic's `extresist` and times A to Y at the middle point of tt_025C_3v30 with resistance against `signoff extract`'s C-only netlist (`python -m uctox resistance-study CELL`), and writes `reports/resistance_CELL.md` (a design step, never run in CI) |
 | `make sizing-check` | sweeps each logic cell around its recorded ratio and fails when the best lies more than one grid step away |
 | `make block` | builds the platform into `build/platform/`, runs the flow on the control block into `build/block/`, checks that it holds every row cell, and times it at every corner |
 | `python -m uctox.draw.pin_access LEF...` | counts each signal pin's access points and the met1 tracks that each cell blocks, and fails a pin under two points or a cell that blocks more than four of the nine inner tracks |

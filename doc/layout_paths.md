@@ -98,8 +98,21 @@ below, which licon.5c allows on one pair of sides.
 
 A poly stripe crosses only the band of its own device and reaches into the gap
 between the bands, where neighbouring stripes of one input are tied by a poly
-bar at the gate-contact height (y 1.225 to 1.495 um). Each group of tied
-stripes offers a licon and an li1 pad on any of its slots. In a function that
+bar at the gate-contact height (y 1.225 to 1.495 um). The tied stripes are
+taken two by two, and each pair offers a licon and an li1 pad on either of
+its slots. A contact reaches its own finger and its neighbours within four
+squares of poly, but not a finger two slots away, so a group of more than
+two stripes takes a contact for every two, and the wiring joins them as it
+joins any other terminals of the net. In inv_8 the four contacts of A stand
+on stripes 0, 2, 4 and 6, tied by a met1 strap on the track at 0.925 um,
+because an li1 tie would cross the output's columns (Uctox architecture, One
+drawing engine for every function, allows met1 there). `src/uctox/draw/gate_contacts.py` holds every drawn cell to four
+squares: it counts, on the drawn poly with each gate set aside, the squares
+of the cheapest path from a gate contact to the edge where each finger meets
+its diffusion, a run along x costing its length over the poly's height and a
+run along y its length over the width. inv_8's farthest finger was 11.7
+squares with its single contact (worked by hand in `tests/test_gate_contacts.py`)
+and is 2.4 now. In a function that
 allows it (decap today, the flip-flops' transmission gates later), one slot
 holds an n gate and a p gate of different nets: the poly is cut between the
 bands, and each gate is contacted at one end of the stripe, which takes a
@@ -114,10 +127,15 @@ first, and each port's pin is chosen as soon as its net is wired, so that the
 later nets route round it. A pin is an access square on a free pin column
 (x = 0.24 + 0.48 k) and a met1 track, with room around it for the router's
 met2 via pad (0.32 by 0.26 um) at m1.2 from every met1 shape of the cell
-(review row 27). The pin must offer two access points, two tracks on which
-an mcon fits on its li1 with that room, so a pin whose li1 reaches only one
-track gets an li1 bar over two neighbouring tracks of its column (inv_1's A
-covers the tracks at 1.295 um and 1.665 um). The search counts each candidate
+(review row 27). The pin must offer two access points on one grid line, two
+crossings of that line with met1 tracks where an mcon centred on the crossing
+lies on its li1 with that room, because a router's tracks run there and an
+off-grid via costs a dense block its routes. A pin whose li1 reaches only one
+such crossing gets an li1 bar over two neighbouring tracks of its column
+(inv_1's A covers the tracks at 1.295 um and 1.665 um), grown sideways to meet
+the net's own li1 where a bar of its own would leave a notch, and room for the
+via pad is kept on both tracks of the bar. `src/uctox/draw/pin_access.py`
+counts the points the same way from each LEF. The search counts each candidate
 wiring it tries, 10,000 for one gate order and 20,000 for the cell, and a cell
 that finds none fails in one line that names its spec file.
 
@@ -127,7 +145,7 @@ that begin as drive 1's does. Among the wired gate orders of least width the
 engine keeps the one whose met1 blocks the fewest of the nine inner tracks,
 comparing up to six, and refuses any that blocks more than four.
 `tests/test_drive_grid.py` draws every logic function at drives 1 to 8 and
-ratios 2.0 and 5.0 this way. 29 of the 80 can't be drawn within the counts
+ratios 2.0 and 5.0 this way. 34 of the 80 can't be drawn within the counts
 (signoff/pending, `library:test:drive_grid`), none of them a cell of the
 library.
 
@@ -135,10 +153,10 @@ library.
 |---|---|---|---|
 | inv_1 | 1 | 3 | 0 |
 | inv_2 | 2 | 5 | 0 |
-| inv_4 | 4 | 8 | 0 |
-| inv_8 | 8 | 15 | 0 |
+| inv_4 | 4 | 8 | 1 |
+| inv_8 | 8 | 15 | 2 |
 | buf_2 | 3 | 7 | 0 |
-| buf_4 | 5 | 10 | 0 |
+| buf_4 | 5 | 10 | 1 |
 | nand2_1 | 4 | 8 | 1 |
 | nor2_1 | 4 | 8 | 1 |
 | a21oi_1 | 6 | 12 | 3 |
@@ -147,8 +165,9 @@ library.
 | decap_8 | 2 | 8 | 0 |
 | decap_12 | 4 | 12 | 0 |
 
-`views/paths.md` records the gate order, the contacted columns, the fingers
-and the blocked tracks of every cell.
+`views/paths.md` records the gate order, the contacted columns, the fingers,
+the blocked tracks, the poly squares to the farthest finger and the access
+points of each pin on the grid for every cell.
 
 ## Decap and fill_1
 

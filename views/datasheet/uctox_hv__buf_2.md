@@ -53,12 +53,12 @@ Every figure is the value printed in the corner's Liberty at the middle point, 0
 
 | corner | arc | rise delay (ns) | fall delay (ns) | rise transition (ns) | fall transition (ns) | rise energy (pJ) | fall energy (pJ) |
 |---|---|---|---|---|---|---|---|
-| tt_025C_3v30 | A -> X | 0.37429 | 0.37459 | 0.18559 | 0.15602 | 0.0582018 | 0.0955511 |
-| ss_100C_3v00 | A -> X | 0.50576 | 0.48187 | 0.25329 | 0.21851 | 0.0443659 | 0.0746665 |
-| tt_025C_5v00 | A -> X | 0.29295 | 0.28058 | 0.13702 | 0.12665 | 0.211099 | 0.296311 |
-| ss_100C_4v50 | A -> X | 0.37255 | 0.34785 | 0.18012 | 0.16734 | 0.137125 | 0.20462 |
-| ff_n40C_3v60 | A -> X | 0.28621 | 0.30135 | 0.13846 | 0.11930 | 0.0809685 | 0.126372 |
-| ff_n40C_5v50 | A -> X | 0.24598 | 0.23480 | 0.10677 | 0.10232 | 0.333077 | 0.437579 |
+| tt_025C_3v30 | A -> X | 0.37445 | 0.37474 | 0.18567 | 0.15609 | 0.0583027 | 0.0956478 |
+| ss_100C_3v00 | A -> X | 0.50598 | 0.48206 | 0.25341 | 0.21862 | 0.0444521 | 0.0747477 |
+| tt_025C_5v00 | A -> X | 0.29307 | 0.28069 | 0.13708 | 0.12670 | 0.211331 | 0.296528 |
+| ss_100C_4v50 | A -> X | 0.37270 | 0.34799 | 0.18019 | 0.16741 | 0.137317 | 0.204798 |
+| ff_n40C_3v60 | A -> X | 0.28634 | 0.30147 | 0.13852 | 0.11935 | 0.0810877 | 0.126485 |
+| ff_n40C_5v50 | A -> X | 0.24608 | 0.23490 | 0.10682 | 0.10236 | 0.333358 | 0.437843 |
 
 Leakage is the Liberty's cell_leakage_power, the mean over the input states.
 
@@ -77,8 +77,8 @@ Skew is |tplh - tphl| over their mean, worst over the arcs, with tplh and tphl r
 
 | corner | worst arc | tplh (ns) | tphl (ns) | skew (%) |
 |---|---|---|---|---|
-| tt_025C_3v30 | A -> X | 0.37429 | 0.37459 | 0.08 |
-| tt_025C_5v00 | A -> X | 0.29295 | 0.28058 | 4.31 |
+| tt_025C_3v30 | A -> X | 0.37445 | 0.37474 | 0.08 |
+| tt_025C_5v00 | A -> X | 0.29307 | 0.28069 | 4.32 |
 
 ## Layout
 
@@ -95,5 +95,5 @@ Its delays are taken at the table point nearest by ratio to our middle point, th
 |---|---|---|
 | area (um²) | 5.0048 | 13.6752 |
 | A capacitance (fF) | 1.727 | 3.588 |
-| A -> X rise delay (ns) | 0.2787439 | 0.37429 |
-| A -> X fall delay (ns) | 0.2912927 | 0.37459 |
+| A -> X rise delay (ns) | 0.2787439 | 0.37445 |
+| A -> X fall delay (ns) | 0.2912927 | 0.37474 |

@@ -53,12 +53,12 @@ Every figure is the value printed in the corner's Liberty at the middle point, 0
 
 | corner | arc | rise delay (ns) | fall delay (ns) | rise transition (ns) | fall transition (ns) | rise energy (pJ) | fall energy (pJ) |
 |---|---|---|---|---|---|---|---|
-| tt_025C_3v30 | A -> X | 0.37947 | 0.38620 | 0.20346 | 0.15780 | 0.0546304 | 0.0912537 |
-| ss_100C_3v00 | A -> X | 0.51591 | 0.49692 | 0.27890 | 0.22123 | 0.0417666 | 0.0712882 |
-| tt_025C_5v00 | A -> X | 0.29247 | 0.29294 | 0.14968 | 0.12816 | 0.196858 | 0.28121 |
-| ss_100C_4v50 | A -> X | 0.37564 | 0.36155 | 0.19750 | 0.16924 | 0.127811 | 0.194815 |
-| ff_n40C_3v60 | A -> X | 0.28778 | 0.31122 | 0.15103 | 0.12073 | 0.075925 | 0.120643 |
-| ff_n40C_5v50 | A -> X | 0.24283 | 0.24698 | 0.11627 | 0.10341 | 0.312715 | 0.415798 |
+| tt_025C_3v30 | A -> X | 0.37964 | 0.38636 | 0.20354 | 0.15788 | 0.0547315 | 0.0913516 |
+| ss_100C_3v00 | A -> X | 0.51614 | 0.49713 | 0.27903 | 0.22134 | 0.0418529 | 0.0713699 |
+| tt_025C_5v00 | A -> X | 0.29259 | 0.29306 | 0.14975 | 0.12822 | 0.197084 | 0.281431 |
+| ss_100C_4v50 | A -> X | 0.37580 | 0.36171 | 0.19759 | 0.16932 | 0.127998 | 0.194996 |
+| ff_n40C_3v60 | A -> X | 0.28791 | 0.31134 | 0.15110 | 0.12079 | 0.0760418 | 0.120758 |
+| ff_n40C_5v50 | A -> X | 0.24293 | 0.24707 | 0.11632 | 0.10345 | 0.31299 | 0.416067 |
 
 Leakage is the Liberty's cell_leakage_power, the mean over the input states.
 
@@ -77,8 +77,8 @@ Skew is |tplh - tphl| over their mean, worst over the arcs, with tplh and tphl r
 
 | corner | worst arc | tplh (ns) | tphl (ns) | skew (%) |
 |---|---|---|---|---|
-| tt_025C_3v30 | A -> X | 0.37947 | 0.38620 | 1.76 |
-| tt_025C_5v00 | A -> X | 0.29247 | 0.29294 | 0.16 |
+| tt_025C_3v30 | A -> X | 0.37964 | 0.38636 | 1.75 |
+| tt_025C_5v00 | A -> X | 0.29259 | 0.29306 | 0.16 |
 
 ## Layout
 
@@ -95,5 +95,5 @@ Its delays are taken at the table point nearest by ratio to our middle point, th
 |---|---|---|
 | area (um²) | 5.0048 | 13.6752 |
 | A capacitance (fF) | 1.727 | 3.494 |
-| A -> X rise delay (ns) | 0.2787439 | 0.29247 |
-| A -> X fall delay (ns) | 0.2912927 | 0.29294 |
+| A -> X rise delay (ns) | 0.2787439 | 0.29259 |
+| A -> X fall delay (ns) | 0.2912927 | 0.29306 |

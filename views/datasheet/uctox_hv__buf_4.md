@@ -17,7 +17,7 @@ The x position is the centre of the mcon-sized access square that each signal pi
 
 | pin | direction | layer | x (um) | C at tt_025C_3v30 (fF) | C at ss_100C_3v00 (fF) | C at tt_025C_5v00 (fF) | C at ss_100C_4v50 (fF) | C at ff_n40C_3v60 (fF) | C at ff_n40C_5v50 (fF) |
 |---|---|---|---|---|---|---|---|---|---|
-| A | input | li1 | 0.720 | 4.279 | 4.201 | 4.431 | 4.352 | 4.368 | 4.518 |
+| A | input | li1 | 0.720 | 4.202 | 4.124 | 4.354 | 4.275 | 4.292 | 4.441 |
 | VGND | inout | met1 |  |  |  |  |  |  |  |
 | VNB | inout | pwell |  |  |  |  |  |  |  |
 | VPB | inout | nwell |  |  |  |  |  |  |  |
@@ -36,7 +36,7 @@ The x position is the centre of the mcon-sized access square that each signal pi
 
 | figure | value |
 |---|---|
-| P/N ratio | 2.218, recorded by make size in the sizing record (views/sizing.yaml) |
+| P/N ratio | 2.273, recorded by make size in the sizing record (views/sizing.yaml) |
 | drawing path | gdstk |
 | reason | c4m-flexcell 0.4.7 reached our widths only at its canvas minimum, drew the rails on li1 inside the cell with no met1, put the pins off the 0.48 um grid and failed the kit's DRC at a 4.07 um row (doc/layout_paths.md), so every logic function is drawn by our gdstk engine from its networks |
 
@@ -45,7 +45,7 @@ The x position is the centre of the mcon-sized access square that each signal pi
 | sky130_fd_pr__nfet_g5v0d10v5 | A | 1 | 0.550 | 0.550 | 0.500 |
 | sky130_fd_pr__pfet_g5v0d10v5 | A | 1 | 1.520 | 1.520 | 0.500 |
 | sky130_fd_pr__nfet_g5v0d10v5 | A_N | 4 | 0.550 | 2.200 | 0.500 |
-| sky130_fd_pr__pfet_g5v0d10v5 | A_N | 3 | 1.630 | 4.890 | 0.500 |
+| sky130_fd_pr__pfet_g5v0d10v5 | A_N | 3 | 1.670 | 5.010 | 0.500 |
 
 ## Timing and power
 
@@ -53,23 +53,23 @@ Every figure is the value printed in the corner's Liberty at the middle point, 0
 
 | corner | arc | rise delay (ns) | fall delay (ns) | rise transition (ns) | fall transition (ns) | rise energy (pJ) | fall energy (pJ) |
 |---|---|---|---|---|---|---|---|
-| tt_025C_3v30 | A -> X | 0.39833 | 0.39755 | 0.15253 | 0.13441 | 0.122094 | 0.163436 |
-| ss_100C_3v00 | A -> X | 0.52406 | 0.50511 | 0.20828 | 0.18707 | 0.0938893 | 0.128035 |
-| tt_025C_5v00 | A -> X | 0.31418 | 0.29652 | 0.11644 | 0.11029 | 0.447083 | 0.51618 |
-| ss_100C_4v50 | A -> X | 0.39135 | 0.36600 | 0.14979 | 0.14322 | 0.29362 | 0.356641 |
-| ff_n40C_3v60 | A -> X | 0.31372 | 0.32190 | 0.11563 | 0.10421 | 0.16582 | 0.213832 |
-| ff_n40C_5v50 | A -> X | 0.26963 | 0.25159 | 0.09078 | 0.08937 | 0.651355 | 0.745031 |
+| tt_025C_3v30 | A -> X | 0.40611 | 0.40673 | 0.15217 | 0.13632 | 0.126132 | 0.171417 |
+| ss_100C_3v00 | A -> X | 0.53405 | 0.51710 | 0.20842 | 0.19018 | 0.0970197 | 0.134497 |
+| tt_025C_5v00 | A -> X | 0.32008 | 0.30377 | 0.11693 | 0.11168 | 0.464324 | 0.537356 |
+| ss_100C_4v50 | A -> X | 0.39860 | 0.37493 | 0.14989 | 0.14497 | 0.304498 | 0.372925 |
+| ff_n40C_3v60 | A -> X | 0.32047 | 0.32935 | 0.11537 | 0.10561 | 0.17113 | 0.223675 |
+| ff_n40C_5v50 | A -> X | 0.27485 | 0.25777 | 0.09107 | 0.09036 | 0.671082 | 0.772389 |
 
 Leakage is the Liberty's cell_leakage_power, the mean over the input states.
 
 | corner | leakage (nW) |
 |---|---|
-| tt_025C_3v30 | 0.0282701 |
-| ss_100C_3v00 | 0.32729 |
-| tt_025C_5v00 | 0.0761132 |
-| ss_100C_4v50 | 0.756908 |
-| ff_n40C_3v60 | 0.00105128 |
-| ff_n40C_5v50 | 0.0195944 |
+| tt_025C_3v30 | 0.0282703 |
+| ss_100C_3v00 | 0.327317 |
+| tt_025C_5v00 | 0.0761443 |
+| ss_100C_4v50 | 0.757334 |
+| ff_n40C_3v60 | 0.00105102 |
+| ff_n40C_5v50 | 0.0200861 |
 
 ## Skew
 
@@ -77,8 +77,8 @@ Skew is |tplh - tphl| over their mean, worst over the arcs, with tplh and tphl r
 
 | corner | worst arc | tplh (ns) | tphl (ns) | skew (%) |
 |---|---|---|---|---|
-| tt_025C_3v30 | A -> X | 0.39833 | 0.39755 | 0.20 |
-| tt_025C_5v00 | A -> X | 0.31418 | 0.29652 | 5.78 |
+| tt_025C_3v30 | A -> X | 0.40611 | 0.40673 | 0.15 |
+| tt_025C_5v00 | A -> X | 0.32008 | 0.30377 | 5.23 |
 
 ## Layout
 
@@ -94,6 +94,6 @@ Its delays are taken at the table point nearest by ratio to our middle point, th
 | figure | sky130_fd_sc_hd__buf_4 | uctox_hv__buf_4 at tt_025C_3v30 |
 |---|---|---|
 | area (um²) | 7.5072 | 19.536 |
-| A capacitance (fF) | 2.4 | 4.279 |
-| A -> X rise delay (ns) | 0.2658182 | 0.39833 |
-| A -> X fall delay (ns) | 0.297685 | 0.39755 |
+| A capacitance (fF) | 2.4 | 4.202 |
+| A -> X rise delay (ns) | 0.2658182 | 0.40611 |
+| A -> X fall delay (ns) | 0.297685 | 0.40673 |

@@ -17,7 +17,7 @@ The x position is the centre of the mcon-sized access square that each signal pi
 
 | pin | direction | layer | x (um) | C at tt_025C_3v30 (fF) | C at ss_100C_3v00 (fF) | C at tt_025C_5v00 (fF) | C at ss_100C_4v50 (fF) | C at ff_n40C_3v60 (fF) | C at ff_n40C_5v50 (fF) |
 |---|---|---|---|---|---|---|---|---|---|
-| A | input | li1 | 0.720 | 4.02 | 3.949 | 4.153 | 4.082 | 4.101 | 4.232 |
+| A | input | li1 | 0.720 | 3.944 | 3.873 | 4.078 | 4.006 | 4.025 | 4.157 |
 | VGND | inout | met1 |  |  |  |  |  |  |  |
 | VNB | inout | pwell |  |  |  |  |  |  |  |
 | VPB | inout | nwell |  |  |  |  |  |  |  |
@@ -36,7 +36,7 @@ The x position is the centre of the mcon-sized access square that each signal pi
 
 | figure | value |
 |---|---|
-| P/N ratio | 1.982, recorded by make size in the sizing record (views/sizing.yaml) |
+| P/N ratio | 2, recorded by make size in the sizing record (views/sizing.yaml) |
 | drawing path | gdstk |
 | reason | c4m-flexcell 0.4.7 reached our widths only at its canvas minimum, drew the rails on li1 inside the cell with no met1, put the pins off the 0.48 um grid and failed the kit's DRC at a 4.07 um row (doc/layout_paths.md), so every logic function is drawn by our gdstk engine from its networks |
 
@@ -45,7 +45,7 @@ The x position is the centre of the mcon-sized access square that each signal pi
 | sky130_fd_pr__nfet_g5v0d10v5 | A | 1 | 0.550 | 0.550 | 0.500 |
 | sky130_fd_pr__pfet_g5v0d10v5 | A | 1 | 1.320 | 1.320 | 0.500 |
 | sky130_fd_pr__nfet_g5v0d10v5 | A_N | 4 | 0.550 | 2.200 | 0.500 |
-| sky130_fd_pr__pfet_g5v0d10v5 | A_N | 3 | 1.450 | 4.350 | 0.500 |
+| sky130_fd_pr__pfet_g5v0d10v5 | A_N | 3 | 1.470 | 4.410 | 0.500 |
 
 ## Timing and power
 
@@ -53,23 +53,23 @@ Every figure is the value printed in the corner's Liberty at the middle point, 0
 
 | corner | arc | rise delay (ns) | fall delay (ns) | rise transition (ns) | fall transition (ns) | rise energy (pJ) | fall energy (pJ) |
 |---|---|---|---|---|---|---|---|
-| tt_025C_3v30 | A -> X | 0.39798 | 0.40975 | 0.16254 | 0.13692 | 0.113234 | 0.155491 |
-| ss_100C_3v00 | A -> X | 0.52583 | 0.52125 | 0.22199 | 0.19111 | 0.0874662 | 0.121714 |
-| tt_025C_5v00 | A -> X | 0.31066 | 0.31012 | 0.12206 | 0.11236 | 0.404395 | 0.486284 |
-| ss_100C_4v50 | A -> X | 0.38948 | 0.38007 | 0.15880 | 0.14582 | 0.268463 | 0.338689 |
-| ff_n40C_3v60 | A -> X | 0.31114 | 0.33211 | 0.12279 | 0.10615 | 0.153588 | 0.203745 |
-| ff_n40C_5v50 | A -> X | 0.26355 | 0.26346 | 0.09555 | 0.09117 | 0.604145 | 0.708189 |
+| tt_025C_3v30 | A -> X | 0.40631 | 0.41867 | 0.16282 | 0.13897 | 0.116177 | 0.163029 |
+| ss_100C_3v00 | A -> X | 0.53651 | 0.53313 | 0.22301 | 0.19441 | 0.0897915 | 0.127861 |
+| tt_025C_5v00 | A -> X | 0.31714 | 0.31700 | 0.12259 | 0.11386 | 0.415456 | 0.506029 |
+| ss_100C_4v50 | A -> X | 0.39738 | 0.38860 | 0.15931 | 0.14773 | 0.275882 | 0.353929 |
+| ff_n40C_3v60 | A -> X | 0.31823 | 0.33924 | 0.12302 | 0.10761 | 0.15745 | 0.213017 |
+| ff_n40C_5v50 | A -> X | 0.26904 | 0.26920 | 0.09600 | 0.09231 | 0.618006 | 0.733406 |
 
 Leakage is the Liberty's cell_leakage_power, the mean over the input states.
 
 | corner | leakage (nW) |
 |---|---|
-| tt_025C_3v30 | 0.0282711 |
-| ss_100C_3v00 | 0.3272 |
-| tt_025C_5v00 | 0.075953 |
-| ss_100C_4v50 | 0.755126 |
-| ff_n40C_3v60 | 0.00105135 |
-| ff_n40C_5v50 | 0.016798 |
+| tt_025C_3v30 | 0.028271 |
+| ss_100C_3v00 | 0.327205 |
+| tt_025C_5v00 | 0.0759654 |
+| ss_100C_4v50 | 0.755248 |
+| ff_n40C_3v60 | 0.00105125 |
+| ff_n40C_5v50 | 0.0170183 |
 
 ## Skew
 
@@ -77,8 +77,8 @@ Skew is |tplh - tphl| over their mean, worst over the arcs, with tplh and tphl r
 
 | corner | worst arc | tplh (ns) | tphl (ns) | skew (%) |
 |---|---|---|---|---|
-| tt_025C_3v30 | A -> X | 0.39798 | 0.40975 | 2.91 |
-| tt_025C_5v00 | A -> X | 0.31066 | 0.31012 | 0.17 |
+| tt_025C_3v30 | A -> X | 0.40631 | 0.41867 | 3.00 |
+| tt_025C_5v00 | A -> X | 0.31714 | 0.31700 | 0.04 |
 
 ## Layout
 
@@ -94,6 +94,6 @@ Its delays are taken at the table point nearest by ratio to our middle point, th
 | figure | sky130_fd_sc_hd__buf_4 | uctox_hv__buf_4_5v at tt_025C_5v00 |
 |---|---|---|
 | area (um²) | 7.5072 | 19.536 |
-| A capacitance (fF) | 2.4 | 4.153 |
-| A -> X rise delay (ns) | 0.2658182 | 0.31066 |
-| A -> X fall delay (ns) | 0.297685 | 0.31012 |
+| A capacitance (fF) | 2.4 | 4.078 |
+| A -> X rise delay (ns) | 0.2658182 | 0.31714 |
+| A -> X fall delay (ns) | 0.297685 | 0.31700 |

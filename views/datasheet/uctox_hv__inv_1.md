@@ -17,7 +17,7 @@ The x position is the centre of the mcon-sized access square that each signal pi
 
 | pin | direction | layer | x (um) | C at tt_025C_3v30 (fF) | C at ss_100C_3v00 (fF) | C at tt_025C_5v00 (fF) | C at ss_100C_4v50 (fF) | C at ff_n40C_3v60 (fF) | C at ff_n40C_5v50 (fF) |
 |---|---|---|---|---|---|---|---|---|---|
-| A | input | li1 | 0.720 | 4.059 | 3.981 | 4.211 | 4.132 | 4.148 | 4.298 |
+| A | input | li1 | 0.720 | 4.061 | 3.983 | 4.213 | 4.134 | 4.15 | 4.299 |
 | VGND | inout | met1 |  |  |  |  |  |  |  |
 | VNB | inout | pwell |  |  |  |  |  |  |  |
 | VPB | inout | nwell |  |  |  |  |  |  |  |
@@ -51,12 +51,12 @@ Every figure is the value printed in the corner's Liberty at the middle point, 0
 
 | corner | arc | rise delay (ns) | fall delay (ns) | rise transition (ns) | fall transition (ns) | rise energy (pJ) | fall energy (pJ) |
 |---|---|---|---|---|---|---|---|
-| tt_025C_3v30 | A -> Y | 0.27847 | 0.27841 | 0.23419 | 0.24518 | 0.0435618 | -0.00553427 |
-| ss_100C_3v00 | A -> Y | 0.33467 | 0.35995 | 0.28763 | 0.31291 | 0.0330117 | -0.00634015 |
-| tt_025C_5v00 | A -> Y | 0.20094 | 0.22950 | 0.20447 | 0.21758 | 0.163888 | 0.032829 |
-| ss_100C_4v50 | A -> Y | 0.23969 | 0.28488 | 0.23586 | 0.25855 | 0.101875 | 0.00467478 |
-| ff_n40C_3v60 | A -> Y | 0.23152 | 0.22154 | 0.19603 | 0.20928 | 0.0616897 | 0.000135832 |
-| ff_n40C_5v50 | A -> Y | 0.17414 | 0.19730 | 0.17671 | 0.19130 | 0.255167 | 0.0933835 |
+| tt_025C_3v30 | A -> Y | 0.27850 | 0.27844 | 0.23420 | 0.24520 | 0.043585 | -0.00553222 |
+| ss_100C_3v00 | A -> Y | 0.33470 | 0.35999 | 0.28765 | 0.31294 | 0.0330317 | -0.00633802 |
+| tt_025C_5v00 | A -> Y | 0.20096 | 0.22952 | 0.20448 | 0.21760 | 0.163943 | 0.0328301 |
+| ss_100C_4v50 | A -> Y | 0.23971 | 0.28491 | 0.23588 | 0.25857 | 0.101918 | 0.00467709 |
+| ff_n40C_3v60 | A -> Y | 0.23154 | 0.22157 | 0.19605 | 0.20929 | 0.0617165 | 0.000137462 |
+| ff_n40C_5v50 | A -> Y | 0.17415 | 0.19732 | 0.17672 | 0.19131 | 0.255225 | 0.0933831 |
 
 Leakage is the Liberty's cell_leakage_power, the mean over the input states.
 
@@ -75,8 +75,8 @@ Skew is |tplh - tphl| over their mean, worst over the arcs, with tplh and tphl r
 
 | corner | worst arc | tplh (ns) | tphl (ns) | skew (%) |
 |---|---|---|---|---|
-| tt_025C_3v30 | A -> Y | 0.27847 | 0.27841 | 0.02 |
-| tt_025C_5v00 | A -> Y | 0.20094 | 0.22950 | 13.27 |
+| tt_025C_3v30 | A -> Y | 0.27850 | 0.27844 | 0.02 |
+| tt_025C_5v00 | A -> Y | 0.20096 | 0.22952 | 13.27 |
 
 ## Layout
 
@@ -92,6 +92,6 @@ Its delays are taken at the table point nearest by ratio to our middle point, th
 | figure | sky130_fd_sc_hd__inv_1 | uctox_hv__inv_1 at tt_025C_3v30 |
 |---|---|---|
 | area (um²) | 3.7536 | 5.8608 |
-| A capacitance (fF) | 2.302 | 4.059 |
-| A -> Y rise delay (ns) | 0.2799442 | 0.27847 |
-| A -> Y fall delay (ns) | 0.2024078 | 0.27841 |
+| A capacitance (fF) | 2.302 | 4.061 |
+| A -> Y rise delay (ns) | 0.2799442 | 0.27850 |
+| A -> Y fall delay (ns) | 0.2024078 | 0.27844 |

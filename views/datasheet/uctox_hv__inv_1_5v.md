@@ -17,7 +17,7 @@ The x position is the centre of the mcon-sized access square that each signal pi
 
 | pin | direction | layer | x (um) | C at tt_025C_3v30 (fF) | C at ss_100C_3v00 (fF) | C at tt_025C_5v00 (fF) | C at ss_100C_4v50 (fF) | C at ff_n40C_3v60 (fF) | C at ff_n40C_5v50 (fF) |
 |---|---|---|---|---|---|---|---|---|---|
-| A | input | li1 | 0.720 | 3.788 | 3.717 | 3.922 | 3.85 | 3.869 | 4 |
+| A | input | li1 | 0.720 | 3.79 | 3.719 | 3.923 | 3.852 | 3.871 | 4.002 |
 | VGND | inout | met1 |  |  |  |  |  |  |  |
 | VNB | inout | pwell |  |  |  |  |  |  |  |
 | VPB | inout | nwell |  |  |  |  |  |  |  |
@@ -51,12 +51,12 @@ Every figure is the value printed in the corner's Liberty at the middle point, 0
 
 | corner | arc | rise delay (ns) | fall delay (ns) | rise transition (ns) | fall transition (ns) | rise energy (pJ) | fall energy (pJ) |
 |---|---|---|---|---|---|---|---|
-| tt_025C_3v30 | A -> Y | 0.30048 | 0.27546 | 0.25430 | 0.24546 | 0.0401229 | -0.00464199 |
-| ss_100C_3v00 | A -> Y | 0.36067 | 0.35699 | 0.31842 | 0.31222 | 0.0304801 | -0.00545984 |
-| tt_025C_5v00 | A -> Y | 0.22328 | 0.22385 | 0.21542 | 0.22012 | 0.147927 | 0.0309942 |
-| ss_100C_4v50 | A -> Y | 0.26384 | 0.28012 | 0.25291 | 0.25993 | 0.0930462 | 0.00491143 |
-| ff_n40C_3v60 | A -> Y | 0.25027 | 0.21811 | 0.20947 | 0.21035 | 0.0569154 | 0.000679385 |
-| ff_n40C_5v50 | A -> Y | 0.19373 | 0.19052 | 0.18589 | 0.19499 | 0.236432 | 0.0875801 |
+| tt_025C_3v30 | A -> Y | 0.30051 | 0.27550 | 0.25432 | 0.24548 | 0.0401463 | -0.00463933 |
+| ss_100C_3v00 | A -> Y | 0.36071 | 0.35703 | 0.31845 | 0.31225 | 0.0305004 | -0.00545717 |
+| tt_025C_5v00 | A -> Y | 0.22330 | 0.22387 | 0.21543 | 0.22014 | 0.147975 | 0.0309968 |
+| ss_100C_4v50 | A -> Y | 0.26387 | 0.28015 | 0.25293 | 0.25995 | 0.0930893 | 0.004915 |
+| ff_n40C_3v60 | A -> Y | 0.25030 | 0.21814 | 0.20949 | 0.21037 | 0.0569424 | 0.000681754 |
+| ff_n40C_5v50 | A -> Y | 0.19375 | 0.19054 | 0.18591 | 0.19501 | 0.23649 | 0.0875814 |
 
 Leakage is the Liberty's cell_leakage_power, the mean over the input states.
 
@@ -75,8 +75,8 @@ Skew is |tplh - tphl| over their mean, worst over the arcs, with tplh and tphl r
 
 | corner | worst arc | tplh (ns) | tphl (ns) | skew (%) |
 |---|---|---|---|---|
-| tt_025C_3v30 | A -> Y | 0.30048 | 0.27546 | 8.69 |
-| tt_025C_5v00 | A -> Y | 0.22328 | 0.22385 | 0.25 |
+| tt_025C_3v30 | A -> Y | 0.30051 | 0.27550 | 8.68 |
+| tt_025C_5v00 | A -> Y | 0.22330 | 0.22387 | 0.25 |
 
 ## Layout
 
@@ -92,6 +92,6 @@ Its delays are taken at the table point nearest by ratio to our middle point, th
 | figure | sky130_fd_sc_hd__inv_1 | uctox_hv__inv_1_5v at tt_025C_5v00 |
 |---|---|---|
 | area (um²) | 3.7536 | 5.8608 |
-| A capacitance (fF) | 2.302 | 3.922 |
-| A -> Y rise delay (ns) | 0.2799442 | 0.22328 |
-| A -> Y fall delay (ns) | 0.2024078 | 0.22385 |
+| A capacitance (fF) | 2.302 | 3.923 |
+| A -> Y rise delay (ns) | 0.2799442 | 0.22330 |
+| A -> Y fall delay (ns) | 0.2024078 | 0.22387 |

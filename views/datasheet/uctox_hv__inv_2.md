@@ -17,7 +17,7 @@ The x position is the centre of the mcon-sized access square that each signal pi
 
 | pin | direction | layer | x (um) | C at tt_025C_3v30 (fF) | C at ss_100C_3v00 (fF) | C at tt_025C_5v00 (fF) | C at ss_100C_4v50 (fF) | C at ff_n40C_3v60 (fF) | C at ff_n40C_5v50 (fF) |
 |---|---|---|---|---|---|---|---|---|---|
-| A | input | li1 | 0.720 | 8.21 | 8.049 | 8.529 | 8.366 | 8.396 | 8.709 |
+| A | input | li1 | 0.720 | 8.215 | 8.053 | 8.534 | 8.37 | 8.4 | 8.713 |
 | VGND | inout | met1 |  |  |  |  |  |  |  |
 | VNB | inout | pwell |  |  |  |  |  |  |  |
 | VPB | inout | nwell |  |  |  |  |  |  |  |
@@ -51,12 +51,12 @@ Every figure is the value printed in the corner's Liberty at the middle point, 0
 
 | corner | arc | rise delay (ns) | fall delay (ns) | rise transition (ns) | fall transition (ns) | rise energy (pJ) | fall energy (pJ) |
 |---|---|---|---|---|---|---|---|
-| tt_025C_3v30 | A -> Y | 0.22009 | 0.22035 | 0.18623 | 0.19804 | 0.0867291 | -0.0164965 |
-| ss_100C_3v00 | A -> Y | 0.26532 | 0.29029 | 0.22025 | 0.24015 | 0.0636937 | -0.0190532 |
-| tt_025C_5v00 | A -> Y | 0.15401 | 0.18522 | 0.16864 | 0.17680 | 0.347661 | 0.0705273 |
-| ss_100C_4v50 | A -> Y | 0.18400 | 0.22850 | 0.19012 | 0.20691 | 0.209968 | 0.00544204 |
-| ff_n40C_3v60 | A -> Y | 0.18390 | 0.17350 | 0.15614 | 0.16933 | 0.126639 | -0.00234966 |
-| ff_n40C_5v50 | A -> Y | 0.13351 | 0.16175 | 0.14754 | 0.15760 | 0.539621 | 0.205482 |
+| tt_025C_3v30 | A -> Y | 0.22011 | 0.22038 | 0.18624 | 0.19806 | 0.0867745 | -0.0165008 |
+| ss_100C_3v00 | A -> Y | 0.26535 | 0.29033 | 0.22026 | 0.24017 | 0.0637326 | -0.0190557 |
+| tt_025C_5v00 | A -> Y | 0.15403 | 0.18524 | 0.16865 | 0.17682 | 0.347759 | 0.0705093 |
+| ss_100C_4v50 | A -> Y | 0.18403 | 0.22853 | 0.19013 | 0.20693 | 0.210051 | 0.00543038 |
+| ff_n40C_3v60 | A -> Y | 0.18392 | 0.17353 | 0.15615 | 0.16935 | 0.12669 | -0.00235643 |
+| ff_n40C_5v50 | A -> Y | 0.13353 | 0.16177 | 0.14755 | 0.15761 | 0.539737 | 0.205457 |
 
 Leakage is the Liberty's cell_leakage_power, the mean over the input states.
 
@@ -75,8 +75,8 @@ Skew is |tplh - tphl| over their mean, worst over the arcs, with tplh and tphl r
 
 | corner | worst arc | tplh (ns) | tphl (ns) | skew (%) |
 |---|---|---|---|---|
-| tt_025C_3v30 | A -> Y | 0.22009 | 0.22035 | 0.12 |
-| tt_025C_5v00 | A -> Y | 0.15401 | 0.18522 | 18.40 |
+| tt_025C_3v30 | A -> Y | 0.22011 | 0.22038 | 0.12 |
+| tt_025C_5v00 | A -> Y | 0.15403 | 0.18524 | 18.40 |
 
 ## Layout
 
@@ -92,6 +92,6 @@ Its delays are taken at the table point nearest by ratio to our middle point, th
 | figure | sky130_fd_sc_hd__inv_2 | uctox_hv__inv_2 at tt_025C_3v30 |
 |---|---|---|
 | area (um²) | 3.7536 | 9.768 |
-| A capacitance (fF) | 4.459 | 8.21 |
-| A -> Y rise delay (ns) | 0.1673453 | 0.22009 |
-| A -> Y fall delay (ns) | 0.0961932 | 0.22035 |
+| A capacitance (fF) | 4.459 | 8.215 |
+| A -> Y rise delay (ns) | 0.1673453 | 0.22011 |
+| A -> Y fall delay (ns) | 0.0961932 | 0.22038 |

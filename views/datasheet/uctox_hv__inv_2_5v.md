@@ -17,7 +17,7 @@ The x position is the centre of the mcon-sized access square that each signal pi
 
 | pin | direction | layer | x (um) | C at tt_025C_3v30 (fF) | C at ss_100C_3v00 (fF) | C at tt_025C_5v00 (fF) | C at ss_100C_4v50 (fF) | C at ff_n40C_3v60 (fF) | C at ff_n40C_5v50 (fF) |
 |---|---|---|---|---|---|---|---|---|---|
-| A | input | li1 | 0.720 | 7.541 | 7.396 | 7.815 | 7.669 | 7.706 | 7.976 |
+| A | input | li1 | 0.720 | 7.545 | 7.4 | 7.82 | 7.674 | 7.711 | 7.98 |
 | VGND | inout | met1 |  |  |  |  |  |  |  |
 | VNB | inout | pwell |  |  |  |  |  |  |  |
 | VPB | inout | nwell |  |  |  |  |  |  |  |
@@ -51,12 +51,12 @@ Every figure is the value printed in the corner's Liberty at the middle point, 0
 
 | corner | arc | rise delay (ns) | fall delay (ns) | rise transition (ns) | fall transition (ns) | rise energy (pJ) | fall energy (pJ) |
 |---|---|---|---|---|---|---|---|
-| tt_025C_3v30 | A -> Y | 0.24094 | 0.21653 | 0.20091 | 0.19895 | 0.0781299 | -0.0137039 |
-| ss_100C_3v00 | A -> Y | 0.28984 | 0.28676 | 0.24056 | 0.24022 | 0.0574451 | -0.016228 |
-| tt_025C_5v00 | A -> Y | 0.17714 | 0.17762 | 0.17489 | 0.18045 | 0.306441 | 0.0673677 |
-| ss_100C_4v50 | A -> Y | 0.20735 | 0.22216 | 0.20300 | 0.20949 | 0.187352 | 0.00706035 |
-| ff_n40C_3v60 | A -> Y | 0.20157 | 0.16892 | 0.16748 | 0.17108 | 0.114762 | -0.000444671 |
-| ff_n40C_5v50 | A -> Y | 0.15405 | 0.15274 | 0.15429 | 0.16257 | 0.493558 | 0.193618 |
+| tt_025C_3v30 | A -> Y | 0.24097 | 0.21656 | 0.20092 | 0.19897 | 0.0781753 | -0.0137071 |
+| ss_100C_3v00 | A -> Y | 0.28988 | 0.28680 | 0.24057 | 0.24024 | 0.0574842 | -0.0162295 |
+| tt_025C_5v00 | A -> Y | 0.17716 | 0.17764 | 0.17490 | 0.18046 | 0.306536 | 0.0673524 |
+| ss_100C_4v50 | A -> Y | 0.20738 | 0.22219 | 0.20301 | 0.20951 | 0.187433 | 0.00705092 |
+| ff_n40C_3v60 | A -> Y | 0.20159 | 0.16895 | 0.16750 | 0.17110 | 0.114813 | -0.000450233 |
+| ff_n40C_5v50 | A -> Y | 0.15407 | 0.15276 | 0.15430 | 0.16258 | 0.493672 | 0.193596 |
 
 Leakage is the Liberty's cell_leakage_power, the mean over the input states.
 
@@ -75,8 +75,8 @@ Skew is |tplh - tphl| over their mean, worst over the arcs, with tplh and tphl r
 
 | corner | worst arc | tplh (ns) | tphl (ns) | skew (%) |
 |---|---|---|---|---|
-| tt_025C_3v30 | A -> Y | 0.24094 | 0.21653 | 10.67 |
-| tt_025C_5v00 | A -> Y | 0.17714 | 0.17762 | 0.27 |
+| tt_025C_3v30 | A -> Y | 0.24097 | 0.21656 | 10.67 |
+| tt_025C_5v00 | A -> Y | 0.17716 | 0.17764 | 0.27 |
 
 ## Layout
 
@@ -92,6 +92,6 @@ Its delays are taken at the table point nearest by ratio to our middle point, th
 | figure | sky130_fd_sc_hd__inv_2 | uctox_hv__inv_2_5v at tt_025C_5v00 |
 |---|---|---|
 | area (um²) | 3.7536 | 9.768 |
-| A capacitance (fF) | 4.459 | 7.815 |
-| A -> Y rise delay (ns) | 0.1673453 | 0.17714 |
-| A -> Y fall delay (ns) | 0.0961932 | 0.17762 |
+| A capacitance (fF) | 4.459 | 7.82 |
+| A -> Y rise delay (ns) | 0.1673453 | 0.17716 |
+| A -> Y fall delay (ns) | 0.0961932 | 0.17764 |

@@ -17,7 +17,7 @@ The x position is the centre of the mcon-sized access square that each signal pi
 
 | pin | direction | layer | x (um) | C at tt_025C_3v30 (fF) | C at ss_100C_3v00 (fF) | C at tt_025C_5v00 (fF) | C at ss_100C_4v50 (fF) | C at ff_n40C_3v60 (fF) | C at ff_n40C_5v50 (fF) |
 |---|---|---|---|---|---|---|---|---|---|
-| A | input | li1 | 0.720 | 16.78 | 16.449 | 17.436 | 17.102 | 17.159 | 17.803 |
+| A | input | li1 | 0.720 | 17.303 | 16.973 | 17.959 | 17.625 | 17.683 | 18.327 |
 | VGND | inout | met1 |  |  |  |  |  |  |  |
 | VNB | inout | pwell |  |  |  |  |  |  |  |
 | VPB | inout | nwell |  |  |  |  |  |  |  |
@@ -51,12 +51,12 @@ Every figure is the value printed in the corner's Liberty at the middle point, 0
 
 | corner | arc | rise delay (ns) | fall delay (ns) | rise transition (ns) | fall transition (ns) | rise energy (pJ) | fall energy (pJ) |
 |---|---|---|---|---|---|---|---|
-| tt_025C_3v30 | A -> Y | 0.18566 | 0.18552 | 0.15843 | 0.16943 | 0.182095 | -0.0308094 |
-| ss_100C_3v00 | A -> Y | 0.22381 | 0.24791 | 0.18882 | 0.20465 | 0.132156 | -0.0384283 |
-| tt_025C_5v00 | A -> Y | 0.12594 | 0.15947 | 0.14957 | 0.15310 | 0.742422 | 0.167564 |
-| ss_100C_4v50 | A -> Y | 0.15140 | 0.19603 | 0.16480 | 0.17702 | 0.446628 | 0.0234259 |
-| ff_n40C_3v60 | A -> Y | 0.15617 | 0.14527 | 0.13361 | 0.14500 | 0.267706 | 0.00222627 |
-| ff_n40C_5v50 | A -> Y | 0.10885 | 0.14067 | 0.13017 | 0.13798 | 1.14028 | 0.456591 |
+| tt_025C_3v30 | A -> Y | 0.18619 | 0.18618 | 0.15867 | 0.16970 | 0.184441 | -0.0319464 |
+| ss_100C_3v00 | A -> Y | 0.22456 | 0.24882 | 0.18908 | 0.20491 | 0.134173 | -0.039329 |
+| tt_025C_5v00 | A -> Y | 0.12632 | 0.15993 | 0.14973 | 0.15328 | 0.74774 | 0.16461 |
+| ss_100C_4v50 | A -> Y | 0.15189 | 0.19664 | 0.16499 | 0.17729 | 0.451023 | 0.0211359 |
+| ff_n40C_3v60 | A -> Y | 0.15656 | 0.14575 | 0.13380 | 0.14523 | 0.270414 | 0.000807735 |
+| ff_n40C_5v50 | A -> Y | 0.10916 | 0.14104 | 0.13030 | 0.13812 | 1.1465 | 0.452872 |
 
 Leakage is the Liberty's cell_leakage_power, the mean over the input states.
 
@@ -75,8 +75,8 @@ Skew is |tplh - tphl| over their mean, worst over the arcs, with tplh and tphl r
 
 | corner | worst arc | tplh (ns) | tphl (ns) | skew (%) |
 |---|---|---|---|---|
-| tt_025C_3v30 | A -> Y | 0.18566 | 0.18552 | 0.08 |
-| tt_025C_5v00 | A -> Y | 0.12594 | 0.15947 | 23.50 |
+| tt_025C_3v30 | A -> Y | 0.18619 | 0.18618 | 0.01 |
+| tt_025C_5v00 | A -> Y | 0.12632 | 0.15993 | 23.48 |
 
 ## Layout
 
@@ -92,6 +92,6 @@ Its delays are taken at the table point nearest by ratio to our middle point, th
 | figure | sky130_fd_sc_hd__inv_4 | uctox_hv__inv_4 at tt_025C_3v30 |
 |---|---|---|
 | area (um²) | 6.256 | 15.6288 |
-| A capacitance (fF) | 9.004 | 16.78 |
-| A -> Y rise delay (ns) | 0.2433978 | 0.18566 |
-| A -> Y fall delay (ns) | 0.1427411 | 0.18552 |
+| A capacitance (fF) | 9.004 | 17.303 |
+| A -> Y rise delay (ns) | 0.2433978 | 0.18619 |
+| A -> Y fall delay (ns) | 0.1427411 | 0.18618 |

@@ -17,7 +17,7 @@ The x position is the centre of the mcon-sized access square that each signal pi
 
 | pin | direction | layer | x (um) | C at tt_025C_3v30 (fF) | C at ss_100C_3v00 (fF) | C at tt_025C_5v00 (fF) | C at ss_100C_4v50 (fF) | C at ff_n40C_3v60 (fF) | C at ff_n40C_5v50 (fF) |
 |---|---|---|---|---|---|---|---|---|---|
-| A | input | li1 | 0.720 | 14.576 | 14.285 | 15.128 | 14.834 | 14.908 | 15.449 |
+| A | input | li1 | 0.720 | 15.12 | 14.829 | 15.672 | 15.378 | 15.452 | 15.993 |
 | VGND | inout | met1 |  |  |  |  |  |  |  |
 | VNB | inout | pwell |  |  |  |  |  |  |  |
 | VPB | inout | nwell |  |  |  |  |  |  |  |
@@ -51,12 +51,12 @@ Every figure is the value printed in the corner's Liberty at the middle point, 0
 
 | corner | arc | rise delay (ns) | fall delay (ns) | rise transition (ns) | fall transition (ns) | rise energy (pJ) | fall energy (pJ) |
 |---|---|---|---|---|---|---|---|
-| tt_025C_3v30 | A -> Y | 0.20975 | 0.17992 | 0.17361 | 0.17118 | 0.155626 | -0.0191321 |
-| ss_100C_3v00 | A -> Y | 0.25154 | 0.24311 | 0.20612 | 0.20584 | 0.112405 | -0.0267231 |
-| tt_025C_5v00 | A -> Y | 0.14861 | 0.14858 | 0.16099 | 0.15787 | 0.66527 | 0.169114 |
-| ss_100C_4v50 | A -> Y | 0.17595 | 0.18722 | 0.17805 | 0.18055 | 0.390462 | 0.0367998 |
-| ff_n40C_3v60 | A -> Y | 0.17816 | 0.13812 | 0.14436 | 0.14765 | 0.229083 | 0.0109836 |
-| ff_n40C_5v50 | A -> Y | 0.13458 | 0.12762 | 0.13676 | 0.14401 | 1.00003 | 0.433721 |
+| tt_025C_3v30 | A -> Y | 0.21037 | 0.18061 | 0.17390 | 0.17145 | 0.158106 | -0.020362 |
+| ss_100C_3v00 | A -> Y | 0.25240 | 0.24405 | 0.20636 | 0.20608 | 0.11453 | -0.027698 |
+| tt_025C_5v00 | A -> Y | 0.14903 | 0.14907 | 0.16117 | 0.15805 | 0.670887 | 0.165951 |
+| ss_100C_4v50 | A -> Y | 0.17650 | 0.18787 | 0.17829 | 0.18081 | 0.395102 | 0.0343486 |
+| ff_n40C_3v60 | A -> Y | 0.17860 | 0.13863 | 0.14460 | 0.14786 | 0.231939 | 0.00945272 |
+| ff_n40C_5v50 | A -> Y | 0.13494 | 0.12802 | 0.13690 | 0.14414 | 1.00656 | 0.429756 |
 
 Leakage is the Liberty's cell_leakage_power, the mean over the input states.
 
@@ -75,8 +75,8 @@ Skew is |tplh - tphl| over their mean, worst over the arcs, with tplh and tphl r
 
 | corner | worst arc | tplh (ns) | tphl (ns) | skew (%) |
 |---|---|---|---|---|
-| tt_025C_3v30 | A -> Y | 0.20975 | 0.17992 | 15.31 |
-| tt_025C_5v00 | A -> Y | 0.14861 | 0.14858 | 0.02 |
+| tt_025C_3v30 | A -> Y | 0.21037 | 0.18061 | 15.22 |
+| tt_025C_5v00 | A -> Y | 0.14903 | 0.14907 | 0.03 |
 
 ## Layout
 
@@ -92,6 +92,6 @@ Its delays are taken at the table point nearest by ratio to our middle point, th
 | figure | sky130_fd_sc_hd__inv_4 | uctox_hv__inv_4_5v at tt_025C_5v00 |
 |---|---|---|
 | area (um²) | 6.256 | 15.6288 |
-| A capacitance (fF) | 9.004 | 15.128 |
-| A -> Y rise delay (ns) | 0.2433978 | 0.14861 |
-| A -> Y fall delay (ns) | 0.1427411 | 0.14858 |
+| A capacitance (fF) | 9.004 | 15.672 |
+| A -> Y rise delay (ns) | 0.2433978 | 0.14903 |
+| A -> Y fall delay (ns) | 0.1427411 | 0.14907 |

@@ -17,7 +17,7 @@ The x position is the centre of the mcon-sized access square that each signal pi
 
 | pin | direction | layer | x (um) | C at tt_025C_3v30 (fF) | C at ss_100C_3v00 (fF) | C at tt_025C_5v00 (fF) | C at ss_100C_4v50 (fF) | C at ff_n40C_3v60 (fF) | C at ff_n40C_5v50 (fF) |
 |---|---|---|---|---|---|---|---|---|---|
-| A | input | li1 | 0.720 | 34.288 | 33.611 | 35.645 | 34.959 | 35.067 | 36.399 |
+| A | input | li1 | 0.720 | 36.086 | 35.408 | 37.442 | 36.756 | 36.865 | 38.196 |
 | VGND | inout | met1 |  |  |  |  |  |  |  |
 | VNB | inout | pwell |  |  |  |  |  |  |  |
 | VPB | inout | nwell |  |  |  |  |  |  |  |
@@ -51,12 +51,12 @@ Every figure is the value printed in the corner's Liberty at the middle point, 0
 
 | corner | arc | rise delay (ns) | fall delay (ns) | rise transition (ns) | fall transition (ns) | rise energy (pJ) | fall energy (pJ) |
 |---|---|---|---|---|---|---|---|
-| tt_025C_3v30 | A -> Y | 0.15498 | 0.15520 | 0.13435 | 0.14385 | 0.382813 | -0.0577391 |
-| ss_100C_3v00 | A -> Y | 0.18606 | 0.20996 | 0.15962 | 0.17440 | 0.274619 | -0.0780302 |
-| tt_025C_5v00 | A -> Y | 0.10000 | 0.13748 | 0.13324 | 0.13292 | 1.58377 | 0.387376 |
-| ss_100C_4v50 | A -> Y | 0.12162 | 0.16841 | 0.14406 | 0.15117 | 0.950467 | 0.0709223 |
-| ff_n40C_3v60 | A -> Y | 0.13117 | 0.12111 | 0.11485 | 0.12379 | 0.565573 | 0.0175785 |
-| ff_n40C_5v50 | A -> Y | 0.08600 | 0.12270 | 0.11429 | 0.12057 | 2.40311 | 0.999157 |
+| tt_025C_3v30 | A -> Y | 0.15644 | 0.15697 | 0.13505 | 0.14471 | 0.392612 | -0.0611059 |
+| ss_100C_3v00 | A -> Y | 0.18808 | 0.21241 | 0.16047 | 0.17549 | 0.283085 | -0.0806242 |
+| tt_025C_5v00 | A -> Y | 0.10108 | 0.13876 | 0.13375 | 0.13347 | 1.60587 | 0.377582 |
+| ss_100C_4v50 | A -> Y | 0.12299 | 0.17007 | 0.14461 | 0.15196 | 0.968755 | 0.0636579 |
+| ff_n40C_3v60 | A -> Y | 0.13228 | 0.12245 | 0.11536 | 0.12445 | 0.576787 | 0.0132188 |
+| ff_n40C_5v50 | A -> Y | 0.08692 | 0.12374 | 0.11475 | 0.12103 | 2.42873 | 0.986684 |
 
 Leakage is the Liberty's cell_leakage_power, the mean over the input states.
 
@@ -75,8 +75,8 @@ Skew is |tplh - tphl| over their mean, worst over the arcs, with tplh and tphl r
 
 | corner | worst arc | tplh (ns) | tphl (ns) | skew (%) |
 |---|---|---|---|---|
-| tt_025C_3v30 | A -> Y | 0.15498 | 0.15520 | 0.14 |
-| tt_025C_5v00 | A -> Y | 0.10000 | 0.13748 | 31.56 |
+| tt_025C_3v30 | A -> Y | 0.15644 | 0.15697 | 0.34 |
+| tt_025C_5v00 | A -> Y | 0.10108 | 0.13876 | 31.42 |
 
 ## Layout
 
@@ -92,6 +92,6 @@ Its delays are taken at the table point nearest by ratio to our middle point, th
 | figure | sky130_fd_sc_hd__inv_8 | uctox_hv__inv_8 at tt_025C_3v30 |
 |---|---|---|
 | area (um²) | 11.2608 | 29.304 |
-| A capacitance (fF) | 17.653 | 34.288 |
-| A -> Y rise delay (ns) | 0.2291143 | 0.15498 |
-| A -> Y fall delay (ns) | 0.1231077 | 0.15520 |
+| A capacitance (fF) | 17.653 | 36.086 |
+| A -> Y rise delay (ns) | 0.2291143 | 0.15644 |
+| A -> Y fall delay (ns) | 0.1231077 | 0.15697 |

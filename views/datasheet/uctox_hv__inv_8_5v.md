@@ -17,7 +17,7 @@ The x position is the centre of the mcon-sized access square that each signal pi
 
 | pin | direction | layer | x (um) | C at tt_025C_3v30 (fF) | C at ss_100C_3v00 (fF) | C at tt_025C_5v00 (fF) | C at ss_100C_4v50 (fF) | C at ff_n40C_3v60 (fF) | C at ff_n40C_5v50 (fF) |
 |---|---|---|---|---|---|---|---|---|---|
-| A | input | li1 | 0.720 | 29.399 | 28.81 | 30.519 | 29.926 | 30.071 | 31.169 |
+| A | input | li1 | 0.720 | 31.204 | 30.615 | 32.324 | 31.731 | 31.876 | 32.974 |
 | VGND | inout | met1 |  |  |  |  |  |  |  |
 | VNB | inout | pwell |  |  |  |  |  |  |  |
 | VPB | inout | nwell |  |  |  |  |  |  |  |
@@ -51,12 +51,12 @@ Every figure is the value printed in the corner's Liberty at the middle point, 0
 
 | corner | arc | rise delay (ns) | fall delay (ns) | rise transition (ns) | fall transition (ns) | rise energy (pJ) | fall energy (pJ) |
 |---|---|---|---|---|---|---|---|
-| tt_025C_3v30 | A -> Y | 0.17634 | 0.14654 | 0.14574 | 0.14488 | 0.32244 | -0.0399228 |
-| ss_100C_3v00 | A -> Y | 0.21043 | 0.20170 | 0.17423 | 0.17423 | 0.22967 | -0.0593696 |
-| tt_025C_5v00 | A -> Y | 0.12268 | 0.12313 | 0.14202 | 0.13760 | 1.39986 | 0.378674 |
-| ss_100C_4v50 | A -> Y | 0.14515 | 0.15589 | 0.15332 | 0.15438 | 0.820314 | 0.0864397 |
-| ff_n40C_3v60 | A -> Y | 0.15167 | 0.11105 | 0.12206 | 0.12605 | 0.478206 | 0.0288697 |
-| ff_n40C_5v50 | A -> Y | 0.11163 | 0.10645 | 0.11957 | 0.12641 | 2.09028 | 0.936909 |
+| tt_025C_3v30 | A -> Y | 0.17802 | 0.14838 | 0.14662 | 0.14570 | 0.332231 | -0.0431698 |
+| ss_100C_3v00 | A -> Y | 0.21276 | 0.20424 | 0.17528 | 0.17527 | 0.238124 | -0.0618592 |
+| tt_025C_5v00 | A -> Y | 0.12387 | 0.12450 | 0.14260 | 0.13813 | 1.42191 | 0.369093 |
+| ss_100C_4v50 | A -> Y | 0.14667 | 0.15765 | 0.15401 | 0.15513 | 0.838568 | 0.0794537 |
+| ff_n40C_3v60 | A -> Y | 0.15291 | 0.11246 | 0.12271 | 0.12668 | 0.489391 | 0.0246499 |
+| ff_n40C_5v50 | A -> Y | 0.11265 | 0.10756 | 0.12008 | 0.12686 | 2.11561 | 0.924879 |
 
 Leakage is the Liberty's cell_leakage_power, the mean over the input states.
 
@@ -75,8 +75,8 @@ Skew is |tplh - tphl| over their mean, worst over the arcs, with tplh and tphl r
 
 | corner | worst arc | tplh (ns) | tphl (ns) | skew (%) |
 |---|---|---|---|---|
-| tt_025C_3v30 | A -> Y | 0.17634 | 0.14654 | 18.46 |
-| tt_025C_5v00 | A -> Y | 0.12268 | 0.12313 | 0.37 |
+| tt_025C_3v30 | A -> Y | 0.17802 | 0.14838 | 18.16 |
+| tt_025C_5v00 | A -> Y | 0.12387 | 0.12450 | 0.51 |
 
 ## Layout
 
@@ -92,6 +92,6 @@ Its delays are taken at the table point nearest by ratio to our middle point, th
 | figure | sky130_fd_sc_hd__inv_8 | uctox_hv__inv_8_5v at tt_025C_5v00 |
 |---|---|---|
 | area (um²) | 11.2608 | 29.304 |
-| A capacitance (fF) | 17.653 | 30.519 |
-| A -> Y rise delay (ns) | 0.2291143 | 0.12268 |
-| A -> Y fall delay (ns) | 0.1231077 | 0.12313 |
+| A capacitance (fF) | 17.653 | 32.324 |
+| A -> Y rise delay (ns) | 0.2291143 | 0.12387 |
+| A -> Y fall delay (ns) | 0.1231077 | 0.12450 |
