@@ -25,7 +25,7 @@ Everything is built into `build/`, and `make views` copies the views into
 keeps the design review.
 
 Every cell below is built. Ratios are from `views/sizing.yaml`, and skews from
-the skew benches of the `signoff run` of 2026-12-21 on this change, at the
+the skew benches of the clean-clone `.ci/run` of fffc31c (2026-12-22), at the
 typical corner of each supply (tt_025C_3v30 and tt_025C_5v00). The skew goal
 is 10% at the cell's own supply. All nine logic cells aimed at 3.3 V meet it
 at tt_025C_3v30, and all nine aimed at 5 V at tt_025C_5v00, so both skew
@@ -35,22 +35,22 @@ yields and both rise yields are 100%.
 |---|---|---|---|---|---|---|
 | `uctox_hv__inv_1` | Y = !A | 3.3 V | 2.764 | 0.02% | -13.27% | 3 |
 | `uctox_hv__inv_2` | Y = !A | 3.3 V | 2.909 | -0.12% | -18.40% | 5 |
-| `uctox_hv__inv_4` | Y = !A | 3.3 V | 3.000 | 0.07% | -23.49% | 8 |
-| `uctox_hv__inv_8` | Y = !A | 3.3 V | 3.109 | -0.14% | -31.57% | 15 |
+| `uctox_hv__inv_4` | Y = !A | 3.3 V | 3.000 | 0.01% | -23.48% | 8 |
+| `uctox_hv__inv_8` | Y = !A | 3.3 V | 3.109 | -0.34% | -31.43% | 15 |
 | `uctox_hv__buf_2` | X = A, two stages, the first a quarter of the second at inv_1's ratio | 3.3 V | 2.091 | -0.08% | 4.31% | 7 |
-| `uctox_hv__buf_4` | X = A, as buf_2 | 3.3 V | 2.218 | 0.20% | 5.78% | 10 |
+| `uctox_hv__buf_4` | X = A, as buf_2 | 3.3 V | 2.273 | -0.15% | 5.23% | 10 |
 | `uctox_hv__nand2_1` | Y = !(A & B), the rail-side nfet (B) at 0.8 | 3.3 V | 3.745 | -5.22% | -14.04% | 8 |
-| `uctox_hv__nor2_1` | Y = !(A \| B), the output-side pfet (A) at 1.3 | 3.3 V | 1.782 | 6.36% | -26.95% | 8 |
-| `uctox_hv__a21oi_1` | Y = !((A1 & A2) \| B1), the rail-side nfet (A2) at 0.8 | 3.3 V | 2.345 | 5.21% | -21.55% | 12 |
-| `uctox_hv__inv_1_5v` | as inv_1 | 5 V | 2.400 | 8.69% | -0.25% | 3 |
+| `uctox_hv__nor2_1` | Y = !(A \| B), the output-side pfet (A) at 1.3 | 3.3 V | 1.782 | 6.36% | -26.93% | 8 |
+| `uctox_hv__a21oi_1` | Y = !((A1 & A2) \| B1), the rail-side nfet (A2) at 0.8 | 3.3 V | 2.345 | 5.19% | -21.55% | 12 |
+| `uctox_hv__inv_1_5v` | as inv_1 | 5 V | 2.400 | 8.68% | -0.26% | 3 |
 | `uctox_hv__inv_2_5v` | as inv_2 | 5 V | 2.473 | 10.67% | -0.27% | 5 |
-| `uctox_hv__inv_4_5v` | as inv_4 | 5 V | 2.455 | 15.31% | 0.02% | 8 |
-| `uctox_hv__inv_8_5v` | as inv_8 | 5 V | 2.491 | 18.46% | -0.36% | 15 |
-| `uctox_hv__buf_2_5v` | X = A, as buf_2, the first stage at inv_1_5v's ratio | 5 V | 1.855 | -1.76% | -0.17% | 7 |
-| `uctox_hv__buf_4_5v` | X = A, as buf_2_5v | 5 V | 1.982 | -2.92% | 0.17% | 10 |
-| `uctox_hv__nand2_1_5v` | as nand2_1 | 5 V | 3.400 | 13.92% | 6.88% | 8 |
-| `uctox_hv__nor2_1_5v` | as nor2_1 | 5 V | 1.473 | 19.29% | 8.73% | 8 |
-| `uctox_hv__a21oi_1_5v` | as a21oi_1 | 5 V | 2.036 | 16.98% | -6.64% | 12 |
+| `uctox_hv__inv_4_5v` | as inv_4 | 5 V | 2.455 | 15.22% | -0.03% | 8 |
+| `uctox_hv__inv_8_5v` | as inv_8 | 5 V | 2.491 | 18.16% | -0.51% | 15 |
+| `uctox_hv__buf_2_5v` | X = A, as buf_2, the first stage at inv_1_5v's ratio | 5 V | 1.855 | -1.75% | -0.16% | 7 |
+| `uctox_hv__buf_4_5v` | X = A, as buf_2_5v | 5 V | 2.000 | -3.00% | 0.04% | 10 |
+| `uctox_hv__nand2_1_5v` | as nand2_1 | 5 V | 3.400 | 13.88% | 6.85% | 8 |
+| `uctox_hv__nor2_1_5v` | as nor2_1 | 5 V | 1.473 | 19.28% | 8.72% | 8 |
+| `uctox_hv__a21oi_1_5v` | as a21oi_1 | 5 V | 2.036 | 16.96% | -6.63% | 12 |
 | `uctox_hv__conb_1` | HI = 1, LO = 0 | | 2.6 (not sized) | none | none | 5 |
 | `uctox_hv__decap_4`, `_8`, `_12` | tie pairs with long gates and no port, named by their width in sites (CORE SPACER) | | not sized | none | none | 4, 8, 12 |
 | `uctox_hv__fill_1`, `_2`, `_3`, `_4`, `_8` | rails, well, marker and implant bands only (CORE SPACER) | | none | none | none | 1, 2, 3, 4, 8 |
@@ -222,8 +222,10 @@ corner stands in `signoff/pending` in a row of its own.
 | nor2_1_5v | +19.3% | +8.7% | +20.2% | -13.1% |
 | a21oi_1_5v | +17.0% | -6.6% | +21.6% | +8.2% |
 
-The routed block's least hold slack is 4.358 ns at ff_n40C_3v60 and 4.271 ns
-at ff_n40C_5v50, with minimum RC (`reports/block_timing.md`).
+The routed block's least hold slack was 4.358 ns at ff_n40C_3v60 and
+4.271 ns at ff_n40C_5v50 with minimum RC in the build of ffa6ed2, and is
+4.361 ns and 4.273 ns with the redrawn cells of fffc31c
+(`reports/block_timing.md`).
 
 ## Platform and block
 
@@ -345,20 +347,22 @@ routed block, runs `make check`, and prints each stage's time and
 (`nproc`), and `make check` with as many pytest workers. CI must end within
 60 minutes on a two-core machine, and we plan for 45. The figures below come
 from `.ci/run` on clean clones under `taskset -c 0,1` with an empty HOME, all
-of 2026-12-21 but the first: the first release's run of 2026-12-20, the run
-of b81bc3d (the kit's continuous models only), the run of 511ce2a (the last
-before the cells aimed at 5 V), the runs of eef1c10 and a326c34 with the 5 V
-cells, and the run of ffa6ed2 with the six corners and the table rule.
+of 2026-12-21 but the first and the last: the first release's run of
+2026-12-20, the run of b81bc3d (the kit's continuous models only), the run of
+511ce2a (the last before the cells aimed at 5 V), the runs of eef1c10 and
+a326c34 with the 5 V cells, the run of ffa6ed2 with the six corners and the
+table rule, and the run of fffc31c (2026-12-22) with the pins on the grid and
+the gate contacts.
 
-| stage | 2026-12-20 | b81bc3d | 511ce2a | eef1c10 | a326c34 | ffa6ed2 |
-|---|---|---|---|---|---|---|
-| install (apt, Python environment) | 17 s | 48 s | 36 s | 48 s | 50 s | 23 s |
-| draw (CDL, GDS, .mag, LEF, technology LEF, paths) | 61 s | 94 s | 79 s | 172 s | 187 s | 75 s |
-| characterise (extraction, every corner, Verilog, skew benches, datasheets) | 1456 s | 879 s | 639 s | 1496 s | 1563 s | 624 s |
-| sizing-check | 62 s | 31 s | 22 s | 65 s | 67 s | 29 s |
-| block (platform, place and route, masters and gap check, timing at every corner) | 45 s | 115 s | 74 s | 131 s | 126 s | 55 s |
-| check (tests, `signoff run`, agreement test) | 453 s | 1864 s | 1453 s | 1884 s | 1156 s | 494 s |
-| total | 2094 s | 3031 s | 2304 s | 3796 s | 3149 s | 1300 s |
+| stage | 2026-12-20 | b81bc3d | 511ce2a | eef1c10 | a326c34 | ffa6ed2 | fffc31c |
+|---|---|---|---|---|---|---|---|
+| install (apt, Python environment) | 17 s | 48 s | 36 s | 48 s | 50 s | 23 s | 23 s |
+| draw (CDL, GDS, .mag, LEF, technology LEF, paths) | 61 s | 94 s | 79 s | 172 s | 187 s | 75 s | 87 s |
+| characterise (extraction, every corner, Verilog, skew benches, datasheets) | 1456 s | 879 s | 639 s | 1496 s | 1563 s | 624 s | 737 s |
+| sizing-check | 62 s | 31 s | 22 s | 65 s | 67 s | 29 s | 36 s |
+| block (platform, place and route, masters and gap check, timing at every corner) | 45 s | 115 s | 74 s | 131 s | 126 s | 55 s | 72 s |
+| check (tests, `signoff run`, agreement test) | 453 s | 1864 s | 1453 s | 1884 s | 1156 s | 494 s | 643 s |
+| total | 2094 s | 3031 s | 2304 s | 3796 s | 3149 s | 1300 s | 1598 s |
 
 The runs up to a326c34 time four corners, ffa6ed2 six. The characterise
 stage of ffa6ed2 took 624 s on two cores for 114 timed cells and corners,
@@ -369,7 +373,9 @@ the clean-clone run of 91c61f4 that the issue of the fast corners names,
 rule) made the saving: each edge a copy of its own, the hold and the largest
 internal step sized to the arc's pull and the corner, the ramp in 20 pieces.
 On this machine's eight cores, the ngspice seconds of the 114 decks fell
-from 1837 at 91c61f4's rule to 1086.
+from 1837 at 91c61f4's rule to 1086. In the run of fffc31c the stage took
+737 s, 12.9 core-seconds a cell and corner, and CI 1598 s in all, with the
+tests on two workers taking 299 s.
 
 The machine's speed varies from run to run. The draw stage of ffa6ed2 took
 75 s where a326c34's took 187 s for the same cells, so part of the fall of
