@@ -3,6 +3,7 @@ import math
 from dataclasses import dataclass
 
 from ..cell import functions, logic
+from ..cell import model as cell_model
 
 # Start of the first input edge (ns)
 START_NS = 0.2
@@ -90,17 +91,11 @@ def inner_load(model):
     total = 0.0
     for stage, following in zip(stages, stages[1:]):
         networks = [network for network in (stage.pull_up, stage.pull_down) if network is not None]
-        if stage.output not in {gate for network in networks + [following.pull_up, following.pull_down]
-                                if network is not None for gate in gates(network)}:
+        if stage.output not in {device.gate for network in networks + [following.pull_up, following.pull_down]
+                                if network is not None for device in cell_model.devices_of(network)}:
             continue
         total += INPUT_FF * following.fraction / stage.fraction * max(map(functions.longest_path, networks))
     return total
-
-
-def gates(network):
-    if isinstance(network, functions.Device):
-        return {network.gate}
-    return set().union(*(gates(item) for item in network.items))
 
 
 def table_timing(template, slew_ns, load_pf, drive, depth, corner, inner_ff=0.0):
