@@ -6,7 +6,6 @@ CELLS = ("uctox_hv__inv_1", "uctox_hv__nand2_1", "uctox_hv__a21oi_1")
 CORNERS = ("tt_025C_3v30", "ss_100C_3v00", "ff_n40C_5v50")
 KINDS = (("timing", "delay or transition"), ("energy", "energy"), ("capacitance", "pin capacitance"),
          ("leakage", "leakage"))
-PERCENT_OF = {"timing": "ns", "energy": "pJ", "capacitance": "pF", "leakage": "nW"}
 
 
 class StudyError(Exception):
