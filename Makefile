@@ -97,6 +97,7 @@ signoff-cells: build/configuration/uctox_hv.cells.toml
 build/configuration/benches.ok: $(wildcard specs/*.yaml) benches/decap.sp benches/fill_3v3.sp signoff/uctox_hv.toml \
 		$(SOURCES) $(VENV)/.installed
 	$(PY) -m uctox bench-cells $(LIBRARY_CELLS)
+	mkdir -p $(@D)
 	touch $@
 
 build/extracted/%.spice: build/views/mag/%.mag build/views/cdl/%.cdl | build/configuration/cells.ok
