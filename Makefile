@@ -35,7 +35,7 @@ PLATFORM_VIEWS := build/platform/uctox_hv_cells.lef build/platform/setRC.tcl bui
 FLOW_HOME ?= /opt/orfs/flow
 BLOCK_RESULTS := build/block/work/results/uctox_hv/uctox_hv_ctl/base
 
-.PHONY: resistance-study all library drawn cell-views views check test test-nwell test-contacts test-signoff-figures signoff size sizing-check signoff-cells char-study \
+.PHONY: stack-probe resistance-study all library drawn cell-views views check test test-nwell test-contacts test-signoff-figures signoff size sizing-check signoff-cells char-study \
 	flexcell-trial clean platform block block-run
 .DELETE_ON_ERROR:
 .SECONDEXPANSION:
@@ -134,6 +134,11 @@ resistance-study: $(foreach cell,$(RESISTANCE_CELLS),build/extracted/$(cell).spi
 	for cell in $(RESISTANCE_CELLS); do \
 		$(PY) -m uctox resistance-study $$cell && cp build/reports/resistance_$$cell.md reports/ || exit 1; \
 	done
+
+# Design step: the schematic probe of the stack sizing rules, one ngspice worker a core
+stack-probe: $(VENV)/.installed
+	mkdir -p reports
+	$(PY) -m uctox stack-probe $(shell nproc) && cp build/reports/stack_probe.md reports/
 
 build/views/verilog/%.v: $$(foreach corner,$(CORNERS),build/views/lib/$$(corner)/%.lib)
 	$(PY) -m uctox verilog $*

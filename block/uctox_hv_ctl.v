@@ -3,9 +3,10 @@
 // as the output-enable and back to the core as a status. Channels 0 and 1 are
 // built of the cells aimed at 3.3 V, channels 2 and 3 the same way of the
 // cells aimed at 5 V, each pair with an enable of its own; the block has one
-// supply, and the corners time both pairs at each voltage. The tie cell straps
-// input-enable high and the pull-up select low, and three decap cells sit on
-// the supply.
+// supply, and the corners time both pairs at each voltage. Channels 4 and 5
+// drive their pads through the drive-2 gates, one channel at each supply. The
+// tie cell straps input-enable high and the pull-up select low, and three
+// decap cells sit on the supply.
 module uctox_hv_ctl (
     input  wire en_n,
     input  wire d0,
@@ -17,6 +18,10 @@ module uctox_hv_ctl (
     input  wire d3,
     input  wire force2,
     input  wire force3,
+    input  wire d4,
+    input  wire force4,
+    input  wire d5,
+    input  wire force5,
     output wire pad_d0,
     output wire pad_d1,
     output wire pad_oe,
@@ -26,7 +31,9 @@ module uctox_hv_ctl (
     output wire pad_d2,
     output wire pad_d3,
     output wire pad_oe5,
-    output wire oe5_status
+    output wire oe5_status,
+    output wire pad_d4,
+    output wire pad_d5
 );
 
     wire en;
@@ -39,6 +46,10 @@ module uctox_hv_ctl (
     wire d3_en_n;
     wire d3_en;
     wire y3_n;
+    wire y4_n;
+    wire y4;
+    wire y5_n;
+    wire y5;
 
     uctox_hv__inv_1 u_en (.A(en_n), .Y(en));
     uctox_hv__buf_4 u_oe (.A(en), .X(pad_oe));
@@ -65,6 +76,14 @@ module uctox_hv_ctl (
     uctox_hv__inv_2_5v u_pass3 (.A(d3_en_n), .Y(d3_en));
     uctox_hv__nor2_1_5v u_gate3 (.A(d3_en), .B(force3), .Y(y3_n));
     uctox_hv__inv_8_5v u_drive3 (.A(y3_n), .Y(pad_d3));
+
+    // channels 4 and 5: drive-2 gates
+    uctox_hv__a21oi_2 u_gate4 (.A1(d4), .A2(en), .B1(force4), .Y(y4_n));
+    uctox_hv__nand2_2 u_and4 (.A(y4_n), .B(en), .Y(y4));
+    uctox_hv__nor2_2 u_drive4 (.A(y4), .B(force4), .Y(pad_d4));
+    uctox_hv__a21oi_2_5v u_gate5 (.A1(d5), .A2(en5), .B1(force5), .Y(y5_n));
+    uctox_hv__nand2_2_5v u_and5 (.A(y5_n), .B(en5), .Y(y5));
+    uctox_hv__nor2_2_5v u_drive5 (.A(y5), .B(force5), .Y(pad_d5));
 
     // supply decoupling
     uctox_hv__decap_4 u_decap0 ();

@@ -269,7 +269,14 @@ still pending (see ``signoff/pending``).
        (2026-12-21): 76 sites with the nwell edge at 1.465 um (unit nfet
        0.50 um), 76 at 1.515 um (0.55 um) and 65 at 1.565 um (0.60 um), where
        a21oi_1 can't be drawn. The edge stays at 1.515 um, the fewest sites
-       among the edges that draw every cell.
+       among the edges that draw every cell. After the stacked cells were
+       sized again with paths of equal pull (rows 83 to 86), the same nine
+       cells at their new ratios (2026-12-22) took 56 sites at 1.465 um,
+       where nand2_1 and a21oi_1 can't be drawn, 73 at 1.515 um and 74 at
+       1.565 um. With the unit nfet held at 0.55 um they took 73 at an n
+       band of 0.65 um (edge 1.615 um), 71 at 0.75 um (1.715 um) and 76 at
+       0.85 um (1.815 um). Pending: ``library:study:band_split``, the edge
+       at 1.715 um, which the plan keeps and which is not drawn yet.
    * - 24
      - Tying extra fingers on li1 crosses the output bar from inv_2 up. The A
        pad (x 0.635 to 0.805 um) can't reach the mirrored copy's gate at
@@ -959,3 +966,192 @@ still pending (see ``signoff/pending``).
        that ``rise_yield_3v3`` counts. Four reversed inverters of the nine
        cells take the yield under its 80, and the faults check catches it.
      - Now: ``signoff``'s faults check.
+   * - 83
+     - Stacked devices multiplied by the stack's depth cost more than they
+       gave. Against the kit's thick-oxide cells, both extracted alike,
+       nand2_1 and a21oi_1 took 1.6 and 1.7 times their area at 1.25 and
+       1.23 times their delay times input capacitance, every doubled nfet
+       split into two fingers in the 0.55 um n band, and 33 of the 80 cells
+       of the drive grid could not be drawn.
+     - high
+     - Each network now gives every path to its rail the pull of its
+       deepest path at unit width, and widens where a device would fall
+       under 0.42 um (Uctox architecture, Circuits). The schematic probe
+       (``make stack-probe``, ``reports/stack_probe.md`` of 2026-12-22, the
+       typical corner of each supply, the middle point) put the first
+       releases' tapered cells and the new rule side by side. At 3.3 V the
+       best worst-arc skew, worst delay, largest input capacitance and
+       their product came to 5.9% (ratio 3.9), 255 ps, 5.41 fF and 1380
+       ps fF for nand2 against 4.0% (1.6), 382 ps, 2.42 fF and 922; for
+       nor2 7.9% (1.7), 331 ps, 4.84 fF and 1601 against 6.1% (3.4), 338
+       ps, 5.41 fF and 1827 with its new taper; for a21oi 6.4% (2.3), 314
+       ps, 5.83 fF and 1831 against 5.5% (4.6), 316 ps, 5.69 fF and 1798.
+       By the ratio alone the new rule reaches 5.9%, 8.7% and 8.0% at
+       3.3 V and 10.6%, 11.5% and 15.6% at 5 V, and with the tapers 5.2%,
+       6.4% and 10.0% at 5 V.
+     - Now: ``tests/test_model.py`` (widths of every network at drives 1
+       to 8, the floor just past 0.42 um) and ``tests/test_probe.py``
+       (hand-worked capacitance and delay, a deck of known capacitors).
+   * - 84
+     - The taper factors stay fixed in the function table and are not
+       solved with the ratio, as Uctox architecture, Circuits, allows.
+     - medium
+     - nand2's B nfet and a21oi's A2 nfet stay at 0.8, where the probe put
+       the least skew at both supplies (0.7 can't be drawn, because the
+       widened stack no longer fits the band). nor2's A pfet went from 1.3
+       to 1.5. The probe had preferred 1.15, but on the drawn cells 1.15
+       left nor2_1_5v at 10.37% and nor2_2_5v at -12.88%, and 1.3 left
+       nor2_2_5v at 10.59%. A scan of the A pfets on the extracted
+       netlists gave at most 8.7% at 1.45 and 7.0% at 1.6 over nor2_1,
+       nor2_2 and their twins. With one factor a function, every stacked
+       cell of both drives and supplies sized within 8.1%, so one factor
+       serves them all. The sizing loop takes the taper as one more
+       variable when the three-deep stacks come (issue "The next
+       functions, sized the kit's way").
+     - Now: ``make sizing-check`` and the skew benches.
+   * - 85
+     - Review of the equal-pull plan: a taper under the floor is lost once a
+       stack is split. a21oi_1 with A2 at 0.8 widens to A1 0.84, A2 0.672
+       and B1 0.42 um, and since the 0.84 um A1 takes two fingers, A2
+       would be two fingers of 0.336 um, which the model silently raised
+       to 0.42 um. nand2 with B at 0.7 was drawn with both nfets at 0.84 um.
+     - high
+     - The floor holds every finger: the network widens until no finger of
+       a split stack is under 0.42 um (a21oi_1 then takes A1 1.05, A2 0.84
+       and B1 0.525 um), and a taper that no widening can draw (nand2's B
+       or a21oi's A2 at 0.7 in the 0.55 um band) is refused with a
+       ModelError instead of being raised in silence.
+     - Now: ``tests/test_model.py`` (a band just wide enough and just too
+       narrow for the widened stack, every finger at drives 1 to 8 at
+       ratios 1.2 and 5.0).
+   * - 86
+     - Review of the equal-pull plan: the plan did not say whether the floor
+       comes before or after the drive multiplies. Applied at the drive,
+       a21oi_2 has A1 1.10 and B1 0.55 um, where twice a21oi_1 would be
+       2.10 and 1.05 um.
+     - medium
+     - The floor applies to the devices of the cell as drawn, at its own
+       drive, because it is a limit of the models' bins, and each drive
+       solves its own ratio. a21oi_2 sized to 2.400 and a21oi_2_5v to
+       2.055, against a21oi_1's 4.527 and a21oi_1_5v's 3.891, because their
+       pull-down carries no floor widening. Their pfets then take two
+       fingers, and they draw in 12 sites.
+     - Now: ``tests/test_model.py`` and ``views/sizing.yaml``.
+   * - 87
+     - Review of the equal-pull plan: a21oi at drive 8 was reported to fail
+       in placement, which the router clause of the plan does not reach.
+     - low
+     - With shared inner nodes (row 92) no cell of the drive grid fails in
+       placement; every miss of the grid fails in its wiring or its gate
+       contacts.
+     - Pending: ``library:test:drive_grid``.
+   * - 88
+     - Review of the equal-pull plan: at the 0.55 um n band a21oi_1 gains no
+       area, because its 0.84 um A1 and A2 nfets still take two fingers.
+     - medium
+     - The band-split study runs also at n bands of 0.65, 0.75 and 0.85 um
+       with the unit nfet held at 0.55 um (row 23).
+     - Now: ``python -m uctox band-split``.
+   * - 89
+     - Review of the equal-pull plan: the band-split study moved the unit
+       nfet with the band, so at 0.85 um every device grew by 1.55 and the
+       totals compared cells of unequal strength.
+     - medium
+     - The edges one step either side keep the unit nfet following the
+       band, as before, and the three new edges hold it at 0.55 um; the
+       study prints the unit nfet of each row.
+     - Now: ``tests/test_band_split.py``.
+   * - 90
+     - Review of the equal-pull plan: the sizing record, the loop and the
+       check can carry no taper.
+     - low
+     - The tapers stay fixed in the function table (row 84), so nothing
+       new is recorded.
+     - Now: ``make sizing-check``.
+   * - 91
+     - Review of the equal-pull plan: the recorded ratios change meaning.
+       nor2_1 at its recorded 1.782 would draw pfets of half the width.
+     - medium
+     - Every stacked cell was sized again from a start near the probe's
+       ratio. nor2_1 went to 3.364 and nor2_1_5v to 2.800.
+     - Now: ``make sizing-check``.
+   * - 92
+     - a21oi_2 at ratio 4.2 (pfets in three fingers) could not be wired by
+       the fixed net shapes at any ratio from 3.6 to 5.0, nor with a
+       million tries. Each copy of its pull-up stack had an inner node of
+       its own, split by a VPWR column, so three nets had to cross the p
+       row.
+     - high
+     - A node that a parallel group touches is shared by the copies of a
+       split stack, as in the kit's a21oi_2, while a node between two single
+       devices stays one for each copy. Where the net shapes fail, the
+       first six gate orders go to a grid router with negotiated congestion
+       (doc/layout_paths.md, Drawing engine). a21oi_2 at 4.2 was then wired
+       by the router in 17 sites with four blocked tracks. a21oi_1,
+       a21oi_2 and their twins, at their recorded ratios, are wired by the
+       router.
+     - Now: ``tests/test_drive_grid.py`` and ``signoff``'s drc, lvs and
+       rebuilt views (the router is deterministic).
+   * - 93
+     - The drive grid asked for both ends of the range that the sizing loop
+       may reach, but the loop had no range: from the template's 2.6 its
+       five rounds of 25 steps could reach 0.33 to 4.87.
+     - medium
+     - The template gives the range, 1.2 to 5.0, and the loop and the check
+       never sweep outside it. The grid draws each function at the ratios
+       recorded for its lowest drive at both supplies and at 1.2 and 5.0.
+     - Now: ``tests/test_sizing.py`` and ``tests/test_drive_grid.py``.
+   * - 94
+     - Review of the router: it wires a21oi at drive 2 only, with the four
+       blocked tracks that the rule allows. a21oi_4 at 3.9 and 4.5 left six
+       or seven tracks blocked in every round, and pushing met1 off the
+       thinnest track sometimes blocked more.
+     - medium
+     - None yet. li1 lanes halfway between the tracks were tried and made
+       the negotiation settle less often (a21oi_2 failed at every ratio
+       from 3.9 to 4.6 that it had drawn before). a21oi from drive 3 at
+       a21oi_1's ratios stays a listed miss of the drive grid.
+     - Pending: ``library:test:drive_grid``.
+   * - 95
+     - Review of the router: a cell that can't be drawn costs far more
+       before it fails. a21oi_8 at 5.0 took 150 s, 128 s of it in the
+       router over six gate orders, and the drive grid on six pytest
+       workers took 612 s.
+     - high
+     - The router shares one budget of 200 rounds among the six gate orders
+       of a cell, against 80 for each order before, so a failing cell costs
+       at most 200 rounds instead of 480. In a survey of 22 cells that it
+       wired, the first order was wired in every one. Taking only two
+       orders left a21oi_1 on four blocked tracks, so once an order is
+       wired, up to 20 more rounds look for fewer tracks, and the later
+       orders run on what the budget leaves. a21oi_1 and its twins now
+       block one or two tracks, and were sized again.
+     - Now: the check stage's time, which ``.ci/run`` prints.
+   * - 96
+     - Review of the router: a higher drive kept the pin columns of drive 1
+       drawn at its own ratio, and the router moves pins with the ratio.
+       a21oi_1 at 4.2 put A1 at x 1.68 um, the library's a21oi_1 at
+       4.491 at 1.20 um.
+     - medium
+     - Drive 1 is drawn at the ratio recorded for the library's drive-1
+       cell of the same function and supply, where the record holds one,
+       and ``make size`` sizes a higher drive again after its drive 1.
+       a21oi_2 then draws in 12 sites instead of 15 and was sized again
+       (2.400 from 2.382).
+     - Now: ``tests/test_drive_grid.py`` and ``tests/test_model.py`` (the
+       pin columns of every drive of the library).
+   * - 97
+     - Review of the router: a LEF pin is all the li1 of its net, and at a
+       higher drive it offers access on grid lines that drive 1's doesn't
+       (nor2_2's Y on nine lines against nor2_1's one, nand2_2's A on two
+       against one). The same holds for inv_4's Y and buf_4's X since the
+       pins moved onto the grid, and the tests held only the labelled strip.
+     - medium
+     - None yet. The case is written and listed.
+     - Pending: ``library:test:lef_pin_columns``.
+   * - 98
+     - Review of the router: a cell that can't be drawn gave only the fixed
+       shapes' reason.
+     - low
+     - The line gives the router's reason too.
+     - Now: ``tests/test_drive_grid.py``.

@@ -1,10 +1,11 @@
+import dataclasses
 from pathlib import Path
 
 import pytest
 
 from uctox.cell import model, record
-from uctox.cell.functions import Device, Parallel, Series, stack_depths
-from uctox.draw import cdl, layout
+from uctox.cell.functions import FUNCTIONS, Device, Parallel, Series, stack_depths
+from uctox.draw import cdl, layout, lef, pin_access
 
 ROOT = Path(__file__).resolve().parents[1]
 
@@ -75,16 +76,19 @@ def test_one_finger_pair_holds_ratios_up_to_the_pdiff_band():
 
 def test_a21oi_devices_from_the_function_table():
     cell = model.load("uctox_hv__a21oi_1", ratio=2.5)
-    w_n, w_p = cell.w_n, cell.snap_width(cell.w_n * 2.5)
-    totals = {(kind, gate): total for kind, gate, total, _, _ in cell.logical_devices()}
-    # A2, the rail side of the n stack, is tapered to 0.8
-    assert totals == {("n", "A1"): 2 * w_n, ("n", "A2"): round(1.6 * w_n), ("n", "B1"): w_n,
-                      ("p", "A1"): 2 * w_p, ("p", "A2"): 2 * w_p, ("p", "B1"): 2 * w_p}
+    totals = {(kind, gate): (total, fingers) for kind, gate, total, fingers, _ in cell.logical_devices()}
+    # Every pull-up path is two deep, so each pfet takes the unit, snap(1375) = 1380.
+    # Pull-down at 550: A1 550, A2 440 (taper 0.8), B1 275, widened by 420/275
+    # to 840, 672 and 420. A1 splits the stack in two, which leaves A2 fingers
+    # of 336, so the network widens by 1.25 to 1050, 840 and 525, and the
+    # fingers snap to 520, 420 and 520.
+    assert totals == {("n", "A1"): (1040, 2), ("n", "A2"): (840, 2), ("n", "B1"): (520, 1),
+                      ("p", "A1"): (1380, 1), ("p", "A2"): (1380, 1), ("p", "B1"): (1380, 1)}
     # each finger group of the series stacks is a whole stack with its own inner node
     stacks = [device for device in cell.transistors if device.kind == "n" and device.gate in ("A1", "A2")]
     inner = {device.source for device in stacks if device.gate == "A1"}
     assert len(inner) == 2 and inner == {device.drain for device in stacks if device.gate == "A2"}
-    assert {device.gate: device.width for device in stacks} == {"A1": w_n, "A2": round(0.8 * w_n)}
+    assert {device.gate: device.width for device in stacks} == {"A1": 520, "A2": 420}
 
 
 def pin_columns(cell):
@@ -232,7 +236,7 @@ def test_tapered_stacks_keep_their_share_and_whole_stacks(drive):
     assert totals[("n", "B")] == pytest.approx(0.8 * totals[("n", "A")], abs=nand.template.width_grid * 4 * drive)
     nor = drawn_at("nor2", drive, 2.0)
     totals = {(kind, gate): total for kind, gate, total, _, _ in nor.logical_devices()}
-    assert totals[("p", "A")] == pytest.approx(1.3 * totals[("p", "B")], abs=nor.template.width_grid * 4 * drive)
+    assert totals[("p", "A")] == pytest.approx(1.5 * totals[("p", "B")], abs=nor.template.width_grid * 4 * drive)
     for cell, kind in ((nand, "n"), (nor, "p")):
         stack = [device for device in cell.transistors if device.kind == kind and device.drain == "Y"]
         inner = {device.source for device in stack}
@@ -242,6 +246,117 @@ def test_tapered_stacks_keep_their_share_and_whole_stacks(drive):
 
 
 def test_untapered_device_takes_its_stack_depth_alone():
-    assert model.device_width(Device("A"), 1, 550) == 1100
-    assert model.device_width(Device("B", 0.8), 1, 550) == 880
-    assert model.device_width(Device("A", 1.3), 1, 910) == 2366
+    # the deepest path takes the unit whatever the taper of its neighbours
+    assert model.network_widths(Device("A"), 550, 420) == {"": 550}
+    assert model.network_widths(Series((Device("A"), Device("B", 0.8))), 550, 420) == {"0": 550, "1": 440}
+    assert model.network_widths(Series((Device("A", 1.3), Device("B"))), 910, 420) == {"0": 1183, "1": 910}
+    # B1 is one deep of two, so it takes half
+    assert model.network_widths(Parallel((Series((Device("A1"), Device("A2"))), Device("B1"))), 1100, 420) == {
+        "00": 1100, "01": 1100, "1": 550}
+
+
+UNTAPERED_A21OI = Parallel((Series((Device("A1"), Device("A2"))), Device("B1")))
+
+
+@pytest.mark.parametrize("unit,widths", [
+    # B1 at half of 840 sits on the floor and nothing widens
+    (840, {"00": 840, "01": 840, "1": 420}),
+    (850, {"00": 850, "01": 850, "1": 425}),
+    # B1 at 415 is under it, so the whole network widens by 420/415
+    (830, {"00": 840, "01": 840, "1": 420}),
+    # 550 is the unit nfet: B1 275 widens by 420/275
+    (550, {"00": 840, "01": 840, "1": 420}),
+])
+def test_equal_pull_widens_the_network_to_the_floor(unit, widths):
+    assert model.network_widths(UNTAPERED_A21OI, unit, 420) == widths
+
+
+def test_tapered_a21oi_pull_down_before_the_stack_splits():
+    # A2 at 0.8 of 550 is 440, then 672 after the 420/275 widening
+    assert model.network_widths(FUNCTIONS["a21oi"].pull_down, 550, 420) == {"00": 840, "01": 672, "1": 420}
+
+
+@pytest.mark.parametrize("band,widths", [
+    # A1 840 fits the band, so the stack stays whole
+    (840, {"00": 840, "01": 672, "1": 420}),
+    (841, {"00": 840, "01": 672, "1": 420}),
+    # one under, the stack is drawn twice and A2 fingers of 336 widen by 1.25
+    (839, {"00": 1050, "01": 840, "1": 525}),
+    (550, {"00": 1050, "01": 840, "1": 525}),
+])
+def test_split_stack_widens_its_narrow_finger(band, widths):
+    pull_down = FUNCTIONS["a21oi"].pull_down
+    assert model.drawn_widths(pull_down, 550, 420, band) == widths
+    assert min(model.finger_widths(pull_down, widths, band).values()) >= 420
+
+
+def test_finger_widths_of_a_split_stack():
+    widths = {"00": 840, "01": 672, "1": 420}
+    assert model.finger_widths(FUNCTIONS["a21oi"].pull_down, widths, 550) == {
+        "00": 420, "01": 336, "1": 420}
+
+
+def test_drawn_widths_carry_the_path_of_the_stage():
+    assert model.drawn_widths(FUNCTIONS["nand2"].pull_down, 550, 420, 550, "Y:") == {"Y:0": 550, "Y:1": 440}
+
+
+# B at 0.7 can keep a finger of 420 only beside an A finger of 600, so a band
+# of 600 draws it in one stack and a band of 599 never can.
+@pytest.mark.parametrize("band", [600, 610])
+def test_steep_taper_fits_a_band_that_holds_the_widened_stack(band):
+    network = Series((Device("A"), Device("B", 0.7)))
+    assert model.drawn_widths(network, 550, 420, band) == {"0": 600, "1": 420}
+
+
+@pytest.mark.parametrize("band", [599, 550])
+def test_steep_taper_in_a_narrow_band_fails(band):
+    with pytest.raises(model.ModelError, match=f"the {band} nm band"):
+        model.drawn_widths(Series((Device("A"), Device("B", 0.7))), 550, 420, band)
+
+
+def test_cell_with_a_taper_it_cant_draw_fails():
+    steep = dataclasses.replace(FUNCTIONS["nand2"], pull_down=Series((Device("A"), Device("B", 0.7))))
+    with pytest.raises(model.ModelError, match="550 nm band"):
+        model.CellModel(model.spec_loader.Spec("nand2_1", "nand2", 1, 3.3), model.template_loader.load(),
+                        model.rule_tables.load(), 1.8, steep)
+
+
+@pytest.mark.parametrize("function,ratio,widths", [
+    # nand2 at 1.8: nfets 550 and 0.8 of it, pfets snap(990) in parallel
+    ("nand2", 1.8, {("n", "A"): (550, 1), ("n", "B"): (440, 1), ("p", "A"): (990, 1), ("p", "B"): (990, 1)}),
+    # nor2 at 3.6: unit pfet 1980, A at 1.5 is 2970, over the 1910 band, so
+    # the stack is drawn twice with fingers of 1485 (snapped to 1480) and 990
+    ("nor2", 3.6, {("n", "A"): (550, 1), ("n", "B"): (550, 1), ("p", "A"): (2960, 2), ("p", "B"): (1980, 2)}),
+])
+def test_drive_1_stacks_of_equal_pull(function, ratio, widths):
+    cell = drawn_at(function, 1, ratio)
+    assert {(kind, gate): (total, fingers) for kind, gate, total, fingers, _ in cell.logical_devices()} == widths
+
+
+@pytest.mark.parametrize("function", ["nand2", "nor2", "a21oi"])
+@pytest.mark.parametrize("ratio", [1.2, 5.0])
+def test_no_finger_under_the_floor_at_any_drive(function, ratio):
+    for drive in range(1, 9):
+        cell = drawn_at(function, drive, ratio)
+        band = cell.band_heights()
+        assert all(cell.template.w_min <= device.width <= band[device.kind] for device in cell.transistors), \
+            f"{cell.name} at {ratio}"
+
+
+def lef_columns(cell):
+    drawn = layout.draw(cell)
+    figures = pin_access.check(pin_access.read_lef(lef.write(cell, layout.library_of(drawn))), cell.template,
+                               cell.rules)
+    return {pin: sorted({x for x, _ in points}) for pin, points in figures.access.items()}
+
+
+# The labelled strip keeps drive 1's columns, but a LEF pin is all the li1 of
+# its net, and a router may take any access point on it. Listed miss:
+# library:test:lef_pin_columns in signoff/pending.
+@pytest.mark.xfail(strict=True, reason="listed miss: a higher drive's LEF pins offer access on grid lines that "
+                                       "drive 1's don't (inv_4's Y, nor2_2's Y on nine lines) or on fewer")
+def test_every_drive_offers_access_on_exactly_the_grid_lines_of_the_lowest():
+    for name, cells in drives_of_each_function().items():
+        reference = lef_columns(cells[0])
+        for cell in cells[1:]:
+            assert lef_columns(cell) == reference, cell.name

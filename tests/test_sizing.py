@@ -121,6 +121,29 @@ def test_recorded_ratio_gives_its_width_back():
         assert inverter.snap_width(inverter.w_n * sizing.ratio_of(inverter, width)) == width
 
 
+
+def inverter_at(ratio):
+    return model.CellModel(model.spec_loader.Spec("inv_1", "inv", 1, 3.3), model.template_loader.load(),
+                           model.rule_tables.load(), ratio)
+
+
+# The range of 1.2 to 5.0 over the 550 nm unit nfet holds pfets of 660 to 2750 nm.
+@pytest.mark.parametrize("width,widths", [
+    (670, [660, 670, 680, 690, 700]),
+    (660, [660, 670, 680, 690]),
+    (2740, [2710, 2720, 2730, 2740, 2750]),
+    (2750, [2720, 2730, 2740, 2750]),
+    (1500, [1470, 1480, 1490, 1500, 1510, 1520, 1530]),
+])
+def test_around_keeps_the_sweep_inside_the_ratio_range(width, widths):
+    assert sizing.around(inverter_at(2.8), width, 3) == widths
+
+
+@pytest.mark.parametrize("width,shown", [(650, "1.182"), (2760, "5.018")])
+def test_around_a_drawn_width_outside_the_range_fails(width, shown):
+    with pytest.raises(sizing.SizingError, match=f"ratio {shown} lies outside the sizing range 1.2 to 5"):
+        sizing.around(inverter_at(2.8), width, 3)
+
 EXTRACTED = """* uctox_hv__inv_1, extracted by Magic
 .subckt uctox_hv__inv_1 A VGND VNB VPB VPWR Y
 X0 Y A VPWR VPB sky130_fd_pr__pfet_g5v0d10v5 ad=0.4332 pd=3.61 as=0.4332 ps=3.61 w=1.52 l=0.5
@@ -203,8 +226,9 @@ def test_size_passes_over_cells_that_are_not_logic(monkeypatch, tmp_path):
     monkeypatch.setattr(sizing, "draw_and_extract", lambda cell_model: drawn.append(cell_model.name))
     monkeypatch.setattr(sizing, "sweep", stand_in_sweep(swept))
     sizing.size(["uctox_hv__conb_1", "uctox_hv__nand2_1", "uctox_hv__tapvpwrvgnd_1"], log=lambda line: None)
-    assert set(drawn) == set(swept) == {"uctox_hv__nand2_1"}
-    assert list(sizing.load_record(record)) == ["uctox_hv__nand2_1"]
+    # nand2_2 keeps nand2_1's pin columns, so it is sized again after it
+    assert set(drawn) == set(swept) == {"uctox_hv__nand2_1", "uctox_hv__nand2_2"}
+    assert list(sizing.load_record(record)) == ["uctox_hv__nand2_1", "uctox_hv__nand2_2"]
 
 
 def test_size_without_a_logic_cell_fails_and_keeps_the_record(monkeypatch, tmp_path):

@@ -115,9 +115,9 @@ def test_a_tapered_stack_shares_its_inner_node_across_the_step():
              if None not in (slots[index][0], slots[index + 1][0])
              and slots[index][0].device.width != slots[index + 1][0].device.width]
     assert steps and all(left.right not in {"VGND", "VPWR", "Y"} for left, right in steps)
-    assert min(len(slots) for slots in found) == 4
+    assert min(len(slots) for slots in found) == 2
     drawn = layout.draw(nand)
-    assert drawn.width == 8 * nand.template.site_width
+    assert drawn.width == 5 * nand.template.site_width
 
 
 def test_wiring_stops_when_its_budget_runs_out():

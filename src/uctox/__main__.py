@@ -8,7 +8,7 @@ from .cell import corners, model, spec, template
 from .draw import layout, lef, magic
 from .draw.steps import built, drawn_width, step_cdl, step_gds, step_lef, step_mag
 from .paths import BUILD, ROOT
-from .timing import agreement, char, configuration, liberty, sizing, skew, study
+from .timing import agreement, char, configuration, liberty, probe, sizing, skew, spice, study
 from .views import datasheet, resistance, verilog
 
 
@@ -39,7 +39,7 @@ ERRORS = (spec.SpecError, layout.LayoutError, magic.MagicError, lef.LefError, si
           char.CharError, liberty.LibertyError, verilog.VerilogError, corners.CornerError,
           skew.SkewError, datasheet.DatasheetError, model.ModelError)
 USAGE = ("usage: python -m uctox {" + "|".join(STEPS) + "} CELL, python -m uctox {char|char-reference} CELL CORNER, "
-         "python -m uctox char-agree OLD NEW, python -m uctox char-study, python -m uctox resistance-study CELL [OUT], "
+         "python -m uctox char-agree OLD NEW, python -m uctox char-study, python -m uctox resistance-study CELL [OUT], python -m uctox stack-probe JOBS [OUT], "
          "python -m uctox {paths|size|sizing-check|skew|hd-context|signoff-cells} CELL..., or python -m uctox {site|techlef|platform}")
 
 
@@ -103,16 +103,16 @@ def band_split(cells):
         return model.load(cell, template_override=override)
 
     try:
-        rows, best = layout.band_split(logic, (-base.band_step, 0, base.band_step), load)
+        rows, best = layout.band_split(logic, (-base.band_step, 0, base.band_step), load, base.held_band_steps)
     except ERRORS as error:
         print(f"uctox band-split: {error}", file=sys.stderr)
         return 1
     print(f"uctox band-split: {len(logic)} logic cells at their recorded ratios")
-    for shift, bottom, total, refused in rows:
+    for shift, bottom, unit, total, refused in rows:
         drawn = f"{total} sites" + (f", and {', '.join(refused)} can't be drawn" if refused else "")
-        print(f"uctox band-split: nwell edge {bottom / 1000:.3f} um, unit nfet {(base.w_n + shift) / 1000:.3f} um: "
-              f"{drawn}")
-    print(f"uctox band-split: fewest at {(base.nwell_bottom + best) / 1000:.3f} um")
+        print(f"uctox band-split: nwell edge {bottom / 1000:.3f} um, n band {(base.w_n + shift) / 1000:.3f} um, "
+              f"unit nfet {unit / 1000:.3f} um: {drawn}")
+    print(f"uctox band-split: fewest at {best[1] / 1000:.3f} um with the unit nfet at {best[2] / 1000:.3f} um")
     return 0
 
 
@@ -132,9 +132,24 @@ def resistance_study(cell, out=None):
     return 0
 
 
+def stack_probe(jobs, out=None):
+    """The schematic probe of the stack sizing rules, and its report."""
+    try:
+        rows = probe.run(int(jobs))
+        made_by = f"build/stack-probe on {datetime.date.today().isoformat()}"
+        path = built(Path(out) if out else BUILD / "reports" / "stack_probe.md", probe.report(rows, made_by))
+    except (ValueError,) + ERRORS + (probe.ProbeError, spice.SpiceError) as error:
+        print(f"uctox stack-probe: {error}", file=sys.stderr)
+        return 1
+    print(f"uctox stack-probe: wrote {path}")
+    return 0
+
+
 def main(argv):
     if argv and argv[0] in ("paths", "size", "sizing-check", "skew", "hd-context", "signoff-cells"):
         return many(argv[0], argv[1:])
+    if argv and argv[0] == "stack-probe" and len(argv) in (2, 3):
+        return stack_probe(*argv[1:])
     if argv and argv[0] == "band-split":
         return band_split(argv[1:])
     if argv and argv[0] == "resistance-study" and len(argv) in (2, 3):

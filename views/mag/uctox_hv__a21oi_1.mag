@@ -9,211 +9,178 @@ rect 0 303 1152 852
 << pwell >>
 rect 0 0 1152 303
 << mvnmos >>
-rect 94 107 194 195
-rect 259 107 359 217
-rect 415 107 515 217
-rect 727 107 827 217
-rect 892 107 992 195
+rect 94 107 194 191
+rect 259 107 359 211
+rect 415 107 515 211
+rect 580 107 680 191
+rect 745 107 845 211
 << mvpmos >>
-rect 94 493 194 751
-rect 259 493 359 751
-rect 415 493 515 751
-rect 571 493 671 751
-rect 727 493 827 751
-rect 892 493 992 751
+rect 94 503 194 751
+rect 259 503 359 751
+rect 415 503 515 751
+rect 580 503 680 751
+rect 745 503 845 751
+rect 901 503 1001 751
 << mvndiff >>
-rect 209 195 259 217
-rect 37 168 94 195
-rect 37 134 49 168
-rect 83 134 94 168
-rect 37 107 94 134
-rect 194 107 259 195
-rect 359 179 415 217
-rect 359 145 370 179
-rect 404 145 415 179
-rect 359 107 415 145
-rect 515 179 572 217
-rect 515 145 526 179
-rect 560 145 572 179
-rect 515 107 572 145
-rect 670 179 727 217
-rect 670 145 682 179
-rect 716 145 727 179
-rect 670 107 727 145
-rect 827 195 877 217
-rect 827 107 892 195
-rect 992 168 1049 195
-rect 992 134 1003 168
-rect 1037 134 1049 168
-rect 992 107 1049 134
+rect 209 191 259 211
+rect 37 166 94 191
+rect 37 132 49 166
+rect 83 132 94 166
+rect 37 107 94 132
+rect 194 107 259 191
+rect 359 176 415 211
+rect 359 142 370 176
+rect 404 142 415 176
+rect 359 107 415 142
+rect 515 191 565 211
+rect 695 191 745 211
+rect 515 107 580 191
+rect 680 166 745 191
+rect 680 132 691 166
+rect 725 132 745 166
+rect 680 107 745 132
+rect 845 176 902 211
+rect 845 142 856 176
+rect 890 142 902 176
+rect 845 107 902 142
 << mvpdiff >>
-rect 37 741 94 751
-rect 37 707 49 741
-rect 83 707 94 741
-rect 37 673 94 707
-rect 37 639 49 673
-rect 83 639 94 673
-rect 37 605 94 639
-rect 37 571 49 605
-rect 83 571 94 605
-rect 37 537 94 571
-rect 37 503 49 537
-rect 83 503 94 537
-rect 37 493 94 503
-rect 194 741 259 751
-rect 194 707 205 741
-rect 239 707 259 741
-rect 194 673 259 707
-rect 194 639 205 673
-rect 239 639 259 673
-rect 194 605 259 639
-rect 194 571 205 605
-rect 239 571 259 605
-rect 194 537 259 571
-rect 194 503 205 537
-rect 239 503 259 537
-rect 194 493 259 503
-rect 359 741 415 751
-rect 359 707 370 741
-rect 404 707 415 741
-rect 359 673 415 707
-rect 359 639 370 673
-rect 404 639 415 673
-rect 359 605 415 639
-rect 359 571 370 605
-rect 404 571 415 605
-rect 359 537 415 571
-rect 359 503 370 537
-rect 404 503 415 537
-rect 359 493 415 503
-rect 515 741 571 751
-rect 515 707 526 741
-rect 560 707 571 741
-rect 515 673 571 707
-rect 515 639 526 673
-rect 560 639 571 673
-rect 515 605 571 639
-rect 515 571 526 605
-rect 560 571 571 605
-rect 515 537 571 571
-rect 515 503 526 537
-rect 560 503 571 537
-rect 515 493 571 503
-rect 671 741 727 751
-rect 671 707 682 741
-rect 716 707 727 741
-rect 671 673 727 707
-rect 671 639 682 673
-rect 716 639 727 673
-rect 671 605 727 639
-rect 671 571 682 605
-rect 716 571 727 605
-rect 671 537 727 571
-rect 671 503 682 537
-rect 716 503 727 537
-rect 671 493 727 503
-rect 827 741 892 751
-rect 827 707 838 741
-rect 872 707 892 741
-rect 827 673 892 707
-rect 827 639 838 673
-rect 872 639 892 673
-rect 827 605 892 639
-rect 827 571 838 605
-rect 872 571 892 605
-rect 827 537 892 571
-rect 827 503 838 537
-rect 872 503 892 537
-rect 827 493 892 503
-rect 992 741 1049 751
-rect 992 707 1003 741
-rect 1037 707 1049 741
-rect 992 673 1049 707
-rect 992 639 1003 673
-rect 1037 639 1049 673
-rect 992 605 1049 639
-rect 992 571 1003 605
-rect 1037 571 1049 605
-rect 992 537 1049 571
-rect 992 503 1003 537
-rect 1037 503 1049 537
-rect 992 493 1049 503
+rect 37 712 94 751
+rect 37 678 49 712
+rect 83 678 94 712
+rect 37 644 94 678
+rect 37 610 49 644
+rect 83 610 94 644
+rect 37 576 94 610
+rect 37 542 49 576
+rect 83 542 94 576
+rect 37 503 94 542
+rect 194 712 259 751
+rect 194 678 205 712
+rect 239 678 259 712
+rect 194 644 259 678
+rect 194 610 205 644
+rect 239 610 259 644
+rect 194 576 259 610
+rect 194 542 205 576
+rect 239 542 259 576
+rect 194 503 259 542
+rect 359 712 415 751
+rect 359 678 370 712
+rect 404 678 415 712
+rect 359 644 415 678
+rect 359 610 370 644
+rect 404 610 415 644
+rect 359 576 415 610
+rect 359 542 370 576
+rect 404 542 415 576
+rect 359 503 415 542
+rect 515 712 580 751
+rect 515 678 526 712
+rect 560 678 580 712
+rect 515 644 580 678
+rect 515 610 526 644
+rect 560 610 580 644
+rect 515 576 580 610
+rect 515 542 526 576
+rect 560 542 580 576
+rect 515 503 580 542
+rect 680 712 745 751
+rect 680 678 691 712
+rect 725 678 745 712
+rect 680 644 745 678
+rect 680 610 691 644
+rect 725 610 745 644
+rect 680 576 745 610
+rect 680 542 691 576
+rect 725 542 745 576
+rect 680 503 745 542
+rect 845 712 901 751
+rect 845 678 856 712
+rect 890 678 901 712
+rect 845 644 901 678
+rect 845 610 856 644
+rect 890 610 901 644
+rect 845 576 901 610
+rect 845 542 856 576
+rect 890 542 901 576
+rect 845 503 901 542
+rect 1001 712 1058 751
+rect 1001 678 1012 712
+rect 1046 678 1058 712
+rect 1001 644 1058 678
+rect 1001 610 1012 644
+rect 1046 610 1058 644
+rect 1001 576 1058 610
+rect 1001 542 1012 576
+rect 1046 542 1058 576
+rect 1001 503 1058 542
 << mvndiffc >>
-rect 49 134 83 168
-rect 370 145 404 179
-rect 526 145 560 179
-rect 682 145 716 179
-rect 1003 134 1037 168
+rect 49 132 83 166
+rect 370 142 404 176
+rect 691 132 725 166
+rect 856 142 890 176
 << mvpdiffc >>
-rect 49 707 83 741
-rect 49 639 83 673
-rect 49 571 83 605
-rect 49 503 83 537
-rect 205 707 239 741
-rect 205 639 239 673
-rect 205 571 239 605
-rect 205 503 239 537
-rect 370 707 404 741
-rect 370 639 404 673
-rect 370 571 404 605
-rect 370 503 404 537
-rect 526 707 560 741
-rect 526 639 560 673
-rect 526 571 560 605
-rect 526 503 560 537
-rect 682 707 716 741
-rect 682 639 716 673
-rect 682 571 716 605
-rect 682 503 716 537
-rect 838 707 872 741
-rect 838 639 872 673
-rect 838 571 872 605
-rect 838 503 872 537
-rect 1003 707 1037 741
-rect 1003 639 1037 673
-rect 1003 571 1037 605
-rect 1003 503 1037 537
+rect 49 678 83 712
+rect 49 610 83 644
+rect 49 542 83 576
+rect 205 678 239 712
+rect 205 610 239 644
+rect 205 542 239 576
+rect 370 678 404 712
+rect 370 610 404 644
+rect 370 542 404 576
+rect 526 678 560 712
+rect 526 610 560 644
+rect 526 542 560 576
+rect 691 678 725 712
+rect 691 610 725 644
+rect 691 542 725 576
+rect 856 678 890 712
+rect 856 610 890 644
+rect 856 542 890 576
+rect 1012 678 1046 712
+rect 1012 610 1046 644
+rect 1012 542 1046 576
 << poly >>
 rect 94 751 194 777
 rect 259 751 359 777
 rect 415 751 515 777
-rect 571 751 671 777
-rect 727 751 827 777
-rect 892 751 992 777
-rect 94 289 194 493
+rect 580 751 680 777
+rect 745 751 845 777
+rect 901 751 1001 777
+rect 94 289 194 503
 rect 94 255 127 289
 rect 161 255 194 289
-rect 94 195 194 255
-rect 259 289 359 493
+rect 94 191 194 255
+rect 259 299 359 503
+rect 415 299 515 503
+rect 259 289 515 299
 rect 259 255 292 289
-rect 326 255 359 289
-rect 259 217 359 255
-rect 415 299 515 493
-rect 571 299 671 493
-rect 415 289 671 299
-rect 415 255 604 289
-rect 638 255 671 289
-rect 415 245 671 255
-rect 727 289 827 493
-rect 727 255 760 289
-rect 794 255 827 289
-rect 415 217 515 245
-rect 727 217 827 255
-rect 892 289 992 493
-rect 892 255 925 289
-rect 959 255 992 289
-rect 892 195 992 255
+rect 326 255 515 289
+rect 259 245 515 255
+rect 259 211 359 245
+rect 415 211 515 245
+rect 580 289 680 503
+rect 580 255 613 289
+rect 647 255 680 289
+rect 580 191 680 255
+rect 745 299 845 503
+rect 901 299 1001 503
+rect 745 289 1001 299
+rect 745 255 934 289
+rect 968 255 1001 289
+rect 745 245 1001 255
+rect 745 211 845 245
 rect 94 81 194 107
 rect 259 81 359 107
 rect 415 81 515 107
-rect 727 81 827 107
-rect 892 81 992 107
+rect 580 81 680 107
+rect 745 81 845 107
 << polycont >>
 rect 127 255 161 289
 rect 292 255 326 289
-rect 604 255 638 289
-rect 760 255 794 289
-rect 925 255 959 289
+rect 613 255 647 289
+rect 934 255 968 289
 << locali >>
 rect 0 797 31 831
 rect 65 797 127 831
@@ -228,69 +195,80 @@ rect 833 797 895 831
 rect 929 797 991 831
 rect 1025 797 1087 831
 rect 1121 797 1152 831
-rect 49 741 83 757
-rect 49 673 83 707
-rect 49 605 83 639
-rect 49 537 83 538
-rect 49 487 83 503
-rect 205 741 239 797
-rect 205 673 239 707
-rect 205 605 239 639
-rect 205 537 239 571
-rect 205 487 239 503
-rect 370 741 404 757
-rect 370 673 404 707
-rect 370 605 404 639
-rect 370 537 404 538
-rect 370 487 404 503
-rect 526 741 560 757
-rect 526 673 560 707
-rect 526 605 560 639
-rect 526 537 560 571
-rect 127 289 161 464
-rect 526 424 560 503
-rect 682 741 716 757
-rect 682 673 716 707
-rect 682 605 716 639
-rect 682 537 716 538
-rect 682 487 716 503
-rect 838 741 872 797
-rect 838 673 872 707
-rect 838 605 872 639
-rect 838 537 872 571
-rect 838 487 872 503
-rect 1003 741 1037 757
-rect 1003 673 1037 707
-rect 1003 605 1037 639
-rect 1003 537 1037 538
-rect 1003 487 1037 503
-rect 370 390 716 424
-rect 127 239 161 255
+rect 49 712 83 728
+rect 49 644 83 678
+rect 49 576 83 610
+rect 49 424 83 542
+rect 205 712 239 797
+rect 205 644 239 678
+rect 205 576 239 610
+rect 205 526 239 542
+rect 370 712 404 728
+rect 370 644 404 678
+rect 370 576 404 610
+rect 370 498 404 542
+rect 526 712 560 797
+rect 526 644 560 678
+rect 526 576 560 610
+rect 526 526 560 542
+rect 691 712 725 728
+rect 691 644 725 678
+rect 691 576 725 610
+rect 691 498 725 542
+rect 856 712 890 728
+rect 856 644 890 678
+rect 856 576 890 610
+rect 1012 712 1046 728
+rect 1012 644 1046 678
+rect 1012 576 1046 610
+rect 890 542 929 572
+rect 856 498 929 542
+rect 292 464 482 498
+rect 292 424 326 464
+rect 49 390 326 424
+rect 448 424 482 464
+rect 613 464 737 498
+rect 613 424 647 464
+rect 448 390 647 424
+rect 703 350 737 464
+rect 127 316 223 350
+rect 482 316 641 350
+rect 778 464 929 498
+rect 127 289 161 316
+rect 607 306 641 316
 rect 292 289 326 306
-rect 49 168 83 184
-rect 49 17 83 134
-rect 292 128 326 255
-rect 370 276 404 390
-rect 607 306 641 350
-rect 604 289 641 306
-rect 370 242 449 276
-rect 638 255 641 289
-rect 604 242 641 255
-rect 370 179 404 242
-rect 604 239 638 242
-rect 370 129 404 145
-rect 526 179 560 195
-rect 526 17 560 145
-rect 682 179 716 390
-rect 682 129 716 145
-rect 760 289 794 306
-rect 925 289 959 464
-rect 794 255 833 276
-rect 760 168 833 255
-rect 925 239 959 255
-rect 1003 168 1037 184
-rect 760 128 794 168
-rect 1003 17 1037 134
+rect 49 166 83 182
+rect 127 168 161 255
+rect 223 255 292 276
+rect 607 289 647 306
+rect 223 242 326 255
+rect 49 17 83 132
+rect 223 94 257 242
+rect 292 239 326 242
+rect 415 242 511 276
+rect 607 255 613 289
+rect 778 276 812 464
+rect 1012 424 1046 542
+rect 856 390 1046 424
+rect 856 350 890 390
+rect 991 306 1025 350
+rect 607 242 647 255
+rect 725 242 812 276
+rect 415 192 449 242
+rect 613 239 647 242
+rect 370 176 449 192
+rect 778 202 812 242
+rect 934 289 1025 306
+rect 968 255 1025 289
+rect 934 242 1025 255
+rect 934 239 968 242
+rect 404 142 449 176
+rect 370 94 449 142
+rect 691 166 725 182
+rect 778 176 890 202
+rect 778 168 856 176
+rect 691 17 725 132
+rect 856 126 890 142
 rect 0 -17 31 17
 rect 65 -17 127 17
 rect 161 -17 223 17
@@ -317,18 +295,12 @@ rect 799 797 833 831
 rect 895 797 929 831
 rect 991 797 1025 831
 rect 1087 797 1121 831
-rect 49 571 83 572
-rect 49 538 83 571
-rect 127 464 161 498
-rect 370 571 404 572
-rect 370 538 404 571
-rect 682 571 716 572
-rect 682 538 716 571
-rect 1003 571 1037 572
-rect 1003 538 1037 571
-rect 925 464 959 498
-rect 292 94 326 128
-rect 760 94 794 128
+rect 223 316 257 350
+rect 448 316 482 350
+rect 703 316 737 350
+rect 511 242 545 276
+rect 856 316 890 350
+rect 691 242 725 276
 rect 31 -17 65 17
 rect 127 -17 161 17
 rect 223 -17 257 17
@@ -357,26 +329,21 @@ rect 929 797 991 831
 rect 1025 797 1087 831
 rect 1121 797 1152 831
 rect 0 766 1152 797
-rect 37 572 416 578
-rect 37 538 49 572
-rect 83 538 370 572
-rect 404 538 416 572
-rect 37 532 416 538
-rect 670 572 1049 578
-rect 670 538 682 572
-rect 716 538 1003 572
-rect 1037 538 1049 572
-rect 670 532 1049 538
-rect 115 498 971 504
-rect 115 464 127 498
-rect 161 464 925 498
-rect 959 464 971 498
-rect 115 458 971 464
-rect 280 128 806 134
-rect 280 94 292 128
-rect 326 94 760 128
-rect 794 94 806 128
-rect 280 88 806 94
+rect 211 350 494 356
+rect 211 316 223 350
+rect 257 316 448 350
+rect 482 316 494 350
+rect 211 310 494 316
+rect 691 350 902 356
+rect 691 316 703 350
+rect 737 316 856 350
+rect 890 316 902 350
+rect 691 310 902 316
+rect 499 276 737 282
+rect 499 242 511 276
+rect 545 242 691 276
+rect 725 242 737 276
+rect 499 236 737 242
 rect 0 17 1152 48
 rect 0 -17 31 17
 rect 65 -17 127 17
@@ -401,21 +368,21 @@ flabel nwell s 0 303 1152 814 0 FreeSans 1344 0 0 0 VPB
 port 6 nsew power bidirectional
 flabel pwell s 0 0 1152 303 0 FreeSans 1600 0 0 0 VNB
 port 5 nsew ground bidirectional
-flabel locali s 799 168 833 276 0 FreeSans 54 0 0 0 A1
+flabel locali s 223 94 257 202 0 FreeSans 54 0 0 0 A1
 port 1 nsew signal input
-flabel locali s 127 242 161 276 0 FreeSans 54 0 0 0 A2
+flabel locali s 127 168 161 276 0 FreeSans 54 0 0 0 A2
 port 2 nsew signal input
-flabel locali s 607 242 641 350 0 FreeSans 54 0 0 0 B1
+flabel locali s 991 242 1025 350 0 FreeSans 54 0 0 0 B1
 port 3 nsew signal input
-flabel locali s 415 242 449 276 0 FreeSans 54 0 0 0 Y
+flabel locali s 895 464 929 572 0 FreeSans 54 0 0 0 Y
 port 8 nsew signal output
 << properties >>
 string FIXED_BBOX 0 0 1152 814
 string LEFclass CORE
 string LEFsite uctox_hv_site
 string LEFsymmetry X Y
-string MASKHINTS_HVI 1086 70 1152 303 0 0 1152 70
-string MASKHINTS_HVNTM 0 254 1152 303 0 232 172 254 914 232 1152 254 1086 70 1152 232
-string MASKHINTS_NSDM 0 242 1152 303 0 220 184 242 902 220 1152 242 0 82 12 220 1074 82 1152 220 0 38 1152 82
-string MASKHINTS_PSDM 0 468 12 776 1074 468 1152 776 0 303 1152 468
+string MASKHINTS_HVI 939 70 1152 303 0 0 1152 70
+string MASKHINTS_HVNTM 0 248 1152 303 0 228 172 248 939 70 1152 248
+string MASKHINTS_NSDM 0 236 1152 303 0 216 184 236 590 216 670 236 0 82 12 216 927 82 1152 236 0 38 1152 82
+string MASKHINTS_PSDM 0 478 12 776 1083 478 1152 776 0 303 1152 478
 << end >>

@@ -9,183 +9,178 @@ rect 0 303 1152 852
 << pwell >>
 rect 0 0 1152 303
 << mvnmos >>
-rect 94 107 194 195
-rect 259 107 359 217
-rect 415 107 515 217
-rect 727 107 827 217
-rect 892 107 992 195
+rect 94 107 194 191
+rect 259 107 359 211
+rect 415 107 515 211
+rect 580 107 680 191
+rect 745 107 845 211
 << mvpmos >>
-rect 94 527 194 751
-rect 259 527 359 751
-rect 415 527 515 751
-rect 571 527 671 751
-rect 727 527 827 751
-rect 892 527 992 751
+rect 94 537 194 751
+rect 259 537 359 751
+rect 415 537 515 751
+rect 580 537 680 751
+rect 745 537 845 751
+rect 901 537 1001 751
 << mvndiff >>
-rect 209 195 259 217
-rect 37 168 94 195
-rect 37 134 49 168
-rect 83 134 94 168
-rect 37 107 94 134
-rect 194 107 259 195
-rect 359 179 415 217
-rect 359 145 370 179
-rect 404 145 415 179
-rect 359 107 415 145
-rect 515 179 572 217
-rect 515 145 526 179
-rect 560 145 572 179
-rect 515 107 572 145
-rect 670 179 727 217
-rect 670 145 682 179
-rect 716 145 727 179
-rect 670 107 727 145
-rect 827 195 877 217
-rect 827 107 892 195
-rect 992 168 1049 195
-rect 992 134 1003 168
-rect 1037 134 1049 168
-rect 992 107 1049 134
+rect 209 191 259 211
+rect 37 166 94 191
+rect 37 132 49 166
+rect 83 132 94 166
+rect 37 107 94 132
+rect 194 107 259 191
+rect 359 176 415 211
+rect 359 142 370 176
+rect 404 142 415 176
+rect 359 107 415 142
+rect 515 191 565 211
+rect 695 191 745 211
+rect 515 107 580 191
+rect 680 166 745 191
+rect 680 132 691 166
+rect 725 132 745 166
+rect 680 107 745 132
+rect 845 176 902 211
+rect 845 142 856 176
+rect 890 142 902 176
+rect 845 107 902 142
 << mvpdiff >>
-rect 37 724 94 751
-rect 37 690 49 724
-rect 83 690 94 724
-rect 37 656 94 690
-rect 37 622 49 656
-rect 83 622 94 656
-rect 37 588 94 622
-rect 37 554 49 588
-rect 83 554 94 588
-rect 37 527 94 554
-rect 194 724 259 751
-rect 194 690 205 724
-rect 239 690 259 724
-rect 194 656 259 690
-rect 194 622 205 656
-rect 239 622 259 656
-rect 194 588 259 622
-rect 194 554 205 588
-rect 239 554 259 588
-rect 194 527 259 554
-rect 359 724 415 751
-rect 359 690 370 724
-rect 404 690 415 724
-rect 359 656 415 690
-rect 359 622 370 656
-rect 404 622 415 656
-rect 359 588 415 622
-rect 359 554 370 588
-rect 404 554 415 588
-rect 359 527 415 554
-rect 515 724 571 751
-rect 515 690 526 724
-rect 560 690 571 724
-rect 515 656 571 690
-rect 515 622 526 656
-rect 560 622 571 656
-rect 515 588 571 622
-rect 515 554 526 588
-rect 560 554 571 588
-rect 515 527 571 554
-rect 671 724 727 751
-rect 671 690 682 724
-rect 716 690 727 724
-rect 671 656 727 690
-rect 671 622 682 656
-rect 716 622 727 656
-rect 671 588 727 622
-rect 671 554 682 588
-rect 716 554 727 588
-rect 671 527 727 554
-rect 827 724 892 751
-rect 827 690 838 724
-rect 872 690 892 724
-rect 827 656 892 690
-rect 827 622 838 656
-rect 872 622 892 656
-rect 827 588 892 622
-rect 827 554 838 588
-rect 872 554 892 588
-rect 827 527 892 554
-rect 992 724 1049 751
-rect 992 690 1003 724
-rect 1037 690 1049 724
-rect 992 656 1049 690
-rect 992 622 1003 656
-rect 1037 622 1049 656
-rect 992 588 1049 622
-rect 992 554 1003 588
-rect 1037 554 1049 588
-rect 992 527 1049 554
+rect 37 729 94 751
+rect 37 695 49 729
+rect 83 695 94 729
+rect 37 661 94 695
+rect 37 627 49 661
+rect 83 627 94 661
+rect 37 593 94 627
+rect 37 559 49 593
+rect 83 559 94 593
+rect 37 537 94 559
+rect 194 729 259 751
+rect 194 695 205 729
+rect 239 695 259 729
+rect 194 661 259 695
+rect 194 627 205 661
+rect 239 627 259 661
+rect 194 593 259 627
+rect 194 559 205 593
+rect 239 559 259 593
+rect 194 537 259 559
+rect 359 729 415 751
+rect 359 695 370 729
+rect 404 695 415 729
+rect 359 661 415 695
+rect 359 627 370 661
+rect 404 627 415 661
+rect 359 593 415 627
+rect 359 559 370 593
+rect 404 559 415 593
+rect 359 537 415 559
+rect 515 729 580 751
+rect 515 695 526 729
+rect 560 695 580 729
+rect 515 661 580 695
+rect 515 627 526 661
+rect 560 627 580 661
+rect 515 593 580 627
+rect 515 559 526 593
+rect 560 559 580 593
+rect 515 537 580 559
+rect 680 729 745 751
+rect 680 695 691 729
+rect 725 695 745 729
+rect 680 661 745 695
+rect 680 627 691 661
+rect 725 627 745 661
+rect 680 593 745 627
+rect 680 559 691 593
+rect 725 559 745 593
+rect 680 537 745 559
+rect 845 729 901 751
+rect 845 695 856 729
+rect 890 695 901 729
+rect 845 661 901 695
+rect 845 627 856 661
+rect 890 627 901 661
+rect 845 593 901 627
+rect 845 559 856 593
+rect 890 559 901 593
+rect 845 537 901 559
+rect 1001 729 1058 751
+rect 1001 695 1012 729
+rect 1046 695 1058 729
+rect 1001 661 1058 695
+rect 1001 627 1012 661
+rect 1046 627 1058 661
+rect 1001 593 1058 627
+rect 1001 559 1012 593
+rect 1046 559 1058 593
+rect 1001 537 1058 559
 << mvndiffc >>
-rect 49 134 83 168
-rect 370 145 404 179
-rect 526 145 560 179
-rect 682 145 716 179
-rect 1003 134 1037 168
+rect 49 132 83 166
+rect 370 142 404 176
+rect 691 132 725 166
+rect 856 142 890 176
 << mvpdiffc >>
-rect 49 690 83 724
-rect 49 622 83 656
-rect 49 554 83 588
-rect 205 690 239 724
-rect 205 622 239 656
-rect 205 554 239 588
-rect 370 690 404 724
-rect 370 622 404 656
-rect 370 554 404 588
-rect 526 690 560 724
-rect 526 622 560 656
-rect 526 554 560 588
-rect 682 690 716 724
-rect 682 622 716 656
-rect 682 554 716 588
-rect 838 690 872 724
-rect 838 622 872 656
-rect 838 554 872 588
-rect 1003 690 1037 724
-rect 1003 622 1037 656
-rect 1003 554 1037 588
+rect 49 695 83 729
+rect 49 627 83 661
+rect 49 559 83 593
+rect 205 695 239 729
+rect 205 627 239 661
+rect 205 559 239 593
+rect 370 695 404 729
+rect 370 627 404 661
+rect 370 559 404 593
+rect 526 695 560 729
+rect 526 627 560 661
+rect 526 559 560 593
+rect 691 695 725 729
+rect 691 627 725 661
+rect 691 559 725 593
+rect 856 695 890 729
+rect 856 627 890 661
+rect 856 559 890 593
+rect 1012 695 1046 729
+rect 1012 627 1046 661
+rect 1012 559 1046 593
 << poly >>
 rect 94 751 194 777
 rect 259 751 359 777
 rect 415 751 515 777
-rect 571 751 671 777
-rect 727 751 827 777
-rect 892 751 992 777
-rect 94 289 194 527
+rect 580 751 680 777
+rect 745 751 845 777
+rect 901 751 1001 777
+rect 94 289 194 537
 rect 94 255 127 289
 rect 161 255 194 289
-rect 94 195 194 255
-rect 259 289 359 527
+rect 94 191 194 255
+rect 259 299 359 537
+rect 415 299 515 537
+rect 259 289 515 299
 rect 259 255 292 289
-rect 326 255 359 289
-rect 259 217 359 255
-rect 415 299 515 527
-rect 571 299 671 527
-rect 415 289 671 299
-rect 415 255 604 289
-rect 638 255 671 289
-rect 415 245 671 255
-rect 727 289 827 527
-rect 727 255 760 289
-rect 794 255 827 289
-rect 415 217 515 245
-rect 727 217 827 255
-rect 892 289 992 527
-rect 892 255 925 289
-rect 959 255 992 289
-rect 892 195 992 255
+rect 326 255 515 289
+rect 259 245 515 255
+rect 259 211 359 245
+rect 415 211 515 245
+rect 580 289 680 537
+rect 580 255 613 289
+rect 647 255 680 289
+rect 580 191 680 255
+rect 745 299 845 537
+rect 901 299 1001 537
+rect 745 289 1001 299
+rect 745 255 934 289
+rect 968 255 1001 289
+rect 745 245 1001 255
+rect 745 211 845 245
 rect 94 81 194 107
 rect 259 81 359 107
 rect 415 81 515 107
-rect 727 81 827 107
-rect 892 81 992 107
+rect 580 81 680 107
+rect 745 81 845 107
 << polycont >>
 rect 127 255 161 289
 rect 292 255 326 289
-rect 604 255 638 289
-rect 760 255 794 289
-rect 925 255 959 289
+rect 613 255 647 289
+rect 934 255 968 289
 << locali >>
 rect 0 797 31 831
 rect 65 797 127 831
@@ -200,58 +195,71 @@ rect 833 797 895 831
 rect 929 797 991 831
 rect 1025 797 1087 831
 rect 1121 797 1152 831
-rect 49 724 83 740
-rect 49 656 83 690
-rect 49 588 83 622
-rect 205 724 239 797
-rect 205 656 239 690
-rect 205 588 239 622
-rect 205 538 239 554
-rect 370 724 404 740
-rect 370 656 404 690
-rect 370 588 404 622
-rect 526 724 560 740
-rect 526 656 560 690
-rect 526 588 560 622
-rect 127 289 161 464
-rect 526 424 560 554
-rect 682 724 716 740
-rect 682 656 716 690
-rect 682 588 716 622
-rect 838 724 872 797
-rect 838 656 872 690
-rect 838 588 872 622
-rect 838 538 872 554
-rect 1003 724 1037 740
-rect 1003 656 1037 690
-rect 1003 588 1037 622
-rect 370 390 716 424
-rect 127 239 161 255
-rect 292 289 326 306
-rect 49 168 83 184
-rect 49 17 83 134
-rect 292 128 326 255
-rect 370 276 404 390
-rect 607 306 641 350
-rect 604 289 641 306
-rect 370 242 449 276
-rect 638 255 641 289
-rect 604 242 641 255
-rect 370 179 404 242
-rect 604 239 638 242
-rect 370 129 404 145
-rect 526 179 560 195
-rect 526 17 560 145
-rect 682 179 716 390
-rect 682 129 716 145
-rect 760 289 794 306
-rect 925 289 959 464
-rect 794 255 833 276
-rect 760 168 833 255
-rect 925 239 959 255
-rect 1003 168 1037 184
-rect 760 128 794 168
-rect 1003 17 1037 134
+rect 49 729 83 745
+rect 49 661 83 695
+rect 49 593 83 627
+rect 49 498 83 559
+rect 205 729 239 797
+rect 205 661 239 695
+rect 205 593 239 627
+rect 205 543 239 559
+rect 370 729 404 745
+rect 370 661 404 695
+rect 370 593 404 627
+rect 370 498 404 559
+rect 526 729 560 797
+rect 526 661 560 695
+rect 526 593 560 627
+rect 526 543 560 559
+rect 691 729 725 745
+rect 691 661 725 695
+rect 691 593 725 627
+rect 691 498 725 559
+rect 856 729 890 745
+rect 856 661 890 695
+rect 856 593 890 627
+rect 49 464 737 498
+rect 703 424 737 464
+rect 127 390 545 424
+rect 703 390 812 424
+rect 127 289 161 390
+rect 511 350 545 390
+rect 778 350 812 390
+rect 319 306 353 350
+rect 49 166 83 182
+rect 127 168 161 255
+rect 292 289 353 306
+rect 326 255 353 289
+rect 292 242 353 255
+rect 511 316 641 350
+rect 292 239 326 242
+rect 415 202 449 316
+rect 607 306 641 316
+rect 607 289 647 306
+rect 607 255 613 289
+rect 607 242 647 255
+rect 691 276 725 316
+rect 856 276 890 559
+rect 1012 729 1046 745
+rect 1012 661 1046 695
+rect 1012 593 1046 627
+rect 1012 350 1046 559
+rect 691 242 890 276
+rect 613 239 647 242
+rect 370 176 449 202
+rect 856 202 890 242
+rect 934 289 968 306
+rect 968 255 1025 276
+rect 934 239 1025 255
+rect 49 17 83 132
+rect 404 168 449 176
+rect 370 126 404 142
+rect 691 166 725 182
+rect 691 17 725 132
+rect 856 176 929 202
+rect 890 142 929 176
+rect 856 94 929 142
+rect 991 94 1025 239
 rect 0 -17 31 17
 rect 65 -17 127 17
 rect 161 -17 223 17
@@ -278,18 +286,10 @@ rect 799 797 833 831
 rect 895 797 929 831
 rect 991 797 1025 831
 rect 1087 797 1121 831
-rect 49 554 83 572
-rect 49 538 83 554
-rect 370 554 404 572
-rect 370 538 404 554
-rect 127 464 161 498
-rect 682 554 716 572
-rect 682 538 716 554
-rect 1003 554 1037 572
-rect 1003 538 1037 554
-rect 925 464 959 498
-rect 292 94 326 128
-rect 760 94 794 128
+rect 415 316 449 350
+rect 691 316 725 350
+rect 778 316 812 350
+rect 1012 316 1046 350
 rect 31 -17 65 17
 rect 127 -17 161 17
 rect 223 -17 257 17
@@ -318,26 +318,16 @@ rect 929 797 991 831
 rect 1025 797 1087 831
 rect 1121 797 1152 831
 rect 0 766 1152 797
-rect 37 572 416 578
-rect 37 538 49 572
-rect 83 538 370 572
-rect 404 538 416 572
-rect 37 532 416 538
-rect 670 572 1049 578
-rect 670 538 682 572
-rect 716 538 1003 572
-rect 1037 538 1049 572
-rect 670 532 1049 538
-rect 115 498 971 504
-rect 115 464 127 498
-rect 161 464 925 498
-rect 959 464 971 498
-rect 115 458 971 464
-rect 280 128 806 134
-rect 280 94 292 128
-rect 326 94 760 128
-rect 794 94 806 128
-rect 280 88 806 94
+rect 403 350 737 356
+rect 403 316 415 350
+rect 449 316 691 350
+rect 725 316 737 350
+rect 403 310 737 316
+rect 766 350 1058 356
+rect 766 316 778 350
+rect 812 316 1012 350
+rect 1046 316 1058 350
+rect 766 310 1058 316
 rect 0 17 1152 48
 rect 0 -17 31 17
 rect 65 -17 127 17
@@ -362,21 +352,21 @@ flabel nwell s 0 303 1152 814 0 FreeSans 1344 0 0 0 VPB
 port 6 nsew power bidirectional
 flabel pwell s 0 0 1152 303 0 FreeSans 1600 0 0 0 VNB
 port 5 nsew ground bidirectional
-flabel locali s 799 168 833 276 0 FreeSans 54 0 0 0 A1
+flabel locali s 319 242 353 350 0 FreeSans 54 0 0 0 A1
 port 1 nsew signal input
-flabel locali s 127 242 161 276 0 FreeSans 54 0 0 0 A2
+flabel locali s 127 168 161 276 0 FreeSans 54 0 0 0 A2
 port 2 nsew signal input
-flabel locali s 607 242 641 350 0 FreeSans 54 0 0 0 B1
+flabel locali s 991 94 1025 202 0 FreeSans 54 0 0 0 B1
 port 3 nsew signal input
-flabel locali s 415 242 449 276 0 FreeSans 54 0 0 0 Y
+flabel locali s 895 94 929 202 0 FreeSans 54 0 0 0 Y
 port 8 nsew signal output
 << properties >>
 string FIXED_BBOX 0 0 1152 814
 string LEFclass CORE
 string LEFsite uctox_hv_site
 string LEFsymmetry X Y
-string MASKHINTS_HVI 1086 70 1152 303 0 0 1152 70
-string MASKHINTS_HVNTM 0 254 1152 303 0 232 172 254 914 232 1152 254 1086 70 1152 232
-string MASKHINTS_NSDM 0 242 1152 303 0 220 184 242 902 220 1152 242 0 82 12 220 1074 82 1152 220 0 38 1152 82
-string MASKHINTS_PSDM 0 502 12 776 1074 502 1152 776 0 303 1152 502
+string MASKHINTS_HVI 939 70 1152 303 0 0 1152 70
+string MASKHINTS_HVNTM 0 248 1152 303 0 228 172 248 939 70 1152 248
+string MASKHINTS_NSDM 0 236 1152 303 0 216 184 236 590 216 670 236 0 82 12 216 927 82 1152 236 0 38 1152 82
+string MASKHINTS_PSDM 0 512 12 776 1083 512 1152 776 0 303 1152 512
 << end >>

@@ -12,10 +12,10 @@ rect 0 0 768 303
 rect 90 107 190 217
 rect 255 107 355 217
 << mvpmos >>
-rect 90 555 190 751
-rect 255 497 355 751
-rect 411 497 511 751
-rect 576 555 676 751
+rect 90 567 190 751
+rect 255 473 355 751
+rect 411 473 511 751
+rect 576 567 676 751
 << mvndiff >>
 rect 37 179 90 217
 rect 37 145 45 179
@@ -30,74 +30,66 @@ rect 355 145 366 179
 rect 400 145 408 179
 rect 355 107 408 145
 << mvpdiff >>
-rect 37 738 90 751
-rect 37 704 45 738
-rect 79 704 90 738
-rect 37 670 90 704
-rect 37 636 45 670
-rect 79 636 90 670
-rect 37 602 90 636
-rect 37 568 45 602
-rect 79 568 90 602
-rect 37 555 90 568
-rect 190 555 255 751
-rect 205 497 255 555
-rect 355 743 411 751
-rect 355 709 366 743
-rect 400 709 411 743
-rect 355 675 411 709
-rect 355 641 366 675
-rect 400 641 411 675
-rect 355 607 411 641
-rect 355 573 366 607
-rect 400 573 411 607
-rect 355 539 411 573
-rect 355 505 366 539
-rect 400 505 411 539
-rect 355 497 411 505
-rect 511 555 576 751
-rect 676 738 729 751
-rect 676 704 687 738
-rect 721 704 729 738
-rect 676 670 729 704
-rect 676 636 687 670
-rect 721 636 729 670
-rect 676 602 729 636
-rect 676 568 687 602
-rect 721 568 729 602
-rect 676 555 729 568
-rect 511 497 561 555
+rect 37 710 90 751
+rect 37 676 45 710
+rect 79 676 90 710
+rect 37 642 90 676
+rect 37 608 45 642
+rect 79 608 90 642
+rect 37 567 90 608
+rect 190 567 255 751
+rect 205 473 255 567
+rect 355 731 411 751
+rect 355 697 366 731
+rect 400 697 411 731
+rect 355 663 411 697
+rect 355 629 366 663
+rect 400 629 411 663
+rect 355 595 411 629
+rect 355 561 366 595
+rect 400 561 411 595
+rect 355 527 411 561
+rect 355 493 366 527
+rect 400 493 411 527
+rect 355 473 411 493
+rect 511 567 576 751
+rect 676 710 729 751
+rect 676 676 687 710
+rect 721 676 729 710
+rect 676 642 729 676
+rect 676 608 687 642
+rect 721 608 729 642
+rect 676 567 729 608
+rect 511 473 561 567
 << mvndiffc >>
 rect 45 145 79 179
 rect 201 145 235 179
 rect 366 145 400 179
 << mvpdiffc >>
-rect 45 704 79 738
-rect 45 636 79 670
-rect 45 568 79 602
-rect 366 709 400 743
-rect 366 641 400 675
-rect 366 573 400 607
-rect 366 505 400 539
-rect 687 704 721 738
-rect 687 636 721 670
-rect 687 568 721 602
+rect 45 676 79 710
+rect 45 608 79 642
+rect 366 697 400 731
+rect 366 629 400 663
+rect 366 561 400 595
+rect 366 493 400 527
+rect 687 676 721 710
+rect 687 608 721 642
 << poly >>
 rect 90 751 190 777
 rect 255 751 355 777
 rect 411 751 511 777
 rect 576 751 676 777
-rect 90 289 190 555
+rect 90 289 190 567
 rect 90 255 123 289
 rect 157 255 190 289
 rect 90 217 190 255
-rect 255 299 355 497
-rect 411 299 511 497
+rect 255 299 355 473
+rect 411 299 511 473
 rect 255 289 511 299
 rect 255 255 288 289
 rect 322 255 511 289
 rect 255 245 511 255
-rect 576 289 676 555
+rect 576 289 676 567
 rect 576 255 609 289
 rect 643 255 676 289
 rect 576 245 676 255
@@ -118,19 +110,17 @@ rect 449 797 511 831
 rect 545 797 607 831
 rect 641 797 703 831
 rect 737 797 768 831
-rect 45 738 79 797
-rect 45 670 79 704
-rect 45 602 79 636
-rect 45 552 79 568
-rect 366 743 400 759
-rect 366 675 400 709
-rect 366 607 400 641
-rect 366 539 400 573
-rect 687 738 721 797
-rect 687 670 721 704
-rect 687 602 721 636
-rect 687 552 721 568
-rect 366 424 400 505
+rect 45 710 79 797
+rect 45 642 79 676
+rect 45 592 79 608
+rect 366 731 400 747
+rect 366 663 400 697
+rect 366 595 400 629
+rect 687 710 721 797
+rect 687 642 721 676
+rect 687 592 721 608
+rect 366 527 400 561
+rect 366 424 400 493
 rect 123 350 157 390
 rect 201 390 400 424
 rect 123 289 161 350
@@ -232,5 +222,5 @@ string LEFsymmetry X Y
 string MASKHINTS_HVI 445 70 768 303 0 0 768 70
 string MASKHINTS_HVNTM 0 254 768 303 445 70 768 254
 string MASKHINTS_NSDM 0 242 768 303 0 82 12 242 433 82 768 242 0 38 768 82
-string MASKHINTS_PSDM 0 530 12 776 754 530 768 776 0 472 180 530 586 472 768 530 0 303 768 472
+string MASKHINTS_PSDM 0 542 12 776 754 542 768 776 0 448 180 542 586 448 768 542 0 303 768 448
 << end >>

@@ -12,10 +12,10 @@ rect 0 0 768 303
 rect 90 107 190 217
 rect 255 107 355 217
 << mvpmos >>
-rect 90 589 190 751
-rect 255 541 355 751
-rect 411 541 511 751
-rect 576 589 676 751
+rect 90 597 190 751
+rect 255 519 355 751
+rect 411 519 511 751
+rect 576 597 676 751
 << mvndiff >>
 rect 37 179 90 217
 rect 37 145 45 179
@@ -30,62 +30,62 @@ rect 355 145 366 179
 rect 400 145 408 179
 rect 355 107 408 145
 << mvpdiff >>
-rect 37 721 90 751
-rect 37 687 45 721
-rect 79 687 90 721
-rect 37 653 90 687
-rect 37 619 45 653
-rect 79 619 90 653
-rect 37 589 90 619
-rect 190 589 255 751
-rect 205 541 255 589
-rect 355 731 411 751
-rect 355 697 366 731
-rect 400 697 411 731
-rect 355 663 411 697
-rect 355 629 366 663
-rect 400 629 411 663
-rect 355 595 411 629
-rect 355 561 366 595
-rect 400 561 411 595
-rect 355 541 411 561
-rect 511 589 576 751
-rect 676 721 729 751
-rect 676 687 687 721
-rect 721 687 729 721
-rect 676 653 729 687
-rect 676 619 687 653
-rect 721 619 729 653
-rect 676 589 729 619
-rect 511 541 561 589
+rect 37 725 90 751
+rect 37 691 45 725
+rect 79 691 90 725
+rect 37 657 90 691
+rect 37 623 45 657
+rect 79 623 90 657
+rect 37 597 90 623
+rect 190 597 255 751
+rect 205 519 255 597
+rect 355 720 411 751
+rect 355 686 366 720
+rect 400 686 411 720
+rect 355 652 411 686
+rect 355 618 366 652
+rect 400 618 411 652
+rect 355 584 411 618
+rect 355 550 366 584
+rect 400 550 411 584
+rect 355 519 411 550
+rect 511 597 576 751
+rect 676 725 729 751
+rect 676 691 687 725
+rect 721 691 729 725
+rect 676 657 729 691
+rect 676 623 687 657
+rect 721 623 729 657
+rect 676 597 729 623
+rect 511 519 561 597
 << mvndiffc >>
 rect 45 145 79 179
 rect 201 145 235 179
 rect 366 145 400 179
 << mvpdiffc >>
-rect 45 687 79 721
-rect 45 619 79 653
-rect 366 697 400 731
-rect 366 629 400 663
-rect 366 561 400 595
-rect 687 687 721 721
-rect 687 619 721 653
+rect 45 691 79 725
+rect 45 623 79 657
+rect 366 686 400 720
+rect 366 618 400 652
+rect 366 550 400 584
+rect 687 691 721 725
+rect 687 623 721 657
 << poly >>
 rect 90 751 190 777
 rect 255 751 355 777
 rect 411 751 511 777
 rect 576 751 676 777
-rect 90 289 190 589
+rect 90 289 190 597
 rect 90 255 123 289
 rect 157 255 190 289
 rect 90 217 190 255
-rect 255 299 355 541
-rect 411 299 511 541
+rect 255 299 355 519
+rect 411 299 511 519
 rect 255 289 511 299
 rect 255 255 288 289
 rect 322 255 511 289
 rect 255 245 511 255
-rect 576 289 676 589
+rect 576 289 676 597
 rect 576 255 609 289
 rect 643 255 676 289
 rect 576 245 676 255
@@ -106,16 +106,16 @@ rect 449 797 511 831
 rect 545 797 607 831
 rect 641 797 703 831
 rect 737 797 768 831
-rect 45 721 79 797
-rect 45 653 79 687
-rect 45 603 79 619
-rect 366 731 400 747
-rect 366 663 400 697
-rect 366 595 400 629
-rect 687 721 721 797
-rect 687 653 721 687
-rect 687 603 721 619
-rect 366 424 400 561
+rect 45 725 79 797
+rect 45 657 79 691
+rect 45 607 79 623
+rect 366 720 400 736
+rect 366 652 400 686
+rect 366 584 400 618
+rect 687 725 721 797
+rect 687 657 721 691
+rect 687 607 721 623
+rect 366 424 400 550
 rect 123 350 157 390
 rect 201 390 400 424
 rect 123 289 161 350
@@ -217,5 +217,5 @@ string LEFsymmetry X Y
 string MASKHINTS_HVI 445 70 768 303 0 0 768 70
 string MASKHINTS_HVNTM 0 254 768 303 445 70 768 254
 string MASKHINTS_NSDM 0 242 768 303 0 82 12 242 433 82 768 242 0 38 768 82
-string MASKHINTS_PSDM 0 564 12 776 754 564 768 776 0 516 180 564 586 516 768 564 0 303 768 516
+string MASKHINTS_PSDM 0 572 12 776 754 572 768 776 0 494 180 572 586 494 768 572 0 303 768 494
 << end >>

@@ -28,8 +28,8 @@ module uctox_hv__nand2_1 (
 `endif
 
     specify
-        (A => Y) = (0.24898, 0.26234);
-        (B => Y) = (0.26167, 0.24955);
+        (A => Y) = (0.37505, 0.38665);
+        (B => Y) = (0.38484, 0.37371);
     endspecify
 endmodule
 `endcelldefine

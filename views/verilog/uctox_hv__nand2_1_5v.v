@@ -28,8 +28,8 @@ module uctox_hv__nand2_1_5v (
 `endif
 
     specify
-        (A => Y) = (0.18467, 0.19753);
-        (B => Y) = (0.19694, 0.18391);
+        (A => Y) = (0.28629, 0.29975);
+        (B => Y) = (0.29405, 0.28162);
     endspecify
 endmodule
 `endcelldefine

@@ -28,8 +28,8 @@ module uctox_hv__nor2_1 (
 `endif
 
     specify
-        (A => Y) = (0.31824, 0.29862);
-        (B => Y) = (0.31614, 0.33434);
+        (A => Y) = (0.31848, 0.30198);
+        (B => Y) = (0.32410, 0.33810);
     endspecify
 endmodule
 `endcelldefine

@@ -28,8 +28,8 @@ module uctox_hv__nor2_1_5v (
 `endif
 
     specify
-        (A => Y) = (0.26010, 0.23835);
-        (B => Y) = (0.24295, 0.26331);
+        (A => Y) = (0.25690, 0.24199);
+        (B => Y) = (0.24956, 0.26603);
     endspecify
 endmodule
 `endcelldefine

@@ -119,10 +119,10 @@ FUNCTIONS = {
     # Networks list their series items from the output towards the rail. B1's
     # pfet sits at the output, so the pull-up inner node is cut off from Y
     # whenever B1 is high.
-    # The arcs of a stack differ by their input's place in it, by about 17
-    # points of skew at 3.3 V and 25 at 5 V, and the ratio moves them all
-    # together. A narrower rail-side nfet in a21oi and nand2 and a wider
-    # output-side pfet in nor2 bring them together (review row 62).
+    # The arcs of a stack differ by their input's place in it, and the ratio
+    # moves them all together. A narrower rail-side nfet in a21oi and nand2
+    # and a wider output-side pfet in nor2 bring them together. One factor a
+    # function serves both supplies (review rows 62 and 84).
     "a21oi": Function(
         name="a21oi",
         inputs=("A1", "A2", "B1"),
@@ -146,7 +146,7 @@ FUNCTIONS = {
         inputs=("A", "B"),
         outputs=("Y",),
         expression={"Y": "!(A|B)"},
-        pull_up=Series((Device("A", 1.3), Device("B"))),
+        pull_up=Series((Device("A", 1.5), Device("B"))),
         pull_down=Parallel((Device("A"), Device("B"))),
         lef_class="CORE",
     ),

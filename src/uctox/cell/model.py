@@ -1,5 +1,6 @@
 """The cell model: spec, template, rules and ratio joined into one record that
 every view is written from."""
+import math
 from dataclasses import dataclass
 
 from . import rules as rule_tables
@@ -34,26 +35,65 @@ def devices_of(network):
     return [device for item in network.items for device in devices_of(item)]
 
 
-def device_width(network, above, unit):
-    """Total width (nm) of a device at its stack depth, with its taper."""
-    return round(unit * (above + 1) * network.scale)
-
-
-def fingers_needed(network, above, unit, band):
+def stack_positions(network, above=0, path=""):
+    """(path, device, depth) for every device, depth being the longest path
+    from the output to the rail through it. Paths name devices as the
+    transistor list does."""
     if isinstance(network, Device):
-        return -(-device_width(network, above, unit) // band)
+        return [(path, network, above + 1)]
     if isinstance(network, Parallel):
-        return max(fingers_needed(item, above, unit, band) for item in network.items)
+        return [entry for index, item in enumerate(network.items)
+                for entry in stack_positions(item, above, f"{path}{index}")]
     total = longest_path(network)
-    return max(fingers_needed(item, above + total - longest_path(item), unit, band) for item in network.items)
+    return [entry for index, item in enumerate(network.items)
+            for entry in stack_positions(item, above + total - longest_path(item), f"{path}{index}")]
+
+
+def network_widths(network, unit, least):
+    """Total width (nm) of every device of a network, by path, so that every
+    path to the rail has the pull of the deepest one at unit width. A shallower
+    path's devices narrow with its depth, each device takes its taper, and the
+    whole network widens where a device would fall under least."""
+    deepest = longest_path(network)
+    raw = {path: unit * depth / deepest * device.scale for path, device, depth in stack_positions(network)}
+    widen = max(1.0, least / min(raw.values()))
+    return {path: max(round(width * widen), least) for path, width in raw.items()}
+
+
+def finger_widths(network, widths, band, path="", share=1):
+    """Width of one finger (nm, before snapping) of every device, by path. A
+    series stack with a device wider than the band is repeated as whole
+    stacks, so each of its devices is split as often as its widest one."""
+    if isinstance(network, Device):
+        width = widths[path] // share
+        return {path: width / -(-width // band)}
+    if isinstance(network, Parallel):
+        return {key: value for index, item in enumerate(network.items)
+                for key, value in finger_widths(item, widths, band, f"{path}{index}", share).items()}
+    copies = max(-(-(widths[inner] // share) // band) for inner, _, _ in stack_positions(network, path=path))
+    return {key: value for index, item in enumerate(network.items)
+            for key, value in finger_widths(item, widths, band, f"{path}{index}", share * copies).items()}
+
+
+def drawn_widths(network, unit, least, band, path=""):
+    """network_widths, widened further where a split stack would leave a finger
+    under least (a21oi_1's tapered A2 nfet in two fingers, for example)."""
+    widths = {f"{path}{key}": width for key, width in network_widths(network, unit, least).items()}
+    for _ in range(4):
+        narrowest = min(finger_widths(network, widths, band, path).values())
+        if narrowest >= least:
+            return widths
+        widths = {key: math.ceil(width * least / narrowest) for key, width in widths.items()}
+    raise ModelError(f"no widening of a network of unit {unit} nm keeps each finger of its stacks between "
+                     f"{least} nm and the {band} nm band")
 
 
 class CellModel:
-    def __init__(self, spec, template, rules, ratio=None):
+    def __init__(self, spec, template, rules, ratio=None, function=None):
         self.spec = spec
         self.template = template
         self.rules = rules
-        self.function = FUNCTIONS[spec.function]
+        self.function = function or FUNCTIONS[spec.function]
         self.name = spec.cell
         self.drive = spec.drive
         self.ratio = ratio or spec.ratio or template.ratio
@@ -86,10 +126,14 @@ class CellModel:
 
     def reference_cells(self):
         """Cells whose recorded ratio this cell's drawing reads: a buffer's first
-        stage takes the ratio of the drive-1 inverter of its supply."""
-        if not any(stage.inverter_ratio for stage in self.function.all_stages):
-            return []
-        return [f"uctox_hv__{spec_loader.cell_name('inv', 1, self.spec.supply)}"]
+        stage takes the ratio of the drive-1 inverter of its supply, and a
+        higher drive keeps the pin columns of drive 1 at its recorded ratio."""
+        found = []
+        if any(stage.inverter_ratio for stage in self.function.all_stages):
+            found.append(f"uctox_hv__{spec_loader.cell_name('inv', 1, self.spec.supply)}")
+        if self.drive > 1 and self.function.inputs and not self.function.width_in_sites:
+            found.append(f"uctox_hv__{spec_loader.cell_name(self.function.name, 1, self.spec.supply)}")
+        return found
 
     def fixed_gates(self):
         """Inputs of the stages that keep the inverter's ratio, whose pfets sizing leaves alone."""
@@ -128,11 +172,14 @@ class CellModel:
                                       width, length, logical))
             counters[kind] += 1
 
-        def expand(kind, network, top, bottom, above, unit, share, path):
+        def expand(kind, network, top, bottom, widths, share, path):
             if isinstance(network, Device):
-                width = device_width(network, above, unit) // share
+                width = widths[path] // share
                 count = -(-width // band[kind])
-                # no finger under the narrowest width that the models bin
+                if width / count < self.template.w_min - 1:
+                    raise ModelError(f"{self.name}: a {kind}fet finger of {width / count:.0f} nm on {network.gate} "
+                                     "is under the narrowest width that the models bin")
+                # snapping may take a finger a grid step under the floor
                 finger = max(self.snap_width(width / count), self.template.w_min)
                 if finger < self.rules.diff_width:
                     raise ModelError(f"{self.name}: a {kind}fet finger of {finger} nm on {network.gate} is "
@@ -142,21 +189,29 @@ class CellModel:
                 return
             if isinstance(network, Parallel):
                 for index, item in enumerate(network.items):
-                    expand(kind, item, top, bottom, above, unit, share, f"{path}{index}")
+                    expand(kind, item, top, bottom, widths, share, f"{path}{index}")
                 return
-            total = longest_path(network)
-            copies = max(fingers_needed(item, above + total - longest_path(item), unit // share, band[kind])
-                         for item in network.items)
+            copies = max(-(-(widths[inner] // share) // band[kind])
+                         for inner, _, _ in stack_positions(network, path=path))
+            # A node between two single devices is a diffusion shared by them
+            # alone, so each copy keeps its own. A node that a parallel group
+            # touches takes a contact column anyway, and the copies share it.
+            shared = {}
+            for index in range(len(network.items) - 1):
+                if any(isinstance(item, Parallel) for item in network.items[index:index + 2]):
+                    shared[index] = f"n{counters['node']}"
+                    counters["node"] += 1
             for _ in range(copies):
                 node = top
                 for index, item in enumerate(network.items):
                     if index == len(network.items) - 1:
                         after = bottom
+                    elif index in shared:
+                        after = shared[index]
                     else:
                         after = f"n{counters['node']}"
                         counters["node"] += 1
-                    expand(kind, item, node, after, above + total - longest_path(item), unit, share * copies,
-                           f"{path}{index}")
+                    expand(kind, item, node, after, widths, share * copies, f"{path}{index}")
                     node = after
 
         if self.function.width_in_sites:
@@ -177,8 +232,13 @@ class CellModel:
             units = self.stage_units(stage)
             for kind, network, rail in (("n", stage.pull_down, "VGND"), ("p", stage.pull_up, "VPWR")):
                 if network is not None:
-                    expand(kind, network, stage.output, rail, 0, units[kind], 1, f"{stage.output}:")
+                    root = f"{stage.output}:"
+                    widths = self.network_widths(network, units[kind], band[kind], root)
+                    expand(kind, network, stage.output, rail, widths, 1, root)
         return devices
+
+    def network_widths(self, network, unit, band, root):
+        return drawn_widths(network, unit, self.template.w_min, band, root)
 
     def logical_devices(self):
         """(kind, gate, total width, fingers, finger width) for every device of the networks."""

@@ -41,6 +41,7 @@ class Template:
         self.access_points = int(data["pins"]["access_points"])
         self.nwell_bottom = nm(data["nwell"]["bottom"])
         self.band_step = nm(data["nwell"]["band_step"])
+        self.held_band_steps = tuple(nm(step) for step in data["nwell"]["held_band_steps"])
         self.nwell_top_overhang = nm(data["nwell"]["top_overhang"])
         self.nwell_side_overhang = nm(data["nwell"]["side_overhang"])
         self.marker_bottom = nm(data["marker"]["bottom"])
@@ -77,6 +78,7 @@ class Template:
         self.sweep_steps = int(skew["sweep_steps"])
         self.check_steps = int(skew["check_steps"])
         self.sizing_rounds = int(skew["rounds"])
+        self.ratio_range = tuple(float(value) for value in skew["ratio_range"])
         self.agreement_pp = float(skew["agreement_pp"])
         if self.height != 11 * self.met1_pitch:
             raise ValueError("row height must be 11 met1 pitches")

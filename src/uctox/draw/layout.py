@@ -7,9 +7,10 @@ from dataclasses import dataclass, field
 import gdstk
 
 from ..cell import model as cell_model
+from ..cell import record
 from ..cell import spec as spec_loader
 from ..cell.planning import LayoutError, bands, require, side_clearance
-from . import contact_fill, gate_contacts, pin_access, placement, wiring
+from . import contact_fill, gate_contacts, pin_access, placement, router, wiring
 
 LAYERS = {
     "nwell": (64, 20),
@@ -148,6 +149,9 @@ WIRINGS = 10000           # wirings of one net tried for one gate order
 WIRING_TRIES = 20000      # wirings of one net tried over every gate order of a cell
 WIRED = 6                 # wired gate orders compared for their blocked met1 tracks
 PIN_CHOICES = 3           # access squares tried for each pin
+ROUTED_ORDERS = 6         # gate orders given to the grid router once the net shapes fail
+ROUTER_ITERATIONS = 80    # rounds of negotiation for one gate order
+ROUTER_ROUNDS = 200       # rounds of negotiation over every gate order of a cell
 
 
 @dataclass
@@ -156,6 +160,7 @@ class Plan:
     slots: list
     contacted: dict = field(default_factory=dict)    # (row, column) -> node
     blocked: list = field(default_factory=list)      # inner met1 tracks that the cell's met1 blocks
+    routed: bool = False                             # wired by the grid router
 
 
 def gate_of(slot):
@@ -239,9 +244,24 @@ def draw_cell(model):
         wired.append((drawn.width, len(drawn.plan.blocked), index, drawn))
         if len(wired) == WIRED or not drawn.plan.blocked:
             break
+    routed = []
+    if not wired:
+        # the fixed net shapes failed, so the grid router takes the best orders
+        rounds = wiring.Budget(ROUTER_ROUNDS)
+        for index, slots in enumerate(candidates[:ROUTED_ORDERS]):
+            if rounds.left <= 0:
+                break
+            try:
+                drawn = draw_arrangement(model, slots, (n_low, n_high), (p_low, p_high), reference, budget, rounds)
+            except LayoutError as error:
+                routed.append(str(error).removeprefix(f"{model.name}: "))
+                continue
+            wired.append((drawn.width, len(drawn.plan.blocked), index, drawn))
     if not wired:
         raise LayoutError(f"{model.name}: none of {len(failures)} gate orders could be wired within {WIRING_TRIES} "
-                          f"wiring tries; the first said: {failures[0] if failures else 'nothing'}")
+                          f"wiring tries, nor {len(routed)} by the grid router; the first said: "
+                          f"{failures[0] if failures else 'nothing'}; the router said: "
+                          f"{routed[0] if routed else 'nothing'}")
     return min(wired, key=lambda entry: entry[:3])[3]
 
 
@@ -250,17 +270,26 @@ def draw_cell(model):
 _drive_one = {}
 
 
+def reference_ratio(model):
+    """The ratio that drive 1 of the model's function and supply is drawn at:
+    its recorded one where the sizing record holds it, since that is the cell
+    of the library whose pins every drive keeps, else the model's own."""
+    name = spec_loader.cell_name(model.function.name, 1, model.spec.supply)
+    return record.recorded_ratio(f"uctox_hv__{name}") or model.ratio
+
+
 def reference_access(model):
     """Access column of each pin and the gate order of the model's function at
-    drive 1, at the same ratio, supply, template and rules; none for drive 1
-    itself."""
+    drive 1, at its reference ratio and the same supply, template and rules;
+    none for drive 1 itself."""
     if model.drive == 1 or not (model.function.inputs or model.function.outputs):
         return {}, []
-    key = (model.function.name, model.spec.supply, model.ratio, id(model.template), id(model.rules))
+    ratio = reference_ratio(model)
+    key = (model.function.name, model.spec.supply, ratio, id(model.template), id(model.rules))
     if key not in _drive_one:
         name = spec_loader.cell_name(model.function.name, 1, model.spec.supply)
         spec = spec_loader.Spec(name, model.function.name, 1, model.spec.supply, None)
-        one = cell_model.CellModel(spec, model.template, model.rules, model.ratio)
+        one = cell_model.CellModel(spec, model.template, model.rules, ratio)
         try:
             drawn = draw_cell(one)
             found = (drawn.access, [placement.gates_of(slot) for slot in drawn.plan.slots])
@@ -472,7 +501,9 @@ def split_gate(model, slot_pair, left, slot_y, slot, contact_bottom, pad_span):
     return stripes, terminals
 
 
-def draw_arrangement(model, slots, n_band, p_band, reference, budget):
+def draw_arrangement(model, slots, n_band, p_band, reference, budget, routed=None):
+    """One gate order drawn and wired, by the net shapes within budget, or
+    with routed, a budget of rounds, by the grid router."""
     t, r = model.template, model.rules
     n_low, n_high = n_band
     p_low, p_high = p_band
@@ -491,7 +522,7 @@ def draw_arrangement(model, slots, n_band, p_band, reference, budget):
     width = cell_width(model, slots, end)
     layout = Layout(model.name, width, t.height)
     frame(layout, model)
-    plan = Plan(slots)
+    plan = Plan(slots, routed=routed is not None)
     layout.plan = plan
 
     usage = placement.usage(model.transistors)
@@ -615,8 +646,21 @@ def draw_arrangement(model, slots, n_band, p_band, reference, budget):
                                             shape.layer == "li1"], pins[port][0]), met1)
                    for port in port_order)
 
-    found = wiring.route(terminals, shapes, tracks, r.licon_size // 2, spaces, metal, port_order, pins_of, finish,
-                         (wiring.Budget(WIRINGS), budget))
+    if routed is not None:
+        def allowed(port):
+            return [reference[port]] if port in reference else pin_columns
+
+        columns = pin_columns + [(rect[0] + rect[2]) // 2 for terminal in terminals for rect in terminal.rects] + \
+            [(pad[1][0] + pad[1][2]) // 2 for terminal in terminals for pad in terminal.pads]
+        found = router.route(terminals, shapes, inner, r.licon_size // 2, spaces, metal, port_order, allowed, landing,
+                             t.nearest_track, columns, finish, ROUTER_ITERATIONS, routed)
+    else:
+        found = wiring.route(terminals, shapes, tracks, r.licon_size // 2, spaces, metal, port_order, pins_of,
+                             finish, (wiring.Budget(WIRINGS), budget))
+    if found is None and routed is not None:
+        raise LayoutError(f"{model.name}: the grid router found no wiring within {ROUTER_ITERATIONS} rounds with "
+                          f"pins on the pin columns, {t.access_points} access points each and "
+                          f"{t.free_met1_tracks} free met1 tracks")
     if found is None:
         raise LayoutError(f"{model.name}: no li1 wiring found with pins on the pin columns, "
                           f"{t.access_points} access points each and {t.free_met1_tracks} free met1 tracks")
@@ -738,7 +782,7 @@ def describe(model, drawn):
     """Gate order, contact columns and fingers of one drawn cell, in words."""
     plan = drawn.plan
     if plan is None:
-        return "", "", "", "", "", ""
+        return "", "", "", "", "", "", ""
     orders = []
     for index, kind in enumerate(("n", "p")):
         gates = [slot[index].device.gate if slot[index] is not None else "-" for slot in plan.slots]
@@ -751,7 +795,9 @@ def describe(model, drawn):
                         for kind, gate, _, count, finger in model.logical_devices())
     blocked = f"{len(plan.blocked)} of {len(model.template.inner_tracks())}"
     squares = f"{gate_contacts.worst(drawn.shapes):.2f}"
-    return "<br>".join(orders), "<br>".join(contacted), fingers, blocked, squares, on_grid(model, drawn)
+    wiring_path = "grid router" if plan.routed else "net shapes"
+    return ("<br>".join(orders), "<br>".join(contacted), fingers, wiring_path, blocked, squares,
+            on_grid(model, drawn))
 
 
 def on_grid(model, drawn):
@@ -769,29 +815,29 @@ def on_grid(model, drawn):
     return ", ".join(counts)
 
 
-def band_split(cells, steps, load):
+def band_split(cells, steps, load, held=()):
     """Total sites of the cells with the nwell edge moved by each step (nm), the
-    unit nfet following the n band so that it stays one finger; load(cell,
-    override) gives the cell model. Returns (step, bottom, sites, cells that
-    can't be drawn there) rows and the step of the fewest sites among the
-    edges where every cell is drawn, the present edge or else the lower on a tie."""
+    unit nfet following the n band so that it stays one finger, and then by
+    each held step with the unit nfet kept; load(cell, override) gives the
+    cell model. Returns (step, bottom, unit nfet, sites, cells that can't be
+    drawn there) rows and the row of the fewest sites among the edges where
+    every cell is drawn, the present edge or else the lower on a tie."""
     template = load(cells[0], None).template
     rows = []
-    for step in steps:
+    for step, unit in [(step, template.w_n + step) for step in steps] + [(step, template.w_n) for step in held]:
         bottom = template.nwell_bottom + step
-        override = {"nwell": {"bottom": bottom / 1000}, "devices": {"w_n": (template.w_n + step) / 1000}}
+        override = {"nwell": {"bottom": bottom / 1000}, "devices": {"w_n": unit / 1000}}
         total, refused = 0, []
         for cell in cells:
-            model = load(cell, override)
             try:
-                total += draw(model).width // template.site_width
-            except LayoutError:
+                total += draw(load(cell, override)).width // template.site_width
+            except (LayoutError, cell_model.ModelError):
                 refused.append(cell)
-        rows.append((step, bottom, total, refused))
-    drawn = [row for row in rows if not row[3]]
+        rows.append((step, bottom, unit, total, refused))
+    drawn = [row for row in rows if not row[4]]
     if not drawn:
         raise LayoutError("no nwell edge of the study draws every cell")
-    return rows, min(drawn, key=lambda row: (row[2], abs(row[0]), row[0]))[0]
+    return rows, min(drawn, key=lambda row: (row[3], abs(row[0]), row[0], -row[2]))
 
 
 def paths_table(models, refused=None):
@@ -805,21 +851,21 @@ def paths_table(models, refused=None):
         "right, a dash is a slot without a gate in that row, and contact columns are numbered from the left "
         "edge of the slots.",
         "",
-        "| cell | path | gate order | contacted columns | fingers | blocked met1 tracks | poly squares to the farthest "
-        "finger | access points on the grid | reason |",
-        "|---|---|---|---|---|---|---|---|---|",
+        "| cell | path | gate order | contacted columns | fingers | wiring | blocked met1 tracks | poly squares to the "
+        "farthest finger | access points on the grid | reason |",
+        "|---|---|---|---|---|---|---|---|---|---|",
     ]
     for model in models:
         path, reason = path_of(model.function.name)
         try:
-            order, contacted, fingers, blocked, squares, access = describe(model, draw(model))
+            order, contacted, fingers, wiring_path, blocked, squares, access = describe(model, draw(model))
         except LayoutError as error:
             if refused is None:
                 raise
             refused.append(str(error))
             continue
-        lines.append(f"| {model.name} | {path} | {order} | {contacted} | {fingers} | {blocked} | {squares} | {access} "
-                     f"| {reason} |")
+        lines.append(f"| {model.name} | {path} | {order} | {contacted} | {fingers} | {wiring_path} | {blocked} | "
+                     f"{squares} | {access} | {reason} |")
     return "\n".join(lines) + "\n"
 
 

@@ -66,12 +66,14 @@ def sweep_netlist(text, cell, fixed_gates=()):
     return "\n".join(lines) + "\n"
 
 
-def sweep_deck(model, corner, widths, drawn):
+def sweep_deck(model, corner, widths, drawn, extra=None, title="ratio sweep"):
+    """A transient at each point of widths, with every pfet scaled by the point
+    over drawn; extra(copies) gives measures of a study's own."""
     template = model.template
     slew, load = template.middle(model.drive)
     made = stimulus.copies(model)
     parameters, timing = stimulus.parameters(template, slew, load, model.drive, vdd=corner.vdd)
-    lines = [f"* ratio sweep of {model.name} at {corner.name}"]
+    lines = [f"* {title} of {model.name} at {corner.name}"]
     lines += spice.models(corner)
     lines += ['.include "sweep.spice"', parameters, ".param pscale=1", "vvpwr vpwr 0 {vdd}"]
     for copy in made:
@@ -79,6 +81,8 @@ def sweep_deck(model, corner, widths, drawn):
     for copy in made:
         lines += copy.measures
     lines += stimulus.skew_measures(model, made, template)
+    if extra:
+        lines += extra(made)
     lines.append(".control")
     for width in widths:
         lines += [f"echo uctox point {width}", f"alterparam pscale={width / drawn:.9g}", "reset",
@@ -107,8 +111,15 @@ def sweep(model, widths, folder):
 
 
 def around(model, width, steps):
+    """Unit pfet widths within steps grid steps of width, inside the template's ratio range."""
     grid = model.template.width_grid
-    return [width + step * grid for step in range(-steps, steps + 1)]
+    low, high = model.template.ratio_range
+    widths = [width + step * grid for step in range(-steps, steps + 1)
+              if low <= (width + step * grid) / model.w_n <= high]
+    if width not in widths:
+        raise SizingError(f"{model.name}: ratio {width / model.w_n:.3f} lies outside the sizing range "
+                          f"{low:g} to {high:g}")
+    return widths
 
 
 def best(skews):

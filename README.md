@@ -67,17 +67,70 @@ kit's thick-oxide fill_1 does.
 A cell aimed at 5 V carries the suffix `_5v` and is sized at tt_025C_5v00,
 where the pfets need less width (inv_1_5v at 2.400 against inv_1's 2.764).
 Each cell is off by up to 32% at the other supply's typical corner, as the
-table shows. The arcs of one stack differ by their input's place in it, by
-about 17 points at 3.3 V and 25 at 5 V, and the ratio moves them all
-together. So the function table tapers each stack: nand2's rail-side nfet and
-the rail-side nfet of a21oi's A1/A2 stack are drawn at 0.8 of their width, and
-nor2's output-side pfet at 1.3 (review row 62). Without the taper,
-nand2_1_5v, nor2_1_5v and a21oi_1_5v settled at 11% to 14%.
+table shows.
+
+Each network is sized so that every path from the output to its rail has the
+same pull at the least width: the devices of the deepest path are unit
+devices, a shallower path's are narrowed in proportion to its depth, and the
+network widens where a device or a finger would fall under 0.42 um, the
+narrowest width that the models bin. So nand2_1's nfets are unit devices, as
+in the kit's cells, and nor2's series pfets are unit pfets at a ratio about
+twice the first releases'. The arcs of one stack differ by their input's
+place in it, and the ratio moves them all together, so the function table
+tapers each stack: nand2's rail-side nfet and the rail-side nfet of a21oi's
+A1/A2 stack are drawn at 0.8 of their width, and nor2's output-side pfet at
+1.5 (review rows 62 and 84). `doc/layout_paths.md` works a21oi_1's pull-down
+through the rule.
 
 Each cell has a one-page datasheet in `views/datasheet/` with its pins,
 devices, middle-point timing at the six corners, a picture of its layout and,
 for context, the nearest sky130_fd_sc_hd cell's figures at 1.8 V.
 `doc/layout_paths.md` explains the drawing engine.
+
+## Stacked cells of equal pull
+
+The first releases multiplied every device of a series stack by the stack's
+depth, so that each arc had the pull of a unit inverter. Against the kit's
+thick-oxide cells, that made nand2_1 and a21oi_1 1.6 and 1.7 times their area
+at 1.25 and 1.23 times their delay times input capacitance. The stacked cells
+are now sized with paths of equal pull (review rows 83 to 86). The figures
+below are at the typical corner of each cell's supply, from the Liberty of
+the build of 2026-12-22 (after, now in `views/lib/`) and of a384881 (before),
+at the table's middle point (0.4 ns input transition). The delay is the worse
+of cell_rise and cell_fall over every arc, the capacitance the largest input
+pin's, and the skew the sizing record's. The kit's thick-oxide nand2_1,
+nor2_1 and a21oi_1 take 5, 5 and 7 sites and 4.6, 4.5 and 4.8 fF, as they
+were extracted side by side with ours at 91c61f4.
+
+| cell | sites before | after | input capacitance before | after | delay before | after | delay times capacitance before | after | skew before | after |
+|---|---|---|---|---|---|---|---|---|---|---|
+| nand2_1 | 8 | 5 | 7.00 fF | 3.28 fF | 262 ps | 387 ps | 1.84 ns fF | 1.27 ns fF | -5.22% | -3.05% |
+| nor2_1 | 8 | 8 | 6.35 fF | 6.67 fF | 334 ps | 338 ps | 2.12 ns fF | 2.25 ns fF | 6.36% | 5.32% |
+| a21oi_1 | 12 | 12 | 8.09 fF | 7.44 fF | 329 ps | 334 ps | 2.66 ns fF | 2.49 ns fF | 5.19% | -5.02% |
+| nand2_1_5v | 8 | 5 | 6.25 fF | 3.34 fF | 198 ps | 300 ps | 1.23 ns fF | 1.00 ns fF | 6.84% | -4.59% |
+| nor2_1_5v | 8 | 8 | 5.93 fF | 6.25 fF | 263 ps | 266 ps | 1.56 ns fF | 1.66 ns fF | 8.73% | -6.51% |
+| a21oi_1_5v | 12 | 12 | 7.89 fF | 7.25 fF | 260 ps | 268 ps | 2.05 ns fF | 1.95 ns fF | -6.63% | 6.61% |
+| nand2_2 | | 8 | | 6.81 fF | | 311 ps | | 2.12 ns fF | | 4.27% |
+| nor2_2 | | 12 | | 13.14 fF | | 294 ps | | 3.86 ns fF | | 6.62% |
+| a21oi_2 | | 12 | | 7.65 fF | | 375 ps | | 2.86 ns fF | | -4.10% |
+| nand2_2_5v | | 8 | | 6.17 fF | | 235 ps | | 1.45 ns fF | | -5.95% |
+| nor2_2_5v | | 12 | | 12.39 fF | | 228 ps | | 2.83 ns fF | | -8.02% |
+| a21oi_2_5v | | 12 | | 7.32 fF | | 307 ps | | 2.25 ns fF | | 5.87% |
+
+nand2_1 is now as small as the kit's and holds half its input capacitance
+for a slower edge, about 0.69 of its former delay times capacitance. nor2
+keeps its devices, because balanced skew makes its series pfets wide under
+either rule, and its output-side pfet is drawn at 1.5 now instead of 1.3,
+which costs 5% of input capacitance and keeps every drive and supply within
+8.1%. a21oi_1 keeps its 12 sites, because its 1.05 um A1 nfet still takes
+two fingers in the 0.55 um n band, and gains 8% on input capacitance. Its
+wiring is the grid router's, which blocks two of the nine met1 tracks where
+the net shapes blocked three. a21oi_2 and its twin size to about half of
+a21oi_1's ratio, because the 0.42 um floor widens a21oi_1's pull-down by 1.9
+but leaves a21oi_2's as the rule gives it.
+
+`make stack-probe` swept the three functions on schematics under both rules
+before any was drawn (`reports/stack_probe.md`, review row 83).
 
 ## Repairs from the second review
 
@@ -155,11 +208,14 @@ grew by 0.9% (inv_8) and 0.3% (inv_4), from the straps and contacts, and
 buf_4 and buf_4_5v were sized again (ratio 2.273 and 2.000, from 2.218 and
 1.982). The cells' sites are unchanged.
 
-The band-split study (`python -m uctox band-split`, 2026-12-21) drew the
-nine logic cells at their recorded ratios with the nwell edge one step of
-0.05 um either side, the unit nfet following the n band: 76 sites at 1.465 um,
-76 at the present 1.515 um, and 65 at 1.565 um, where a21oi_1 can't be drawn.
-The edge stays where it is.
+The band-split study (`python -m uctox band-split`, 2026-12-22) drew the
+nine first-release logic cells at their recorded ratios with the nwell edge
+one step of 0.05 um either side, the unit nfet following the n band: 56 sites
+at 1.465 um, where nand2_1 and a21oi_1 can't be drawn, 73 at the present
+1.515 um, and 74 at 1.565 um. With the unit nfet held at 0.55 um, n bands of
+0.65, 0.75 and 0.85 um took 73, 71 and 76 sites. The edge at 1.715 um (n band
+0.75 um) is the fewest, and the library has not moved to it yet
+(`library:study:band_split` in `signoff/pending`).
 
 `tests/test_drive_grid.py` draws every logic function at drives 1 to 8 and
 ratios 2.0 and 5.0. 46 of the 80 are drawn on drive 1's pin columns with two
@@ -257,18 +313,18 @@ later stage, an import circle or an import inside a function.
 | package | flow steps | modules |
 |---|---|---|
 | `cell/` | spec | `spec`, `template`, `rules`, `functions`, `logic`, `corners`, `planning`, `record`, `model` |
-| `draw/` | schematic, layout, abstract | `cdl`, `layout`, `placement`, `wiring`, `contact_fill`, `gate_contacts`, `pin_access`, `magic` (Magic scripts in `tcl/`), `lef`, `steps` |
-| `timing/` | characterisation, sizing, skew bench, signoff cell list | `spice`, `stimulus`, `char`, `agreement`, `sizing`, `skew`, `configuration`, `liberty` |
+| `draw/` | schematic, layout, abstract | `cdl`, `layout`, `placement`, `wiring`, `router`, `contact_fill`, `gate_contacts`, `pin_access`, `magic` (Magic scripts in `tcl/`), `lef`, `steps` |
+| `timing/` | characterisation, sizing, skew bench, signoff cell list, stack probe | `spice`, `stimulus`, `char`, `agreement`, `sizing`, `skew`, `configuration`, `liberty`, `probe`, `study` |
 | `views/` | model, datasheet, resistance study | `verilog`, `datasheet`, `resistance` |
 | `block/` | platform, block, block timing | `techlef`, `block` |
 
 ## Adding a cell
 
-A new cell is one spec, for example `specs/nand2_2.yaml`:
+A new cell is one spec, for example `specs/nand2_3.yaml`:
 
 ```yaml
 function: nand2
-drive: 2
+drive: 3
 supply: 3.3
 ```
 
@@ -281,7 +337,7 @@ the ratio where its first sizing settled, so that a later sizing starts there
 | step | command |
 |---|---|
 | put the cell in the signoff configuration's cell list (`signoff/uctox_hv.cells.toml`) | `make signoff-cells` |
-| solve the P/N ratio of a logic cell into `views/sizing.yaml`, keeping every other record | `make size CELLS="nand2_2"` |
+| solve the P/N ratio of a logic cell into `views/sizing.yaml`, keeping every other record | `make size CELLS="nand2_3"` |
 | build every view | `make` |
 | place a row cell in the control block | add an instance to `block/uctox_hv_ctl.v` |
 | give a decap or fill cell its stand-in bench | add an instance to `benches/decap.sp` or `benches/fill_3v3.sp` and its `[[spec]]` row to `signoff/uctox_hv.toml` |
@@ -311,7 +367,8 @@ the reason, and `make -k` builds every other cell.
 | `make sizing-check` | sweeps each logic cell around its recorded ratio and fails when the best lies more than one grid step away |
 | `make block` | builds the platform into `build/platform/`, runs the flow on the control block into `build/block/`, checks that it holds every row cell, and times it at every corner |
 | `python -m uctox.draw.pin_access LEF...` | counts each signal pin's access points and the met1 tracks that each cell blocks, and fails a pin under two points or a cell that blocks more than four of the nine inner tracks |
-| `python -m uctox band-split CELL...` | draws the logic cells with the nwell edge one step either side and prints the total sites at each edge |
+| `python -m uctox band-split CELL...` | draws the logic cells with the nwell edge one step either side, the unit nfet following the n band, and at n bands of 0.65, 0.75 and 0.85 um with the unit nfet held, and prints the total sites at each edge |
+| `make stack-probe` | sweeps the ratio of nand2, nor2 and a21oi at drive 1 on schematics, under the first releases' stack-depth rule and the rule of equal pull, with and without each taper, and writes `reports/stack_probe.md` (a design step, never run in CI) |
 | `make drawn-a21oi`, `make drawn-5v` | draws only the cells of one function or one supply again, for a change that touches only them (the planted faults use it) |
 | `make views` | copies `build/views/` (datasheets included) over the committed `views/`, the skew bench into `benches/`, the generated platform files into `platform/uctox_hv/` and the block's timing into `reports/` |
 

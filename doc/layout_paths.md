@@ -67,14 +67,30 @@ track (y = 0.185 + 0.37 k, the same cell y in either row orientation).
 ## Drawing engine
 
 Every logic function is drawn by one engine in `src/uctox/draw/layout.py`, from the
-devices that the cell model lists. The model multiplies each device of the
-function table's networks by the drive and by the depth of its series stack,
-and by the device's own taper where the table gives one (nand2's rail-side
-nfet at 0.8, nor2's output-side pfet at 1.3, review row 62), splits a device wider than its band into equal fingers in parallel (never one
-under 0.42 um, the narrowest width that the models bin), and repeats a series
-stack that holds a fingered device as whole stacks, each with its own inner
-nodes. The CDL writes exactly that list, so netgen only has to merge parallel
-fingers.
+devices that the cell model lists. The model sizes each network of the
+function table so that every path from the output to its rail has the same
+pull: the devices of the deepest path are unit devices (w_n, or the ratio
+times w_n for a pfet, times the drive), a shallower path's devices are
+narrowed in proportion to its depth, and each device takes its taper where
+the table gives one (nand2's rail-side nfet and a21oi's A2 nfet at 0.8,
+nor2's output-side pfet at 1.5). Where a device or one of its fingers would
+fall under 0.42 um, the narrowest width that the models bin, the whole
+network widens until none does. a21oi_1's pull-down is the example: A1, A2
+and B1 would be 0.55, 0.44 and 0.275 um, B1 takes the network up by 1.53 to
+0.84, 0.67 and 0.42 um, and since the 0.84 um A1 is split into two fingers
+of its stack, the 0.336 um fingers of A2 take it up by 1.25 more, to 1.05,
+0.84 and 0.525 um. The floor works at the cell's own drive, so a21oi_2's
+nfets are 1.10, 0.88 and 0.55 um, and each drive solves its own ratio.
+
+A device wider than its band is split into equal fingers in parallel, and a
+series stack that holds a fingered device is repeated as whole stacks. A node
+between two single devices of the stack (nand2's n stack, nor2's p stack,
+a21oi's A1/A2 nfets) is a diffusion shared by those two alone, so each copy
+keeps its own and leaves it without a contact. A node that a parallel group
+touches (a21oi's pull-up node between B1 and A1||A2) takes a contact column
+in every copy anyway, so the copies share it, as in the kit's a21oi_2, and
+fewer nets have to be joined across the row. The CDL writes exactly that
+list, so netgen only has to merge parallel fingers.
 
 The cell is a row of slots on a 0.78 um pitch (a 0.5 um gate, a 0.17 um
 contact and two 0.055 um licon.11 spacings), starting at x = 0.72 um. Each
@@ -136,8 +152,31 @@ such crossing gets an li1 bar over two neighbouring tracks of its column
 the net's own li1 where a bar of its own would leave a notch, and room for the
 via pad is kept on both tracks of the bar. `src/uctox/draw/pin_access.py`
 counts the points the same way from each LEF. The search counts each candidate
-wiring it tries, 10,000 for one gate order and 20,000 for the cell, and a cell
-that finds none fails in one line that names its spec file.
+wiring it tries, 10,000 for one gate order and 20,000 for the cell.
+
+Where those net shapes can't wire any gate order, the first six orders go to
+a grid router (`src/uctox/draw/router.py`), in the manner of LibreCell's
+cell router. Its nodes stand on the nine inner met1 tracks at every column
+of the cell (the contact columns, the gate centres and the pin grid lines),
+joined by li1 along tracks and columns, by met1 along tracks only, and by an
+mcon at each node. Each port must hold an li1 piece on a pin grid line
+across two neighbouring tracks, with room for the via pad at both points,
+and a higher drive keeps drive 1's column. Each net is routed terminal by
+terminal with Dijkstra's search, and the nets negotiate for the resources
+they share as in PathFinder: a resource that another net holds, or that
+lies within its spacing, costs more in each round, and one that stays
+contested takes a history cost. A track that no net's met1 has taken yet
+costs extra, so that straps share tracks, and when a wiring blocks more than
+four tracks, the met1 of its least-used track is pushed off in the next
+round. A wiring is taken only when it passes the same checks as the fixed
+shapes, after any gap under the spacing within one net has been filled, and
+once an order is wired, up to 20 more rounds look for a wiring on fewer
+tracks. The router gives one order at most 80 rounds and the cell 200 over
+all its orders, and among the wired orders it keeps the narrowest, then the
+one that blocks the fewest tracks. A cell that neither way wires fails in one
+line that names its spec file and what each said.
+Among the cells of the library, a21oi_1, a21oi_2 and their `_5v` twins are
+wired by the router, and `views/paths.md` says which way each cell was wired.
 
 Every drive of a function keeps the pin columns of drive 1 at the same ratio,
 which the engine draws first, and its gate-order search first asks for orders

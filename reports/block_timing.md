@@ -9,11 +9,11 @@ The block has no register, so a 10 ns virtual clock times it from port to port.
 
 | corner | RC | setup slack (ns) | hold slack (ns) | arrival (ns) | critical path |
 |---|---|---|---|---|---|
-| tt_025C_3v30 | nom | 4.803 | 4.478 | 3.196 | en_n > u_en (inv_1) > u_and1 (nand2_1) > u_pass1 (inv_2) > u_gate1 (nor2_1) > u_drive1 (inv_8) > pad_d1 |
-| ss_100C_3v00 | max | 4.302 | 4.662 | 3.698 | en_n > u_en (inv_1) > u_and1 (nand2_1) > u_pass1 (inv_2) > u_gate1 (nor2_1) > u_drive1 (inv_8) > pad_d1 |
-| tt_025C_5v00 | nom | 5.111 | 4.354 | 2.889 | en_n > u_en (inv_1) > u_and1 (nand2_1) > u_pass1 (inv_2) > u_gate1 (nor2_1) > u_drive1 (inv_8) > pad_d1 |
-| ss_100C_4v50 | max | 4.812 | 4.470 | 3.188 | en_n > u_en (inv_1) > u_and1 (nand2_1) > u_pass1 (inv_2) > u_gate1 (nor2_1) > u_drive1 (inv_8) > pad_d1 |
-| ff_n40C_3v60 | min | 5.114 | 4.361 | 2.886 | en_n > u_en (inv_1) > u_and1 (nand2_1) > u_pass1 (inv_2) > u_gate1 (nor2_1) > u_drive1 (inv_8) > pad_d1 |
-| ff_n40C_5v50 | min | 5.302 | 4.273 | 2.698 | en_n > u_en (inv_1) > u_and1 (nand2_1) > u_pass1 (inv_2) > u_gate1 (nor2_1) > u_drive1 (inv_8) > pad_d1 |
+| tt_025C_3v30 | nom | 4.547 | 4.443 | 3.453 | en_n > u_en (inv_1) > u_and1 (nand2_1) > u_pass1 (inv_2) > u_gate1 (nor2_1) > u_drive1 (inv_8) > pad_d1 |
+| ss_100C_3v00 | max | 3.938 | 4.625 | 4.062 | en_n > u_en (inv_1) > u_and1 (nand2_1) > u_pass1 (inv_2) > u_gate1 (nor2_1) > u_drive1 (inv_8) > pad_d1 |
+| tt_025C_5v00 | nom | 4.913 | 4.330 | 3.087 | en_n > u_en (inv_1) > u_and1 (nand2_1) > u_pass1 (inv_2) > u_gate1 (nor2_1) > u_drive1 (inv_8) > pad_d1 |
+| ss_100C_4v50 | max | 4.552 | 4.444 | 3.448 | en_n > u_en (inv_1) > u_and1 (nand2_1) > u_pass1 (inv_2) > u_gate1 (nor2_1) > u_drive1 (inv_8) > pad_d1 |
+| ff_n40C_3v60 | min | 4.923 | 4.333 | 3.077 | en_n > u_en (inv_1) > u_and1 (nand2_1) > u_pass1 (inv_2) > u_gate1 (nor2_1) > u_drive1 (inv_8) > pad_d1 |
+| ff_n40C_5v50 | min | 5.147 | 4.251 | 2.853 | en_n > u_en (inv_1) > u_and1 (nand2_1) > u_pass1 (inv_2) > u_gate1 (nor2_1) > u_drive1 (inv_8) > pad_d1 |
 
-The least setup slack is 4.302 ns at ss_100C_3v00, and the least hold slack 4.273 ns at ff_n40C_5v50. Arrival times include the 2 ns input delay.
+The least setup slack is 3.938 ns at ss_100C_3v00, and the least hold slack 4.251 ns at ff_n40C_5v50. Arrival times include the 2 ns input delay.

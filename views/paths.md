@@ -3,33 +3,39 @@
 
 Each cell is drawn by one of two paths, PDKMaster with c4m-flexcell or gdstk. Slots run from left to right, a dash is a slot without a gate in that row, and contact columns are numbered from the left edge of the slots.
 
-| cell | path | gate order | contacted columns | fingers | blocked met1 tracks | poly squares to the farthest finger | access points on the grid | reason |
-|---|---|---|---|---|---|---|---|---|
-| uctox_hv__a21oi_1 | gdstk | n: A2 A1 B1 - A1 A2<br>p: A2 A1 B1 B1 A1 A2 | n: 0:VGND 2:Y 3:VGND 4:Y 6:VGND<br>p: 0:n2 1:VPWR 2:n2 3:Y 4:n3 5:VPWR 6:n3 | nfet A1 2 x 0.55 um, nfet A2 2 x 0.44 um, nfet B1 1 x 0.55 um, pfet B1 2 x 1.29 um, pfet A1 2 x 1.29 um, pfet A2 2 x 1.29 um | 3 of 9 | 3.17 | A1 2, A2 3, B1 2, Y 4 | c4m-flexcell 0.4.7 reached our widths only at its canvas minimum, drew the rails on li1 inside the cell with no met1, put the pins off the 0.48 um grid and failed the kit's DRC at a 4.07 um row (doc/layout_paths.md), so every logic function is drawn by our gdstk engine from its networks |
-| uctox_hv__a21oi_1_5v | gdstk | n: A2 A1 B1 - A1 A2<br>p: A2 A1 B1 B1 A1 A2 | n: 0:VGND 2:Y 3:VGND 4:Y 6:VGND<br>p: 0:n2 1:VPWR 2:n2 3:Y 4:n3 5:VPWR 6:n3 | nfet A1 2 x 0.55 um, nfet A2 2 x 0.44 um, nfet B1 1 x 0.55 um, pfet B1 2 x 1.12 um, pfet A1 2 x 1.12 um, pfet A2 2 x 1.12 um | 3 of 9 | 3.50 | A1 2, A2 3, B1 2, Y 4 | c4m-flexcell 0.4.7 reached our widths only at its canvas minimum, drew the rails on li1 inside the cell with no met1, put the pins off the 0.48 um grid and failed the kit's DRC at a 4.07 um row (doc/layout_paths.md), so every logic function is drawn by our gdstk engine from its networks |
-| uctox_hv__buf_2 | gdstk | n: A A_N A_N<br>p: A A_N A_N | n: 0:A_N 1:VGND 2:X 3:VGND<br>p: 0:A_N 1:VPWR 2:X 3:VPWR | nfet A 1 x 0.42 um, pfet A 1 x 1.16 um, nfet A_N 2 x 0.55 um, pfet A_N 2 x 1.15 um | 0 of 9 | 3.43 | A 2, X 2 | c4m-flexcell 0.4.7 reached our widths only at its canvas minimum, drew the rails on li1 inside the cell with no met1, put the pins off the 0.48 um grid and failed the kit's DRC at a 4.07 um row (doc/layout_paths.md), so every logic function is drawn by our gdstk engine from its networks |
-| uctox_hv__buf_2_5v | gdstk | n: A A_N A_N<br>p: A A_N A_N | n: 0:A_N 1:VGND 2:X 3:VGND<br>p: 0:A_N 1:VPWR 2:X 3:VPWR | nfet A 1 x 0.42 um, pfet A 1 x 1.01 um, nfet A_N 2 x 0.55 um, pfet A_N 2 x 1.02 um | 0 of 9 | 3.68 | A 2, X 2 | c4m-flexcell 0.4.7 reached our widths only at its canvas minimum, drew the rails on li1 inside the cell with no met1, put the pins off the 0.48 um grid and failed the kit's DRC at a 4.07 um row (doc/layout_paths.md), so every logic function is drawn by our gdstk engine from its networks |
-| uctox_hv__buf_4 | gdstk | n: A A_N A_N A_N A_N<br>p: A A_N A_N A_N - | n: 0:A_N 1:VGND 2:X 3:VGND 4:X 5:VGND<br>p: 0:A_N 1:VPWR 2:X 3:VPWR 4:X | nfet A 1 x 0.55 um, pfet A 1 x 1.52 um, nfet A_N 4 x 0.55 um, pfet A_N 3 x 1.67 um | 1 of 9 | 2.68 | A 2, X 4 | c4m-flexcell 0.4.7 reached our widths only at its canvas minimum, drew the rails on li1 inside the cell with no met1, put the pins off the 0.48 um grid and failed the kit's DRC at a 4.07 um row (doc/layout_paths.md), so every logic function is drawn by our gdstk engine from its networks |
-| uctox_hv__buf_4_5v | gdstk | n: A A_N A_N A_N A_N<br>p: A A_N A_N A_N - | n: 0:A_N 1:VGND 2:X 3:VGND 4:X 5:VGND<br>p: 0:A_N 1:VPWR 2:X 3:VPWR 4:X | nfet A 1 x 0.55 um, pfet A 1 x 1.32 um, nfet A_N 4 x 0.55 um, pfet A_N 3 x 1.47 um | 1 of 9 | 3.08 | A 2, X 4 | c4m-flexcell 0.4.7 reached our widths only at its canvas minimum, drew the rails on li1 inside the cell with no met1, put the pins off the 0.48 um grid and failed the kit's DRC at a 4.07 um row (doc/layout_paths.md), so every logic function is drawn by our gdstk engine from its networks |
-| uctox_hv__conb_1 | gdstk | n: - HI<br>p: LO - | n: 1:LO 2:VGND<br>p: 0:VPWR 1:HI | pfet LO 1 x 1.43 um, nfet HI 1 x 0.55 um | 0 of 9 | 1.76 | HI 2, LO 2 | c4m-flexcell 0.4.7 reached our widths only at its canvas minimum, drew the rails on li1 inside the cell with no met1, put the pins off the 0.48 um grid and failed the kit's DRC at a 4.07 um row (doc/layout_paths.md), so every logic function is drawn by our gdstk engine from its networks |
-| uctox_hv__decap_12 | gdstk | n: HI0 HI2 HI2 HI4<br>p: LO1 LO1 LO3 LO3 | n: 0:VGND 1:LO1 2:VGND 3:LO3 4:VGND<br>p: 0:HI0 1:VPWR 2:HI2 3:VPWR 4:HI4 | pfet LO1 1 x 1.87 um, nfet HI0 1 x 0.55 um, pfet LO1 1 x 1.87 um, nfet HI2 1 x 0.55 um, pfet LO3 1 x 1.87 um, nfet HI2 1 x 0.55 um, pfet LO3 1 x 1.87 um, nfet HI4 1 x 0.55 um | 0 of 9 | 0.45 |  | c4m-flexcell 0.4.7 reached our widths only at its canvas minimum, drew the rails on li1 inside the cell with no met1, put the pins off the 0.48 um grid and failed the kit's DRC at a 4.07 um row (doc/layout_paths.md), so every logic function is drawn by our gdstk engine from its networks |
-| uctox_hv__decap_4 | gdstk | n: HI0<br>p: LO1 | n: 0:LO1 1:VGND<br>p: 0:VPWR 1:HI0 | pfet LO1 1 x 1.87 um, nfet HI0 1 x 0.55 um | 0 of 9 | 0.45 |  | c4m-flexcell 0.4.7 reached our widths only at its canvas minimum, drew the rails on li1 inside the cell with no met1, put the pins off the 0.48 um grid and failed the kit's DRC at a 4.07 um row (doc/layout_paths.md), so every logic function is drawn by our gdstk engine from its networks |
-| uctox_hv__decap_8 | gdstk | n: HI0 HI2<br>p: LO1 LO1 | n: 0:VGND 1:LO1 2:VGND<br>p: 0:HI0 1:VPWR 2:HI2 | pfet LO1 1 x 1.87 um, nfet HI0 1 x 0.55 um, pfet LO1 1 x 1.87 um, nfet HI2 1 x 0.55 um | 0 of 9 | 0.42 |  | c4m-flexcell 0.4.7 reached our widths only at its canvas minimum, drew the rails on li1 inside the cell with no met1, put the pins off the 0.48 um grid and failed the kit's DRC at a 4.07 um row (doc/layout_paths.md), so every logic function is drawn by our gdstk engine from its networks |
-| uctox_hv__fill_1 | gdstk |  |  |  |  |  |  | a fill cell holds only the rails, well, marker and implant bands of the template, which the gdstk path draws for every cell |
-| uctox_hv__fill_2 | gdstk |  |  |  |  |  |  | a fill cell holds only the rails, well, marker and implant bands of the template, which the gdstk path draws for every cell |
-| uctox_hv__fill_3 | gdstk |  |  |  |  |  |  | a fill cell holds only the rails, well, marker and implant bands of the template, which the gdstk path draws for every cell |
-| uctox_hv__fill_4 | gdstk |  |  |  |  |  |  | a fill cell holds only the rails, well, marker and implant bands of the template, which the gdstk path draws for every cell |
-| uctox_hv__fill_8 | gdstk |  |  |  |  |  |  | a fill cell holds only the rails, well, marker and implant bands of the template, which the gdstk path draws for every cell |
-| uctox_hv__inv_1 | gdstk | n: A<br>p: A | n: 0:VGND 1:Y<br>p: 0:VPWR 1:Y | nfet A 1 x 0.55 um, pfet A 1 x 1.52 um | 0 of 9 | 1.58 | A 2, Y 2 | c4m-flexcell 0.4.7 reached our widths only at its canvas minimum, drew the rails on li1 inside the cell with no met1, put the pins off the 0.48 um grid and failed the kit's DRC at a 4.07 um row (doc/layout_paths.md), so every logic function is drawn by our gdstk engine from its networks |
-| uctox_hv__inv_1_5v | gdstk | n: A<br>p: A | n: 0:VGND 1:Y<br>p: 0:VPWR 1:Y | nfet A 1 x 0.55 um, pfet A 1 x 1.32 um | 0 of 9 | 1.98 | A 2, Y 2 | c4m-flexcell 0.4.7 reached our widths only at its canvas minimum, drew the rails on li1 inside the cell with no met1, put the pins off the 0.48 um grid and failed the kit's DRC at a 4.07 um row (doc/layout_paths.md), so every logic function is drawn by our gdstk engine from its networks |
-| uctox_hv__inv_2 | gdstk | n: A A<br>p: A A | n: 0:VGND 1:Y 2:VGND<br>p: 0:VPWR 1:Y 2:VPWR | nfet A 2 x 0.55 um, pfet A 2 x 1.6 um | 0 of 9 | 2.58 | A 2, Y 2 | c4m-flexcell 0.4.7 reached our widths only at its canvas minimum, drew the rails on li1 inside the cell with no met1, put the pins off the 0.48 um grid and failed the kit's DRC at a 4.07 um row (doc/layout_paths.md), so every logic function is drawn by our gdstk engine from its networks |
-| uctox_hv__inv_2_5v | gdstk | n: A A<br>p: A A | n: 0:VGND 1:Y 2:VGND<br>p: 0:VPWR 1:Y 2:VPWR | nfet A 2 x 0.55 um, pfet A 2 x 1.36 um | 0 of 9 | 3.03 | A 2, Y 2 | c4m-flexcell 0.4.7 reached our widths only at its canvas minimum, drew the rails on li1 inside the cell with no met1, put the pins off the 0.48 um grid and failed the kit's DRC at a 4.07 um row (doc/layout_paths.md), so every logic function is drawn by our gdstk engine from its networks |
-| uctox_hv__inv_4 | gdstk | n: A A A A<br>p: A A A A | n: 0:VGND 1:Y 2:VGND 3:Y 4:VGND<br>p: 0:VPWR 1:Y 2:VPWR 3:Y 4:VPWR | nfet A 4 x 0.55 um, pfet A 4 x 1.65 um | 1 of 9 | 2.48 | A 2, Y 5 | c4m-flexcell 0.4.7 reached our widths only at its canvas minimum, drew the rails on li1 inside the cell with no met1, put the pins off the 0.48 um grid and failed the kit's DRC at a 4.07 um row (doc/layout_paths.md), so every logic function is drawn by our gdstk engine from its networks |
-| uctox_hv__inv_4_5v | gdstk | n: A A A A<br>p: A A A - | n: 0:VGND 1:Y 2:VGND 3:Y 4:VGND<br>p: 0:VPWR 1:Y 2:VPWR 3:Y | nfet A 4 x 0.55 um, pfet A 3 x 1.8 um | 1 of 9 | 2.42 | A 2, Y 5 | c4m-flexcell 0.4.7 reached our widths only at its canvas minimum, drew the rails on li1 inside the cell with no met1, put the pins off the 0.48 um grid and failed the kit's DRC at a 4.07 um row (doc/layout_paths.md), so every logic function is drawn by our gdstk engine from its networks |
-| uctox_hv__inv_8 | gdstk | n: A A A A A A A A<br>p: A A A A A A A A | n: 0:VGND 1:Y 2:VGND 3:Y 4:VGND 5:Y 6:VGND 7:Y 8:VGND<br>p: 0:VPWR 1:Y 2:VPWR 3:Y 4:VPWR 5:Y 6:VPWR 7:Y 8:VPWR | nfet A 8 x 0.55 um, pfet A 8 x 1.71 um | 2 of 9 | 2.37 | A 2, Y 2 | c4m-flexcell 0.4.7 reached our widths only at its canvas minimum, drew the rails on li1 inside the cell with no met1, put the pins off the 0.48 um grid and failed the kit's DRC at a 4.07 um row (doc/layout_paths.md), so every logic function is drawn by our gdstk engine from its networks |
-| uctox_hv__inv_8_5v | gdstk | n: A A A A A A A A<br>p: A A A A A A - - | n: 0:VGND 1:Y 2:VGND 3:Y 4:VGND 5:Y 6:VGND 7:Y 8:VGND<br>p: 0:VPWR 1:Y 2:VPWR 3:Y 4:VPWR 5:Y 6:VPWR | nfet A 8 x 0.55 um, pfet A 6 x 1.83 um | 2 of 9 | 2.16 | A 2, Y 2 | c4m-flexcell 0.4.7 reached our widths only at its canvas minimum, drew the rails on li1 inside the cell with no met1, put the pins off the 0.48 um grid and failed the kit's DRC at a 4.07 um row (doc/layout_paths.md), so every logic function is drawn by our gdstk engine from its networks |
-| uctox_hv__nand2_1 | gdstk | n: B A A B<br>p: B A A B | n: 0:VGND 2:Y 4:VGND<br>p: 0:VPWR 1:Y 2:VPWR 3:Y 4:VPWR | nfet A 2 x 0.55 um, nfet B 2 x 0.44 um, pfet A 2 x 1.03 um, pfet B 2 x 1.03 um | 1 of 9 | 3.66 | A 2, B 2, Y 5 | c4m-flexcell 0.4.7 reached our widths only at its canvas minimum, drew the rails on li1 inside the cell with no met1, put the pins off the 0.48 um grid and failed the kit's DRC at a 4.07 um row (doc/layout_paths.md), so every logic function is drawn by our gdstk engine from its networks |
-| uctox_hv__nand2_1_5v | gdstk | n: B A A B<br>p: B A - - | n: 0:VGND 2:Y 4:VGND<br>p: 0:VPWR 1:Y 2:VPWR | nfet A 2 x 0.55 um, nfet B 2 x 0.44 um, pfet A 1 x 1.87 um, pfet B 1 x 1.87 um | 1 of 9 | 1.59 | A 4, B 2, Y 3 | c4m-flexcell 0.4.7 reached our widths only at its canvas minimum, drew the rails on li1 inside the cell with no met1, put the pins off the 0.48 um grid and failed the kit's DRC at a 4.07 um row (doc/layout_paths.md), so every logic function is drawn by our gdstk engine from its networks |
-| uctox_hv__nor2_1 | gdstk | n: B A - -<br>p: B A A B | n: 0:VGND 1:Y 2:VGND<br>p: 0:VPWR 2:Y 4:VPWR | nfet A 1 x 0.55 um, nfet B 1 x 0.55 um, pfet A 2 x 1.27 um, pfet B 2 x 0.98 um | 1 of 9 | 3.20 | A 4, B 2, Y 2 | c4m-flexcell 0.4.7 reached our widths only at its canvas minimum, drew the rails on li1 inside the cell with no met1, put the pins off the 0.48 um grid and failed the kit's DRC at a 4.07 um row (doc/layout_paths.md), so every logic function is drawn by our gdstk engine from its networks |
-| uctox_hv__nor2_1_5v | gdstk | n: B A - -<br>p: B A A B | n: 0:VGND 1:Y 2:VGND<br>p: 0:VPWR 2:Y 4:VPWR | nfet A 1 x 0.55 um, nfet B 1 x 0.55 um, pfet A 2 x 1.05 um, pfet B 2 x 0.81 um | 1 of 9 | 3.62 | A 4, B 2, Y 2 | c4m-flexcell 0.4.7 reached our widths only at its canvas minimum, drew the rails on li1 inside the cell with no met1, put the pins off the 0.48 um grid and failed the kit's DRC at a 4.07 um row (doc/layout_paths.md), so every logic function is drawn by our gdstk engine from its networks |
-| uctox_hv__tapvpwrvgnd_1 | gdstk |  |  |  |  |  |  | the tap must abut the logic cells with the same rails, implant bands and marker, which flexcell's canvas could not hold |
+| cell | path | gate order | contacted columns | fingers | wiring | blocked met1 tracks | poly squares to the farthest finger | access points on the grid | reason |
+|---|---|---|---|---|---|---|---|---|---|
+| uctox_hv__a21oi_1 | gdstk | n: A2 A1 A1 A2 B1 -<br>p: A2 A1 A1 A2 B1 B1 | n: 0:VGND 2:Y 4:VGND 5:Y<br>p: 0:n2 1:VPWR 2:n2 3:VPWR 4:n2 5:Y 6:n2 | nfet A1 2 x 0.52 um, nfet A2 2 x 0.42 um, nfet B1 1 x 0.52 um, pfet B1 2 x 1.24 um, pfet A1 2 x 1.24 um, pfet A2 2 x 1.24 um | grid router | 2 of 9 | 3.27 | A1 3, A2 3, B1 2, Y 4 | c4m-flexcell 0.4.7 reached our widths only at its canvas minimum, drew the rails on li1 inside the cell with no met1, put the pins off the 0.48 um grid and failed the kit's DRC at a 4.07 um row (doc/layout_paths.md), so every logic function is drawn by our gdstk engine from its networks |
+| uctox_hv__a21oi_1_5v | gdstk | n: A2 A1 A1 A2 B1 -<br>p: A2 A1 A1 A2 B1 B1 | n: 0:VGND 2:Y 4:VGND 5:Y<br>p: 0:n2 1:VPWR 2:n2 3:VPWR 4:n2 5:Y 6:n2 | nfet A1 2 x 0.52 um, nfet A2 2 x 0.42 um, nfet B1 1 x 0.52 um, pfet B1 2 x 1.07 um, pfet A1 2 x 1.07 um, pfet A2 2 x 1.07 um | grid router | 1 of 9 | 3.59 | A1 2, A2 9, B1 3, Y 4 | c4m-flexcell 0.4.7 reached our widths only at its canvas minimum, drew the rails on li1 inside the cell with no met1, put the pins off the 0.48 um grid and failed the kit's DRC at a 4.07 um row (doc/layout_paths.md), so every logic function is drawn by our gdstk engine from its networks |
+| uctox_hv__a21oi_2 | gdstk | n: A2 A1 A1 A2 B1 -<br>p: A2 A1 A1 A2 B1 B1 | n: 0:VGND 2:Y 4:VGND 5:Y<br>p: 0:n2 1:VPWR 2:n2 3:VPWR 4:n2 5:Y 6:n2 | nfet A1 2 x 0.55 um, nfet A2 2 x 0.44 um, nfet B1 1 x 0.55 um, pfet B1 2 x 1.32 um, pfet A1 2 x 1.32 um, pfet A2 2 x 1.32 um | grid router | 2 of 9 | 3.12 | A1 2, A2 3, B1 2, Y 13 | c4m-flexcell 0.4.7 reached our widths only at its canvas minimum, drew the rails on li1 inside the cell with no met1, put the pins off the 0.48 um grid and failed the kit's DRC at a 4.07 um row (doc/layout_paths.md), so every logic function is drawn by our gdstk engine from its networks |
+| uctox_hv__a21oi_2_5v | gdstk | n: A2 A1 A1 A2 B1 -<br>p: A2 A1 A1 A2 B1 B1 | n: 0:VGND 2:Y 4:VGND 5:Y<br>p: 0:n2 1:VPWR 2:n2 3:VPWR 4:n2 5:Y 6:n2 | nfet A1 2 x 0.55 um, nfet A2 2 x 0.44 um, nfet B1 1 x 0.55 um, pfet B1 2 x 1.13 um, pfet A1 2 x 1.13 um, pfet A2 2 x 1.13 um | grid router | 2 of 9 | 3.48 | A1 3, A2 11, B1 2, Y 10 | c4m-flexcell 0.4.7 reached our widths only at its canvas minimum, drew the rails on li1 inside the cell with no met1, put the pins off the 0.48 um grid and failed the kit's DRC at a 4.07 um row (doc/layout_paths.md), so every logic function is drawn by our gdstk engine from its networks |
+| uctox_hv__buf_2 | gdstk | n: A A_N A_N<br>p: A A_N A_N | n: 0:A_N 1:VGND 2:X 3:VGND<br>p: 0:A_N 1:VPWR 2:X 3:VPWR | nfet A 1 x 0.42 um, pfet A 1 x 1.16 um, nfet A_N 2 x 0.55 um, pfet A_N 2 x 1.15 um | net shapes | 0 of 9 | 3.43 | A 2, X 2 | c4m-flexcell 0.4.7 reached our widths only at its canvas minimum, drew the rails on li1 inside the cell with no met1, put the pins off the 0.48 um grid and failed the kit's DRC at a 4.07 um row (doc/layout_paths.md), so every logic function is drawn by our gdstk engine from its networks |
+| uctox_hv__buf_2_5v | gdstk | n: A A_N A_N<br>p: A A_N A_N | n: 0:A_N 1:VGND 2:X 3:VGND<br>p: 0:A_N 1:VPWR 2:X 3:VPWR | nfet A 1 x 0.42 um, pfet A 1 x 1.01 um, nfet A_N 2 x 0.55 um, pfet A_N 2 x 1.02 um | net shapes | 0 of 9 | 3.68 | A 2, X 2 | c4m-flexcell 0.4.7 reached our widths only at its canvas minimum, drew the rails on li1 inside the cell with no met1, put the pins off the 0.48 um grid and failed the kit's DRC at a 4.07 um row (doc/layout_paths.md), so every logic function is drawn by our gdstk engine from its networks |
+| uctox_hv__buf_4 | gdstk | n: A A_N A_N A_N A_N<br>p: A A_N A_N A_N - | n: 0:A_N 1:VGND 2:X 3:VGND 4:X 5:VGND<br>p: 0:A_N 1:VPWR 2:X 3:VPWR 4:X | nfet A 1 x 0.55 um, pfet A 1 x 1.52 um, nfet A_N 4 x 0.55 um, pfet A_N 3 x 1.67 um | net shapes | 1 of 9 | 2.68 | A 2, X 4 | c4m-flexcell 0.4.7 reached our widths only at its canvas minimum, drew the rails on li1 inside the cell with no met1, put the pins off the 0.48 um grid and failed the kit's DRC at a 4.07 um row (doc/layout_paths.md), so every logic function is drawn by our gdstk engine from its networks |
+| uctox_hv__buf_4_5v | gdstk | n: A A_N A_N A_N A_N<br>p: A A_N A_N A_N - | n: 0:A_N 1:VGND 2:X 3:VGND 4:X 5:VGND<br>p: 0:A_N 1:VPWR 2:X 3:VPWR 4:X | nfet A 1 x 0.55 um, pfet A 1 x 1.32 um, nfet A_N 4 x 0.55 um, pfet A_N 3 x 1.47 um | net shapes | 1 of 9 | 3.08 | A 2, X 4 | c4m-flexcell 0.4.7 reached our widths only at its canvas minimum, drew the rails on li1 inside the cell with no met1, put the pins off the 0.48 um grid and failed the kit's DRC at a 4.07 um row (doc/layout_paths.md), so every logic function is drawn by our gdstk engine from its networks |
+| uctox_hv__conb_1 | gdstk | n: - HI<br>p: LO - | n: 1:LO 2:VGND<br>p: 0:VPWR 1:HI | pfet LO 1 x 1.43 um, nfet HI 1 x 0.55 um | net shapes | 0 of 9 | 1.76 | HI 2, LO 2 | c4m-flexcell 0.4.7 reached our widths only at its canvas minimum, drew the rails on li1 inside the cell with no met1, put the pins off the 0.48 um grid and failed the kit's DRC at a 4.07 um row (doc/layout_paths.md), so every logic function is drawn by our gdstk engine from its networks |
+| uctox_hv__decap_12 | gdstk | n: HI0 HI2 HI2 HI4<br>p: LO1 LO1 LO3 LO3 | n: 0:VGND 1:LO1 2:VGND 3:LO3 4:VGND<br>p: 0:HI0 1:VPWR 2:HI2 3:VPWR 4:HI4 | pfet LO1 1 x 1.87 um, nfet HI0 1 x 0.55 um, pfet LO1 1 x 1.87 um, nfet HI2 1 x 0.55 um, pfet LO3 1 x 1.87 um, nfet HI2 1 x 0.55 um, pfet LO3 1 x 1.87 um, nfet HI4 1 x 0.55 um | net shapes | 0 of 9 | 0.45 |  | c4m-flexcell 0.4.7 reached our widths only at its canvas minimum, drew the rails on li1 inside the cell with no met1, put the pins off the 0.48 um grid and failed the kit's DRC at a 4.07 um row (doc/layout_paths.md), so every logic function is drawn by our gdstk engine from its networks |
+| uctox_hv__decap_4 | gdstk | n: HI0<br>p: LO1 | n: 0:LO1 1:VGND<br>p: 0:VPWR 1:HI0 | pfet LO1 1 x 1.87 um, nfet HI0 1 x 0.55 um | net shapes | 0 of 9 | 0.45 |  | c4m-flexcell 0.4.7 reached our widths only at its canvas minimum, drew the rails on li1 inside the cell with no met1, put the pins off the 0.48 um grid and failed the kit's DRC at a 4.07 um row (doc/layout_paths.md), so every logic function is drawn by our gdstk engine from its networks |
+| uctox_hv__decap_8 | gdstk | n: HI0 HI2<br>p: LO1 LO1 | n: 0:VGND 1:LO1 2:VGND<br>p: 0:HI0 1:VPWR 2:HI2 | pfet LO1 1 x 1.87 um, nfet HI0 1 x 0.55 um, pfet LO1 1 x 1.87 um, nfet HI2 1 x 0.55 um | net shapes | 0 of 9 | 0.42 |  | c4m-flexcell 0.4.7 reached our widths only at its canvas minimum, drew the rails on li1 inside the cell with no met1, put the pins off the 0.48 um grid and failed the kit's DRC at a 4.07 um row (doc/layout_paths.md), so every logic function is drawn by our gdstk engine from its networks |
+| uctox_hv__fill_1 | gdstk |  |  |  |  |  |  |  | a fill cell holds only the rails, well, marker and implant bands of the template, which the gdstk path draws for every cell |
+| uctox_hv__fill_2 | gdstk |  |  |  |  |  |  |  | a fill cell holds only the rails, well, marker and implant bands of the template, which the gdstk path draws for every cell |
+| uctox_hv__fill_3 | gdstk |  |  |  |  |  |  |  | a fill cell holds only the rails, well, marker and implant bands of the template, which the gdstk path draws for every cell |
+| uctox_hv__fill_4 | gdstk |  |  |  |  |  |  |  | a fill cell holds only the rails, well, marker and implant bands of the template, which the gdstk path draws for every cell |
+| uctox_hv__fill_8 | gdstk |  |  |  |  |  |  |  | a fill cell holds only the rails, well, marker and implant bands of the template, which the gdstk path draws for every cell |
+| uctox_hv__inv_1 | gdstk | n: A<br>p: A | n: 0:VGND 1:Y<br>p: 0:VPWR 1:Y | nfet A 1 x 0.55 um, pfet A 1 x 1.52 um | net shapes | 0 of 9 | 1.58 | A 2, Y 2 | c4m-flexcell 0.4.7 reached our widths only at its canvas minimum, drew the rails on li1 inside the cell with no met1, put the pins off the 0.48 um grid and failed the kit's DRC at a 4.07 um row (doc/layout_paths.md), so every logic function is drawn by our gdstk engine from its networks |
+| uctox_hv__inv_1_5v | gdstk | n: A<br>p: A | n: 0:VGND 1:Y<br>p: 0:VPWR 1:Y | nfet A 1 x 0.55 um, pfet A 1 x 1.32 um | net shapes | 0 of 9 | 1.98 | A 2, Y 2 | c4m-flexcell 0.4.7 reached our widths only at its canvas minimum, drew the rails on li1 inside the cell with no met1, put the pins off the 0.48 um grid and failed the kit's DRC at a 4.07 um row (doc/layout_paths.md), so every logic function is drawn by our gdstk engine from its networks |
+| uctox_hv__inv_2 | gdstk | n: A A<br>p: A A | n: 0:VGND 1:Y 2:VGND<br>p: 0:VPWR 1:Y 2:VPWR | nfet A 2 x 0.55 um, pfet A 2 x 1.6 um | net shapes | 0 of 9 | 2.58 | A 2, Y 2 | c4m-flexcell 0.4.7 reached our widths only at its canvas minimum, drew the rails on li1 inside the cell with no met1, put the pins off the 0.48 um grid and failed the kit's DRC at a 4.07 um row (doc/layout_paths.md), so every logic function is drawn by our gdstk engine from its networks |
+| uctox_hv__inv_2_5v | gdstk | n: A A<br>p: A A | n: 0:VGND 1:Y 2:VGND<br>p: 0:VPWR 1:Y 2:VPWR | nfet A 2 x 0.55 um, pfet A 2 x 1.36 um | net shapes | 0 of 9 | 3.03 | A 2, Y 2 | c4m-flexcell 0.4.7 reached our widths only at its canvas minimum, drew the rails on li1 inside the cell with no met1, put the pins off the 0.48 um grid and failed the kit's DRC at a 4.07 um row (doc/layout_paths.md), so every logic function is drawn by our gdstk engine from its networks |
+| uctox_hv__inv_4 | gdstk | n: A A A A<br>p: A A A A | n: 0:VGND 1:Y 2:VGND 3:Y 4:VGND<br>p: 0:VPWR 1:Y 2:VPWR 3:Y 4:VPWR | nfet A 4 x 0.55 um, pfet A 4 x 1.65 um | net shapes | 1 of 9 | 2.48 | A 2, Y 5 | c4m-flexcell 0.4.7 reached our widths only at its canvas minimum, drew the rails on li1 inside the cell with no met1, put the pins off the 0.48 um grid and failed the kit's DRC at a 4.07 um row (doc/layout_paths.md), so every logic function is drawn by our gdstk engine from its networks |
+| uctox_hv__inv_4_5v | gdstk | n: A A A A<br>p: A A A - | n: 0:VGND 1:Y 2:VGND 3:Y 4:VGND<br>p: 0:VPWR 1:Y 2:VPWR 3:Y | nfet A 4 x 0.55 um, pfet A 3 x 1.8 um | net shapes | 1 of 9 | 2.42 | A 2, Y 5 | c4m-flexcell 0.4.7 reached our widths only at its canvas minimum, drew the rails on li1 inside the cell with no met1, put the pins off the 0.48 um grid and failed the kit's DRC at a 4.07 um row (doc/layout_paths.md), so every logic function is drawn by our gdstk engine from its networks |
+| uctox_hv__inv_8 | gdstk | n: A A A A A A A A<br>p: A A A A A A A A | n: 0:VGND 1:Y 2:VGND 3:Y 4:VGND 5:Y 6:VGND 7:Y 8:VGND<br>p: 0:VPWR 1:Y 2:VPWR 3:Y 4:VPWR 5:Y 6:VPWR 7:Y 8:VPWR | nfet A 8 x 0.55 um, pfet A 8 x 1.71 um | net shapes | 2 of 9 | 2.37 | A 2, Y 2 | c4m-flexcell 0.4.7 reached our widths only at its canvas minimum, drew the rails on li1 inside the cell with no met1, put the pins off the 0.48 um grid and failed the kit's DRC at a 4.07 um row (doc/layout_paths.md), so every logic function is drawn by our gdstk engine from its networks |
+| uctox_hv__inv_8_5v | gdstk | n: A A A A A A A A<br>p: A A A A A A - - | n: 0:VGND 1:Y 2:VGND 3:Y 4:VGND 5:Y 6:VGND 7:Y 8:VGND<br>p: 0:VPWR 1:Y 2:VPWR 3:Y 4:VPWR 5:Y 6:VPWR | nfet A 8 x 0.55 um, pfet A 6 x 1.83 um | net shapes | 2 of 9 | 2.16 | A 2, Y 2 | c4m-flexcell 0.4.7 reached our widths only at its canvas minimum, drew the rails on li1 inside the cell with no met1, put the pins off the 0.48 um grid and failed the kit's DRC at a 4.07 um row (doc/layout_paths.md), so every logic function is drawn by our gdstk engine from its networks |
+| uctox_hv__nand2_1 | gdstk | n: B A<br>p: B A | n: 0:VGND 2:Y<br>p: 0:VPWR 1:Y 2:VPWR | nfet A 1 x 0.55 um, nfet B 1 x 0.44 um, pfet A 1 x 0.89 um, pfet B 1 x 0.89 um | net shapes | 0 of 9 | 2.84 | A 2, B 2, Y 3 | c4m-flexcell 0.4.7 reached our widths only at its canvas minimum, drew the rails on li1 inside the cell with no met1, put the pins off the 0.48 um grid and failed the kit's DRC at a 4.07 um row (doc/layout_paths.md), so every logic function is drawn by our gdstk engine from its networks |
+| uctox_hv__nand2_1_5v | gdstk | n: B A<br>p: B A | n: 0:VGND 2:Y<br>p: 0:VPWR 1:Y 2:VPWR | nfet A 1 x 0.55 um, nfet B 1 x 0.44 um, pfet A 1 x 0.87 um, pfet B 1 x 0.87 um | net shapes | 0 of 9 | 2.88 | A 2, B 2, Y 3 | c4m-flexcell 0.4.7 reached our widths only at its canvas minimum, drew the rails on li1 inside the cell with no met1, put the pins off the 0.48 um grid and failed the kit's DRC at a 4.07 um row (doc/layout_paths.md), so every logic function is drawn by our gdstk engine from its networks |
+| uctox_hv__nand2_2 | gdstk | n: B A A B<br>p: B A A B | n: 0:VGND 2:Y 4:VGND<br>p: 0:VPWR 1:Y 2:VPWR 3:Y 4:VPWR | nfet A 2 x 0.55 um, nfet B 2 x 0.44 um, pfet A 2 x 0.96 um, pfet B 2 x 0.96 um | net shapes | 1 of 9 | 3.80 | A 3, B 2, Y 5 | c4m-flexcell 0.4.7 reached our widths only at its canvas minimum, drew the rails on li1 inside the cell with no met1, put the pins off the 0.48 um grid and failed the kit's DRC at a 4.07 um row (doc/layout_paths.md), so every logic function is drawn by our gdstk engine from its networks |
+| uctox_hv__nand2_2_5v | gdstk | n: B A A B<br>p: B A - - | n: 0:VGND 2:Y 4:VGND<br>p: 0:VPWR 1:Y 2:VPWR | nfet A 2 x 0.55 um, nfet B 2 x 0.44 um, pfet A 1 x 1.82 um, pfet B 1 x 1.82 um | net shapes | 1 of 9 | 2.38 | A 3, B 2, Y 3 | c4m-flexcell 0.4.7 reached our widths only at its canvas minimum, drew the rails on li1 inside the cell with no met1, put the pins off the 0.48 um grid and failed the kit's DRC at a 4.07 um row (doc/layout_paths.md), so every logic function is drawn by our gdstk engine from its networks |
+| uctox_hv__nor2_1 | gdstk | n: B A - -<br>p: B A A B | n: 0:VGND 1:Y 2:VGND<br>p: 0:VPWR 2:Y 4:VPWR | nfet A 1 x 0.55 um, nfet B 1 x 0.55 um, pfet A 2 x 1.39 um, pfet B 2 x 0.92 um | net shapes | 1 of 9 | 2.97 | A 4, B 2, Y 2 | c4m-flexcell 0.4.7 reached our widths only at its canvas minimum, drew the rails on li1 inside the cell with no met1, put the pins off the 0.48 um grid and failed the kit's DRC at a 4.07 um row (doc/layout_paths.md), so every logic function is drawn by our gdstk engine from its networks |
+| uctox_hv__nor2_1_5v | gdstk | n: B A - -<br>p: B A A B | n: 0:VGND 1:Y 2:VGND<br>p: 0:VPWR 2:Y 4:VPWR | nfet A 1 x 0.55 um, nfet B 1 x 0.55 um, pfet A 2 x 1.16 um, pfet B 2 x 0.77 um | net shapes | 1 of 9 | 3.41 | A 4, B 2, Y 2 | c4m-flexcell 0.4.7 reached our widths only at its canvas minimum, drew the rails on li1 inside the cell with no met1, put the pins off the 0.48 um grid and failed the kit's DRC at a 4.07 um row (doc/layout_paths.md), so every logic function is drawn by our gdstk engine from its networks |
+| uctox_hv__nor2_2 | gdstk | n: B A - - B A<br>p: B A A B B A | n: 0:VGND 1:Y 2:VGND 4:Y 5:VGND 6:Y<br>p: 0:VPWR 2:Y 4:VPWR 6:Y | nfet A 2 x 0.55 um, nfet B 2 x 0.55 um, pfet A 3 x 1.82 um, pfet B 3 x 1.21 um | net shapes | 2 of 9 | 3.33 | A 4, B 2, Y 10 | c4m-flexcell 0.4.7 reached our widths only at its canvas minimum, drew the rails on li1 inside the cell with no met1, put the pins off the 0.48 um grid and failed the kit's DRC at a 4.07 um row (doc/layout_paths.md), so every logic function is drawn by our gdstk engine from its networks |
+| uctox_hv__nor2_2_5v | gdstk | n: B A - - B A<br>p: B A A B B A | n: 0:VGND 1:Y 2:VGND 4:Y 5:VGND 6:Y<br>p: 0:VPWR 2:Y 4:VPWR 6:Y | nfet A 2 x 0.55 um, nfet B 2 x 0.55 um, pfet A 3 x 1.53 um, pfet B 3 x 1.02 um | net shapes | 2 of 9 | 3.69 | A 4, B 2, Y 10 | c4m-flexcell 0.4.7 reached our widths only at its canvas minimum, drew the rails on li1 inside the cell with no met1, put the pins off the 0.48 um grid and failed the kit's DRC at a 4.07 um row (doc/layout_paths.md), so every logic function is drawn by our gdstk engine from its networks |
+| uctox_hv__tapvpwrvgnd_1 | gdstk |  |  |  |  |  |  |  | the tap must abut the logic cells with the same rails, implant bands and marker, which flexcell's canvas could not hold |

@@ -17,8 +17,8 @@ The x position is the centre of the mcon-sized access square that each signal pi
 
 | pin | direction | layer | x (um) | C at tt_025C_3v30 (fF) | C at ss_100C_3v00 (fF) | C at tt_025C_5v00 (fF) | C at ss_100C_4v50 (fF) | C at ff_n40C_3v60 (fF) | C at ff_n40C_5v50 (fF) |
 |---|---|---|---|---|---|---|---|---|---|
-| A | input | li1 | 2.160 | 6.825 | 6.704 | 7.039 | 6.917 | 6.963 | 7.173 |
-| B | input | li1 | 0.720 | 7.005 | 6.896 | 7.225 | 7.113 | 7.129 | 7.347 |
+| A | input | li1 | 1.680 | 3.28 | 3.223 | 3.374 | 3.317 | 3.344 | 3.436 |
+| B | input | li1 | 0.720 | 2.984 | 2.934 | 3.082 | 3.03 | 3.041 | 3.138 |
 | VGND | inout | met1 |  |  |  |  |  |  |  |
 | VNB | inout | pwell |  |  |  |  |  |  |  |
 | VPB | inout | nwell |  |  |  |  |  |  |  |
@@ -29,24 +29,24 @@ The x position is the centre of the mcon-sized access square that each signal pi
 
 | figure | value |
 |---|---|
-| LEF SIZE | 3.84 um by 4.07 um |
-| sites | 8 of uctox_hv_site (0.48 um by 4.07 um) |
-| area | 15.6288 um² |
+| LEF SIZE | 2.4 um by 4.07 um |
+| sites | 5 of uctox_hv_site (0.48 um by 4.07 um) |
+| area | 9.768 um² |
 
 ## Devices
 
 | figure | value |
 |---|---|
-| P/N ratio | 3.745, recorded by make size in the sizing record (views/sizing.yaml) |
+| P/N ratio | 1.618, recorded by make size in the sizing record (views/sizing.yaml) |
 | drawing path | gdstk |
 | reason | c4m-flexcell 0.4.7 reached our widths only at its canvas minimum, drew the rails on li1 inside the cell with no met1, put the pins off the 0.48 um grid and failed the kit's DRC at a 4.07 um row (doc/layout_paths.md), so every logic function is drawn by our gdstk engine from its networks |
 
 | device | gate | fingers | W per finger (um) | total W (um) | L (um) |
 |---|---|---|---|---|---|
-| sky130_fd_pr__nfet_g5v0d10v5 | A | 2 | 0.550 | 1.100 | 0.500 |
-| sky130_fd_pr__nfet_g5v0d10v5 | B | 2 | 0.440 | 0.880 | 0.500 |
-| sky130_fd_pr__pfet_g5v0d10v5 | A | 2 | 1.030 | 2.060 | 0.500 |
-| sky130_fd_pr__pfet_g5v0d10v5 | B | 2 | 1.030 | 2.060 | 0.500 |
+| sky130_fd_pr__nfet_g5v0d10v5 | A | 1 | 0.550 | 0.550 | 0.500 |
+| sky130_fd_pr__nfet_g5v0d10v5 | B | 1 | 0.440 | 0.440 | 0.500 |
+| sky130_fd_pr__pfet_g5v0d10v5 | A | 1 | 0.890 | 0.890 | 0.500 |
+| sky130_fd_pr__pfet_g5v0d10v5 | B | 1 | 0.890 | 0.890 | 0.500 |
 
 ## Timing and power
 
@@ -54,29 +54,29 @@ Every figure is the value printed in the corner's Liberty at the middle point, 0
 
 | corner | arc | rise delay (ns) | fall delay (ns) | rise transition (ns) | fall transition (ns) | rise energy (pJ) | fall energy (pJ) |
 |---|---|---|---|---|---|---|---|
-| tt_025C_3v30 | A -> Y | 0.24898 | 0.26234 | 0.20636 | 0.25189 | 0.0758429 | -0.00648803 |
-| tt_025C_3v30 | B -> Y | 0.26167 | 0.24955 | 0.21645 | 0.24298 | 0.0914724 | -0.00893122 |
-| ss_100C_3v00 | A -> Y | 0.30332 | 0.36245 | 0.24902 | 0.34187 | 0.0578465 | -0.00832198 |
-| ss_100C_3v00 | B -> Y | 0.31770 | 0.36010 | 0.26345 | 0.33725 | 0.0707252 | -0.0099763 |
-| tt_025C_5v00 | A -> Y | 0.18036 | 0.20760 | 0.18237 | 0.21467 | 0.258044 | 0.0531471 |
-| tt_025C_5v00 | B -> Y | 0.19155 | 0.19344 | 0.19448 | 0.20807 | 0.297611 | 0.046239 |
-| ss_100C_4v50 | A -> Y | 0.21568 | 0.26924 | 0.21120 | 0.26755 | 0.168975 | 0.00932513 |
-| ss_100C_4v50 | B -> Y | 0.22707 | 0.25720 | 0.22468 | 0.26120 | 0.198549 | 0.00297821 |
-| ff_n40C_3v60 | A -> Y | 0.20503 | 0.19788 | 0.17328 | 0.20244 | 0.10574 | 0.00326319 |
-| ff_n40C_3v60 | B -> Y | 0.21649 | 0.18318 | 0.18209 | 0.19354 | 0.125107 | 0.000651852 |
-| ff_n40C_5v50 | A -> Y | 0.15228 | 0.17379 | 0.16416 | 0.18232 | 0.404355 | 0.146392 |
-| ff_n40C_5v50 | B -> Y | 0.16418 | 0.15991 | 0.17538 | 0.17808 | 0.459241 | 0.138808 |
+| tt_025C_3v30 | A -> Y | 0.37505 | 0.38665 | 0.34022 | 0.39418 | 0.0361856 | -0.00364714 |
+| tt_025C_3v30 | B -> Y | 0.38484 | 0.37371 | 0.35415 | 0.38997 | 0.0429734 | -0.00395666 |
+| ss_100C_3v00 | A -> Y | 0.46533 | 0.54489 | 0.45134 | 0.57857 | 0.0285819 | -0.0037052 |
+| ss_100C_3v00 | B -> Y | 0.47863 | 0.54282 | 0.47098 | 0.57863 | 0.0341239 | -0.00383804 |
+| tt_025C_5v00 | A -> Y | 0.28223 | 0.30060 | 0.27097 | 0.31982 | 0.114218 | 0.0151612 |
+| tt_025C_5v00 | B -> Y | 0.28992 | 0.28245 | 0.28261 | 0.31222 | 0.131042 | 0.0135328 |
+| ss_100C_4v50 | A -> Y | 0.33823 | 0.39384 | 0.33295 | 0.42539 | 0.0777075 | 0.000194672 |
+| ss_100C_4v50 | B -> Y | 0.34621 | 0.38182 | 0.34830 | 0.42166 | 0.0905551 | -0.00112292 |
+| ff_n40C_3v60 | A -> Y | 0.30953 | 0.29601 | 0.26793 | 0.30084 | 0.0483403 | -0.00083061 |
+| ff_n40C_3v60 | B -> Y | 0.31765 | 0.27659 | 0.27782 | 0.29213 | 0.0566939 | -0.00115268 |
+| ff_n40C_5v50 | A -> Y | 0.23974 | 0.24528 | 0.23209 | 0.26381 | 0.175699 | 0.0506141 |
+| ff_n40C_5v50 | B -> Y | 0.24784 | 0.22730 | 0.24136 | 0.25494 | 0.198767 | 0.0482984 |
 
 Leakage is the Liberty's cell_leakage_power, the mean over the input states.
 
 | corner | leakage (nW) |
 |---|---|
-| tt_025C_3v30 | 0.0110868 |
-| ss_100C_3v00 | 0.126616 |
-| tt_025C_5v00 | 0.0285251 |
-| ss_100C_4v50 | 0.281767 |
-| ff_n40C_3v60 | 0.000451514 |
-| ff_n40C_5v50 | 0.00563659 |
+| tt_025C_3v30 | 0.00554447 |
+| ss_100C_3v00 | 0.0640976 |
+| tt_025C_5v00 | 0.0141508 |
+| ss_100C_4v50 | 0.141855 |
+| ff_n40C_3v60 | 0.000225573 |
+| ff_n40C_5v50 | 0.0028112 |
 
 ## Skew
 
@@ -84,8 +84,8 @@ Skew is |tplh - tphl| over their mean, worst over the arcs, with tplh and tphl r
 
 | corner | worst arc | tplh (ns) | tphl (ns) | skew (%) |
 |---|---|---|---|---|
-| tt_025C_3v30 | A -> Y | 0.24898 | 0.26234 | 5.23 |
-| tt_025C_5v00 | A -> Y | 0.18036 | 0.20760 | 14.04 |
+| tt_025C_3v30 | A -> Y | 0.37505 | 0.38665 | 3.05 |
+| tt_025C_5v00 | A -> Y | 0.28223 | 0.30060 | 6.30 |
 
 ## Layout
 
@@ -100,10 +100,10 @@ Its delays are taken at the table point nearest by ratio to our middle point, th
 
 | figure | sky130_fd_sc_hd__nand2_1 | uctox_hv__nand2_1 at tt_025C_3v30 |
 |---|---|---|
-| area (um²) | 3.7536 | 15.6288 |
-| A capacitance (fF) | 2.315 | 6.825 |
-| B capacitance (fF) | 2.324 | 7.005 |
-| A -> Y rise delay (ns) | 0.2916911 | 0.24898 |
-| A -> Y fall delay (ns) | 0.237011 | 0.26234 |
-| B -> Y rise delay (ns) | 0.299358 | 0.26167 |
-| B -> Y fall delay (ns) | 0.2319962 | 0.24955 |
+| area (um²) | 3.7536 | 9.768 |
+| A capacitance (fF) | 2.315 | 3.28 |
+| B capacitance (fF) | 2.324 | 2.984 |
+| A -> Y rise delay (ns) | 0.2916911 | 0.37505 |
+| A -> Y fall delay (ns) | 0.237011 | 0.38665 |
+| B -> Y rise delay (ns) | 0.299358 | 0.38484 |
+| B -> Y fall delay (ns) | 0.2319962 | 0.37371 |

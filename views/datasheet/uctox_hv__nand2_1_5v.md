@@ -17,8 +17,8 @@ The x position is the centre of the mcon-sized access square that each signal pi
 
 | pin | direction | layer | x (um) | C at tt_025C_3v30 (fF) | C at ss_100C_3v00 (fF) | C at tt_025C_5v00 (fF) | C at ss_100C_4v50 (fF) | C at ff_n40C_3v60 (fF) | C at ff_n40C_5v50 (fF) |
 |---|---|---|---|---|---|---|---|---|---|
-| A | input | li1 | 2.640 | 6.048 | 5.93 | 6.251 | 6.133 | 6.181 | 6.379 |
-| B | input | li1 | 0.720 | 5.868 | 5.763 | 6.076 | 5.969 | 5.987 | 6.193 |
+| A | input | li1 | 1.680 | 3.252 | 3.197 | 3.345 | 3.289 | 3.316 | 3.406 |
+| B | input | li1 | 0.720 | 2.957 | 2.908 | 3.053 | 3.002 | 3.013 | 3.108 |
 | VGND | inout | met1 |  |  |  |  |  |  |  |
 | VNB | inout | pwell |  |  |  |  |  |  |  |
 | VPB | inout | nwell |  |  |  |  |  |  |  |
@@ -29,24 +29,24 @@ The x position is the centre of the mcon-sized access square that each signal pi
 
 | figure | value |
 |---|---|
-| LEF SIZE | 3.84 um by 4.07 um |
-| sites | 8 of uctox_hv_site (0.48 um by 4.07 um) |
-| area | 15.6288 um² |
+| LEF SIZE | 2.4 um by 4.07 um |
+| sites | 5 of uctox_hv_site (0.48 um by 4.07 um) |
+| area | 9.768 um² |
 
 ## Devices
 
 | figure | value |
 |---|---|
-| P/N ratio | 3.4, recorded by make size in the sizing record (views/sizing.yaml) |
+| P/N ratio | 1.582, recorded by make size in the sizing record (views/sizing.yaml) |
 | drawing path | gdstk |
 | reason | c4m-flexcell 0.4.7 reached our widths only at its canvas minimum, drew the rails on li1 inside the cell with no met1, put the pins off the 0.48 um grid and failed the kit's DRC at a 4.07 um row (doc/layout_paths.md), so every logic function is drawn by our gdstk engine from its networks |
 
 | device | gate | fingers | W per finger (um) | total W (um) | L (um) |
 |---|---|---|---|---|---|
-| sky130_fd_pr__nfet_g5v0d10v5 | A | 2 | 0.550 | 1.100 | 0.500 |
-| sky130_fd_pr__nfet_g5v0d10v5 | B | 2 | 0.440 | 0.880 | 0.500 |
-| sky130_fd_pr__pfet_g5v0d10v5 | A | 1 | 1.870 | 1.870 | 0.500 |
-| sky130_fd_pr__pfet_g5v0d10v5 | B | 1 | 1.870 | 1.870 | 0.500 |
+| sky130_fd_pr__nfet_g5v0d10v5 | A | 1 | 0.550 | 0.550 | 0.500 |
+| sky130_fd_pr__nfet_g5v0d10v5 | B | 1 | 0.440 | 0.440 | 0.500 |
+| sky130_fd_pr__pfet_g5v0d10v5 | A | 1 | 0.870 | 0.870 | 0.500 |
+| sky130_fd_pr__pfet_g5v0d10v5 | B | 1 | 0.870 | 0.870 | 0.500 |
 
 ## Timing and power
 
@@ -54,29 +54,29 @@ Every figure is the value printed in the corner's Liberty at the middle point, 0
 
 | corner | arc | rise delay (ns) | fall delay (ns) | rise transition (ns) | fall transition (ns) | rise energy (pJ) | fall energy (pJ) |
 |---|---|---|---|---|---|---|---|
-| tt_025C_3v30 | A -> Y | 0.26287 | 0.25284 | 0.21244 | 0.24814 | 0.0649787 | -0.00520664 |
-| tt_025C_3v30 | B -> Y | 0.27645 | 0.24058 | 0.22381 | 0.23851 | 0.0813763 | -0.00823169 |
-| ss_100C_3v00 | A -> Y | 0.31608 | 0.35109 | 0.25543 | 0.33437 | 0.0491571 | -0.00695753 |
-| ss_100C_3v00 | B -> Y | 0.33130 | 0.34876 | 0.27136 | 0.32889 | 0.0626996 | -0.00909812 |
-| tt_025C_5v00 | A -> Y | 0.18467 | 0.19753 | 0.19611 | 0.21205 | 0.246844 | 0.052338 |
-| tt_025C_5v00 | B -> Y | 0.19694 | 0.18391 | 0.20880 | 0.20529 | 0.287633 | 0.0437581 |
-| ss_100C_4v50 | A -> Y | 0.22278 | 0.25890 | 0.21779 | 0.26333 | 0.152605 | 0.0113213 |
-| ss_100C_4v50 | B -> Y | 0.23499 | 0.24726 | 0.23138 | 0.25637 | 0.183175 | 0.00377924 |
-| ff_n40C_3v60 | A -> Y | 0.22082 | 0.18864 | 0.17818 | 0.19986 | 0.0902376 | 0.00349848 |
-| ff_n40C_3v60 | B -> Y | 0.23300 | 0.17460 | 0.18760 | 0.19076 | 0.110424 | 8.33759e-05 |
-| ff_n40C_5v50 | A -> Y | 0.16739 | 0.16273 | 0.16510 | 0.18152 | 0.358427 | 0.138602 |
-| ff_n40C_5v50 | B -> Y | 0.17962 | 0.14935 | 0.17640 | 0.17710 | 0.414236 | 0.128641 |
+| tt_025C_3v30 | A -> Y | 0.37992 | 0.38613 | 0.34642 | 0.39401 | 0.0357862 | -0.00356343 |
+| tt_025C_3v30 | B -> Y | 0.38996 | 0.37321 | 0.36070 | 0.38974 | 0.0425794 | -0.00386254 |
+| ss_100C_3v00 | A -> Y | 0.47252 | 0.54420 | 0.46143 | 0.57817 | 0.0282832 | -0.00362508 |
+| ss_100C_3v00 | B -> Y | 0.48619 | 0.54216 | 0.48159 | 0.57821 | 0.033829 | -0.00375105 |
+| tt_025C_5v00 | A -> Y | 0.28629 | 0.29975 | 0.27442 | 0.31999 | 0.112841 | 0.0149621 |
+| tt_025C_5v00 | B -> Y | 0.29405 | 0.28162 | 0.28628 | 0.31229 | 0.129653 | 0.0133553 |
+| ss_100C_4v50 | A -> Y | 0.34303 | 0.39304 | 0.33860 | 0.42530 | 0.0767988 | 0.000213054 |
+| ss_100C_4v50 | B -> Y | 0.35121 | 0.38105 | 0.35433 | 0.42150 | 0.0896603 | -0.00107522 |
+| ff_n40C_3v60 | A -> Y | 0.31319 | 0.29549 | 0.27177 | 0.30084 | 0.0477871 | -0.000777539 |
+| ff_n40C_3v60 | B -> Y | 0.32140 | 0.27609 | 0.28189 | 0.29206 | 0.0561407 | -0.00109094 |
+| ff_n40C_5v50 | A -> Y | 0.24315 | 0.24431 | 0.23415 | 0.26420 | 0.173697 | 0.0500042 |
+| ff_n40C_5v50 | B -> Y | 0.25130 | 0.22637 | 0.24358 | 0.25521 | 0.196692 | 0.0477006 |
 
 Leakage is the Liberty's cell_leakage_power, the mean over the input states.
 
 | corner | leakage (nW) |
 |---|---|
-| tt_025C_3v30 | 0.0110661 |
-| ss_100C_3v00 | 0.125565 |
-| tt_025C_5v00 | 0.0281409 |
-| ss_100C_4v50 | 0.280199 |
-| ff_n40C_3v60 | 0.000444157 |
-| ff_n40C_5v50 | 0.00662644 |
+| tt_025C_3v30 | 0.00554502 |
+| ss_100C_3v00 | 0.0641262 |
+| tt_025C_5v00 | 0.0141269 |
+| ss_100C_4v50 | 0.14186 |
+| ff_n40C_3v60 | 0.000225435 |
+| ff_n40C_5v50 | 0.00280345 |
 
 ## Skew
 
@@ -84,8 +84,8 @@ Skew is |tplh - tphl| over their mean, worst over the arcs, with tplh and tphl r
 
 | corner | worst arc | tplh (ns) | tphl (ns) | skew (%) |
 |---|---|---|---|---|
-| tt_025C_3v30 | B -> Y | 0.27645 | 0.24058 | 13.88 |
-| tt_025C_5v00 | B -> Y | 0.19694 | 0.18391 | 6.84 |
+| tt_025C_3v30 | B -> Y | 0.38996 | 0.37321 | 4.39 |
+| tt_025C_5v00 | A -> Y | 0.28629 | 0.29975 | 4.59 |
 
 ## Layout
 
@@ -100,10 +100,10 @@ Its delays are taken at the table point nearest by ratio to our middle point, th
 
 | figure | sky130_fd_sc_hd__nand2_1 | uctox_hv__nand2_1_5v at tt_025C_5v00 |
 |---|---|---|
-| area (um²) | 3.7536 | 15.6288 |
-| A capacitance (fF) | 2.315 | 6.251 |
-| B capacitance (fF) | 2.324 | 6.076 |
-| A -> Y rise delay (ns) | 0.2916911 | 0.18467 |
-| A -> Y fall delay (ns) | 0.237011 | 0.19753 |
-| B -> Y rise delay (ns) | 0.299358 | 0.19694 |
-| B -> Y fall delay (ns) | 0.2319962 | 0.18391 |
+| area (um²) | 3.7536 | 9.768 |
+| A capacitance (fF) | 2.315 | 3.345 |
+| B capacitance (fF) | 2.324 | 3.053 |
+| A -> Y rise delay (ns) | 0.2916911 | 0.28629 |
+| A -> Y fall delay (ns) | 0.237011 | 0.29975 |
+| B -> Y rise delay (ns) | 0.299358 | 0.29405 |
+| B -> Y fall delay (ns) | 0.2319962 | 0.28162 |

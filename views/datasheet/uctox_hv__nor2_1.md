@@ -17,8 +17,8 @@ The x position is the centre of the mcon-sized access square that each signal pi
 
 | pin | direction | layer | x (um) | C at tt_025C_3v30 (fF) | C at ss_100C_3v00 (fF) | C at tt_025C_5v00 (fF) | C at ss_100C_4v50 (fF) | C at ff_n40C_3v60 (fF) | C at ff_n40C_5v50 (fF) |
 |---|---|---|---|---|---|---|---|---|---|
-| A | input | li1 | 2.640 | 6.348 | 6.237 | 6.588 | 6.475 | 6.477 | 6.713 |
-| B | input | li1 | 0.720 | 5.64 | 5.56 | 5.854 | 5.767 | 5.738 | 5.953 |
+| A | input | li1 | 2.640 | 6.673 | 6.554 | 6.935 | 6.813 | 6.812 | 7.07 |
+| B | input | li1 | 0.720 | 5.466 | 5.389 | 5.668 | 5.584 | 5.56 | 5.762 |
 | VGND | inout | met1 |  |  |  |  |  |  |  |
 | VNB | inout | pwell |  |  |  |  |  |  |  |
 | VPB | inout | nwell |  |  |  |  |  |  |  |
@@ -37,7 +37,7 @@ The x position is the centre of the mcon-sized access square that each signal pi
 
 | figure | value |
 |---|---|
-| P/N ratio | 1.782, recorded by make size in the sizing record (views/sizing.yaml) |
+| P/N ratio | 3.364, recorded by make size in the sizing record (views/sizing.yaml) |
 | drawing path | gdstk |
 | reason | c4m-flexcell 0.4.7 reached our widths only at its canvas minimum, drew the rails on li1 inside the cell with no met1, put the pins off the 0.48 um grid and failed the kit's DRC at a 4.07 um row (doc/layout_paths.md), so every logic function is drawn by our gdstk engine from its networks |
 
@@ -45,8 +45,8 @@ The x position is the centre of the mcon-sized access square that each signal pi
 |---|---|---|---|---|---|
 | sky130_fd_pr__nfet_g5v0d10v5 | A | 1 | 0.550 | 0.550 | 0.500 |
 | sky130_fd_pr__nfet_g5v0d10v5 | B | 1 | 0.550 | 0.550 | 0.500 |
-| sky130_fd_pr__pfet_g5v0d10v5 | A | 2 | 1.270 | 2.540 | 0.500 |
-| sky130_fd_pr__pfet_g5v0d10v5 | B | 2 | 0.980 | 1.960 | 0.500 |
+| sky130_fd_pr__pfet_g5v0d10v5 | A | 2 | 1.390 | 2.780 | 0.500 |
+| sky130_fd_pr__pfet_g5v0d10v5 | B | 2 | 0.920 | 1.840 | 0.500 |
 
 ## Timing and power
 
@@ -54,29 +54,29 @@ Every figure is the value printed in the corner's Liberty at the middle point, 0
 
 | corner | arc | rise delay (ns) | fall delay (ns) | rise transition (ns) | fall transition (ns) | rise energy (pJ) | fall energy (pJ) |
 |---|---|---|---|---|---|---|---|
-| tt_025C_3v30 | A -> Y | 0.31824 | 0.29862 | 0.30851 | 0.24337 | 0.0665089 | -0.0149146 |
-| tt_025C_3v30 | B -> Y | 0.31614 | 0.33434 | 0.30047 | 0.27550 | 0.0848139 | -0.00413467 |
-| ss_100C_3v00 | A -> Y | 0.39723 | 0.38496 | 0.40483 | 0.31426 | 0.0517692 | -0.0137518 |
-| ss_100C_3v00 | B -> Y | 0.41272 | 0.43256 | 0.40022 | 0.36366 | 0.0679684 | -0.00402704 |
-| tt_025C_5v00 | A -> Y | 0.22818 | 0.24719 | 0.25035 | 0.21516 | 0.213813 | 0.00965517 |
-| tt_025C_5v00 | B -> Y | 0.21214 | 0.27775 | 0.24255 | 0.24768 | 0.256879 | 0.0309426 |
-| ss_100C_4v50 | A -> Y | 0.27806 | 0.30677 | 0.30609 | 0.25662 | 0.144178 | -0.0129251 |
-| ss_100C_4v50 | B -> Y | 0.26963 | 0.34204 | 0.29827 | 0.30115 | 0.179995 | 0.00599333 |
-| ff_n40C_3v60 | A -> Y | 0.25660 | 0.23908 | 0.24310 | 0.20737 | 0.089692 | -0.0114954 |
-| ff_n40C_3v60 | B -> Y | 0.24358 | 0.27104 | 0.23337 | 0.23083 | 0.110319 | 0.000310608 |
-| ff_n40C_5v50 | A -> Y | 0.19229 | 0.21137 | 0.20968 | 0.19077 | 0.322007 | 0.0627832 |
-| ff_n40C_5v50 | B -> Y | 0.17113 | 0.23906 | 0.20469 | 0.21878 | 0.37997 | 0.0882422 |
+| tt_025C_3v30 | A -> Y | 0.31848 | 0.30198 | 0.31338 | 0.24289 | 0.070103 | -0.0162449 |
+| tt_025C_3v30 | B -> Y | 0.32410 | 0.33810 | 0.30540 | 0.27826 | 0.0854773 | -0.00172567 |
+| ss_100C_3v00 | A -> Y | 0.39912 | 0.38925 | 0.41307 | 0.31441 | 0.0546574 | -0.0147289 |
+| ss_100C_3v00 | B -> Y | 0.42236 | 0.43816 | 0.40791 | 0.36808 | 0.0686282 | -0.0018596 |
+| tt_025C_5v00 | A -> Y | 0.22613 | 0.25071 | 0.25437 | 0.21389 | 0.224848 | 0.00691981 |
+| tt_025C_5v00 | B -> Y | 0.21962 | 0.28015 | 0.24590 | 0.25042 | 0.257125 | 0.0349237 |
+| ss_100C_4v50 | A -> Y | 0.27711 | 0.31082 | 0.31137 | 0.25589 | 0.151719 | -0.0151088 |
+| ss_100C_4v50 | B -> Y | 0.27838 | 0.34558 | 0.30327 | 0.30500 | 0.180927 | 0.0101386 |
+| ff_n40C_3v60 | A -> Y | 0.25583 | 0.24200 | 0.24589 | 0.20665 | 0.094117 | -0.013221 |
+| ff_n40C_3v60 | B -> Y | 0.25022 | 0.27408 | 0.23688 | 0.23288 | 0.110837 | 0.00281848 |
+| ff_n40C_5v50 | A -> Y | 0.19034 | 0.21452 | 0.21184 | 0.18944 | 0.334283 | 0.0595826 |
+| ff_n40C_5v50 | B -> Y | 0.17819 | 0.24048 | 0.20760 | 0.22105 | 0.379173 | 0.0915241 |
 
 Leakage is the Liberty's cell_leakage_power, the mean over the input states.
 
 | corner | leakage (nW) |
 |---|---|
-| tt_025C_3v30 | 0.00568794 |
-| ss_100C_3v00 | 0.0668024 |
-| tt_025C_5v00 | 0.0158252 |
-| ss_100C_4v50 | 0.154287 |
-| ff_n40C_3v60 | 0.000234953 |
-| ff_n40C_5v50 | 0.006286 |
+| tt_025C_3v30 | 0.00568828 |
+| ss_100C_3v00 | 0.0669067 |
+| tt_025C_5v00 | 0.0158596 |
+| ss_100C_4v50 | 0.15459 |
+| ff_n40C_3v60 | 0.000235014 |
+| ff_n40C_5v50 | 0.00708748 |
 
 ## Skew
 
@@ -84,8 +84,8 @@ Skew is |tplh - tphl| over their mean, worst over the arcs, with tplh and tphl r
 
 | corner | worst arc | tplh (ns) | tphl (ns) | skew (%) |
 |---|---|---|---|---|
-| tt_025C_3v30 | A -> Y | 0.31824 | 0.29862 | 6.36 |
-| tt_025C_5v00 | B -> Y | 0.21214 | 0.27775 | 26.79 |
+| tt_025C_3v30 | A -> Y | 0.31848 | 0.30198 | 5.32 |
+| tt_025C_5v00 | B -> Y | 0.21962 | 0.28015 | 24.22 |
 
 ## Layout
 
@@ -101,9 +101,9 @@ Its delays are taken at the table point nearest by ratio to our middle point, th
 | figure | sky130_fd_sc_hd__nor2_1 | uctox_hv__nor2_1 at tt_025C_3v30 |
 |---|---|---|
 | area (um²) | 3.7536 | 15.6288 |
-| A capacitance (fF) | 2.373 | 6.348 |
-| B capacitance (fF) | 2.353 | 5.64 |
-| A -> Y rise delay (ns) | 0.3391497 | 0.31824 |
-| A -> Y fall delay (ns) | 0.162165 | 0.29862 |
-| B -> Y rise delay (ns) | 0.3299288 | 0.31614 |
-| B -> Y fall delay (ns) | 0.1550372 | 0.33434 |
+| A capacitance (fF) | 2.373 | 6.673 |
+| B capacitance (fF) | 2.353 | 5.466 |
+| A -> Y rise delay (ns) | 0.3391497 | 0.31848 |
+| A -> Y fall delay (ns) | 0.162165 | 0.30198 |
+| B -> Y rise delay (ns) | 0.3299288 | 0.32410 |
+| B -> Y fall delay (ns) | 0.1550372 | 0.33810 |

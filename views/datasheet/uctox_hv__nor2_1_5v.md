@@ -17,8 +17,8 @@ The x position is the centre of the mcon-sized access square that each signal pi
 
 | pin | direction | layer | x (um) | C at tt_025C_3v30 (fF) | C at ss_100C_3v00 (fF) | C at tt_025C_5v00 (fF) | C at ss_100C_4v50 (fF) | C at ff_n40C_3v60 (fF) | C at ff_n40C_5v50 (fF) |
 |---|---|---|---|---|---|---|---|---|---|
-| A | input | li1 | 2.640 | 5.728 | 5.633 | 5.927 | 5.83 | 5.839 | 6.035 |
-| B | input | li1 | 0.720 | 5.183 | 5.111 | 5.361 | 5.284 | 5.269 | 5.448 |
+| A | input | li1 | 2.640 | 6.028 | 5.925 | 6.248 | 6.143 | 6.148 | 6.364 |
+| B | input | li1 | 0.720 | 5.07 | 5.001 | 5.241 | 5.166 | 5.153 | 5.325 |
 | VGND | inout | met1 |  |  |  |  |  |  |  |
 | VNB | inout | pwell |  |  |  |  |  |  |  |
 | VPB | inout | nwell |  |  |  |  |  |  |  |
@@ -37,7 +37,7 @@ The x position is the centre of the mcon-sized access square that each signal pi
 
 | figure | value |
 |---|---|
-| P/N ratio | 1.473, recorded by make size in the sizing record (views/sizing.yaml) |
+| P/N ratio | 2.8, recorded by make size in the sizing record (views/sizing.yaml) |
 | drawing path | gdstk |
 | reason | c4m-flexcell 0.4.7 reached our widths only at its canvas minimum, drew the rails on li1 inside the cell with no met1, put the pins off the 0.48 um grid and failed the kit's DRC at a 4.07 um row (doc/layout_paths.md), so every logic function is drawn by our gdstk engine from its networks |
 
@@ -45,8 +45,8 @@ The x position is the centre of the mcon-sized access square that each signal pi
 |---|---|---|---|---|---|
 | sky130_fd_pr__nfet_g5v0d10v5 | A | 1 | 0.550 | 0.550 | 0.500 |
 | sky130_fd_pr__nfet_g5v0d10v5 | B | 1 | 0.550 | 0.550 | 0.500 |
-| sky130_fd_pr__pfet_g5v0d10v5 | A | 2 | 1.050 | 2.100 | 0.500 |
-| sky130_fd_pr__pfet_g5v0d10v5 | B | 2 | 0.810 | 1.620 | 0.500 |
+| sky130_fd_pr__pfet_g5v0d10v5 | A | 2 | 1.160 | 2.320 | 0.500 |
+| sky130_fd_pr__pfet_g5v0d10v5 | B | 2 | 0.770 | 1.540 | 0.500 |
 
 ## Timing and power
 
@@ -54,29 +54,29 @@ Every figure is the value printed in the corner's Liberty at the middle point, 0
 
 | corner | arc | rise delay (ns) | fall delay (ns) | rise transition (ns) | fall transition (ns) | rise energy (pJ) | fall energy (pJ) |
 |---|---|---|---|---|---|---|---|
-| tt_025C_3v30 | A -> Y | 0.35559 | 0.29304 | 0.35240 | 0.24343 | 0.0592366 | -0.0121977 |
-| tt_025C_3v30 | B -> Y | 0.35441 | 0.32219 | 0.34747 | 0.27072 | 0.0743734 | -0.00389166 |
-| ss_100C_3v00 | A -> Y | 0.45259 | 0.37877 | 0.47701 | 0.31278 | 0.0461594 | -0.0113651 |
-| ss_100C_3v00 | B -> Y | 0.46920 | 0.41662 | 0.47519 | 0.35445 | 0.0596243 | -0.00382775 |
-| tt_025C_5v00 | A -> Y | 0.26010 | 0.23835 | 0.27338 | 0.21863 | 0.189315 | 0.0111121 |
-| tt_025C_5v00 | B -> Y | 0.24295 | 0.26331 | 0.26838 | 0.24681 | 0.225952 | 0.0270839 |
-| ss_100C_4v50 | A -> Y | 0.31906 | 0.29870 | 0.34662 | 0.25797 | 0.127774 | -0.00963694 |
-| ss_100C_4v50 | B -> Y | 0.31039 | 0.32731 | 0.34195 | 0.29575 | 0.157431 | 0.00462231 |
-| ff_n40C_3v60 | A -> Y | 0.28545 | 0.23316 | 0.26956 | 0.20859 | 0.0800487 | -0.00884066 |
-| ff_n40C_3v60 | B -> Y | 0.27143 | 0.25941 | 0.26196 | 0.22880 | 0.0970575 | 0.000258768 |
-| ff_n40C_5v50 | A -> Y | 0.21897 | 0.20147 | 0.22688 | 0.19552 | 0.289205 | 0.0603253 |
-| ff_n40C_5v50 | B -> Y | 0.19720 | 0.22466 | 0.22186 | 0.22084 | 0.337939 | 0.0799452 |
+| tt_025C_3v30 | A -> Y | 0.35421 | 0.29628 | 0.35517 | 0.24287 | 0.0625137 | -0.0133119 |
+| tt_025C_3v30 | B -> Y | 0.36054 | 0.32602 | 0.34996 | 0.27317 | 0.0754555 | -0.00195944 |
+| ss_100C_3v00 | A -> Y | 0.45232 | 0.38282 | 0.48242 | 0.31279 | 0.0487886 | -0.0121851 |
+| ss_100C_3v00 | B -> Y | 0.47696 | 0.42204 | 0.47988 | 0.35849 | 0.060613 | -0.00208185 |
+| tt_025C_5v00 | A -> Y | 0.25690 | 0.24199 | 0.27546 | 0.21710 | 0.198692 | 0.00921788 |
+| tt_025C_5v00 | B -> Y | 0.24956 | 0.26603 | 0.26999 | 0.24895 | 0.227324 | 0.0303518 |
+| ss_100C_4v50 | A -> Y | 0.31658 | 0.30274 | 0.34985 | 0.25697 | 0.13457 | -0.0112898 |
+| ss_100C_4v50 | B -> Y | 0.31772 | 0.33104 | 0.34471 | 0.29906 | 0.159231 | 0.00800127 |
+| ff_n40C_3v60 | A -> Y | 0.28314 | 0.23604 | 0.27078 | 0.20781 | 0.084142 | -0.0102512 |
+| ff_n40C_3v60 | B -> Y | 0.27702 | 0.26257 | 0.26372 | 0.23053 | 0.0980987 | 0.0022707 |
+| ff_n40C_5v50 | A -> Y | 0.21554 | 0.20493 | 0.22832 | 0.19388 | 0.301113 | 0.0584655 |
+| ff_n40C_5v50 | B -> Y | 0.20361 | 0.22648 | 0.22327 | 0.22240 | 0.338411 | 0.0826457 |
 
 Leakage is the Liberty's cell_leakage_power, the mean over the input states.
 
 | corner | leakage (nW) |
 |---|---|
-| tt_025C_3v30 | 0.00569274 |
-| ss_100C_3v00 | 0.0671775 |
-| tt_025C_5v00 | 0.015807 |
-| ss_100C_4v50 | 0.15479 |
-| ff_n40C_3v60 | 0.000235132 |
-| ff_n40C_5v50 | 0.00501064 |
+| tt_025C_3v30 | 0.00569278 |
+| ss_100C_3v00 | 0.0672662 |
+| tt_025C_5v00 | 0.0158055 |
+| ss_100C_4v50 | 0.154875 |
+| ff_n40C_3v60 | 0.000234839 |
+| ff_n40C_5v50 | 0.00559968 |
 
 ## Skew
 
@@ -84,8 +84,8 @@ Skew is |tplh - tphl| over their mean, worst over the arcs, with tplh and tphl r
 
 | corner | worst arc | tplh (ns) | tphl (ns) | skew (%) |
 |---|---|---|---|---|
-| tt_025C_3v30 | A -> Y | 0.35559 | 0.29304 | 19.29 |
-| tt_025C_5v00 | A -> Y | 0.26010 | 0.23835 | 8.73 |
+| tt_025C_3v30 | A -> Y | 0.35421 | 0.29628 | 17.81 |
+| tt_025C_5v00 | B -> Y | 0.24956 | 0.26603 | 6.39 |
 
 ## Layout
 
@@ -101,9 +101,9 @@ Its delays are taken at the table point nearest by ratio to our middle point, th
 | figure | sky130_fd_sc_hd__nor2_1 | uctox_hv__nor2_1_5v at tt_025C_5v00 |
 |---|---|---|
 | area (um²) | 3.7536 | 15.6288 |
-| A capacitance (fF) | 2.373 | 5.927 |
-| B capacitance (fF) | 2.353 | 5.361 |
-| A -> Y rise delay (ns) | 0.3391497 | 0.26010 |
-| A -> Y fall delay (ns) | 0.162165 | 0.23835 |
-| B -> Y rise delay (ns) | 0.3299288 | 0.24295 |
-| B -> Y fall delay (ns) | 0.1550372 | 0.26331 |
+| A capacitance (fF) | 2.373 | 6.248 |
+| B capacitance (fF) | 2.353 | 5.241 |
+| A -> Y rise delay (ns) | 0.3391497 | 0.25690 |
+| A -> Y fall delay (ns) | 0.162165 | 0.24199 |
+| B -> Y rise delay (ns) | 0.3299288 | 0.24956 |
+| B -> Y fall delay (ns) | 0.1550372 | 0.26603 |
