@@ -127,6 +127,7 @@ def test_a_failure_message_names_its_cell_once():
 
 def test_drawing_errors_name_the_cell_drawn_not_an_earlier_one(monkeypatch):
     monkeypatch.setattr(layout, "WIRING_TRIES", 0)
+    monkeypatch.setattr(layout, "ROUTED_ORDERS", 0)
     monkeypatch.setattr(layout, "_drive_one", {})
     messages = {}
     for cell in ("uctox_hv__buf_2", "uctox_hv__buf_4"):

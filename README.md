@@ -25,10 +25,10 @@ Everything is built into `build/`, and `make views` copies the views into
 keeps the design review.
 
 Every cell below is built. Ratios are from `views/sizing.yaml`, and skews from
-the skew benches of the clean-clone `.ci/run` of fffc31c (2026-12-22), at the
+the skew benches of the `signoff run` of the build of 2026-12-22, at the
 typical corner of each supply (tt_025C_3v30 and tt_025C_5v00). The skew goal
-is 10% at the cell's own supply. All nine logic cells aimed at 3.3 V meet it
-at tt_025C_3v30, and all nine aimed at 5 V at tt_025C_5v00, so both skew
+is 10% at the cell's own supply. All twelve logic cells aimed at 3.3 V meet
+it at tt_025C_3v30, and all twelve aimed at 5 V at tt_025C_5v00, so both skew
 yields and both rise yields are 100%.
 
 | cell | function | supply | P/N ratio | skew at 3.3 V | skew at 5 V | sites |
@@ -39,18 +39,24 @@ yields and both rise yields are 100%.
 | `uctox_hv__inv_8` | Y = !A | 3.3 V | 3.109 | -0.34% | -31.43% | 15 |
 | `uctox_hv__buf_2` | X = A, two stages, the first a quarter of the second at inv_1's ratio | 3.3 V | 2.091 | -0.08% | 4.31% | 7 |
 | `uctox_hv__buf_4` | X = A, as buf_2 | 3.3 V | 2.273 | -0.15% | 5.23% | 10 |
-| `uctox_hv__nand2_1` | Y = !(A & B), the rail-side nfet (B) at 0.8 | 3.3 V | 3.745 | -5.22% | -14.04% | 8 |
-| `uctox_hv__nor2_1` | Y = !(A \| B), the output-side pfet (A) at 1.3 | 3.3 V | 1.782 | 6.36% | -26.93% | 8 |
-| `uctox_hv__a21oi_1` | Y = !((A1 & A2) \| B1), the rail-side nfet (A2) at 0.8 | 3.3 V | 2.345 | 5.19% | -21.55% | 12 |
+| `uctox_hv__nand2_1` | Y = !(A & B), the rail-side nfet (B) at 0.8 | 3.3 V | 1.618 | -3.05% | -6.30% | 5 |
+| `uctox_hv__nand2_2` | as nand2_1 | 3.3 V | 1.745 | 4.27% | -9.34% | 8 |
+| `uctox_hv__nor2_1` | Y = !(A \| B), the output-side pfet (A) at 1.5 | 3.3 V | 3.364 | 5.32% | -24.38% | 8 |
+| `uctox_hv__nor2_2` | as nor2_1 | 3.3 V | 3.309 | 6.62% | -25.64% | 12 |
+| `uctox_hv__a21oi_1` | Y = !((A1 & A2) \| B1), the rail-side nfet (A2) at 0.8 | 3.3 V | 4.527 | -5.02% | -21.78% | 12 |
+| `uctox_hv__a21oi_2` | as a21oi_1 | 3.3 V | 2.400 | -4.10% | -20.57% | 12 |
 | `uctox_hv__inv_1_5v` | as inv_1 | 5 V | 2.400 | 8.68% | -0.26% | 3 |
 | `uctox_hv__inv_2_5v` | as inv_2 | 5 V | 2.473 | 10.67% | -0.27% | 5 |
 | `uctox_hv__inv_4_5v` | as inv_4 | 5 V | 2.455 | 15.22% | -0.03% | 8 |
 | `uctox_hv__inv_8_5v` | as inv_8 | 5 V | 2.491 | 18.16% | -0.51% | 15 |
 | `uctox_hv__buf_2_5v` | X = A, as buf_2, the first stage at inv_1_5v's ratio | 5 V | 1.855 | -1.75% | -0.16% | 7 |
 | `uctox_hv__buf_4_5v` | X = A, as buf_2_5v | 5 V | 2.000 | -3.00% | 0.04% | 10 |
-| `uctox_hv__nand2_1_5v` | as nand2_1 | 5 V | 3.400 | 13.88% | 6.85% | 8 |
-| `uctox_hv__nor2_1_5v` | as nor2_1 | 5 V | 1.473 | 19.28% | 8.72% | 8 |
-| `uctox_hv__a21oi_1_5v` | as a21oi_1 | 5 V | 2.036 | 16.96% | -6.63% | 12 |
+| `uctox_hv__nand2_1_5v` | as nand2_1 | 5 V | 1.582 | 4.39% | -4.59% | 5 |
+| `uctox_hv__nand2_2_5v` | as nand2_2 | 5 V | 1.655 | 10.26% | -5.95% | 8 |
+| `uctox_hv__nor2_1_5v` | as nor2_1 | 5 V | 2.800 | 17.81% | -6.51% | 8 |
+| `uctox_hv__nor2_2_5v` | as nor2_2 | 5 V | 2.782 | 19.28% | -8.02% | 12 |
+| `uctox_hv__a21oi_1_5v` | as a21oi_1 | 5 V | 3.891 | 17.05% | 6.61% | 12 |
+| `uctox_hv__a21oi_2_5v` | as a21oi_2 | 5 V | 2.055 | 16.31% | 5.87% | 12 |
 | `uctox_hv__conb_1` | HI = 1, LO = 0 | | 2.6 (not sized) | none | none | 5 |
 | `uctox_hv__decap_4`, `_8`, `_12` | tie pairs with long gates and no port, named by their width in sites (CORE SPACER) | | not sized | none | none | 4, 8, 12 |
 | `uctox_hv__fill_1`, `_2`, `_3`, `_4`, `_8` | rails, well, marker and implant bands only (CORE SPACER) | | none | none | none | 1, 2, 3, 4, 8 |
@@ -217,13 +223,17 @@ at 1.465 um, where nand2_1 and a21oi_1 can't be drawn, 73 at the present
 0.75 um) is the fewest, and the library has not moved to it yet
 (`library:study:band_split` in `signoff/pending`).
 
-`tests/test_drive_grid.py` draws every logic function at drives 1 to 8 and
-ratios 2.0 and 5.0. 46 of the 80 are drawn on drive 1's pin columns with two
-access points on one grid line a pin and every finger within four squares of
-a gate contact, and 34 fail within the engine's counts of tries (listed in
-`signoff/pending`). nand2_3, buf_6 and nor2_6 at 2.0 fail since the pins
-moved onto the grid and wide gates took a contact for every two fingers,
-and nand2_7 and nor2_5 at 2.0 are drawn since (review row 80).
+`tests/test_drive_grid.py` draws every logic function at drives 1 to 8 at
+four ratios: those recorded for the function's lowest drive at each supply
+and both ends of the range that the sizing loop may reach, 1.2 and 5.0. Each
+drive above 1 must keep the pin columns of the library's drive-1 cell. 125 of
+the 160 are drawn, with two access points on one grid line a pin and every
+finger within four squares of a gate contact: 31 at the ratios of 3.3 V, 31
+at those of 5 V, 32 at 1.2 and 31 at 5.0. The 35 others are listed in
+`signoff/pending` (a21oi from drive 3 up, nand2_6 at the recorded ratios,
+and nor2_6 to nor2_8), and the first releases' grid drew 46 of 80 at ratios
+2.0 and 5.0. Where the fixed net shapes can't wire a cell, a grid router takes over
+(review rows 92 to 95), and `views/paths.md` says which wired each cell.
 
 ## Characterisation and the fast corners
 
