@@ -21,7 +21,11 @@ from the cells aimed at 5 V, rows 63 and 64 from a design review of their
 tapered stacks. Rows 66 to 76 come from the fast corners and the
 characterisation budget, with the study of the table rule against its
 reference (``make char-study``), and rows 77 to 82 from the pins on the grid
-and the gate contacts. The last
+and the gate contacts. Rows 83 to 93 come from the stacked cells sized with
+paths of equal pull, with the schematic probe of the two rules and a design
+review of the plan (rows 85 to 91), rows 94 to 98 from a design review of
+the shared inner nodes and the grid router, and row 99 from a clean-clone CI
+of the router. The last
 column says which test or run covers each row today and which coverage is
 still pending (see ``signoff/pending``).
 
@@ -56,7 +60,8 @@ still pending (see ``signoff/pending``).
        2 w_n, all three pfets at 2 ratio w_n.
      - Now: ``tests/test_model.py`` checks the stack depths that the function
        table's rule gives the a21oi networks. Pending: a21oi in the table,
-       a21oi_1 itself and the skew rows.
+       a21oi_1 itself and the skew rows. Replaced by the rule of equal pull
+       (row 83), which draws B1's nfet at half of A1's.
    * - 3
      - The tap cell had four supply ports, but its layout ties nwell to VPWR
        and the substrate to VGND, so LVS saw two nets with four labels.
@@ -1155,3 +1160,16 @@ still pending (see ``signoff/pending``).
      - low
      - The line gives the router's reason too.
      - Now: ``tests/test_drive_grid.py``.
+   * - 99
+     - The router's search took its start nodes from a set of node tuples,
+       whose order follows Python's string hash, so a cell could be wired
+       one way in one process and another way in the next. a21oi_7 at 1.2
+       was wired under one PYTHONHASHSEED of six and failed under the
+       others, which failed the drive grid of a clean-clone CI, and
+       a21oi_2 was drawn one way under seed 1 and another under 0 and 5.
+     - high
+     - The tree keeps its nodes in the order they joined. a21oi_7 at 1.2 is
+       wired under seeds 0 to 5, and a21oi_2 was drawn again and sized
+       (2.400, -4.09%).
+     - Now: ``tests/test_router.py`` (a21oi_2 under three seeds) and
+       ``signoff``'s rebuilt views.

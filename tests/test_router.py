@@ -1,3 +1,7 @@
+import os
+import subprocess
+import sys
+
 from uctox.draw import router
 from uctox.draw.wiring import Shape, spacing_errors
 
@@ -77,3 +81,29 @@ def test_a_pin_spans_two_neighbouring_tracks_on_its_column():
 
 def test_a_pin_off_the_grid_columns_offers_nothing():
     assert router.entries_of_pin(grid([720, 1000]), [1200], (160, 130)) == []
+
+
+# determinism
+
+DRAW = """
+import hashlib
+from uctox.cell import model
+from uctox.draw import layout
+layout.WIRING_TRIES = 0
+drawn = layout.draw(model.load("uctox_hv__{cell}"))
+assert drawn.plan.routed
+print(hashlib.sha256(repr(sorted((layer, sorted(rects)) for layer, rects in drawn.shapes.items())).encode()).hexdigest())
+"""
+
+
+def routed_under(seed, cell):
+    env = dict(os.environ, PYTHONHASHSEED=str(seed))
+    result = subprocess.run([sys.executable, "-c", DRAW.format(cell=cell)], env=env, capture_output=True, text=True)
+    assert result.returncode == 0, result.stderr[-400:]
+    return result.stdout.strip()
+
+
+def test_the_router_draws_alike_whatever_the_string_hash():
+    # a21oi_2 was drawn one way under seed 1 and another under 0 and 5 when the
+    # search took its start nodes from a set of node tuples
+    assert routed_under(0, "a21oi_2") == routed_under(1, "a21oi_2") == routed_under(5, "a21oi_2")

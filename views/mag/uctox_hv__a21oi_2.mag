@@ -279,15 +279,16 @@ rect 127 168 326 202
 rect 49 17 83 134
 rect 292 128 326 168
 rect 370 179 404 390
-rect 370 129 404 145
 rect 613 289 647 306
-rect 613 128 647 255
+rect 613 202 647 255
 rect 934 289 968 306
 rect 968 255 1025 276
 rect 934 239 1025 255
+rect 370 129 404 145
+rect 448 168 647 202
 rect 895 195 929 202
-rect 482 94 647 128
 rect 691 168 725 184
+rect 448 128 482 168
 rect 691 17 725 134
 rect 856 179 929 195
 rect 890 145 929 179

@@ -220,7 +220,9 @@ class Router:
     def route_net(self, net):
         self.hold(net.name, net.resources, -1)
         net.resources, net.contacts, net.pin = set(), [], None
-        tree = set()
+        # nodes in the order they joined: a set of node tuples would iterate in
+        # an order that follows the string hash, and the search with it
+        tree = {}
         waiting = list(range(len(net.terminals)))
         first = waiting.pop(0)
         sources = {}
@@ -231,30 +233,28 @@ class Router:
                     sources[node] = (price, extra, tag)
         if not sources:
             return False
-        start = {node: (price, None, (), extra, tag) for node, (price, extra, tag) in sources.items()}
-        joined = None
+        start = sources
         while True:
             targets = {}
             for index in waiting:
                 for node, extra, tag in net.terminals[index]:
                     if all(self.allowed(net.name, r) for r in extra):
                         targets.setdefault(node, []).append((index, extra, tag))
-            if joined is None:
+            if not tree:
                 reached = self.search(net.name, start, targets)
             else:
-                reached = self.search(net.name, {node: (0.0, None, (), (), None) for node in tree}, targets)
+                reached = self.search(net.name, {node: (0.0, (), None) for node in tree}, targets)
             if reached is None:
                 self.hold(net.name, net.resources, -1)
                 net.resources = set()
                 return False
             path, head, tail = reached
             added = set()
-            if joined is None:
-                joined = True
+            if not tree:
                 added |= set(head[0])
                 self.tag(net, head[1])
             for node in path:
-                tree.add(node)
+                tree[node] = True
             index, extra, tag = tail
             added |= set(path_resources(self.grid, path)) | set(extra) | {self.grid.nodes[node] for node in path}
             # held at once, so that the net's later branches see its own tracks
@@ -287,7 +287,7 @@ class Router:
         best = {}
         queue = []
         counter = itertools.count()
-        for node, (price, _, _, extra, tag) in start.items():
+        for node, (price, extra, tag) in start.items():
             best[node] = (price, None, None, (extra, tag))
             heapq.heappush(queue, (price, next(counter), node))
         while queue:

@@ -9,7 +9,7 @@ The block has no register, so a 10 ns virtual clock times it from port to port.
 
 | corner | RC | setup slack (ns) | hold slack (ns) | arrival (ns) | critical path |
 |---|---|---|---|---|---|
-| tt_025C_3v30 | nom | 4.547 | 4.443 | 3.453 | en_n > u_en (inv_1) > u_and1 (nand2_1) > u_pass1 (inv_2) > u_gate1 (nor2_1) > u_drive1 (inv_8) > pad_d1 |
+| tt_025C_3v30 | nom | 4.546 | 4.443 | 3.454 | en_n > u_en (inv_1) > u_and1 (nand2_1) > u_pass1 (inv_2) > u_gate1 (nor2_1) > u_drive1 (inv_8) > pad_d1 |
 | ss_100C_3v00 | max | 3.938 | 4.625 | 4.062 | en_n > u_en (inv_1) > u_and1 (nand2_1) > u_pass1 (inv_2) > u_gate1 (nor2_1) > u_drive1 (inv_8) > pad_d1 |
 | tt_025C_5v00 | nom | 4.913 | 4.330 | 3.087 | en_n > u_en (inv_1) > u_and1 (nand2_1) > u_pass1 (inv_2) > u_gate1 (nor2_1) > u_drive1 (inv_8) > pad_d1 |
 | ss_100C_4v50 | max | 4.552 | 4.444 | 3.448 | en_n > u_en (inv_1) > u_and1 (nand2_1) > u_pass1 (inv_2) > u_gate1 (nor2_1) > u_drive1 (inv_8) > pad_d1 |
