@@ -123,13 +123,13 @@ were extracted side by side with ours at 91c61f4.
 | nor2_2_5v | | 12 | | 12.39 fF | | 228 ps | | 2.83 ns fF | | -8.02% |
 | a21oi_2_5v | | 12 | | 7.32 fF | | 307 ps | | 2.25 ns fF | | 5.87% |
 
-nand2_1 is now as small as the kit's and holds half its input capacitance
-for a slower edge, about 0.69 of its former delay times capacitance. nor2
+nand2_1 is now as small as the kit's, with less than half its former input
+capacitance and a slower edge, 0.69 of its former delay times capacitance. nor2
 keeps its devices, because balanced skew makes its series pfets wide under
 either rule, and its output-side pfet is drawn at 1.5 now instead of 1.3,
 which costs 5% of input capacitance and keeps every drive and supply within
 8.1%. a21oi_1 keeps its 12 sites, because its 1.05 um A1 nfet still takes
-two fingers in the 0.55 um n band, and gains 8% on input capacitance. Its
+two fingers in the 0.55 um n band, and its input capacitance falls by 8%. Its
 wiring is the grid router's, which blocks two of the nine met1 tracks where
 the net shapes blocked three. a21oi_2 and its twin size to about half of
 a21oi_1's ratio, because the 0.42 um floor widens a21oi_1's pull-down by 1.9
@@ -414,22 +414,24 @@ routed block, runs `make check`, and prints each stage's time and
 (`nproc`), and `make check` with as many pytest workers. CI must end within
 60 minutes on a two-core machine, and we plan for 45. The figures below come
 from `.ci/run` on clean clones under `taskset -c 0,1` with an empty HOME, all
-of 2026-12-21 but the first and the last: the first release's run of
+of 2026-12-21 but the first and the last two: the first release's run of
 2026-12-20, the run of b81bc3d (the kit's continuous models only), the run of
 511ce2a (the last before the cells aimed at 5 V), the runs of eef1c10 and
 a326c34 with the 5 V cells, the run of ffa6ed2 with the six corners and the
-table rule, and the run of fffc31c (2026-12-22) with the pins on the grid and
-the gate contacts.
+table rule, the run of fffc31c (2026-12-22) with the pins on the grid and
+the gate contacts, and the run of 16fc510 (2026-12-22) with the stacked cells
+of equal pull, the six drive-2 cells and the drive grid of 160 cells, of
+which the table holds the stages up to the block.
 
-| stage | 2026-12-20 | b81bc3d | 511ce2a | eef1c10 | a326c34 | ffa6ed2 | fffc31c |
-|---|---|---|---|---|---|---|---|
-| install (apt, Python environment) | 17 s | 48 s | 36 s | 48 s | 50 s | 23 s | 23 s |
-| draw (CDL, GDS, .mag, LEF, technology LEF, paths) | 61 s | 94 s | 79 s | 172 s | 187 s | 75 s | 87 s |
-| characterise (extraction, every corner, Verilog, skew benches, datasheets) | 1456 s | 879 s | 639 s | 1496 s | 1563 s | 624 s | 737 s |
-| sizing-check | 62 s | 31 s | 22 s | 65 s | 67 s | 29 s | 36 s |
-| block (platform, place and route, masters and gap check, timing at every corner) | 45 s | 115 s | 74 s | 131 s | 126 s | 55 s | 72 s |
-| check (tests, `signoff run`, agreement test) | 453 s | 1864 s | 1453 s | 1884 s | 1156 s | 494 s | 643 s |
-| total | 2094 s | 3031 s | 2304 s | 3796 s | 3149 s | 1300 s | 1598 s |
+| stage | 2026-12-20 | b81bc3d | 511ce2a | eef1c10 | a326c34 | ffa6ed2 | fffc31c | 16fc510 |
+|---|---|---|---|---|---|---|---|---|
+| install (apt, Python environment) | 17 s | 48 s | 36 s | 48 s | 50 s | 23 s | 23 s | 29 s |
+| draw (CDL, GDS, .mag, LEF, technology LEF, paths) | 61 s | 94 s | 79 s | 172 s | 187 s | 75 s | 87 s | 184 s |
+| characterise (extraction, every corner, Verilog, skew benches, datasheets) | 1456 s | 879 s | 639 s | 1496 s | 1563 s | 624 s | 737 s | 1222 s |
+| sizing-check | 62 s | 31 s | 22 s | 65 s | 67 s | 29 s | 36 s | 59 s |
+| block (platform, place and route, masters and gap check, timing at every corner) | 45 s | 115 s | 74 s | 131 s | 126 s | 55 s | 72 s | 62 s |
+| check (tests, `signoff run`, agreement test) | 453 s | 1864 s | 1453 s | 1884 s | 1156 s | 494 s | 643 s | |
+| total | 2094 s | 3031 s | 2304 s | 3796 s | 3149 s | 1300 s | 1598 s | |
 
 The runs up to a326c34 time four corners, ffa6ed2 six. The characterise
 stage of ffa6ed2 took 624 s on two cores for 114 timed cells and corners,
@@ -442,7 +444,14 @@ internal step sized to the arc's pull and the corner, the ramp in 20 pieces.
 On this machine's eight cores, the ngspice seconds of the 114 decks fell
 from 1837 at 91c61f4's rule to 1086. In the run of fffc31c the stage took
 737 s, 12.9 core-seconds a cell and corner, and CI 1598 s in all, with the
-tests on two workers taking 299 s.
+tests on two workers taking 299 s. In the run of 16fc510 the stage took
+1222 s for 150 timed cells and corners, within the plan's 25 minutes but
+16.3 core-seconds each against its 15 (`library:budget:characterisation` in
+`signoff/pending`). The four a21oi cells took 1351 of the 2389 ngspice
+seconds of the stage in an 8-core build of the same cells. The draw stage
+doubled because the router wires those four cells, and `views/paths.md`
+draws every cell again. The tests now draw 160 cells of the drive grid,
+where the grid router spends up to 200 rounds on each of the 35 that fail.
 
 The machine's speed varies from run to run. The draw stage of ffa6ed2 took
 75 s where a326c34's took 187 s for the same cells, so part of the fall of
