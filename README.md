@@ -25,7 +25,7 @@ Everything is built into `build/`, and `make views` copies the views into
 keeps the design review.
 
 Every cell below is built. Ratios are from `views/sizing.yaml`, and skews from
-the skew benches of the `signoff run` of the build of 2026-12-22, at the
+the skew benches of the clean-clone `.ci/run` of 16fc510 (2026-12-22), at the
 typical corner of each supply (tt_025C_3v30 and tt_025C_5v00). The skew goal
 is 10% at the cell's own supply. All twelve logic cells aimed at 3.3 V meet
 it at tt_025C_3v30, and all twelve aimed at 5 V at tt_025C_5v00, so both skew
@@ -44,7 +44,7 @@ yields and both rise yields are 100%.
 | `uctox_hv__nor2_1` | Y = !(A \| B), the output-side pfet (A) at 1.5 | 3.3 V | 3.364 | 5.32% | -24.38% | 8 |
 | `uctox_hv__nor2_2` | as nor2_1 | 3.3 V | 3.309 | 6.62% | -25.64% | 12 |
 | `uctox_hv__a21oi_1` | Y = !((A1 & A2) \| B1), the rail-side nfet (A2) at 0.8 | 3.3 V | 4.527 | -5.02% | -21.78% | 12 |
-| `uctox_hv__a21oi_2` | as a21oi_1 | 3.3 V | 2.400 | -4.10% | -20.57% | 12 |
+| `uctox_hv__a21oi_2` | as a21oi_1 | 3.3 V | 2.400 | -4.10% | -20.56% | 12 |
 | `uctox_hv__inv_1_5v` | as inv_1 | 5 V | 2.400 | 8.68% | -0.26% | 3 |
 | `uctox_hv__inv_2_5v` | as inv_2 | 5 V | 2.473 | 10.67% | -0.27% | 5 |
 | `uctox_hv__inv_4_5v` | as inv_4 | 5 V | 2.455 | 15.22% | -0.03% | 8 |
@@ -420,8 +420,9 @@ of 2026-12-21 but the first and the last two: the first release's run of
 a326c34 with the 5 V cells, the run of ffa6ed2 with the six corners and the
 table rule, the run of fffc31c (2026-12-22) with the pins on the grid and
 the gate contacts, and the run of 16fc510 (2026-12-22) with the stacked cells
-of equal pull, the six drive-2 cells and the drive grid of 160 cells, of
-which the table holds the stages up to the block.
+of equal pull, the six drive-2 cells and the drive grid of 160 cells. Its
+check stage ran while a second clean-clone CI used the machine's other six
+cores.
 
 | stage | 2026-12-20 | b81bc3d | 511ce2a | eef1c10 | a326c34 | ffa6ed2 | fffc31c | 16fc510 |
 |---|---|---|---|---|---|---|---|---|
@@ -430,8 +431,8 @@ which the table holds the stages up to the block.
 | characterise (extraction, every corner, Verilog, skew benches, datasheets) | 1456 s | 879 s | 639 s | 1496 s | 1563 s | 624 s | 737 s | 1222 s |
 | sizing-check | 62 s | 31 s | 22 s | 65 s | 67 s | 29 s | 36 s | 59 s |
 | block (platform, place and route, masters and gap check, timing at every corner) | 45 s | 115 s | 74 s | 131 s | 126 s | 55 s | 72 s | 62 s |
-| check (tests, `signoff run`, agreement test) | 453 s | 1864 s | 1453 s | 1884 s | 1156 s | 494 s | 643 s | |
-| total | 2094 s | 3031 s | 2304 s | 3796 s | 3149 s | 1300 s | 1598 s | |
+| check (tests, `signoff run`, agreement test) | 453 s | 1864 s | 1453 s | 1884 s | 1156 s | 494 s | 643 s | 1781 s |
+| total | 2094 s | 3031 s | 2304 s | 3796 s | 3149 s | 1300 s | 1598 s | 3337 s |
 
 The runs up to a326c34 time four corners, ffa6ed2 six. The characterise
 stage of ffa6ed2 took 624 s on two cores for 114 timed cells and corners,
@@ -450,8 +451,11 @@ tests on two workers taking 299 s. In the run of 16fc510 the stage took
 `signoff/pending`). The four a21oi cells took 1351 of the 2389 ngspice
 seconds of the stage in an 8-core build of the same cells. The draw stage
 doubled because the router wires those four cells, and `views/paths.md`
-draws every cell again. The tests now draw 160 cells of the drive grid,
-where the grid router spends up to 200 rounds on each of the 35 that fail.
+draws every cell again. The tests took 1264 s on two workers, because they
+now draw 160 cells of the drive grid, where the grid router spends up to
+200 rounds on each of the 35 that fail. CI took 3337 s in all, within the
+hour but over the 45 minutes planned (`library:budget:ci` in
+`signoff/pending`).
 
 The machine's speed varies from run to run. The draw stage of ffa6ed2 took
 75 s where a326c34's took 187 s for the same cells, so part of the fall of
