@@ -8,7 +8,8 @@ export PYTHONPATH := $(CURDIR)/src
 LIBRARY_CELLS := $(patsubst specs/%.yaml,uctox_hv__%,$(wildcard specs/*.yaml))
 # `make size CELLS="..."` narrows the cells that a step works on
 CELLS := $(LIBRARY_CELLS)
-# The tap has no signal pin, so it gets no extraction, Liberty or Verilog here.
+# The tap, fill and decap cells have no signal pin, so they get no extraction or
+# Liberty here; their Verilog model is their ports alone, written from the spec.
 # The tie cell is extracted and modelled, but size, sizing-check and skew pass
 # over every cell that is not logic (no timing arc), so it is never swept or benched.
 NO_ARCS := uctox_hv__tapvpwrvgnd_% uctox_hv__fill_% uctox_hv__decap_%
@@ -24,7 +25,7 @@ LEF := $(CELLS:%=build/views/lef/%.lef) build/views/lef/uctox_hv_site.lef build/
 EXTRACTED := $(TIMED:%=build/extracted/%.spice)
 # cell by cell, so that make -j starts a21oi's long workers first
 LIB := $(foreach cell,$(TIMED),$(CORNERS:%=build/views/lib/%/$(cell).lib))
-VERILOG := $(TIMED:%=build/views/verilog/%.v)
+VERILOG := $(CELLS:%=build/views/verilog/%.v)
 BENCHES := build/benches/skew_3v3.sp build/benches/skew_5v.sp
 DATASHEETS := $(CELLS:%=build/views/datasheet/%.md)
 HD_LIBERTY := $(PDK_ROOT)/$(or $(PDK),sky130A)/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__tt_025C_1v80.lib
@@ -140,7 +141,7 @@ stack-probe: $(VENV)/.installed
 	mkdir -p reports
 	$(PY) -m uctox stack-probe $(shell nproc) && cp build/reports/stack_probe.md reports/
 
-build/views/verilog/%.v: $$(foreach corner,$(CORNERS),build/views/lib/$$(corner)/%.lib)
+build/views/verilog/%.v: specs/$$(subst uctox_hv__,,%).yaml $(SOURCES) $(VENV)/.installed $$(call liberty_of,$$*)
 	$(PY) -m uctox verilog $*
 
 $(BENCHES) &: $(wildcard specs/*.yaml) $(SOURCES) $(VENV)/.installed

@@ -24,8 +24,9 @@ reference (``make char-study``), and rows 77 to 82 from the pins on the grid
 and the gate contacts. Rows 83 to 93 come from the stacked cells sized with
 paths of equal pull, with the schematic probe of the two rules and a design
 review of the plan (rows 85 to 91), rows 94 to 98 from a design review of
-the shared inner nodes and the grid router, and row 99 from a clean-clone CI
-of the router. The last
+the shared inner nodes and the grid router, row 99 from a clean-clone CI
+of the router, and row 100 from the Verilog models of the cells without an
+output. The last
 column says which test or run covers each row today and which coverage is
 still pending (see ``signoff/pending``).
 
@@ -1173,3 +1174,9 @@ still pending (see ``signoff/pending``).
        (2.400, -4.09%).
      - Now: ``tests/test_router.py`` (a21oi_2 under three seeds) and
        ``signoff``'s rebuilt views.
+   * - 100
+     - The block's netlist stopped at elaboration in Icarus Verilog: decap,
+       fill and tap cells had no Verilog model.
+     - medium
+     - Each has one, its power ports and no logic.
+     - Now: ``tests/test_block_netlist.py``.

@@ -16,8 +16,10 @@ abstract. The P/N ratio of each logic cell is a design decision that
 which the cell model reads. Each logic cell is then characterised with our own
 ngspice runs on the netlist that `signoff extract` writes, into one Liberty
 file per corner, and its Verilog model takes its specify delays from the
-Liberty of its typical corner. `doc/characterisation.md` describes the tables,
-the sizing loop and the skew bench.
+Liberty of its typical corner. The decap, fill and tap cells have a Verilog
+model, with their power ports and no logic, and no Liberty.
+`doc/characterisation.md` describes the tables, the sizing loop and the skew
+bench.
 
 Everything is built into `build/`, and `make views` copies the views into
 `views/` (and the skew bench into `benches/`), which is committed.
@@ -386,7 +388,8 @@ Both `make` and `make check` set up their own Python environment in `.venv`
 from `pyproject.toml` (gdstk, PyYAML and liberty-parser from PyPI). They need
 `PDK_ROOT` pointing at the folder that holds sky130A, and Magic, KLayout,
 ngspice, OpenROAD and `signoff` on the path. `make block` and `make check` also
-need OpenROAD-flow-scripts in `FLOW_HOME` (default `/opt/orfs/flow`). `make -j N` runs N characterisation
+need OpenROAD-flow-scripts in `FLOW_HOME` (default `/opt/orfs/flow`), and `make check` needs Icarus
+Verilog (`iverilog`) on the path. `make -j N` runs N characterisation
 workers at once, each one ngspice process with one thread.
 
 ## Sign-off

@@ -283,6 +283,8 @@ tt_025C_5v00), and each cell's skew is a stretch row.
 | each skew bench has its two yield rows at its own supply's typical corner, and a `_5v` cell is drawn at its own record, never its twin's | `tests/test_user_path.py` |
 | max_capacitance against a second simulation | `tests/test_built_views.py`, with a deck of its own |
 | specify delays against the Liberty | `tests/test_built_views.py` and `tests/test_verilog.py` |
+| the model of a cell without an output, and a logic cell without its Liberty | `tests/test_verilog.py` |
+| the block's netlist and the routed netlist elaborate in Icarus Verilog with the committed and the built models, and a missing or garbled model fails | `tests/test_block_netlist.py` |
 | sizing skew against the bench on `signoff`'s extraction, within 2 points | `tests/after_signoff/test_skew_agreement.py`, after `signoff run` |
 
 ## Figures of the run of 2026-12-20
