@@ -1,12 +1,13 @@
-// Output control for four pads. Each channel drives its pad's data high when
-// forced, else passes its data while enabled, and each pair's enable goes out
-// as the output-enable and back to the core as a status. Channels 0 and 1 are
-// built of the cells aimed at 3.3 V, channels 2 and 3 the same way of the
-// cells aimed at 5 V, each pair with an enable of its own; the block has one
-// supply, and the corners time both pairs at each voltage. Channels 4 and 5
-// drive their pads through the drive-2 gates, one channel at each supply. The
-// tie cell straps input-enable high and the pull-up select low, and three
-// decap cells sit on the supply.
+// Output control for six pads. Channels 0 to 3 each drive their pad's data
+// high when forced, else pass their data while enabled, and each pair's enable
+// goes out as the output-enable and back to the core as a status. Channels 0
+// and 1 are built of the cells aimed at 3.3 V, channels 2 and 3 the same way
+// of the cells aimed at 5 V, each pair with an enable of its own; the block has
+// one supply, and the corners time both pairs at each voltage. Channels 4 and 5
+// only place the drive-2 gates, one channel at each supply: each pad is low
+// when forced or disabled, and otherwise the inverse of its data. The tie cell
+// straps input-enable high and the pull-up select low, and three decap cells
+// sit on the supply.
 module uctox_hv_ctl (
     input  wire en_n,
     input  wire d0,

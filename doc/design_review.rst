@@ -25,8 +25,8 @@ and the gate contacts. Rows 83 to 93 come from the stacked cells sized with
 paths of equal pull, with the schematic probe of the two rules and a design
 review of the plan (rows 85 to 91), rows 94 to 98 from a design review of
 the shared inner nodes and the grid router, row 99 from a clean-clone CI
-of the router, and row 100 from the Verilog models of the cells without an
-output. The last
+of the router, row 100 from the Verilog models of the cells without an
+output, and row 101 from three statements narrowed. The last
 column says which test or run covers each row today and which coverage is
 still pending (see ``signoff/pending``).
 
@@ -1180,3 +1180,9 @@ still pending (see ``signoff/pending``).
      - medium
      - Each has one, its power ports and no logic.
      - Now: ``tests/test_block_netlist.py``.
+   * - 101
+     - The skew claim named no side states, the block's header misdescribed
+       channels 4 and 5, and conb_1's start-up claimed one state.
+     - low
+     - Narrowed where each is read.
+     - Words only, no test.

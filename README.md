@@ -31,7 +31,10 @@ the skew benches of the clean-clone `.ci/run` of 16fc510 (2026-12-22), at the
 typical corner of each supply (tt_025C_3v30 and tt_025C_5v00). The skew goal
 is 10% at the cell's own supply. All twelve logic cells aimed at 3.3 V meet
 it at tt_025C_3v30, and all twelve aimed at 5 V at tt_025C_5v00, so both skew
-yields and both rise yields are 100%.
+yields and both rise yields are 100%. Each skew takes an arc's rise and fall
+in their slowest side states, as the Liberty does. a21oi's B1 arc rises
+quicker with A1 and A2 both low, and misses 10% in that state in all four
+a21oi cells.
 
 | cell | function | supply | P/N ratio | skew at 3.3 V | skew at 5 V | sites |
 |---|---|---|---|---|---|---|
@@ -59,7 +62,7 @@ yields and both rise yields are 100%.
 | `uctox_hv__nor2_2_5v` | as nor2_2 | 5 V | 2.782 | 19.28% | -8.02% | 12 |
 | `uctox_hv__a21oi_1_5v` | as a21oi_1 | 5 V | 3.891 | 17.05% | 6.61% | 12 |
 | `uctox_hv__a21oi_2_5v` | as a21oi_2 | 5 V | 2.055 | 16.31% | 5.87% | 12 |
-| `uctox_hv__conb_1` | HI = 1, LO = 0 | | 2.6 (not sized) | none | none | 5 |
+| `uctox_hv__conb_1` | HI = 1, LO = 0; LO drives logic inputs only (doc/characterisation.md, Tie cell) | | 2.6 (not sized) | none | none | 5 |
 | `uctox_hv__decap_4`, `_8`, `_12` | tie pairs with long gates and no port, named by their width in sites (CORE SPACER) | | not sized | none | none | 4, 8, 12 |
 | `uctox_hv__fill_1`, `_2`, `_3`, `_4`, `_8` | rails, well, marker and implant bands only (CORE SPACER) | | none | none | none | 1, 2, 3, 4, 8 |
 | `uctox_hv__tapvpwrvgnd_1` | ties nwell to VPWR and the substrate to VGND, placed with `tapcell -distance` 28 sites and at both row ends | | none | none | none | 2 |
@@ -75,7 +78,7 @@ kit's thick-oxide fill_1 does.
 A cell aimed at 5 V carries the suffix `_5v` and is sized at tt_025C_5v00,
 where the pfets need less width (inv_1_5v at 2.400 against inv_1's 2.764).
 Each cell is off by up to 32% at the other supply's typical corner, as the
-table shows.
+table shows, with each skew taken in the slowest side states as above.
 
 Each network is sized so that every path from the output to its rail has the
 same pull at the least width: the devices of the deepest path are unit

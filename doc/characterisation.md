@@ -193,6 +193,10 @@ unit device. For comparison, inv_1 pulls up through the same unit pfet and
 reaches half the supply in 3.7 ns into 0.5 pF at tt_025C_3v30, which is
 negligible next to a supply ramp. The outputs carry no max_transition, like our
 logic outputs, and the library's default_max_transition of 3.0 ns applies.
+The pair also holds HI low and LO high, which only leakage leaves. It starts
+right when LO drives inputs of logic cells. LO on the gate of a lone pfet, or
+on a net coupled to VPWR more than to VGND, can start and stay wrong while HI
+carries a large load.
 
 Each device of conb_1 has its gate at the opposite rail and both ends at its own
 rail, so nothing is across its channel or its junctions, and the g5v0d10v5

@@ -43,12 +43,14 @@ with one it ignores the LEF.
 
 ## Block
 
-`block/uctox_hv_ctl.v` is a small output control for four pads, written as a
-netlist of our cells, so the flow skips synthesis (`SYNTH_NETLIST_FILES`).
-Channel 0 gates its data with a21oi_1, and channel 1 does the same in
-two-input gates. Channels 2 and 3 repeat them in the cells aimed at 5 V, with
-an enable of their own, so the block holds every row cell. The block has one
-supply, and each corner times all four channels at its voltage.
+`block/uctox_hv_ctl.v` is a small output control that drives six pad data
+outputs, written as a netlist of our cells, so the flow skips synthesis
+(`SYNTH_NETLIST_FILES`). Channel 0 gates its data with a21oi_1, and channel 1
+does the same in two-input gates. Channels 2 and 3 repeat them in the cells
+aimed at 5 V, with an enable of their own, and channels 4 and 5 place the
+drive-2 gates, one channel at each supply, so the block holds every row
+cell. The block has one supply, and each corner times all six channels at
+its voltage.
 
 | instance | cell | role |
 |---|---|---|
@@ -63,6 +65,8 @@ supply, and each corner times all four channels at its voltage.
 | `u_en5`, `u_oe5`, `u_status5` | inv_1_5v, buf_4_5v, buf_2_5v | enable of channels 2 and 3 from `en5_n`, to `pad_oe5` and `oe5_status` |
 | `u_gate2`, `u_drive2` | a21oi_1_5v, inv_4_5v | channel 2, as channel 0 (`pad_d2`) |
 | `u_and3`, `u_pass3`, `u_gate3`, `u_drive3` | nand2_1_5v, inv_2_5v, nor2_1_5v, inv_8_5v | channel 3, as channel 1 (`pad_d3`) |
+| `u_gate4`, `u_and4`, `u_drive4` | a21oi_2, nand2_2, nor2_2 | channel 4, with the enable of channels 0 and 1 (`pad_d4`). Channels 4 and 5 only place the drive-2 gates: each pad is low when forced or disabled, and otherwise the inverse of its data. |
+| `u_gate5`, `u_and5`, `u_drive5` | a21oi_2_5v, nand2_2_5v, nor2_2_5v | channel 5, as channel 4, with the enable of channels 2 and 3 (`pad_d5`) |
 | `u_tie` | conb_1 | input enable strapped high, pull-up select low |
 | `u_decap0`, `u_decap1`, `u_decap2` | decap_4, decap_8, decap_12 | supply decoupling |
 
