@@ -17,10 +17,8 @@ def step_mag_gds(cell_model):
 
 
 def step_verilog(cell_model):
-    lib = None
-    if cell_model.function.outputs:
-        typical = corners.typical(cell_model.spec.supply)
-        lib = BUILD / "views" / "lib" / typical.name / f"{cell_model.name}.lib"
+    typical = corners.typical(cell_model.spec.supply)
+    lib = BUILD / "views" / "lib" / typical.name / f"{cell_model.name}.lib"
     return built(BUILD / "views" / "verilog" / f"{cell_model.name}.v", verilog.write(cell_model, lib))
 
 

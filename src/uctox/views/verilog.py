@@ -1,6 +1,6 @@
 """Power-aware Verilog model of one cell, with specify delays from its Liberty.
-A cell with no output (decap, fill, tap) has no Liberty, and its model is its
-ports alone."""
+A cell with no output (decap, fill, tap) has no Liberty, so its Liberty path is
+not read, and its model is its ports alone."""
 import math
 from pathlib import Path
 
